@@ -1,0 +1,105 @@
+"""Process kit: paths, devices and corners"""
+
+import os
+import re
+import tomllib
+from pathlib import Path
+
+KITS = {"sky130": "sky130A"}
+PREFIX = "sky130_fd_pr__"
+
+# Devices the project may draw, with the lengths the kit models
+TRANSISTORS = {
+    "nfet_01v8_lvt": (0.15, 8.0),
+    "nfet_01v8": (0.15, 100.0),
+    "pfet_01v8": (0.15, 100.0),
+    "pfet_01v8_lvt": (0.35, 8.0),
+}
+RESISTOR_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+CAPACITORS = ("cap_mim_m3_1",)
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+
+
+class KitError(ValueError):
+    """A kit, device or size that the kit cannot build."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root).is_dir():
+        raise KitError("PDK_ROOT is not set to a folder")
+    return Path(root)
+
+
+def kit_folder(name):
+    if name not in KITS:
+        raise KitError(f"kit {name!r} is not on this machine; the project uses {', '.join(KITS)}")
+    folder = pdk_root() / KITS[name]
+    if not folder.is_dir():
+        raise KitError(f"kit {name!r} has no folder {folder}")
+    return folder
+
+
+def model_library(name="sky130"):
+    return kit_folder(name) / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def check_device(model, length=None):
+    """Raise KitError unless the kit models this device at this length."""
+    if model in TRANSISTORS:
+        shortest, longest = TRANSISTORS[model]
+        if length is None or not shortest - 1e-9 <= length <= longest + 1e-9:
+            raise KitError(f"{model} has no model at L = {length} um (the kit models {shortest} to {longest} um)")
+        return "mos"
+    match = re.fullmatch(r"res_high_po_(\dp\d+)", model)
+    if match and match[1] in RESISTOR_WIDTHS:
+        if length is None or length < 0.5:
+            raise KitError(f"{model} needs a length of at least 0.5 um, not {length}")
+        return "resistor"
+    if model in CAPACITORS:
+        return "capacitor"
+    raise KitError(f"{model} is not a device this project draws")
+
+
+def corners(path=LIMITS):
+    """The [[corner]] tables and the row temperatures of the specification."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"cannot read the specification {path}: {error}") from None
+    kit_folder(limits.get("kit", ""))
+    temps = sorted({temp for row in limits.get("spec", []) for temp in row.get("at", {}).get("temp", [])})
+    if not limits.get("corner") or not temps:
+        raise KitError(f"{path} has no corners or no row temperatures")
+    return limits["corner"], temps
+
+
+def model_lines(process, passives="typ", mismatch=False, name="sky130"):
+    """The kit's model cards for a corner, with the resistor and capacitor corner swapped in.
+
+    The kit pairs each passive corner with typical transistors only, so the section's passive includes are replaced.
+    """
+    library = model_library(name)
+    section = process + ("_mm" if mismatch else "")
+    text = library.read_text()
+    match = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not match:
+        raise KitError(f"{library} has no section {section}")
+    if passives not in ("typ", "low", "high"):
+        raise KitError(f"passive corner {passives!r} is not one of typ, low, high")
+    lines = []
+    for line in match[1].split("\n"):
+        words = line.split()
+        if not words or not line.startswith((".include", ".param")):
+            continue
+        if words[0] == ".include":
+            path = words[1].strip("\"'")
+            if passives != "typ":
+                path = path.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+                path = path.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+            lines.append(f'.include "{library.parent / path}"')
+        else:
+            lines.append(line)
+    return lines

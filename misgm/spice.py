@@ -1,0 +1,114 @@
+"""Batch ngspice runs"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+# Seconds a run may take
+TIMEOUT = 300
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# Output patterns
+FIGURE = re.compile(r"([A-Za-z_]\w*)\s*=\s*(.*)")
+# ngspice reports a missing vector only as a warning, so it is taken as an error here
+ERROR = re.compile(r"\berror\b|is not available or has zero length", re.IGNORECASE)
+INCLUDE = re.compile(r"(\.include\s+)(\S+)\s*$", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed, timed out or printed what cannot be read."""
+
+
+def header(process, temp, vdd):
+    """Title line, models of one process section, temperature, seed and supply.
+
+    A process of None leaves the models out, for decks of ideal elements only.
+    """
+    lines = [f"* run at {process or 'no process'}, {vdd:g} V, {temp:g} C"]
+    if process is not None:
+        library = kit.model_library()
+        sections = re.findall(r"^\.lib\s+(\S+)\s*$", library.read_text(), re.MULTILINE | re.IGNORECASE)
+        if process not in sections:
+            raise kit.KitError(f"{library} has no section {process!r}")
+        lines.append(f".lib {library} {process}")
+    lines += [".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def bench(path, includes=None):
+    """A bench deck without its title line, its relative includes made absolute.
+
+    includes maps an included file name to the file that should stand in for it.
+    """
+    path = Path(path)
+    includes = includes or {}
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        match = INCLUDE.match(line.strip())
+        name = match[2].strip("\"'") if match else ""
+        if match and not Path(name).is_absolute():
+            # Resolve the include now, since the deck will run from another folder
+            target = Path(includes.get(name, path.parent / name)).resolve()
+            if not target.is_file():
+                raise SpiceError(f"{path.name} includes {name}, which is not at {target}")
+            line = f"{match[1]}{target}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, names=()):
+    """Read every "name = value" line of ngspice's output into floats."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.fullmatch(line.strip())
+        if not match:
+            continue
+        name, rest = match[1], match[2].split()
+
+        # Measures that find an extreme append "at= X", which is dropped
+        try:
+            value = float(rest[0])
+        except (IndexError, ValueError):
+            raise SpiceError(f"cannot read the value of {line.strip()!r}") from None
+        if not math.isfinite(value) or (len(rest) > 1 and rest[1] != "at="):
+            raise SpiceError(f"cannot read the value of {line.strip()!r}")
+        figures[name] = value
+
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SpiceError(f"ngspice printed no {', '.join(missing)}")
+    return figures
+
+
+def run(deck, folder, names=(), timeout=TIMEOUT):
+    """Run a deck in batch in its own folder and return what it printed as floats."""
+    folder = Path(folder)
+
+    # Write the run folder, which must not hold an earlier run
+    if (folder / "run.sp").exists():
+        raise SpiceError(f"{folder} already holds a run")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck)
+
+    # Run ngspice on one thread
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout, stdin=subprocess.DEVNULL, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice did not finish {folder / 'run.sp'} within {timeout} s") from None
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+
+    # Check the run
+    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise SpiceError(f"ngspice failed on {folder / 'run.sp'}: {detail}")
+    return parse(result.stdout, names)

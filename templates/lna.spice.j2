@@ -1,0 +1,26 @@
+* lna: pseudo-differential common-gate noise-cancelling LNA pair
+* {{ generated }}
+.subckt lna VDD VSS RFINP RFINN RFOUTP RFOUTN IBCG IBCAS IBBST
+{%- for side, other in (("P", "N"), ("N", "P")) %}
+
+* half {{ side }}: CG, cascode, boost and load
+XM1{{ side }} X{{ side }} GCG{{ side }} RFIN{{ side }} VSS {{ fet(cg) }}
+XM3{{ side }} RFOUT{{ side }} GCAS{{ side }} X{{ side }} VSS {{ fet(cascode) }}
+XM5{{ side }} X{{ side }} IBBST VDD VDD {{ fet(boost) }}
+XRL{{ side }} VDD RFOUT{{ side }} VSS {{ res(load) }}
+XRIN{{ side }} RFIN{{ side }} VSS VSS {{ res(input) }}
+
+* half {{ side }}: cross-coupling from the opposite input and gate bias
+XCCC{{ side }} GCG{{ side }} RFIN{{ other }} {{ cap(ccc) }}
+XCC{{ side }} GCAS{{ side }} RFIN{{ other }} {{ cap(cc) }}
+XRBG{{ side }} IBCG GCG{{ side }} VSS {{ res(gate_bias) }}
+XRBC{{ side }} IBCAS GCAS{{ side }} VSS {{ res(gate_bias) }}
+{%- endfor %}
+
+* replicas: mirror masters for the CG, cascode and boost gates
+XMR1 IBCG IBCG SCG VSS {{ fet(cg_replica) }}
+XRR1 SCG VSS VSS {{ res(cg_degeneration) }}
+XMR3 IBCAS IBCAS SCAS VSS {{ fet(cascode_replica) }}
+XRR3 SCAS VSS VSS {{ res(cascode_degeneration) }}
+XMR5 IBBST IBBST VDD VDD {{ fet(boost_replica) }}
+.ends lna

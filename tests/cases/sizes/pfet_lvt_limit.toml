@@ -1,0 +1,7 @@
+kit = "sky130"
+
+[device]
+model = "pfet_01v8_lvt"
+w = 2.0
+l = 0.35
+nf = 4
