@@ -1,6 +1,7 @@
 """Cascode-gate coupling in and opened"""
 
 import re
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -40,6 +41,7 @@ def run(case):
 
 def main():
     cases = [(opened, corner, bench) for opened in (False, True) for corner in CORNERS for bench in FIGURES]
+    shutil.rmtree(RUNS, ignore_errors=True)
     print(f"coupling: {len(cases)} runs in {RUNS}")
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(pool.map(run, cases))
