@@ -20,6 +20,13 @@ FIGURES = {"sp": "s11_max_db", "ac": "gain_db", "noise": "nf_db", "op": "idd_ua"
 WORST = {"s11_max_db": max, "gain_db": min, "nf_db": max, "idd_ua": max}
 
 
+def worst(points, name):
+    """The corner where a figure is worst: the highest S11, NF and current, the lowest gain."""
+    if not points:
+        raise ValueError(f"no points of {name}")
+    return WORST[name](points, key=points.get)
+
+
 def patched_sizes(patch):
     """The sizes file with a fault patch applied in a scratch copy."""
     with tempfile.TemporaryDirectory() as scratch:
@@ -68,7 +75,7 @@ def main():
         columns = []
         for bench, name in FIGURES.items():
             points = {(process, temp): results[fault, process, temp, bench] for process, _, temp in CORNERS}
-            where = WORST[name](points, key=points.get)
+            where = worst(points, name)
             columns.append(f"{points[where]:.2f} ({where[0]} {where[1]} C)")
         print(f"| {fault} | " + " | ".join(columns) + " |")
 

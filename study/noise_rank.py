@@ -34,9 +34,14 @@ def contributions(process, passives, temp):
     (folder / "run.sp").write_text(deck)
     output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=spice.TIMEOUT, check=True).stdout
+    return shares_of(output, folder / "run.sp")
+
+
+def shares_of(output, source="ngspice output"):
+    """NF and {instance: share of F - 1} from printed spectra; the shares must add up to the whole output noise."""
     values = {match[1]: float(match[2]) for match in re.finditer(r"^(onoise\S*|nf_db) = (\S+)", output, re.M)}
     if "nf_db" not in values or "onoise_spectrum" not in values:
-        raise spice.SpiceError(f"no noise figures in {folder / 'run.sp'}")
+        raise spice.SpiceError(f"no noise figures in {source}")
 
     # Sum each instance's own parts: whole MOS devices and resistor bodies and heads
     total, shares = values["onoise_spectrum"] ** 2, {}
@@ -49,7 +54,7 @@ def contributions(process, passives, temp):
             shares[instance] = shares.get(instance, 0) + density ** 2 / total * factor
     captured = sum(shares.values()) / factor
     if abs(captured - 1) > 0.02:
-        raise spice.SpiceError(f"the device spectra add up to {captured:.3f} of the output noise")
+        raise spice.SpiceError(f"the device spectra of {source} add up to {captured:.3f} of the output noise")
     return values["nf_db"], shares
 
 
