@@ -103,7 +103,7 @@ This table comes from `signoff run signoff/lna.toml` on the extracted layout (`p
 | nf | at most 5 dB | 7.22 dB at ff 85 C | open, 2.22 dB over |
 | current | at most 800 uA | 601.96 uA at ss 85 C | 198 uA, bias block not included |
 
-The layout is 8,961 um2 (134 x 67 um) and carries 576 fF of extracted wiring capacitance. Most of it sits on the RFIN nets, where Magic adds about 130 fF between the two plates of each MIM capacitor and 35 fF from each bottom plate to the substrate.
+The layout is 8,961 um2 (134 x 67 um) and carries 576 fF of extracted wiring capacitance. Most of it sits on the RFIN nets. Magic adds 87 fF across each CCC and 43 fF across each CC (about 4% of each capacitor), 35 fF from each RFIN to the substrate and 21 fF from each RFIN to its X node (`build/signoff/lna/netlists/lna.spice`).
 
 ## Noise
 
