@@ -3,9 +3,17 @@
 PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+INSTALLED = build/.installed
+
 .PHONY: all netlists layout signoff test study clean
 
-all: netlists layout signoff
+all: $(INSTALLED) netlists layout signoff
+
+# Install the package and its test tools once a clone
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	mkdir -p build
+	touch $@
 
 netlists:
 	$(PYTHON) -m misgm.netlist
@@ -17,11 +25,13 @@ layout: netlists
 signoff: netlists layout
 	signoff run signoff/lna.toml
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-study: netlists
+study: $(INSTALLED) netlists
 	$(PYTHON) study/coupling.py
+	$(PYTHON) study/noise_rank.py ss high 85
+	$(PYTHON) study/faults.py
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45
 | `make` | renders the netlists from the sizes file, draws the layout into `build/gds/` and runs the sign-off |
 | `make test` | runs the pytest suite |
 
-Install the Python package first with `pip install -e '.[test]'` (`.ci/run` does this for you).
+Both commands install the `misgm` package and its test tools with pip the first time they run in a clone. `make study` repeats the design studies that docs/lna-core.md quotes.
 
 ## Sign-off
 
