@@ -765,13 +765,7 @@ proc draw_half {side} {
 
     # GCG: M1's inner gate column to CCC's top plate (met4), outer column to RBG (met2)
     set y1 [gate_y $m1]
-    set ug1 [gate_u $m1 in]
-    stack $ug1 $y1 1 4
-    lassign [R $ccc [dict get $ccc plate]] p0 p1 p2 p3
-    set yp [max2 [expr {$p1 + 100}] [min2 $y1 [expr {$p3 - 100}]]]
-    W met4 160 $ug1 $y1 $t_gcg $y1
-    W met4 160 $t_gcg $y1 $t_gcg $yp
-    W met4 160 $t_gcg $yp [expr {$p2 - 200}] $yp
+    gate_to_plate [gate_u $m1 in] $y1 $ccc $t_gcg
     set uo1 [gate_u $m1 out]
     V 1 $uo1 $y1
     lassign [wire_res $rbg] a b
@@ -802,20 +796,23 @@ proc draw_half {side} {
     lappend labels RFOUT$me met2 [expr {$side * ($r0 + $r1) / 2}] $yr
 }
 
+# Route a gate column at (u, y) up to met4 and along a trunk to a capacitor's top plate
+proc gate_to_plate {u y f trunk} {
+    stack $u $y 1 4
+    lassign [R $f [dict get $f plate]] p0 p1 p2 p3
+    set yp [max2 [expr {$p1 + 100}] [min2 $y [expr {$p3 - 100}]]]
+    W met4 160 $u $y $trunk $y
+    W met4 160 $trunk $y $trunk $yp
+    W met4 160 $trunk $yp [expr {$p2 - 200}] $yp
+}
+
 # A cascode-gate coupling capacitor CC: its top plate to M3's inner gate column over a met4 route
 # (GCAS of this half), its bottom plate onto CCC's bottom-plate bus (RFIN of the other half).
 proc draw_cc {side} {
     global S m3 ccc cc t_gcas
     set S $side
     place $cc
-    set y3 [gate_y $m3]
-    set ug3 [gate_u $m3 in]
-    stack $ug3 $y3 1 4
-    lassign [R $cc [dict get $cc plate]] p0 p1 p2 p3
-    set yp [max2 [expr {$p1 + 100}] [min2 $y3 [expr {$p3 - 100}]]]
-    W met4 160 $ug3 $y3 $t_gcas $y3
-    W met4 160 $t_gcas $y3 $t_gcas $yp
-    W met4 160 $t_gcas $yp [expr {$p2 - 200}] $yp
+    gate_to_plate [gate_u $m3 in] [gate_y $m3] $cc $t_gcas
     set s1 [R $ccc [dict get $ccc strip]]
     set s2 [R $cc [dict get $cc strip]]
     P met4 [lindex $s1 0] [lindex $s1 3] [lindex $s1 2] [lindex $s2 3]

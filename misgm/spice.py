@@ -23,18 +23,14 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed, timed out or printed what cannot be read."""
 
 
-def header(process, temp, vdd):
-    """Title line, models of one process section, temperature, seed and supply.
+def header(process, temp, vdd, passives="typ"):
+    """Title line, models of one process and passive corner, temperature, seed and supply.
 
     A process of None leaves the models out, for decks of ideal elements only.
     """
-    lines = [f"* run at {process or 'no process'}, {vdd:g} V, {temp:g} C"]
+    lines = [f"* run at {process or 'no process'}, {passives} passives, {vdd:g} V, {temp:g} C"]
     if process is not None:
-        library = kit.model_library()
-        sections = re.findall(r"^\.lib\s+(\S+)\s*$", library.read_text(), re.MULTILINE | re.IGNORECASE)
-        if process not in sections:
-            raise kit.KitError(f"{library} has no section {process!r}")
-        lines.append(f".lib {library} {process}")
+        lines += kit.model_lines(process, passives)
     lines += [".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(lines) + "\n"
 

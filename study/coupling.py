@@ -16,11 +16,6 @@ CORNERS = [("tt", "typ", 27), ("ss", "high", 85)]
 FIGURES = {"sp": ["s11_max_db"], "ac": ["gain_db"], "noise": ["nf_db"]}
 
 
-def header(process, passives, temp, vdd=1.2):
-    lines = [f"* {process} {passives} passives, {temp} C", *kit.model_lines(process, passives)]
-    return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"]) + "\n"
-
-
 def cell(opened):
     text = netlist.render("lna.spice.j2", netlist.read_sizes())
     if opened:
@@ -35,7 +30,7 @@ def run(case):
     (folder / "lna.spice").write_text(cell(opened))
     (folder / "bias.spice").write_text(netlist.bias_params(netlist.read_sizes()))
     body = spice.bench(ROOT / "benches" / f"{bench}.sp", {"bias.spice": folder / "bias.spice"})
-    deck = header(process, passives, temp) + f".include {folder / 'lna.spice'}\n" + body
+    deck = spice.header(process, temp, 1.2, passives) + f".include {folder / 'lna.spice'}\n" + body
     return case, spice.run(deck, folder, FIGURES[bench])
 
 

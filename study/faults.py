@@ -54,8 +54,7 @@ def run(case):
     folder.mkdir(parents=True)
     (folder / "lna.spice").write_text(texts[0])
     (folder / "bias.spice").write_text(texts[1])
-    lines = [f"* {fault} at {process} {temp} C", *kit.model_lines(process, passives), f".temp {temp}", ".param vdd=1.2"]
-    deck = "\n".join(lines) + f"\n.include {folder / 'lna.spice'}\n"
+    deck = spice.header(process, temp, 1.2, passives) + f".include {folder / 'lna.spice'}\n"
     deck += spice.bench(ROOT / "benches" / f"{bench}.sp", {"bias.spice": folder / "bias.spice"})
     return (fault, process, temp, bench), spice.run(deck, folder, [FIGURES[bench]])[FIGURES[bench]]
 

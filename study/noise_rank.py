@@ -13,11 +13,6 @@ ROOT = kit.ROOT
 KELVIN_290_50 = 4 * 1.380649e-23 * 290 * 50
 
 
-def header(process, passives, temp, vdd=1.2):
-    lines = [f"* {process} {passives} passives, {temp} C", *kit.model_lines(process, passives)]
-    return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"]) + "\n"
-
-
 def contributions(process, passives, temp):
     """{instance: share of F - 1} from the output noise of each device at 0.9 GHz."""
     folder = ROOT / "build" / "study" / "noise_rank" / f"{process}_{temp}"
@@ -29,7 +24,7 @@ def contributions(process, passives, temp):
 
     # Ask for the per-device spectra and print them all
     body = re.sub(r"(?m)^(noise .* 0\.9g 0\.9g)$", r"\1 1", body).replace("print nf_db", "print nf_db\nprint all")
-    deck = header(process, passives, temp) + f".include {folder / 'lna.spice'}\n" + body
+    deck = spice.header(process, temp, 1.2, passives) + f".include {folder / 'lna.spice'}\n" + body
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
     (folder / "run.sp").write_text(deck)
     output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
