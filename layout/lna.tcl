@@ -681,15 +681,22 @@ foreach {name row track y} [list mr1 top $t_ibcg $y_ibcg mr3 top $t_ibcas $y_ibc
     W met3 80 $track $yb $track $y
     V 2 $track $y
 }
-# MR5's source row and ring to VDD
-foreach u [stripes_u $mr5 0] {
-    set yb [lindex [dict get $mr5 bus.top] 2]
-    W met2 52 $u $yb $u $y_vdd
-    foreach r [dict get $mr5 ringtop] {
-        lassign [center [R $mr5 $r]] - yr
-        V 1 $u $yr
+# Tie a PMOS source row and its well ring up to VDD
+proc source_row_to_vdd {name} {
+    global y_vdd
+    set f [set ::$name]
+    set yb [lindex [dict get $f bus.top] 2]
+    foreach u [stripes_u $f 0] {
+        W met2 52 $u $yb $u $y_vdd
+        foreach r [dict get $f ringtop] {
+            lassign [center [R $f $r]] - yr
+            V 1 $u $yr
+        }
     }
 }
+
+# MR5's source row and ring to VDD
+source_row_to_vdd mr5
 
 # One half: side 1 is half N (x > 0), side -1 half P (x < 0)
 proc draw_half {side} {
@@ -732,14 +739,7 @@ proc draw_half {side} {
     lassign [center $a] - ya
     P met2 [expr {[lindex $us 0] - 26}] $ya [expr {[lindex $us end] + 26}] $y_vdd
     # M5's source row and ring to VDD
-    foreach u [stripes_u $m5 0] {
-        set yb5 [lindex [dict get $m5 bus.top] 2]
-        W met2 52 $u $yb5 $u $y_vdd
-        foreach r [dict get $m5 ringtop] {
-            lassign [center [R $m5 $r]] - yr
-            V 1 $u $yr
-        }
-    }
+    source_row_to_vdd m5
     # M5's gate to IBBST
     set ug [gate_u $m5 in]
     set yg [gate_y $m5]
