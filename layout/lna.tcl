@@ -764,23 +764,11 @@ proc draw_half {side} {
     stack $bus_u $yo 2 4
 
     # GCG: M1's inner gate column to CCC's top plate (met4), outer column to RBG (met2)
-    set y1 [gate_y $m1]
-    gate_to_plate [gate_u $m1 in] $y1 $ccc $t_gcg
-    set uo1 [gate_u $m1 out]
-    V 1 $uo1 $y1
-    lassign [wire_res $rbg] a b
-    lassign [center $b] ub
-    V 1 $ub $y1
-    W met2 80 $uo1 $y1 $ub $y1
+    gate_to_plate [gate_u $m1 in] [gate_y $m1] $ccc $t_gcg
+    set a [gate_to_resistor $m1 $rbg]
 
     # GCAS: M3's outer gate column to RBC (the inner one goes to CC, drawn with CC below)
-    set y3 [gate_y $m3]
-    set uo3 [gate_u $m3 out]
-    V 1 $uo3 $y3
-    lassign [wire_res $rbc] ac bc
-    lassign [center $bc] ub
-    V 1 $ub $y3
-    W met2 80 $uo3 $y3 $ub $y3
+    set ac [gate_to_resistor $m3 $rbc]
 
     # RBG and RBC: bias ends up to their lines, rings to VSS
     foreach {f pad y} [list $rbg $a $y_ibcg $rbc $ac $y_ibcas] {
@@ -794,6 +782,18 @@ proc draw_half {side} {
     # RFOUT label on M3's drain row
     lassign [dict get $m3 bus.top] r0 r1 yr
     lappend labels RFOUT$me met2 [expr {$side * ($r0 + $r1) / 2}] $yr
+}
+
+# Wire a transistor's outer gate column to the gate end of its bias resistor; return the bias end
+proc gate_to_resistor {m f} {
+    set y [gate_y $m]
+    set uo [gate_u $m out]
+    V 1 $uo $y
+    lassign [wire_res $f] bias gate
+    lassign [center $gate] ub
+    V 1 $ub $y
+    W met2 80 $uo $y $ub $y
+    return $bias
 }
 
 # Route a gate column at (u, y) up to met4 and along a trunk to a capacitor's top plate
