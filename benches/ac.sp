@@ -1,14 +1,6 @@
 * ac: differential gain, flatness and input resistance of the LNA pair
 .include balun.spice
-.include bias.spice
-
-* supply, bias sources and the block
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ibcg vdd ibcg {ibcg}
-Ibcas vdd ibcas {ibcas}
-Ibbst ibbst vss {ibbst}
-Xdut vdd vss inp inn outp outn ibcg ibcas ibbst lna
+.include dut.spice
 
 * source, balun, DC blocks and loads
 Vsrc src 0 dc 0 ac 1

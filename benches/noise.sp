@@ -1,14 +1,6 @@
 * noise: noise figure of the LNA pair at 0.9 GHz, 50 ohm source at 290 K
 .include balun.spice
-.include bias.spice
-
-* supply, bias sources and the block
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ibcg vdd ibcg {ibcg}
-Ibcas vdd ibcas {ibcas}
-Ibbst ibbst vss {ibbst}
-Xdut vdd vss inp inn outp outn ibcg ibcas ibbst lna
+.include dut.spice
 
 * noiseless source, balun, DC blocks and loads
 Vsrc src 0 dc 0 ac 1

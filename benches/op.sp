@@ -1,13 +1,7 @@
 * op: whole supply current of the LNA pair
-.include bias.spice
+.include dut.spice
 
-* supply, bias sources and the block
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ibcg vdd ibcg {ibcg}
-Ibcas vdd ibcas {ibcas}
-Ibbst ibbst vss {ibbst}
-Xdut vdd vss inp inn outp outn ibcg ibcas ibbst lna
+* loads
 Clp outp 0 100f
 Cln outn 0 100f
 

@@ -1,14 +1,6 @@
 * sp: input reflection of the LNA pair at a 50 ohm port through the balun
 .include balun.spice
-.include bias.spice
-
-* supply, bias sources and the block
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Ibcg vdd ibcg {ibcg}
-Ibcas vdd ibcas {ibcas}
-Ibbst ibbst vss {ibbst}
-Xdut vdd vss inp inn outp outn ibcg ibcas ibbst lna
+.include dut.spice
 
 * port, balun, DC blocks and loads
 Vport bal 0 dc 0 ac 1 portnum 1 z0 50

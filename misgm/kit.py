@@ -8,22 +8,20 @@ from pathlib import Path
 KITS = {"sky130": "sky130A"}
 PREFIX = "sky130_fd_pr__"
 
-# Devices the project may draw, with the lengths the kit models
+# Devices a design may draw, with the lengths the kit models
 TRANSISTORS = {
     "nfet_01v8_lvt": (0.15, 8.0),
     "nfet_01v8": (0.15, 100.0),
     "pfet_01v8": (0.15, 100.0),
     "pfet_01v8_lvt": (0.35, 8.0),
 }
-RESISTOR_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+RESISTOR_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 CAPACITORS = ("cap_mim_m3_1",)
-
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "lna.limits.toml"
+PASSIVE_CORNERS = ("typ", "low", "high")
 
 
 class KitError(ValueError):
-    """A kit, device or size that the kit cannot build."""
+    """A kit, device, corner or size that the kit cannot build."""
 
 
 def pdk_root():
@@ -35,19 +33,19 @@ def pdk_root():
 
 def kit_folder(name):
     if name not in KITS:
-        raise KitError(f"kit {name!r} is not on this machine; the project uses {', '.join(KITS)}")
+        raise KitError(f"kit {name!r} is not on this machine; misgm knows {', '.join(KITS)}")
     folder = pdk_root() / KITS[name]
     if not folder.is_dir():
         raise KitError(f"kit {name!r} has no folder {folder}")
     return folder
 
 
-def model_library(name="sky130"):
-    return kit_folder(name) / "libs.tech" / "combined" / "sky130.lib.spice"
+def model_library():
+    return kit_folder("sky130") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def check_device(model, length=None):
-    """Raise KitError unless the kit models this device at this length."""
+    """The kind of a device (mos, resistor or capacitor); KitError unless the kit models it at this length."""
     if model in TRANSISTORS:
         shortest, longest = TRANSISTORS[model]
         if length is None or not shortest - 1e-9 <= length <= longest + 1e-9:
@@ -60,35 +58,46 @@ def check_device(model, length=None):
         return "resistor"
     if model in CAPACITORS:
         return "capacitor"
-    raise KitError(f"{model} is not a device this project draws")
+    raise KitError(f"{model} is not a device misgm draws")
 
 
-def corners(path=LIMITS):
-    """The [[corner]] tables and the row temperatures of the specification."""
+def corners(path):
+    """The [[corner]] tables of a specification and the temperatures its rows are judged at."""
     try:
         limits = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise KitError(f"cannot read the specification {path}: {error}") from None
     kit_folder(limits.get("kit", ""))
     temps = sorted({temp for row in limits.get("spec", []) for temp in row.get("at", {}).get("temp", [])})
     if not limits.get("corner") or not temps:
         raise KitError(f"{path} has no corners or no row temperatures")
+    for corner in limits["corner"]:
+        passives(corner)
+        if not isinstance(corner.get("vdd"), (int, float)) or corner.get("process") not in ("tt", "ss", "ff", "sf", "fs"):
+            raise KitError(f"{path}: corner {corner.get('name')!r} needs a process and a supply")
     return limits["corner"], temps
 
 
-def model_lines(process, passives="typ", mismatch=False, name="sky130"):
+def passives(corner):
+    """The passive corner (typ, low or high) of a specification corner."""
+    res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
+    if res != cap or res not in PASSIVE_CORNERS:
+        raise KitError(f"corner {corner.get('name')!r}: res and cap must both be low or both high, not {res} and {cap}")
+    return res
+
+
+def model_lines(process, passive_corner="typ"):
     """The kit's model cards for a corner, with the resistor and capacitor corner swapped in.
 
     The kit pairs each passive corner with typical transistors only, so the section's passive includes are replaced.
     """
-    library = model_library(name)
-    section = process + ("_mm" if mismatch else "")
+    library = model_library()
     text = library.read_text()
-    match = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    match = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
     if not match:
-        raise KitError(f"{library} has no section {section}")
-    if passives not in ("typ", "low", "high"):
-        raise KitError(f"passive corner {passives!r} is not one of typ, low, high")
+        raise KitError(f"{library} has no section {process}")
+    if passive_corner not in PASSIVE_CORNERS:
+        raise KitError(f"passive corner {passive_corner!r} is not one of {', '.join(PASSIVE_CORNERS)}")
     lines = []
     for line in match[1].split("\n"):
         words = line.split()
@@ -96,9 +105,9 @@ def model_lines(process, passives="typ", mismatch=False, name="sky130"):
             continue
         if words[0] == ".include":
             path = words[1].strip("\"'")
-            if passives != "typ":
-                path = path.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
-                path = path.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+            if passive_corner != "typ":
+                path = path.replace("res_nom", f"res_{passive_corner}").replace("cap_nom", f"cap_{passive_corner}")
+                path = path.replace("res_typical__cap_typical", f"res_{passive_corner}__cap_{passive_corner}")
             lines.append(f'.include "{library.parent / path}"')
         else:
             lines.append(line)

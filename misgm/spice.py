@@ -23,13 +23,15 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed, timed out or printed what cannot be read."""
 
 
-def header(process, temp, vdd, passives="typ"):
-    """Title line, models of one process and passive corner, temperature, seed and supply.
+def header(corner, temp):
+    """Title line, models of a specification corner, temperature, seed and supply.
 
-    A process of None leaves the models out, for decks of ideal elements only.
+    A corner without a process leaves the models out, for decks of ideal elements only.
     """
-    lines = [f"* run at {process or 'no process'}, {passives} passives, {vdd:g} V, {temp:g} C"]
-    if process is not None:
+    process, vdd = corner.get("process"), corner["vdd"]
+    passives = kit.passives(corner) if process else "typ"
+    lines = [f"* run at {corner.get('name', process or 'no process')}, {vdd:g} V, {temp:g} C"]
+    if process:
         lines += kit.model_lines(process, passives)
     lines += [".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(lines) + "\n"
@@ -54,6 +56,21 @@ def bench(path, includes=None):
             line = f"{match[1]}{target}"
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def deck(bench_path, corner, temp, cells=(), includes=None, control=None):
+    """A whole deck: header of the corner, the cells, and the bench with its includes resolved.
+
+    control, a list of lines, stands in for the bench's own .control block.
+    """
+    text = header(corner, temp)
+    text += "".join(f".include {Path(cell).resolve()}\n" for cell in cells)
+    body = bench(bench_path, includes)
+    if control is not None:
+        if ".control" not in body:
+            raise SpiceError(f"{bench_path} has no .control block to replace")
+        body = body[:body.index(".control")] + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    return text + body
 
 
 def parse(text, names=()):

@@ -1,23 +1,47 @@
 """Shared fixtures of the misgm tests"""
 
+import sys
+from pathlib import Path
+
 import pytest
 
-from misgm import kit, netlist
+from misgm import cli, kit
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "design" / "lna.sizes.toml"
+SPEC = ROOT / "signoff" / "lna.limits.toml"
+BENCHES = ROOT / "benches"
+CELL_TEMPLATE = ROOT / "templates" / "lna.spice.j2"
+DUT_TEMPLATE = ROOT / "templates" / "dut.spice.j2"
+TEMPLATES = [CELL_TEMPLATE, DUT_TEMPLATE]
+
+# Let the tests load the study scripts, which import their shared module by name
+sys.path.insert(0, str(ROOT / "study"))
 
 
 @pytest.fixture(scope="session")
 def rendered(tmp_path_factory):
-    """cells/lna.spice and benches/bias.spice rendered from the sizes file into a folder of their own."""
+    """cells/lna.spice and benches/dut.spice rendered from the sizes file into a folder of their own."""
     folder = tmp_path_factory.mktemp("rendered")
-    print(f"rendering {netlist.SIZES.name} into {folder}")
-    assert netlist.main([str(netlist.SIZES), str(folder)]) == 0
+    print(f"rendering {SIZES.name} into {folder}")
+    assert cli.main(["netlist", str(SIZES), "--render", str(CELL_TEMPLATE), str(folder / "lna.spice"),
+                     "--render", str(DUT_TEMPLATE), str(folder / "dut.spice")]) == 0
     return folder
 
 
 @pytest.fixture(scope="session")
 def typical():
     """The typical corner of the specification."""
-    corners, _ = kit.corners()
+    corners, _ = kit.corners(SPEC)
     matches = [corner for corner in corners if corner["name"] == "tt"]
     assert matches, "the specification has no tt corner"
     return matches[0]
+
+
+def edited_sizes(tmp_path, old, new):
+    """A copy of the design's sizes file with one edit, which must apply."""
+    text = SIZES.read_text()
+    assert old in text, f"the sizes file no longer holds {old!r}"
+    path = tmp_path / "edited.sizes.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path

@@ -1,0 +1,7 @@
+"""misgm as a module"""
+
+import sys
+
+from .cli import main
+
+sys.exit(main())

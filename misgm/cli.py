@@ -1,0 +1,63 @@
+"""misgm command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import jinja2
+
+from . import netlist, sizes
+
+
+def render_netlists(arguments):
+    templates = [template for template, _ in arguments.render]
+    checked = sizes.read(arguments.sizes, templates)
+    texts = []
+    for template, output in arguments.render:
+        try:
+            texts.append((Path(output), netlist.render(template, checked, arguments.sizes)))
+        except jinja2.TemplateError as error:
+            raise sizes.SizesError(f"cannot render {template}: {error}") from None
+
+    # Write only once every template has rendered
+    for output, text in texts:
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(text)
+        print(f"misgm netlist: wrote {output} from {arguments.sizes}")
+
+
+def write_view(arguments):
+    checked = sizes.read(arguments.sizes, arguments.templates)
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(sizes.tcl_view(checked, arguments.sizes))
+    print(f"misgm view: wrote {output} from {arguments.sizes}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="misgm", description="gm/ID and design-equation sizing on SKY130")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("netlist", help="render schematic netlists from a sizes file")
+    command.add_argument("sizes", help="the sizes file")
+    command.add_argument("--render", nargs=2, action="append", required=True, metavar=("TEMPLATE", "OUTPUT"),
+                         help="a jinja2 template and the netlist it renders into; repeat for each")
+    command.set_defaults(run=render_netlists)
+
+    command = commands.add_parser("view", help="write the checked sizes as Tcl for layout scripts")
+    command.add_argument("sizes", help="the sizes file")
+    command.add_argument("output", help="the Tcl file to write")
+    command.add_argument("--templates", nargs="+", required=True,
+                         help="the netlist templates whose sections the sizes file must hold")
+    command.set_defaults(run=write_view)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except sizes.SizesError as error:
+        print(f"misgm {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,3 @@
+* one device of a sizes test case
+* {{ generated }}
+X1 d g s b {{ fet(device) }}
