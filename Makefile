@@ -1,11 +1,16 @@
 # misgm flow
 
 PYTHON ?= python3
+BUILD ?= build
+SIZES ?= design/lna.sizes.toml
+CELLS = lna
+TEMPLATES = templates/lna.spice.j2 templates/dut.spice.j2
+MISGM = $(PYTHON) -m misgm
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 INSTALLED = build/.installed
 
-.PHONY: all netlists layout signoff test study clean
+.PHONY: all netlists view layout signoff test study clean
 
 all: $(INSTALLED) netlists layout signoff
 
@@ -15,22 +20,33 @@ $(INSTALLED): pyproject.toml
 	mkdir -p build
 	touch $@
 
-netlists:
-	$(PYTHON) -m misgm.netlist
+# Render the committed schematic netlists
+netlists: $(INSTALLED)
+	$(MISGM) netlist $(SIZES) --render templates/lna.spice.j2 cells/lna.spice \
+		--render templates/dut.spice.j2 benches/dut.spice
 
-layout: netlists
-	mkdir -p build/gds
-	$(MAGIC) layout/lna.tcl </dev/null
+# Write the checked sizes for the layout scripts
+view: $(INSTALLED)
+	$(MISGM) view $(SIZES) $(BUILD)/layout/sizes.tcl --templates $(TEMPLATES)
+
+# Draw each cell; a failed script leaves no GDS behind
+layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl view
+	rm -f $@
+	mkdir -p $(dir $@)
+	LAYOUT_CELL=$* LAYOUT_SIZES=$(BUILD)/layout/sizes.tcl LAYOUT_GDS=$@ $(MAGIC) layout/build.tcl </dev/null
+	test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
 
 signoff: netlists layout
 	signoff run signoff/lna.toml
 
 test: $(INSTALLED)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 study: $(INSTALLED) netlists
 	$(PYTHON) study/coupling.py
-	$(PYTHON) study/noise_rank.py ss high 85
+	$(PYTHON) study/noise_rank.py ss 85
 	$(PYTHON) study/faults.py
 
 clean:
