@@ -1,40 +1,56 @@
 """Corner table from a sign-off run"""
 
+import argparse
 import csv
 import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-VALUES = ROOT / "build" / "signoff" / "lna" / "spec" / "values.csv"
+import project
+from misgm import kit
+
+VALUES = project.ROOT / "build" / "signoff" / "lna" / "spec" / "values.csv"
 ROWS = [("s11", "S11 worst (dB)"), ("gain", "gain (dB)"), ("flatness", "flatness (dB)"), ("nf", "NF (dB)"),
         ("current", "current (uA)")]
 
 
-def read(path):
+def read(path, corners):
     """{(row, corner, temp): value} of the runs on the extracted layout; a schematic value or an unread line is an error."""
     figures = {}
     with open(path, newline="") as file:
         for record in csv.DictReader(file):
-            if record["row"] not in dict(ROWS):
+            if record.get("row") not in dict(ROWS):
                 continue
-            match = re.fullmatch(r"(\w+) temp=(-?[\d.]+)", record["where"])
-            if not match or record["netlist"] != "layout":
-                raise ValueError(f"{path}: cannot use the line {record}")
+            match = re.fullmatch(r"(\w+) temp=(-?[\d.]+)", record.get("where") or "")
+            if not match or match[1] not in corners or record.get("netlist") != "layout":
+                raise project.StudyError(f"{path}: cannot use the line {record}")
             figures[record["row"], match[1], float(match[2])] = float(record["value"])
+    if not figures:
+        raise project.StudyError(f"{path} holds none of the rows {', '.join(row for row, _ in ROWS)}")
     return figures
 
 
-def main(argv):
-    path = Path(argv[0]) if argv else VALUES
-    figures = read(path)
-    corners = sorted({(corner, temp) for _, corner, temp in figures}, key=lambda item: ("tt ss ff".split().index(item[0]), item[1]))
-    print("| corner | temp (C) | " + " | ".join(title for _, title in ROWS) + " |")
-    print("|---|---|" + "---|" * len(ROWS))
-    for corner, temp in corners:
+def table(figures, corners):
+    """The corner table in the specification's corner order, with 'not run' where a point is missing."""
+    points = sorted({(corner, temp) for _, corner, temp in figures}, key=lambda item: (corners.index(item[0]), item[1]))
+    lines = ["| corner | temp (C) | " + " | ".join(title for _, title in ROWS) + " |", "|---|---|" + "---|" * len(ROWS)]
+    for corner, temp in points:
         cells = [f"{figures[row, corner, temp]:.2f}" if (row, corner, temp) in figures else "not run" for row, _ in ROWS]
-        print(f"| {corner} | {temp:g} | " + " | ".join(cells) + " |")
+        lines.append(f"| {corner} | {temp:g} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def study(argv):
+    parser = argparse.ArgumentParser(description="the corner table of a sign-off run")
+    parser.add_argument("values", type=Path, nargs="?", default=VALUES, help="values.csv (default: %(default)s)")
+    parser.add_argument("--spec", type=Path, default=project.SPEC, help="specification (default: %(default)s)")
+    arguments = parser.parse_args(argv)
+    try:
+        corners = [corner["name"] for corner in kit.corners(arguments.spec)[0]]
+    except kit.KitError as error:
+        raise project.StudyError(str(error)) from None
+    print(table(read(arguments.values, corners), corners))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    sys.exit(project.main(study, sys.argv[1:]))

@@ -1,56 +1,59 @@
 """Cascode-gate coupling in and opened"""
 
+import argparse
 import re
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import project
+from misgm import spice
 
-from misgm import kit, netlist, spice
-
-ROOT = kit.ROOT
-RUNS = ROOT / "build" / "study" / "coupling"
-CORNERS = [("tt", "typ", 27), ("ss", "high", 85)]
-FIGURES = {"sp": ["s11_max_db"], "ac": ["gain_db"], "noise": ["nf_db"]}
+POINTS = [("tt", 27), ("ss", 85)]
+FIGURES = {"sp": "s11_max_db", "ac": "gain_db", "noise": "nf_db"}
 
 
-def cell(opened):
-    text = netlist.render("lna.spice.j2", netlist.read_sizes())
-    if opened:
-        text = re.sub(r"(?m)^XCC[PN] .*\n", "", text)
-    return text
+def decks(arguments):
+    """{(state, corner, temp, bench): (netlists, deck builder)}, every input checked before anything is written."""
+    checked, corners, temps = project.load(arguments)
+    clean = project.render(checked, arguments.sizes)
+    cell, removed = re.subn(r"(?m)^XCC[PN] .*\n", "", clean["lna.spice"])
+    opened = dict(clean, **{"lna.spice": cell})
+    if removed != 2:
+        raise project.StudyError("the cell has no cascode-gate coupling capacitors XCCP and XCCN to open")
+    for name, temp in POINTS:
+        project.pick(corners, temps, name, temp)
+    return {(state, name, temp, bench): (texts, corners[name])
+            for state, texts in (("in", clean), ("opened", opened))
+            for name, temp in POINTS for bench in FIGURES}
 
 
-def run(case):
-    opened, (process, passives, temp), bench = case
-    folder = RUNS / f"{'opened' if opened else 'in'}_{process}_{temp}_{bench}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "lna.spice").write_text(cell(opened))
-    (folder / "bias.spice").write_text(netlist.bias_params(netlist.read_sizes()))
-    body = spice.bench(ROOT / "benches" / f"{bench}.sp", {"bias.spice": folder / "bias.spice"})
-    deck = spice.header(process, temp, 1.2, passives) + f".include {folder / 'lna.spice'}\n" + body
-    return case, spice.run(deck, folder, FIGURES[bench])
+def study(argv):
+    parser = argparse.ArgumentParser(description="NF, gain and S11 with the cascode-gate coupling in and opened")
+    project.add_arguments(parser, project.ROOT / "build" / "study" / "coupling")
+    arguments = parser.parse_args(argv)
+    cases = decks(arguments)
 
+    # Replace the earlier results only now that every input reads
+    shutil.rmtree(arguments.out, ignore_errors=True)
 
-def main():
-    cases = [(opened, corner, bench) for opened in (False, True) for corner in CORNERS for bench in FIGURES]
-    shutil.rmtree(RUNS, ignore_errors=True)
-    print(f"coupling: {len(cases)} runs in {RUNS}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(pool.map(run, cases))
+    def run(key):
+        state, name, temp, bench = key
+        texts, corner = cases[key]
+        folder = arguments.out / f"{state}_{name}_{temp}_{bench}"
+        cells, includes = project.write(texts, folder)
+        deck = spice.deck(project.BENCHES / f"{bench}.sp", corner, temp, cells, includes)
+        return spice.run(deck, folder, [FIGURES[bench]])[FIGURES[bench]]
+
+    results = project.run_all(run, list(cases), "coupling")
 
     # Tabulate
     print("| coupling capacitors | corner | NF (dB) | gain (dB) | S11 worst (dB) |")
     print("|---|---|---|---|---|")
-    for opened in (False, True):
-        for process, passives, temp in CORNERS:
-            corner = (process, passives, temp)
-            figures = {name: results[(opened, corner, bench)][name] for bench, names in FIGURES.items() for name in names}
-            print(f"| {'opened' if opened else 'in'} | {process} {temp} C | {figures['nf_db']:.2f} | "
-                  f"{figures['gain_db']:.2f} | {figures['s11_max_db']:.2f} |")
+    for state in ("in", "opened"):
+        for name, temp in POINTS:
+            figure = {bench: results[state, name, temp, bench] for bench in FIGURES}
+            print(f"| {state} | {name} {temp} C | {figure['noise']:.2f} | {figure['ac']:.2f} | {figure['sp']:.2f} |")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(project.main(study, sys.argv[1:]))

@@ -1,21 +1,17 @@
 """Planted faults simulated on the schematic"""
 
+import argparse
 import re
 import shutil
 import subprocess
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import project
+from misgm import spice
 
-from misgm import kit, netlist, spice
-
-ROOT = kit.ROOT
-RUNS = ROOT / "build" / "study" / "faults"
-CORNERS = [(process, passives, temp) for process, passives in (("tt", "typ"), ("ss", "high"), ("ff", "low"))
-           for temp in (-40, 27, 85)]
+SIZE_FAULTS = ("cg_width_halved", "boost_oversized")
 FIGURES = {"sp": "s11_max_db", "ac": "gain_db", "noise": "nf_db", "op": "idd_ua"}
 WORST = {"s11_max_db": max, "gain_db": min, "nf_db": max, "idd_ua": max}
 
@@ -27,45 +23,52 @@ def worst(points, name):
     return WORST[name](points, key=points.get)
 
 
-def patched_sizes(patch):
-    """The sizes file with a fault patch applied in a scratch copy."""
+def patched(arguments, fault):
+    """The sizes file with a fault patch applied in a scratch copy, read and checked."""
+    if not shutil.which("patch"):
+        raise project.StudyError("the faults study needs the patch command")
     with tempfile.TemporaryDirectory() as scratch:
-        (Path(scratch) / "design").mkdir()
-        shutil.copy(netlist.SIZES, Path(scratch) / "design")
-        subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / patch)], cwd=scratch, check=True)
-        return netlist.read_sizes(Path(scratch) / "design" / netlist.SIZES.name)
+        copy = Path(scratch) / "design" / "lna.sizes.toml"
+        copy.parent.mkdir()
+        shutil.copy(arguments.sizes, copy)
+        patch = project.ROOT / "tests" / "faults" / f"{fault}.patch"
+        result = subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=scratch, capture_output=True, text=True)
+        if result.returncode:
+            raise project.StudyError(f"{patch.name} does not apply to {arguments.sizes}: {result.stdout.strip()}")
+        return project.load(argparse.Namespace(sizes=copy, spec=arguments.spec))[0]
 
 
-def netlists():
-    """{fault: (cell text, bias text)}; coupling_cap_open takes XCCP out of the netlist, as the layout patch does."""
-    clean = netlist.read_sizes()
-    found = {"clean": clean}
-    for name in ("cg_width_halved", "boost_oversized"):
-        found[name] = patched_sizes(f"tests/faults/{name}.patch")
-    texts = {name: (netlist.render("lna.spice.j2", sizes), netlist.bias_params(sizes)) for name, sizes in found.items()}
-    cell, bias = texts["clean"]
-    texts["coupling_cap_open"] = (re.sub(r"(?m)^XCCP .*\n", "", cell), bias)
-    return texts
+def netlists(arguments):
+    """{fault: netlists}; coupling_cap_open takes XCCP out of the netlist, as the layout patch does."""
+    checked, corners, temps = project.load(arguments)
+    texts = {"clean": project.render(checked, arguments.sizes)}
+    for fault in SIZE_FAULTS:
+        texts[fault] = project.render(patched(arguments, fault), f"{arguments.sizes} with {fault}.patch")
+    cell, removed = re.subn(r"(?m)^XCCP .*\n", "", texts["clean"]["lna.spice"])
+    if removed != 1:
+        raise project.StudyError("the cell has no XCCP to open")
+    texts["coupling_cap_open"] = dict(texts["clean"], **{"lna.spice": cell})
+    return texts, corners, temps
 
 
-def run(case):
-    fault, texts, (process, passives, temp), bench = case
-    folder = RUNS / f"{fault}_{process}_{temp}_{bench}"
-    folder.mkdir(parents=True)
-    (folder / "lna.spice").write_text(texts[0])
-    (folder / "bias.spice").write_text(texts[1])
-    deck = spice.header(process, temp, 1.2, passives) + f".include {folder / 'lna.spice'}\n"
-    deck += spice.bench(ROOT / "benches" / f"{bench}.sp", {"bias.spice": folder / "bias.spice"})
-    return (fault, process, temp, bench), spice.run(deck, folder, [FIGURES[bench]])[FIGURES[bench]]
+def study(argv):
+    parser = argparse.ArgumentParser(description="every planted fault on the schematic at every corner")
+    project.add_arguments(parser, project.ROOT / "build" / "study" / "faults")
+    arguments = parser.parse_args(argv)
+    texts, corners, temps = netlists(arguments)
+    cases = [(fault, name, temp, bench) for fault in texts for name in corners for temp in temps for bench in FIGURES]
 
+    # Replace the earlier results only now that every input reads
+    shutil.rmtree(arguments.out, ignore_errors=True)
 
-def main():
-    shutil.rmtree(RUNS, ignore_errors=True)
-    texts = netlists()
-    cases = [(fault, text, corner, bench) for fault, text in texts.items() for corner in CORNERS for bench in FIGURES]
-    print(f"faults: {len(cases)} runs in {RUNS}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(pool.map(run, cases))
+    def run(case):
+        fault, name, temp, bench = case
+        folder = arguments.out / f"{fault}_{name}_{temp}_{bench}"
+        cells, includes = project.write(texts[fault], folder)
+        deck = spice.deck(project.BENCHES / f"{bench}.sp", corners[name], temp, cells, includes)
+        return spice.run(deck, folder, [FIGURES[bench]])[FIGURES[bench]]
+
+    results = project.run_all(run, cases, "faults")
 
     # Tabulate the worst of each figure and where it falls
     print("| fault | S11 worst (dB) | gain least (dB) | NF worst (dB) | current most (uA) |")
@@ -73,11 +76,11 @@ def main():
     for fault in texts:
         columns = []
         for bench, name in FIGURES.items():
-            points = {(process, temp): results[fault, process, temp, bench] for process, _, temp in CORNERS}
+            points = {(corner, temp): results[fault, corner, temp, bench] for corner in corners for temp in temps}
             where = worst(points, name)
-            columns.append(f"{points[where]:.2f} ({where[0]} {where[1]} C)")
+            columns.append(f"{points[where]:.2f} ({where[0]} {where[1]:g} C)")
         print(f"| {fault} | " + " | ".join(columns) + " |")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(project.main(study, sys.argv[1:]))

@@ -1,35 +1,29 @@
 """Noise contributors of the pair at one corner"""
 
+import argparse
 import re
-import subprocess
+import shutil
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from misgm import kit, netlist, spice
-
-ROOT = kit.ROOT
-KELVIN_290_50 = 4 * 1.380649e-23 * 290 * 50
+import project
+from misgm import spice
 
 
-def contributions(process, passives, temp):
-    """{instance: share of F - 1} from the output noise of each device at 0.9 GHz."""
-    folder = ROOT / "build" / "study" / "noise_rank" / f"{process}_{temp}"
-    folder.mkdir(parents=True, exist_ok=True)
-    sizes = netlist.read_sizes()
-    (folder / "lna.spice").write_text(netlist.render("lna.spice.j2", sizes))
-    (folder / "bias.spice").write_text(netlist.bias_params(sizes))
-    body = spice.bench(ROOT / "benches" / "noise.sp", {"bias.spice": folder / "bias.spice"})
+def contributions(arguments, checked, corner):
+    """NF and {instance: share of F - 1} from the output noise of each device at 0.9 GHz."""
+    texts = project.render(checked, arguments.sizes)
 
     # Ask for the per-device spectra and print them all
-    body = re.sub(r"(?m)^(noise .* 0\.9g 0\.9g)$", r"\1 1", body).replace("print nf_db", "print nf_db\nprint all")
-    deck = spice.header(process, temp, 1.2, passives) + f".include {folder / 'lna.spice'}\n" + body
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    (folder / "run.sp").write_text(deck)
-    output = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=spice.TIMEOUT, check=True).stdout
-    return shares_of(output, folder / "run.sp")
+    folder = arguments.out / f"{arguments.corner}_{arguments.temp:g}"
+    shutil.rmtree(folder, ignore_errors=True)
+    cells, includes = project.write(texts, folder)
+    deck = spice.deck(project.BENCHES / "noise.sp", corner, arguments.temp, cells, includes)
+    deck, found = re.subn(r"(?m)^(noise .* 0\.9g 0\.9g)$", r"\1 1", deck)
+    deck = deck.replace("print nf_db", "print nf_db\nprint all")
+    if found != 1 or "print all" not in deck:
+        raise project.StudyError("the noise bench no longer has the noise line and NF print this study extends")
+    spice.run(deck, folder)
+    return shares_of((folder / "run.log").read_text(), folder / "run.sp")
 
 
 def shares_of(output, source="ngspice output"):
@@ -53,10 +47,21 @@ def shares_of(output, source="ngspice output"):
     return values["nf_db"], shares
 
 
-def main(argv):
-    process, passives, temp = (argv + ["ss", "high", "85"])[:3] if argv else ("ss", "high", "85")
-    nf, shares = contributions(process, passives, float(temp))
-    print(f"noise_rank: NF {nf:.2f} dB at {process} {passives} passives {temp} C")
+def study(argv):
+    parser = argparse.ArgumentParser(description="rank the pair's noise contributors at one corner")
+    parser.add_argument("corner", help="a corner name of the specification, such as ss")
+    parser.add_argument("temp", type=float, help="a row temperature of the specification, in C")
+    project.add_arguments(parser, project.ROOT / "build" / "study" / "noise_rank")
+    arguments = parser.parse_args(argv)
+    checked, corners, temps = project.load(arguments)
+    try:
+        corner = project.pick(corners, temps, arguments.corner, arguments.temp)
+    except project.StudyError as error:
+        parser.error(str(error))
+    nf, shares = contributions(arguments, checked, corner)
+
+    # Tabulate the largest shares
+    print(f"noise_rank: NF {nf:.2f} dB at {arguments.corner} {arguments.temp:g} C")
     print("| device | share of F - 1 |")
     print("|---|---|")
     for instance, share in sorted(shares.items(), key=lambda item: -item[1])[:10]:
@@ -64,4 +69,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    sys.exit(project.main(study, sys.argv[1:]))

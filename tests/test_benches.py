@@ -5,11 +5,11 @@ import re
 from pathlib import Path
 
 import pytest
+from conftest import BENCHES
 
-from misgm import kit, spice
+from misgm import spice
 
 CASES = Path(__file__).parent / "cases"
-BENCHES = kit.ROOT / "benches"
 
 SOURCE_KELVIN = 290
 PORT_OHM = 50
@@ -96,11 +96,12 @@ def simulate(tmp_path_factory, rendered, typical):
     def run(bench, case, temp=27, change=None):
         key = (bench, case, temp, change)
         if key not in results:
-            text = spice.bench(BENCHES / f"{bench}.sp", {"bias.spice": rendered / "benches" / "bias.spice"})
+            ideal = {"name": "ideal elements", "vdd": typical["vdd"]}
+            deck = spice.deck(BENCHES / f"{bench}.sp", ideal, temp, [CASES / f"lna_{case}.spice"],
+                              {"dut.spice": rendered / "dut.spice"})
             if change:
-                assert change[0] in text, f"{bench}.sp no longer holds {change[0]!r}"
-                text = text.replace(change[0], change[1])
-            deck = spice.header(None, temp, typical["vdd"]) + (CASES / f"lna_{case}.spice").read_text() + text
+                assert change[0] in deck, f"{bench}.sp no longer holds {change[0]!r}"
+                deck = deck.replace(change[0], change[1])
             folder = tmp_path_factory.mktemp(f"{bench}_{case}")
             print(f"running {bench}.sp on lna_{case} at {temp} C in {folder}")
             results[key] = spice.run(deck, folder)

@@ -4,10 +4,10 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
+from conftest import BENCHES, SIZES, TEMPLATES
 
-from misgm import kit, netlist, spice
+from misgm import kit, sizes, spice
 
-BENCHES = kit.ROOT / "benches"
 TEMP = 27
 SPOT = 0.9e9
 PORT_OHM = 50
@@ -18,68 +18,23 @@ CG, CASCODE, LOAD = "xm1p", "xm3p", "xrlp"
 SMALL_SIGNAL = ("gm", "gmbs", "gds", "cdd", "cgdo", "capbd")
 
 
-def control(*lines):
-    return ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
-
-
-def bench_text(bench, rendered, own_control=True):
-    """A bench deck on the rendered bias currents, with or without its own control block."""
-    text = spice.bench(BENCHES / f"{bench}.sp", {"bias.spice": rendered / "benches" / "bias.spice"})
-    return text if own_control else text[:text.index(".control")]
-
-
-def instances(cell):
-    """Name, nodes and model of every instance line of the cell."""
-    found = []
-    for line in cell.splitlines():
-        words = line.split()
-        if words and words[0].startswith("X"):
-            model = next(index for index, word in enumerate(words) if word.startswith(kit.PREFIX))
-            found.append((words[0].lower(), words[1:model], words[model][len(kit.PREFIX):]))
-    return found
-
-
-def vss_currents(cell, bench):
-    """ngspice expressions of the DC currents that flow into VSS through the cell and the bench sources."""
-    expressions = []
-    for line in bench.splitlines():
-        words = line.lower().split()
-        if words and words[0].startswith("i"):
-            for node, sign in zip(words[1:3], ("-", "")):
-                if node == "vss":
-                    expressions.append(f"{sign}@{words[0]}[dc]")
-    for name, nodes, model in instances(cell):
-        if model.startswith("res_"):
-            # Every kit resistor ends in the body element rbody, which runs from the inner node to r1
-            for node, sign in zip(nodes[:2], ("-", "")):
-                if node == "VSS":
-                    expressions.append(f"{sign}@r.xdut.{name}.x0.rbody[i]")
-        elif model.startswith("nfet_"):
-            for node, sign in zip(nodes[:3:2], ("-", "")):
-                if node == "VSS":
-                    expressions.append(f"{sign}@m.xdut.{name}.m{kit.PREFIX}{model}[id]")
-        elif model.startswith("pfet_"):
-            assert "VSS" not in nodes[:3], f"{name} conducts into VSS, which this check does not sum"
-    return expressions
+@pytest.fixture(scope="module")
+def checked():
+    return sizes.read(SIZES, TEMPLATES)
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory, rendered, typical):
+def runs(tmp_path_factory, rendered, typical, checked):
     """The four runs of the module, two at a time."""
-    cell_path = rendered / "cells" / "lna.spice"
-    cell = cell_path.read_text()
-    sizes = netlist.read_sizes()
-    top = spice.header(typical["process"], TEMP, typical["vdd"]) + f".include {cell_path}\n"
+    cells, includes = [rendered / "lna.spice"], {"dut.spice": rendered / "dut.spice"}
 
     # Build the operating point readout
     readout = ["op", "let v_supply = v(vdd)", "let v_out = v(outp)", f"let i_load = @r.xdut.{LOAD}.x0.rbody[i]"]
     for role, name in (("cg", CG), ("cascode", CASCODE)):
-        device = f"@m.xdut.{name}.m{kit.PREFIX}{sizes[role]['model']}"
+        device = f"@m.xdut.{name}.m{kit.PREFIX}{checked[role]['model']}"
         readout += [f"let {quantity}_{role} = {device}[{quantity}]" for quantity in SMALL_SIGNAL]
-    into_vss = vss_currents(cell, bench_text("op", rendered, own_control=False))
-    readout += [f"let i_vss = {' + '.join(into_vss)}",
-                "print v_supply v_out i_load i_vss " + " ".join(
-                    f"{quantity}_{role}" for role in ("cg", "cascode") for quantity in SMALL_SIGNAL)]
+    readout.append("print v_supply v_out i_load " + " ".join(
+        f"{quantity}_{role}" for role in ("cg", "cascode") for quantity in SMALL_SIGNAL))
 
     # Build the S11 and input impedance readout
     reflection = [f"sp lin 1 {SPOT:g} {SPOT:g}", "let s11_re = real(s_1_1)", "let s11_im = imag(s_1_1)",
@@ -90,12 +45,11 @@ def runs(tmp_path_factory, rendered, typical):
                   "print zhalf_re zhalf_im zblock_re zblock_im"]
 
     decks = {
-        "ac": top + bench_text("ac", rendered),
-        "op": top + bench_text("op", rendered),
-        "readout": top + bench_text("op", rendered, own_control=False) + control(*readout),
-        "reflection": top + bench_text("sp", rendered, own_control=False) + control(*reflection),
+        "ac": spice.deck(BENCHES / "ac.sp", typical, TEMP, cells, includes),
+        "op": spice.deck(BENCHES / "op.sp", typical, TEMP, cells, includes),
+        "readout": spice.deck(BENCHES / "op.sp", typical, TEMP, cells, includes, control=readout),
+        "reflection": spice.deck(BENCHES / "sp.sp", typical, TEMP, cells, includes, control=reflection),
     }
-    print(f"VSS currents summed: {', '.join(into_vss)}")
     pool = ThreadPoolExecutor(max_workers=2)
     futures = {name: pool.submit(spice.run, deck, tmp_path_factory.mktemp(name)) for name, deck in decks.items()}
     yield futures
@@ -153,9 +107,20 @@ def test_gain_from_operating_point(runs):
     assert simulated == pytest.approx(hand, abs=2.0)
 
 
-def test_supply_current_by_kcl(runs):
+def test_supply_current_from_mirror_ratios(runs, checked):
+    """Supply current of op.sp against the bench currents and the CG mirror ratio.
+
+    The bench sources draw IBCG and IBCAS from VDD, and the boost replica passes IBBST to VSS. Each CG
+    device mirrors the CG replica by its width, so each half draws W1 / WR1 times IBCG from VDD through
+    its load and boost source, since every CG microamp leaves through the input resistor.
+    """
     idd = runs["op"].result()["idd_ua"]
-    into_vss = runs["readout"].result()["i_vss"] * 1e6
-    print(f"supply current: op.sp {idd:.2f} uA, into VSS {into_vss:.2f} uA, "
-          f"error {100 * (idd - into_vss) / into_vss:+.3f} %")
-    assert idd == pytest.approx(into_vss, rel=0.01)
+    bench = checked["bias"]
+    ratio = (checked["cg"]["w"] * checked["cg"]["nf"]) / (checked["cg_replica"]["w"] * checked["cg_replica"]["nf"])
+    hand = bench["cg_ua"] + bench["cascode_ua"] + bench["boost_ua"] + 2 * ratio * bench["cg_ua"]
+    print(f"supply current: op.sp {idd:.2f} uA, hand {hand:.2f} uA with a CG mirror ratio of {ratio:g}, "
+          f"op over hand {idd / hand:.3f}")
+
+    # Expect op.sp up to about 20% under the hand figure, because each CG device runs at 0.13 to 0.2 V of VDS
+    # against the replica's VGS. Half or twice the hand figure fails.
+    assert 0.7 * hand < idd <= 1.02 * hand

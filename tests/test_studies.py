@@ -1,42 +1,56 @@
-"""Study scripts: corner table, worst corner and noise shares"""
+"""Study scripts: corner table, worst corner, noise shares and safe inputs"""
 
 import importlib.util
 import math
 
 import pytest
+from conftest import ROOT, SIZES
 
-from misgm import kit, spice
+from misgm import spice
 
-CASES = kit.ROOT / "tests" / "cases" / "studies"
+CASES = ROOT / "tests" / "cases" / "studies"
+CORNERS = ["tt", "ss", "ff", "ss_lowrc", "ff_highrc"]
 
 
 def study(name):
-    specification = importlib.util.spec_from_file_location(name, kit.ROOT / "study" / f"{name}.py")
+    specification = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)
     return module
 
 
-corner_table, faults, noise_rank = study("corner_table"), study("faults"), study("noise_rank")
+corner_table, coupling, faults, noise_rank = (study(name) for name in ("corner_table", "coupling", "faults", "noise_rank"))
 
 
+# Corner table
 def test_corner_table_reads_the_layout_runs():
-    figures = corner_table.read(CASES / "values_layout.csv")
+    figures = corner_table.read(CASES / "values_layout.csv", CORNERS)
     print(f"corner table: {figures}")
     assert figures == {("s11", "tt", 27.0): -12.5, ("gain", "tt", 27.0): 17.25, ("s11", "ss", -40.0): -15.0}
 
 
-@pytest.mark.parametrize("case", ["values_schematic.csv", "values_garbled.csv"])
+@pytest.mark.parametrize("case", ["values_schematic.csv", "values_garbled.csv", "values_unknown_corner.csv",
+                                  "values_no_rows.csv"])
 def test_corner_table_refuses_other_lines(case):
     with pytest.raises(ValueError):
-        corner_table.read(CASES / case)
+        corner_table.read(CASES / case, CORNERS)
 
 
 def test_corner_table_refuses_a_missing_file():
     with pytest.raises(OSError):
-        corner_table.read(CASES / "values_missing.csv")
+        corner_table.read(CASES / "values_missing.csv", CORNERS)
 
 
+@pytest.mark.parametrize("order", [["ss_lowrc", "tt"], ["tt", "ss_lowrc"]])
+def test_corner_table_follows_the_specification(order):
+    figures = {("s11", corner, 27.0): -11.0 for corner in order}
+    lines = corner_table.table(figures, CORNERS).splitlines()
+    print("\n".join(lines))
+    assert [line.split("|")[1].strip() for line in lines[2:]] == ["tt", "ss_lowrc"]
+    assert "not run" in lines[2]
+
+
+# Worst corner
 @pytest.mark.parametrize("name, points, expected", [
     ("s11_max_db", {"ff": -10.5, "ss": -12.0}, "ff"),
     ("s11_max_db", {"ss": -12.0, "ff": -10.5}, "ff"),
@@ -56,6 +70,7 @@ def test_worst_corner_of_nothing_fails():
         faults.worst({}, "gain_db")
 
 
+# Noise shares
 def spectra(parts, nf_db=10 * math.log10(2), total=1e-16):
     lines = [f"nf_db = {nf_db}", f"onoise_spectrum = {math.sqrt(total)}"]
     lines += [f"{name} = {math.sqrt(power)}" for name, power in parts]
@@ -82,3 +97,58 @@ def test_noise_shares_that_miss_a_device_fail():
 def test_noise_shares_without_a_figure_fail():
     with pytest.raises(spice.SpiceError):
         noise_rank.shares_of(spectra([(CG, 1e-16)]).replace("nf_db", "nf_garbled"))
+
+
+# Arguments and inputs
+@pytest.mark.parametrize("arguments", [["xx"], ["tt", "hot"], ["tt", "50"], ["ss", "high", "85"], ["nokit", "27"]])
+def test_noise_rank_usage(tmp_path, capsys, arguments):
+    with pytest.raises(SystemExit) as exit_status:
+        noise_rank.study(arguments + ["--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert exit_status.value.code == 2
+    assert error.startswith("usage: ")
+    assert not any(tmp_path.iterdir())
+
+
+def earlier_results(tmp_path):
+    out = tmp_path / "results"
+    out.mkdir()
+    (out / "earlier.txt").write_text("an earlier result\n")
+    return out
+
+
+@pytest.mark.parametrize("name", ["coupling", "faults"])
+@pytest.mark.parametrize("edit", [("[cg]\n", "[cg]\nm = 2\n"), ("w = 3.0", "w = [")])
+def test_bad_sizes_keep_earlier_results(tmp_path, capsys, name, edit):
+    module = {"coupling": coupling, "faults": faults}[name]
+    bad = tmp_path / "bad.sizes.toml"
+    bad.write_text(SIZES.read_text().replace(*edit, 1))
+    out = earlier_results(tmp_path)
+    assert module.project.main(module.study, ["--sizes", str(bad), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "Traceback" not in error and len(error.strip().splitlines()) == 1
+    assert (out / "earlier.txt").exists()
+
+
+def test_bad_specification_keeps_earlier_results(tmp_path, capsys):
+    out = earlier_results(tmp_path)
+    assert coupling.project.main(coupling.study, ["--spec", str(CASES / "values_layout.csv"), "--out", str(out)]) == 1
+    print(capsys.readouterr().err)
+    assert (out / "earlier.txt").exists()
+
+
+def test_faults_need_patch(tmp_path, capsys, monkeypatch):
+    out = earlier_results(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert faults.project.main(faults.study, ["--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "needs the patch command" in error
+    assert (out / "earlier.txt").exists()
+
+
+def test_corner_table_missing_values(tmp_path, capsys):
+    assert corner_table.project.main(corner_table.study, [str(tmp_path / "values.csv")]) == 1
+    assert "values.csv" in capsys.readouterr().err
