@@ -9,9 +9,9 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45
 | command | what it does |
 |---|---|
 | `make` | renders the netlists from the sizes file, draws the layout into `build/gds/` and runs the sign-off |
-| `make test` | runs the pytest suite |
+| `make test` | runs the pytest suite, naming each test as it runs |
 
-Both commands install the `misgm` package and its test tools with pip the first time they run in a clone. `make study` repeats the design studies that docs/lna-core.md quotes.
+Both commands install the `misgm` package and its test tools with pip the first time they run in a clone. `make study` repeats the design studies that docs/lna-core.md quotes. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
 
 ## Sign-off
 
@@ -19,18 +19,32 @@ The project is signed off by `signoff`, a command that must be on your PATH (`si
 
 `signoff/lna.limits.toml` is an exact copy of the locked specification. Never edit it. Copy it again with `rsync -rl --exclude pending ../shared/lock/ .` when the locked file changes.
 
+To simulate one bench on the schematic while you design, run for example `signoff sim signoff/lna.toml noise --corner ss --schematic`. It prints every figure and whether each row is met, and it exits non-zero while a row it runs is missed, as the NF row is today.
+
 ## Flow
+
+misgm is the tool and `lna` is a design that it sizes, so misgm holds no path of the design's files. The Makefile names them and passes them to the `misgm` command.
 
 | path | contents |
 |---|---|
-| `design/lna.sizes.toml` | every device size of the pair, the only place a size is written |
-| `templates/lna.spice.j2` | the schematic template that `python3 -m misgm.netlist` renders into `cells/lna.spice` |
-| `layout/lna.tcl` | the Magic layout script, which reads the sizes file and writes `build/gds/lna.gds` |
+| `design/lna.sizes.toml` | every device size of the pair and the bench bias currents, the only place a size is written |
+| `templates/lna.spice.j2`, `templates/dut.spice.j2` | the schematic and the benches' shared supply, bias and block lines, which `misgm netlist` renders into `cells/lna.spice` and `benches/dut.spice` |
+| `layout/draw.tcl` | the Magic drawing library: kit devices, wires, vias, shared guard rings, pads and placement |
+| `layout/lna.tcl` | the pair's placement script |
+| `layout/build.tcl` | runs one placement script in Magic and writes `build/gds/CELL.gds` |
 | `benches/` | ngspice testbenches that signoff runs (`sp`, `ac`, `noise`, `op`) |
 | `study/` | design studies that are never signed off |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, deliberate test bugs in `tests/faults/` |
 | `docs/` | the design notes and the design review table |
 
-You change a size by editing `design/lna.sizes.toml` and running `make`. The netlist and the layout both follow.
+misgm is the only reader of the sizes file. It refuses a section or key that the templates do not use, a device the kit cannot build, and a size out of the kit's range, and names what it refused. `make layout` runs `misgm view`, which writes the checked sizes as Tcl to `build/layout/sizes.tcl`, and the placement scripts read only that file.
 
-To simulate one bench on the schematic while you design, run for example `signoff sim signoff/lna.toml noise --corner ss --schematic`.
+| command | what it does |
+|---|---|
+| `make netlists` | `misgm netlist design/lna.sizes.toml --render TEMPLATE NETLIST ...` |
+| `make layout` | `misgm view`, then Magic on `layout/build.tcl` for each cell |
+| `make study` | the coupling, noise-ranking and faults studies |
+
+A layout build removes its old GDS first. It fails, leaving no GDS and no scratch folder, when the sizes file is refused, when any Tcl command of the script fails, or when Magic writes no GDS. You can draw from another sizes file into another folder with `make layout SIZES=path BUILD=folder`.
+
+You change a size by editing `design/lna.sizes.toml` and running `make`. The netlist and the layout both follow.

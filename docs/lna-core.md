@@ -2,7 +2,7 @@
 
 The block `lna` is a pseudo-differential common-gate LNA. Each half has a common-gate device (M1) with its source on the input pin, a cascode (M3) with its drain on the output pin, a boost PMOS (M5) that sources a small fixed share of the CG current into the CG/cascode node X, and a poly load resistor. Capacitive cross-coupling (CCC) drives each CG gate from the opposite input, and a second capacitor (CC) couples each cascode gate to the opposite input, which gives the noise cancelling. A poly resistor from each input to VSS carries the CG current. Diode-connected replicas of the CG, cascode and boost devices are the mirror masters for the gate voltages. Until the bias block exists, the benches feed the replicas from current sources through the ports IBCG, IBCAS and IBBST.
 
-All sizes are in `design/lna.sizes.toml`. `python3 -m misgm.netlist` renders `cells/lna.spice` from it, and `layout/lna.tcl` reads the same file.
+All sizes are in `design/lna.sizes.toml`. `make netlists` renders `cells/lna.spice` from it with `misgm netlist`, and `make layout` draws from the same sizes after `misgm view` has checked them.
 
 ## Ports
 
@@ -81,7 +81,7 @@ The coupling is the noise cancelling of the pair. Opening it costs 1.3 to 1.5 dB
 
 ## Figures after extraction
 
-This table comes from `signoff run signoff/lna.toml` on the extracted layout (`python3 study/corner_table.py` formats `build/signoff/lna/spec/values.csv`). The bias currents come from ideal bench sources, so the current column holds the pair and its replicas but not the bias block.
+This table comes from `signoff run signoff/lna.toml` on the layout extracted with capacitance only, at the five corners of the specification (`python3 study/corner_table.py` formats `build/signoff/lna/spec/values.csv`). The bias currents come from ideal bench sources, so the current column holds the pair and its replicas but not the bias block. The crossings `ss_lowrc` and `ff_highrc` fail no row that the other corners meet.
 
 | corner | temp (C) | S11 worst (dB) | gain (dB) | flatness (dB) | NF (dB) | current (uA) |
 |---|---|---|---|---|---|---|
@@ -94,6 +94,12 @@ This table comes from `signoff run signoff/lna.toml` on the extracted layout (`p
 | ff | -40 | -14.21 | 17.01 | 0.99 | 4.71 | 510.41 |
 | ff | 27 | -12.17 | 15.67 | 1.06 | 6.12 | 541.46 |
 | ff | 85 | -10.82 | 14.68 | 1.14 | 7.22 | 565.75 |
+| ss_lowrc | -40 | -15.46 | 17.65 | 1.04 | 4.50 | 542.32 |
+| ss_lowrc | 27 | -12.95 | 16.13 | 1.11 | 5.92 | 558.21 |
+| ss_lowrc | 85 | -11.26 | 14.96 | 1.18 | 7.05 | 570.60 |
+| ff_highrc | -40 | -14.75 | 19.70 | 1.48 | 4.04 | 560.61 |
+| ff_highrc | 27 | -12.53 | 18.26 | 1.58 | 5.38 | 585.67 |
+| ff_highrc | 85 | -11.04 | 17.21 | 1.67 | 6.45 | 606.05 |
 
 | row | limit | worst after extraction | margin |
 |---|---|---|---|
@@ -101,13 +107,14 @@ This table comes from `signoff run signoff/lna.toml` on the extracted layout (`p
 | gain | at least 14 dB | 14.68 dB at ff 85 C | 0.68 dB |
 | flatness | at most 2 dB | 1.76 dB at ss 85 C | 0.24 dB |
 | nf | at most 5 dB | 7.22 dB at ff 85 C | open, 2.22 dB over |
-| current | at most 800 uA | 601.96 uA at ss 85 C | 198 uA, bias block not included |
+| current | at most 800 uA | 606.05 uA at ff_highrc 85 C | 194 uA, bias block not included |
+| current_mismatch | at most 800 uA in 40 samples | 624.07 uA at ss_lowrc 85 C (sample 5) | 176 uA, bias block not included |
 
 The layout is 8,961 um2 (134 x 67 um) and carries 576 fF of extracted wiring capacitance. Most of it sits on the RFIN nets. Magic adds 87 fF across each CCC and 43 fF across each CC (about 4% of each capacitor), 35 fF from each RFIN to the substrate and 21 fF from each RFIN to its X node (`build/signoff/lna/netlists/lna.spice`).
 
 ## Noise
 
-NF is the open row. Run `python3 study/noise_rank.py ss high 85` to rank the contributors on the schematic. It sums each device's output noise at 0.9 GHz from the `noise` bench and reports its share of F - 1.
+NF is the open row. Run `python3 study/noise_rank.py ss 85` to rank the contributors on the schematic. It sums each device's output noise at 0.9 GHz from the `noise` bench and reports its share of F - 1.
 
 | device | share of F - 1 at ss 85 C, high passives | share of F - 1 at tt 85 C |
 |---|---|---|
@@ -122,32 +129,32 @@ The CG channel noise is about 62% of F - 1. It is cancelled only in part, becaus
 
 ## Faults
 
-Run `python3 study/faults.py` to simulate each planted fault on the schematic at every corner (144 runs). `coupling_cap_open` is a layout-only patch, so on the schematic it is represented by the netlist without XCCP.
+Run `python3 study/faults.py` to simulate each planted fault on the schematic at every corner and temperature of the specification (240 runs). `coupling_cap_open` is a layout-only patch, so on the schematic it is represented by the netlist without XCCP.
 
 | fault | S11 worst (dB) | gain least (dB) | NF worst (dB) | current most (uA) |
 |---|---|---|---|---|
 | clean | -10.70 (ff 85 C) | 14.49 (ff 85 C) | 7.26 (ff 85 C) | 611.49 (ss 85 C) |
 | cg_width_halved | -8.64 (ff 85 C) | 12.26 (ff 85 C) | 8.34 (ff 85 C) | 493.69 (ss -40 C) |
 | boost_oversized | -7.49 (ff 85 C) | -0.84 (ff 85 C) | 17.07 (ff 85 C) | 630.17 (ss 85 C) |
-| coupling_cap_open | -9.19 (ff 85 C) | 12.82 (ff 85 C) | 8.08 (ff 85 C) | 611.49 (ss 85 C) |
+| coupling_cap_open | -9.12 (ff_highrc 85 C) | 12.82 (ff 85 C) | 8.08 (ff 85 C) | 611.49 (ss 85 C) |
 
 In sign-off, on the extracted layout:
 
 | fault | entry | must fail | outcome |
 |---|---|---|---|
-| cg_width_halved | cg_width_halved | spec:s11 | caught, -9.01 dB at ss 85 C |
-| boost_oversized | boost_oversized | spec:current | a listed miss: 629.4 uA at most (limit 800 uA) |
+| cg_width_halved | cg_width_halved | spec:s11 | caught, -8.82 dB at ss_lowrc 85 C |
+| boost_oversized | boost_oversized | spec:current | a listed miss: 644.67 uA at most, at ff_highrc 85 C (limit 800 uA) |
 | boost_oversized | boost_oversized_gain | spec:gain | caught, -0.10 dB at ff 85 C |
 | coupling_cap_open | coupling_cap_open | spec:nf | a listed miss: the NF row fails without the fault |
 | coupling_cap_open | coupling_cap_open_gain | spec:gain | caught, 13.26 dB at ff 85 C |
 | coupling_cap_open | coupling_cap_open_lvs | lvs | caught, one MIM missing on RFINN |
 
-The worst-corner S11 margin of the clean extracted pair is 0.82 dB (-10.82 dB at ff 85 C). `cg_width_halved` halves the CG width and with it the mirror ratio, so it moves the worst S11 by 2.06 dB on the schematic (-10.70 to -8.64 dB at ff 85 C) and by 1.81 dB to -9.01 dB after extraction.
+The worst-corner S11 margin of the clean extracted pair is 0.82 dB (-10.82 dB at ff 85 C). `cg_width_halved` halves the CG width and with it the mirror ratio, so it moves the worst S11 by 2.06 dB on the schematic (-10.70 to -8.64 dB at ff 85 C) and by 2.00 dB to -8.82 dB (at ss_lowrc 85 C) after extraction.
 
 `boost_oversized` is not caught by the current row, for the KCL reason of the design review. Every CG microamp flows through the input resistor, which sets the total, so eight times the boost width only moves current from the cascode into the boost sources. The cascode starves and the gain collapses, which the gain entry catches.
 
 ## Layout
 
-`layout/lna.tcl` draws the pair with the kit's device generators and writes `build/gds/lna.gds` (`make layout`). It reads every size from `design/lna.sizes.toml`, and the environment variables `LNA_SIZES` and `LNA_GDS` override the two paths. The pair is symmetric about a vertical axis, half P on the left and half N mirrored on the right, with the replicas on the axis. Each half's CCC and CC capacitors are stacked beside the transistor column, with their bottom plates (the opposite RFIN) facing the axis on a met4 bus. RIN, M1, M3 and RL are stacked in one column with shared guard rings. VSS is the only net that taps the substrate.
+`layout/lna.tcl` places the pair with the procedures of the drawing library `layout/draw.tcl`, which draws each device with the kit's generators. `make layout` runs it in Magic through `layout/build.tcl` and writes `build/gds/lna.gds`. The script reads every size from `build/layout/sizes.tcl`, the checked view of `design/lna.sizes.toml` that `misgm view` writes. The pair is symmetric about a vertical axis, half P on the left and half N mirrored on the right, with the replicas on the axis. Each half's CCC and CC capacitors are stacked beside the transistor column, with their bottom plates (the opposite RFIN) facing the axis on a met4 bus. RIN, M1, M3 and RL are stacked in one column with shared guard rings. VSS is the only net that taps the substrate.
 
 A resistor longer than 20 um is drawn as an odd number of equal pieces in series, so RR3 (34 um) is three pieces of 11.33 um. Sign-off merges the pieces for LVS, but each piece brings its own contact heads, so the extracted RR3 is about 4% higher than the schematic's.
