@@ -25,8 +25,9 @@ netlists: $(INSTALLED)
 	$(MISGM) netlist $(SIZES) --render templates/lna.spice.j2 cells/lna.spice \
 		--render templates/dut.spice.j2 benches/dut.spice
 
-# Write the checked sizes for the layout scripts
+# Write the checked sizes for the layout scripts, after removing every old GDS
 view: $(INSTALLED)
+	rm -f $(CELLS:%=$(BUILD)/gds/%.gds)
 	$(MISGM) view $(SIZES) $(BUILD)/layout/sizes.tcl --templates $(TEMPLATES)
 
 # Draw each cell; a failed script leaves no GDS behind

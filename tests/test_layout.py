@@ -39,6 +39,7 @@ def test_refused_sizes_fail_before_drawing(tmp_path):
     assert result.returncode != 0
     assert "[cg] has unknown key m" in result.stderr
     assert not (tmp_path / "build" / "layout" / "sizes.tcl").exists()
+    assert not stale.exists()
 
 
 @pytest.mark.parametrize("variable", ["LAYOUT_SIZES", "LAYOUT_CELL"])
