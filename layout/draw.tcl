@@ -47,12 +47,15 @@ proc midpoint {r} {
     return [list [expr {($u0 + $u1) / 2}] [expr {($y0 + $y1) / 2}]]
 }
 
+# Set the box from two corners
+proc paint_box {x0 y0 x1 y1} {
+    box values [smaller $x0 $x1] [smaller $y0 $y1] [larger $x0 $x1] [larger $y0 $y1]
+}
+
 # Paint a rectangle at (u, y)
 proc paint_rect {layer u0 y0 u1 y1} {
     global side
-    set x0 [expr {$side * $u0}]
-    set x1 [expr {$side * $u1}]
-    box values [smaller $x0 $x1] [smaller $y0 $y1] [larger $x0 $x1] [larger $y0 $y1]
+    paint_box [expr {$side * $u0}] $y0 [expr {$side * $u1}] $y1
     paint $layer
 }
 
@@ -66,14 +69,24 @@ proc paint_wire {layer width u0 y0 u1 y1} {
     }
 }
 
-# Draw one via
-# Each box is the kit's minimum via size, and the kit's via procedures add the metal enclosures.
-proc via {level u y} {
+# Draw a via field
+# The kit's via procedure fills the box with cuts and adds the metal enclosures. It only warns on a box
+# under its minimum size, so the size is checked here.
+proc via_area {level u0 y0 u1 y1} {
     global side
-    set half [lindex {0 26 28 32} $level]
-    set x [expr {$side * $u}]
-    box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set least [lindex {0 52 56 64} $level]
+    if {abs($u1 - $u0) < $least || abs($y1 - $y0) < $least} {
+        error "a via$level field must be at least [expr {$least / 200.0}] um a side"
+    }
+    paint_box [expr {$side * $u0}] $y0 [expr {$side * $u1}] $y1
     sky130::via${level}_draw
+}
+
+# Draw one via
+# Each box is the kit's minimum via size.
+proc via {level u y} {
+    set half [lindex {0 26 28 32} $level]
+    via_area $level [expr {$u - $half}] [expr {$y - $half}] [expr {$u + $half}] [expr {$y + $half}]
 }
 
 # Stack vias between metals
@@ -179,6 +192,7 @@ proc mos {section args} {
         error "\[$section\] fingers under 0.86 um leave no room for two met2 rows"
     }
     dict set f kind mos
+    dict set f section $section
     dict set f stripes $stripes
     dict set f top_bar [bbox_of $top]
     dict set f bottom_bar [bbox_of $bottom]
@@ -354,6 +368,7 @@ proc wire_mos {name top_parity} {
         set u1 [expr {[lindex $us end] + 30}]
         paint_rect met2 $u0 [expr {$y - 36}] $u1 [expr {$y + 36}]
         dict set f bus.$row [list $u0 $u1 $y]
+        dict set f parity.$row $parity
     }
 
     # Draw gate bars and columns
@@ -372,6 +387,35 @@ proc wire_mos {name top_parity} {
     foreach column $columns {
         paint_rect met1 {*}$column
     }
+}
+
+# Widen a bus into a plate
+# The plate reaches from its row to 0.5 um short of the device's middle, and at least 0.48 um tall so that
+# via fields fit. Each stripe under it takes a column of via1 cuts, and the plate is kept on the handle as
+# plate.ROW.
+proc bus_plate {name row} {
+    upvar $name f
+    lassign [dict get $f bus.$row] u0 u1 y
+    set other [lindex [dict get $f bus.[expr {$row eq "bottom" ? "top" : "bottom"}]] 2]
+    set ym [gate_y $f]
+    if {$row eq "bottom"} {
+        set y0 [expr {$y - 36}]
+        set y1 [larger [expr {$ym - 100}] [expr {$y0 + 96}]]
+        set gap [expr {$other - 36 - $y1}]
+    } else {
+        set y1 [expr {$y + 36}]
+        set y0 [smaller [expr {$ym + 100}] [expr {$y1 - 96}]]
+        set gap [expr {$y0 - $other - 36}]
+    }
+    if {$gap < 28} {
+        error "\[[dict get $f section]\] fingers are too short for a $row plate"
+    }
+    paint_rect met2 $u0 $y0 $u1 $y1
+    foreach u [stripes_u $f [dict get $f parity.$row]] {
+        via_area 1 [expr {$u - 26}] [expr {$y0 + 10}] [expr {$u + 26}] [expr {$y1 - 10}]
+    }
+    dict set f plate.$row [list $u0 $y0 $u1 $y1]
+    return [list $u0 $y0 $u1 $y1]
 }
 
 # Extend a bus to u
@@ -439,6 +483,18 @@ proc pad_to_bus {pad name row} {
     bus_reach f $row $u1
 }
 
+# Join a pad to a plate
+# A via1 field covers the pad, and met2 with a via2 field runs from it to the plate's edge, under met3
+# that the caller draws.
+proc pad_to_plate {pad plate} {
+    lassign $pad u0 y0 u1 y1
+    lassign $plate - plate_y0 - plate_y1
+    via_area 1 [expr {$u0 + 10}] $y0 [expr {$u1 - 10}] $y1
+    set yb [expr {$y1 < $plate_y0 ? $plate_y0 : $plate_y1}]
+    paint_rect met2 $u0 $y0 $u1 $yb
+    via_area 2 [expr {$u0 + 10}] [expr {$y0 + 10}] [expr {$u1 - 10}] [expr {$yb - 10}]
+}
+
 # Join a gate to its bias resistor
 # Returns the resistor's bias end.
 proc gate_to_resistor {m f} {
@@ -453,8 +509,15 @@ proc gate_to_resistor {m f} {
 }
 
 # Route a gate to a plate
-proc gate_to_plate {u y f trunk} {
-    stack $u $y 1 4
+# Via fields climb the transistor's inner gate column from met1 to met4 over its whole height, so that the
+# gate is not fed through one cut a level; a met4 route then runs to the trunk and along it to the plate.
+proc gate_to_plate {m f trunk} {
+    lassign [gate_column $m in] - y0 - y1
+    set u [gate_u $m in]
+    set y [gate_y $m]
+    foreach level {1 2 3} half {26 28 32} {
+        via_area $level [expr {$u - $half}] [expr {$y0 + 40}] [expr {$u + $half}] [expr {$y1 - 40}]
+    }
     lassign [cell_rect $f [dict get $f plate]] p0 p1 p2 p3
     set yp [larger [expr {$p1 + 100}] [smaller $y [expr {$p3 - 100}]]]
     paint_wire met4 160 $u $y $trunk $y

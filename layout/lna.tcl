@@ -45,7 +45,7 @@ proc source_row_to_vdd {name} {
 # Sign 1 draws half N (x > 0), sign -1 half P (x < 0).
 proc draw_half {sign} {
     global side m1 m3 m5 rl rin rbc rbg ccc track_gcg bus_u y_vdd y_ibcas y_ibcg y_ibbst \
-        y_cross_p y_cross_n labels
+        y_cross_p y_cross_n cross_width labels
     set side $sign
     set half [expr {$sign > 0 ? "N" : "P"}]
     foreach name {rin m1 m3 rl m5 rbc rbg ccc} {
@@ -73,9 +73,12 @@ proc draw_half {sign} {
     via 2 $u_x $y5
     paint_wire met3 80 $u_x $yb $u_x $y5
 
+    # Make M1's source row a plate
+    set source [bus_plate m1 bottom]
+
     # Wire RIN from RFIN to VSS
     lassign [wire_res $rin] rfin_pad vss_pad
-    pad_to_bus $rfin_pad m1 bottom
+    pad_to_plate $rfin_pad $source
     pad_to_vss $vss_pad $rin
 
     # Wire RL from VDD to RFOUT
@@ -95,25 +98,26 @@ proc draw_half {sign} {
     paint_wire met3 80 $ug $yg $ug $y_ibbst
     via 2 $ug $y_ibbst
 
-    # Drop RFIN to its crossing
-    set ud [lindex [stripes_u $m1 0] 0]
+    # Spread RFIN over a met3 plate
+    # The plate runs from the crossing over RIN to M1's source plate, which it meets through a via2 field,
+    # so that both input paths are short and wide. The port sits at the plate's foot.
+    lassign $source s0 s1 s2 s3
     set yc [expr {$sign < 0 ? $y_cross_p : $y_cross_n}]
-    set ys [lindex [dict get $m1 bus.bottom] 2]
-    via 2 $ud $ys
-    paint_wire met3 80 $ud $ys $ud $yc
-    via 2 $ud $yc
-    paint_wire met2 100 $ud $yc [expr {-$bus_u}] $yc
-    lappend labels RFIN$half met2 [expr {$sign * ($ud - 300)}] $yc
+    paint_rect met3 $s0 [expr {$yc - $cross_width / 2}] $s2 $s3
+    via_area 2 [expr {$s0 + 10}] [expr {$s1 + 10}] [expr {$s2 - 10}] [expr {$s3 - 10}]
+    paint_wire met3 $cross_width $s0 $yc [expr {-$bus_u}] $yc
+    lappend labels RFIN$half met3 [expr {$sign * ($s0 + $s2) / 2}] $yc
 
     # Drop the CCC bottom-plate bus
-    # This bus carries the other half's RFIN, so it lands on the other crossing.
+    # This bus carries the other half's RFIN, so it lands on the other crossing through a via3 field.
     set y_other [expr {$sign < 0 ? $y_cross_n : $y_cross_p}]
     set strip [cell_rect $ccc [dict get $ccc strip]]
-    paint_rect met4 [lindex $strip 0] $y_other [lindex $strip 2] [lindex $strip 3]
-    stack $bus_u $y_other 2 4
+    lassign $strip t0 - t2 t3
+    paint_rect met4 $t0 [expr {$y_other - $cross_width / 2}] $t2 $t3
+    via_area 3 $t0 [expr {$y_other - $cross_width / 2 + 10}] $t2 [expr {$y_other + $cross_width / 2 - 10}]
 
     # Route GCG to CCC and RBG
-    gate_to_plate [gate_u $m1 in] [gate_y $m1] $ccc $track_gcg
+    gate_to_plate $m1 $ccc $track_gcg
     set gcg_bias [gate_to_resistor $m1 $rbg]
 
     # Route GCAS to RBC
@@ -140,7 +144,7 @@ proc draw_cc {sign} {
     global side m3 ccc cc track_gcas
     set side $sign
     place $cc
-    gate_to_plate [gate_u $m3 in] [gate_y $m3] $cc $track_gcas
+    gate_to_plate $m3 $cc $track_gcas
     set ccc_strip [cell_rect $ccc [dict get $ccc strip]]
     set cc_strip [cell_rect $cc [dict get $cc strip]]
     paint_rect met4 [lindex $ccc_strip 0] [lindex $ccc_strip 3] [lindex $ccc_strip 2] [lindex $cc_strip 3]
@@ -177,6 +181,7 @@ set gap [um 1.0]
 set y_base 0
 set y_cross_p [um -1.6]
 set y_cross_n [um -2.6]
+set cross_width [um 0.6]
 set y_vss [um -4.0]
 
 # Stack the replicas on the axis

@@ -1,0 +1,205 @@
+"""Input-path resistance of an extracted netlist.
+
+Reads a netlist that Magic extracted with wire resistance and measures, for each RF input port, the series
+resistance from the port to the common-gate sources and to the input resistor:
+
+| figure | how it is found |
+|---|---|
+| to the CG sources | the port is grounded and 1 A is drawn out of the source terminals of the NMOS devices on the port's net, in equal shares; the figure is the power in the net's resistors over 1 A squared |
+| to RIN | the two-point resistance from the port to the poly resistor's terminal on the net |
+
+The check fails when the path to the CG sources of any port is over the limit (2 ohm a half, the plan's budget
+for the input series resistance). The path to RIN is printed with the same limit but does not fail the check:
+it is in series with the input resistor's few hundred ohms, not with the source, and its open row is
+misgm:layout:input_path_rin in signoff/pending.
+
+Run: python checks/input_path.py NETLIST [--ports RFINP RFINN] [--limit 2.0]
+Exit 1 when a path to the CG sources is over the limit, 2 when the netlist cannot be read or measured.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LIMIT_OHM = 2.0
+PORTS = ("RFINP", "RFINN")
+
+
+class PathError(Exception):
+    """The netlist cannot be read or measured."""
+
+
+# Read the netlist
+def read_netlist(path):
+    """Return (resistors, devices) of the first subcircuit; resistors are (a, b, ohm), devices (name, pins, model)."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"{path}: no such netlist")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    resistors, devices, ports, inside = [], [], None, False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if ports is not None:
+                break
+            ports, inside = words[2:], True
+            continue
+        if head == ".ends":
+            break
+        if not inside:
+            continue
+        if head.startswith("r"):
+            if len(words) < 4:
+                raise PathError(f"{path}:{number}: a resistor needs two nodes and a value: {line.strip()}")
+            try:
+                ohm = float(words[3])
+            except ValueError:
+                raise PathError(f"{path}:{number}: unreadable resistance {words[3]!r}") from None
+            if not ohm > 0:
+                raise PathError(f"{path}:{number}: resistance must be positive: {line.strip()}")
+            resistors.append((words[1], words[2], ohm))
+        elif head.startswith("x"):
+            params = [i for i, w in enumerate(words) if "=" in w]
+            end = params[0] if params else len(words)
+            if end < 3:
+                raise PathError(f"{path}:{number}: an instance needs pins and a model: {line.strip()}")
+            devices.append((words[0], words[1:end - 1], words[end - 1]))
+        elif head.startswith("c"):
+            continue
+        else:
+            raise PathError(f"{path}:{number}: unknown line: {line.strip()}")
+    if ports is None:
+        raise PathError(f"{path}: no .subckt")
+    return ports, resistors, devices
+
+
+# Find a port's net
+def net_of(port, resistors):
+    """Return the nodes that resistors join to the port."""
+    links = {}
+    for a, b, _ in resistors:
+        links.setdefault(a, set()).add(b)
+        links.setdefault(b, set()).add(a)
+    net, todo = {port}, [port]
+    while todo:
+        for other in links.get(todo.pop(), ()):
+            if other not in net:
+                net.add(other)
+                todo.append(other)
+    return net
+
+
+# Find the terminals on a net
+def terminals(net, devices):
+    """Return (CG source terminals, input resistor terminals) on the net."""
+    sources, resistor_ends = [], []
+    for name, pins, model in devices:
+        if "nfet" in model and len(pins) == 4:
+            if pins[0] in net and pins[2] in net:
+                raise PathError(f"{name} has both drain and source on the input net")
+            sources += [p for p in (pins[0], pins[2]) if p in net]
+        elif "res_" in model and len(pins) == 3:
+            resistor_ends += [p for p in pins[:2] if p in net]
+    return sources, resistor_ends
+
+
+# Solve the resistor network
+def path_resistance(port, sinks, resistors):
+    """Return the power over 1 A squared when 1 A leaves the sinks in equal shares and the port is grounded."""
+    if not sinks:
+        raise PathError(f"{port}: no terminal to measure to")
+    net = net_of(port, resistors)
+    nodes = sorted(net)
+    index = {n: i for i, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohm in resistors:
+        if a not in net:
+            continue
+        i, j = index[a], index[b]
+        g[i, i] += 1 / ohm
+        g[j, j] += 1 / ohm
+        g[i, j] -= 1 / ohm
+        g[j, i] -= 1 / ohm
+    current = np.zeros(len(nodes))
+    for s in sinks:
+        if s not in net:
+            raise PathError(f"{port}: terminal {s} is not joined to the port by resistors")
+        current[index[s]] += 1.0 / len(sinks)
+    keep = [i for i in range(len(nodes)) if i != index[port]]
+    try:
+        volts = np.linalg.solve(g[np.ix_(keep, keep)], current[keep])
+    except np.linalg.LinAlgError:
+        raise PathError(f"{port}: the resistor network cannot be solved") from None
+    return float(volts @ current[keep])
+
+
+# Measure one port
+def measure(port, resistors, devices):
+    """Return the figures of one port as a dict."""
+    net = net_of(port, resistors)
+    if len(net) == 1:
+        raise PathError(f"{port}: no resistor touches the port; was the netlist extracted with resistance?")
+    sources, resistor_ends = terminals(net, devices)
+    if not sources:
+        raise PathError(f"{port}: no NMOS source on the port's net")
+    if len(resistor_ends) != 1:
+        raise PathError(f"{port}: {len(resistor_ends)} resistor terminals on the port's net, expected 1")
+    return {
+        "cg": path_resistance(port, sources, resistors),
+        "rin": path_resistance(port, resistor_ends, resistors),
+        "sources": len(sources),
+    }
+
+
+# Judge the figures
+def misses(figures, limit, key):
+    """Return one line for each port whose figure under key is over the limit."""
+    return [f"{port}: {f[key]:.3f} ohm (limit {limit} ohm)" for port, f in figures.items() if f[key] > limit]
+
+
+def table(figures):
+    rows = ["| port | to the CG sources | to RIN | CG source terminals |", "|---|---|---|---|"]
+    for port, f in figures.items():
+        rows.append(f"| {port} | {f['cg']:.3f} | {f['rin']:.3f} | {f['sources']} |")
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the input-path resistance of an extracted netlist")
+    parser.add_argument("netlist")
+    parser.add_argument("--ports", nargs="+", default=list(PORTS))
+    parser.add_argument("--limit", type=float, default=LIMIT_OHM)
+    args = parser.parse_args(argv)
+    try:
+        pins, resistors, devices = read_netlist(args.netlist)
+        figures = {}
+        for port in args.ports:
+            if port not in pins:
+                raise PathError(f"{port} is not a port of the subcircuit")
+            figures[port] = measure(port, resistors, devices)
+    except PathError as e:
+        print(f"input path: {e}", file=sys.stderr)
+        return 2
+    print(f"input path of {args.netlist} (ohm)")
+    print(table(figures))
+    for line in misses(figures, args.limit, "rin"):
+        print(f"input path: open, to RIN: {line}")
+    failed = misses(figures, args.limit, "cg")
+    for line in failed:
+        print(f"input path: over, to the CG sources: {line}")
+    print("input path: " + ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+"""Tests of the input-path resistance check."""
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "checks"))
+import input_path  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "input_path"
+
+
+# Write the ladder case with chosen values
+def ladder(tmp_path, feed=1.0, left=2.0, right=2.0, rin=3.0, text=None):
+    body = (CASES / "ladder.spice").read_text() if text is None else text
+    for key, value in (("FEED", feed), ("LEFT", left), ("RIGHT", right), ("RIN", rin)):
+        body = body.replace("{" + key + "}", repr(value))
+    path = tmp_path / "case.spice"
+    path.write_text(body)
+    return path
+
+
+def run(path, *extra):
+    return subprocess.run([sys.executable, str(ROOT / "checks" / "input_path.py"), str(path), *extra],
+                          capture_output=True, text=True)
+
+
+def figure(out, port, column):
+    row = re.search(rf"^\| {port} \| ([\d.]+) \| ([\d.]+) \|", out, re.M)
+    return float(row.group(column))
+
+
+# Compare with the hand calculation
+def test_hand_calculation_with_unequal_fingers(tmp_path):
+    # Equal shares through 2 and 6 ohm: 1 + (2 + 6) / 4 = 3.0 ohm; shorted sources would give 2.5
+    result = run(ladder(tmp_path, feed=1.0, left=2.0, right=6.0, rin=3.0), "--limit", "5")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "RFINP", 1) == pytest.approx(3.0, abs=1e-3)
+    assert figure(result.stdout, "RFINP", 2) == pytest.approx(3.0, abs=1e-3)
+    assert figure(result.stdout, "RFINN", 1) == pytest.approx(1.0, abs=1e-3)
+    assert figure(result.stdout, "RFINN", 2) == pytest.approx(1.0, abs=1e-3)
+
+
+# Compare with a second simulation
+def test_mesh_matches_ngspice(tmp_path):
+    ports, resistors, devices = input_path.read_netlist(CASES / "mesh.spice")
+    figures = input_path.measure("RFINP", resistors, devices)
+    sinks = ["s1", "s2", "s3"]
+    lines = ["* mesh path check", "VP RFINP 0 0"]
+    lines += [f"R{i} {a} {b} {ohm}" for i, (a, b, ohm) in enumerate(resistors)]
+    lines += [f"I{s} {s} 0 {1 / 3}" for s in sinks]
+    lines += ["IR r1 0 0", ".control", "set num_threads=1", "op",
+              "print " + " ".join(f"v({s})" for s in sinks), ".endc", ".end"]
+    deck = tmp_path / "mesh.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    volts = [float(re.search(rf"v\({s}\) = (\S+)", out).group(1)) for s in sinks]
+    # Current flows out of each sink node, so the sinks sit below the grounded port
+    spice = -sum(v / 3 for v in volts)
+    assert figures["cg"] == pytest.approx(spice, rel=1e-6)
+    assert figures["sources"] == 3
+
+
+# Judge against the limit
+def test_just_under_the_limit_passes(tmp_path):
+    result = run(ladder(tmp_path, feed=0.999, left=2.0, right=2.0))
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.rstrip().endswith("input path: PASS")
+
+
+def test_just_over_the_limit_fails(tmp_path):
+    result = run(ladder(tmp_path, feed=1.001, left=2.0, right=2.0))
+    assert result.returncode == 1
+    assert "over, to the CG sources: RFINP: 2.001" in result.stdout
+
+
+@pytest.mark.parametrize("over, under", [("RFINP", "RFINN"), ("RFINN", "RFINP")])
+def test_the_port_over_the_limit_is_named(tmp_path, over, under):
+    text = (CASES / "ladder.spice").read_text()
+    if over == "RFINN":
+        # Put the 3 ohm ladder on RFINN and the 1 ohm one on RFINP
+        text = text.replace("R5 RFINN b 0.5", "R5 RFINN b 2.0").replace("{FEED}", "0.5")
+    result = run(ladder(tmp_path, feed=2.0, text=text))
+    assert result.returncode == 1
+    assert f"to the CG sources: {over}:" in result.stdout
+    assert f"to the CG sources: {under}:" not in result.stdout
+
+
+def test_rin_over_the_limit_is_open_not_failed(tmp_path):
+    result = run(ladder(tmp_path, rin=2.5, feed=0.5, left=1.0, right=1.0))
+    assert result.returncode == 0
+    assert "open, to RIN: RFINP: 2.500" in result.stdout
+
+
+# Refuse what cannot be measured
+def test_missing_netlist_fails(tmp_path):
+    result = run(tmp_path / "nothing.spice")
+    assert result.returncode == 2
+    assert "no such netlist" in result.stderr
+
+
+def test_garbled_resistance_fails(tmp_path):
+    text = (CASES / "ladder.spice").read_text().replace("R1 RFINP a {FEED}", "R1 RFINP a 1x")
+    result = run(ladder(tmp_path, text=text))
+    assert result.returncode == 2
+    assert "unreadable resistance '1x'" in result.stderr
+
+
+def test_unknown_line_fails(tmp_path):
+    text = (CASES / "ladder.spice").read_text().replace("C1 RFINP VSS 1e-15", "L1 RFINP VSS 1n")
+    result = run(ladder(tmp_path, text=text))
+    assert result.returncode == 2
+    assert "unknown line" in result.stderr
+
+
+def test_capacitance_only_extraction_fails(tmp_path):
+    text = "\n".join(line for line in (CASES / "ladder.spice").read_text().splitlines()
+                     if not line.startswith(("R1 ", "R4 ")))
+    result = run(ladder(tmp_path, text=text))
+    assert result.returncode == 2
+    assert "no resistor touches the port" in result.stderr
+
+
+def test_unknown_port_fails(tmp_path):
+    result = run(ladder(tmp_path), "--ports", "RFINQ")
+    assert result.returncode == 2
+    assert "RFINQ is not a port" in result.stderr
+
+
+def test_missing_input_resistor_fails(tmp_path):
+    text = (CASES / "ladder.spice").read_text().replace("XR1 rp VSS VSS", "XR1 rq VSS VSS")
+    result = run(ladder(tmp_path, text=text))
+    assert result.returncode == 2
+    assert "0 resistor terminals" in result.stderr
+
+
+def test_no_subcircuit_fails(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text("* no subcircuit\nR1 a b 1\n")
+    result = run(path)
+    assert result.returncode == 2
+    assert "no .subckt" in result.stderr
