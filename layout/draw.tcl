@@ -456,18 +456,18 @@ proc wire_res {f} {
     return [list [cell_rect $f [lindex $top 0]] [cell_rect $f [lindex $bottom end]]]
 }
 
-# Put vias along a pad
+# Put vias on a pad
+# A via1 field covers a pad wide enough for one, and a single via sits in the middle of a narrower pad.
+# Returns the first and last via centres across the pad, which met2 over the vias spans with 0.13 um to spare.
 proc pad_vias {pad} {
     lassign $pad u0 y0 u1 y1
     lassign [midpoint $pad] uc yc
-    set n [expr {max(1, int(($u1 - $u0 - 20) / 120))}]
-    set us {}
-    for {set i 0} {$i < $n} {incr i} {
-        set u [expr {$uc + int(round(($i - ($n - 1) / 2.0) * 120))}]
-        via 1 $u $yc
-        lappend us $u
+    if {$u1 - $u0 - 20 < 52 || $y1 - $y0 < 52} {
+        via 1 $uc $yc
+        return [list $uc $uc]
     }
-    return $us
+    via_area 1 [expr {$u0 + 10}] $y0 [expr {$u1 - 10}] $y1
+    return [list [expr {$u0 + 36}] [expr {$u1 - 36}]]
 }
 
 # Join a pad to a bus
@@ -489,7 +489,7 @@ proc pad_to_bus {pad name row} {
 proc pad_to_plate {pad plate} {
     lassign $pad u0 y0 u1 y1
     lassign $plate - plate_y0 - plate_y1
-    via_area 1 [expr {$u0 + 10}] $y0 [expr {$u1 - 10}] $y1
+    pad_vias $pad
     set yb [expr {$y1 < $plate_y0 ? $plate_y0 : $plate_y1}]
     paint_rect met2 $u0 $y0 $u1 $yb
     via_area 2 [expr {$u0 + 10}] [expr {$y0 + 10}] [expr {$u1 - 10}] [expr {$yb - 10}]

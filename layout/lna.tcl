@@ -182,7 +182,8 @@ set y_base 0
 set y_cross_p [um -1.6]
 set y_cross_n [um -2.6]
 set cross_width [um 0.6]
-set y_vss [um -4.0]
+set y_vss [um -4.5]
+set rail_width [um 2.0]
 
 # Stack the replicas on the axis
 set rr3 [ring_at $rr3 0 [expr {$y_base - [lindex [dict get $rr3 bbox] 1] + [lindex [dict get $rr3 ring] 1]}]]
@@ -262,8 +263,8 @@ set y_top $axis_top
 foreach name {rin m1 m3 rl m5 rbc rbg ccc cc} {
     set y_top [larger $y_top [lindex [extent [set $name]] 3]]
 }
-set y_vdd [expr {$y_top + $gap + [um 0.5]}]
-set y_ibcas [expr {$y_vdd + [um 1.5]}]
+set y_vdd [expr {$y_top + $gap + $rail_width / 2}]
+set y_ibcas [expr {$y_vdd + $rail_width / 2 + [um 1.0]}]
 set y_ibcg [expr {$y_ibcas + [um 1.0]}]
 set y_ibbst [expr {$y_ibcg + [um 1.0]}]
 set u_edge [expr {$u_rbg + $rb_width / 2}]
@@ -333,8 +334,8 @@ draw_cc 1
 
 # Draw the rails
 set side 1
-paint_wire met1 200 [expr {-$u_edge}] $y_vss $u_edge $y_vss
-paint_wire met2 200 [expr {-$u_edge}] $y_vdd $u_edge $y_vdd
+paint_wire met1 $rail_width [expr {-$u_edge}] $y_vss $u_edge $y_vss
+paint_wire met2 $rail_width [expr {-$u_edge}] $y_vdd $u_edge $y_vdd
 paint_wire met2 100 [expr {-$u_rbc}] $y_ibcas $u_rbc $y_ibcas
 paint_wire met2 100 [expr {-$u_rbg}] $y_ibcg $u_rbg $y_ibcg
 set m5_gate_u [gate_u $m5 in]
