@@ -10,7 +10,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 INSTALLED = build/.installed
 
-.PHONY: all netlists view layout signoff test study clean
+.PHONY: all netlists view layout signoff input-path test study clean
 
 all: $(INSTALLED) netlists layout signoff
 
@@ -41,12 +41,18 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl view
 
 signoff: netlists layout
 	signoff run signoff/lna.toml
+	$(MAKE) input-path
+
+# Measure the input-path resistance in the netlist that the sign-off extracted
+input-path: $(INSTALLED)
+	$(PYTHON) checks/input_path.py $(BUILD)/signoff/lna/netlists/lna.spice
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -v tests
 
 study: $(INSTALLED) netlists
 	$(PYTHON) study/coupling.py
+	$(PYTHON) study/match.py
 	$(PYTHON) study/noise_rank.py ss 85
 	$(PYTHON) study/faults.py
 

@@ -1,21 +1,4 @@
-"""Input-path resistance of an extracted netlist.
-
-Reads a netlist that Magic extracted with wire resistance and measures, for each RF input port, the series
-resistance from the port to the common-gate sources and to the input resistor:
-
-| figure | how it is found |
-|---|---|
-| to the CG sources | the port is grounded and 1 A is drawn out of the source terminals of the NMOS devices on the port's net, in equal shares; the figure is the power in the net's resistors over 1 A squared |
-| to RIN | the two-point resistance from the port to the poly resistor's terminal on the net |
-
-The check fails when the path to the CG sources of any port is over the limit (2 ohm a half, the plan's budget
-for the input series resistance). The path to RIN is printed with the same limit but does not fail the check:
-it is in series with the input resistor's few hundred ohms, not with the source, and its open row is
-misgm:layout:input_path_rin in signoff/pending.
-
-Run: python checks/input_path.py NETLIST [--ports RFINP RFINN] [--limit 2.0]
-Exit 1 when a path to the CG sources is over the limit, 2 when the netlist cannot be read or measured.
-"""
+"""Input-path resistance of an extracted netlist"""
 
 import argparse
 import sys
@@ -23,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+# Budget for the series resistance of each input, which judges the path to the CG sources.
+# The path to RIN is printed against it but does not fail, because it is in series with the input
+# resistor's few hundred ohms rather than with the source.
 LIMIT_OHM = 2.0
 PORTS = ("RFINP", "RFINN")
 
@@ -161,6 +147,25 @@ def measure(port, resistors, devices):
     }
 
 
+# Measure the coupled gate feeds
+def gate_feeds(resistors, devices):
+    """{gate net: ohm} from each MIM capacitor terminal to the NMOS gates on its net, in equal shares.
+
+    These are printed for information, with no limit: the CCC and CC feeds of the CG and cascode gates.
+    """
+    feeds = {}
+    for name, pins, model in devices:
+        if "cap_mim" not in model:
+            continue
+        for pin in pins[:2]:
+            net = net_of(pin, resistors)
+            gates = [p[1] for _, p, m in devices if "nfet" in m and len(p) == 4 and p[1] in net]
+            if gates and len(net) > 1:
+                # Magic names a net's nodes after the net, up to a double underscore
+                feeds[f"{gates[0].split('__')[0]}, {len(gates)} gates"] = path_resistance(pin, gates, resistors)
+    return feeds
+
+
 # Judge the figures
 def misses(figures, limit, key):
     """Return one line for each port whose figure under key is over the limit."""
@@ -197,6 +202,12 @@ def main(argv=None):
     failed = misses(figures, args.limit, "cg")
     for line in failed:
         print(f"input path: over, to the CG sources: {line}")
+    feeds = gate_feeds(resistors, devices)
+    if feeds:
+        print("coupled gate feeds, for information (ohm)")
+        print("| gate net | from the capacitor to its gates |\n|---|---|")
+        for name, ohm in sorted(feeds.items()):
+            print(f"| {name} | {ohm:.3f} |")
     print("input path: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
 

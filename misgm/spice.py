@@ -125,3 +125,28 @@ def run(deck, folder, names=(), timeout=TIMEOUT):
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise SpiceError(f"ngspice failed on {folder / 'run.sp'}: {detail}")
     return parse(result.stdout, names)
+
+
+def columns(path, names):
+    """{name: list of floats} of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise SpiceError(f"{path.name} is empty")
+    header, rows = lines[0], lines[1:]
+    missing = [name for name in names if name not in header]
+    if missing or not rows:
+        raise SpiceError(f"{path.name} holds no {', '.join(missing) or 'rows'}")
+    table = {name: [] for name in header}
+    for number, row in enumerate(rows, 2):
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise SpiceError(f"{path.name}:{number}: cannot read {' '.join(row)!r}") from None
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise SpiceError(f"{path.name}:{number}: cannot read {' '.join(row)!r}")
+        for name, value in zip(header, values):
+            table[name].append(value)
+    return {name: table[name] for name in names}

@@ -30,13 +30,23 @@ def read(path, corners):
     return figures
 
 
-def table(figures, corners):
-    """The corner table in the specification's corner order, with 'not run' where a point is missing."""
-    points = sorted({(corner, temp) for _, corner, temp in figures}, key=lambda item: (corners.index(item[0]), item[1]))
+def table(figures, corners, beside=None):
+    """The corner table in the specification's corner order, with 'not run' where a point is missing.
+
+    With beside, a second run's figure follows each figure in brackets.
+    """
+    def cell(row, corner, temp):
+        text = f"{figures[row, corner, temp]:.2f}" if (row, corner, temp) in figures else "not run"
+        if beside is not None:
+            other = beside.get((row, corner, temp))
+            text += f" ({other:.2f})" if other is not None else " (not run)"
+        return text
+
+    keys = set(figures) | set(beside or {})
+    points = sorted({(corner, temp) for _, corner, temp in keys}, key=lambda item: (corners.index(item[0]), item[1]))
     lines = ["| corner | temp (C) | " + " | ".join(title for _, title in ROWS) + " |", "|---|---|" + "---|" * len(ROWS)]
     for corner, temp in points:
-        cells = [f"{figures[row, corner, temp]:.2f}" if (row, corner, temp) in figures else "not run" for row, _ in ROWS]
-        lines.append(f"| {corner} | {temp:g} | " + " | ".join(cells) + " |")
+        lines.append(f"| {corner} | {temp:g} | " + " | ".join(cell(row, corner, temp) for row, _ in ROWS) + " |")
     return "\n".join(lines)
 
 
@@ -44,12 +54,14 @@ def study(argv):
     parser = argparse.ArgumentParser(description="the corner table of a sign-off run")
     parser.add_argument("values", type=Path, nargs="?", default=VALUES, help="values.csv (default: %(default)s)")
     parser.add_argument("--spec", type=Path, default=project.SPEC, help="specification (default: %(default)s)")
+    parser.add_argument("--beside", type=Path, help="a second run's values.csv, whose figures follow in brackets")
     arguments = parser.parse_args(argv)
     try:
         corners = [corner["name"] for corner in kit.corners(arguments.spec)[0]]
     except kit.KitError as error:
         raise project.StudyError(str(error)) from None
-    print(table(read(arguments.values, corners), corners))
+    beside = read(arguments.beside, corners) if arguments.beside else None
+    print(table(read(arguments.values, corners), corners, beside))
 
 
 if __name__ == "__main__":

@@ -144,3 +144,11 @@ def test_no_subcircuit_fails(tmp_path):
     result = run(path)
     assert result.returncode == 2
     assert "no .subckt" in result.stderr
+
+
+# Measure the coupled gate feeds
+def test_gate_feed_by_hand():
+    ports, resistors, devices = input_path.read_netlist(CASES / "gates.spice")
+    feeds = input_path.gate_feeds(resistors, devices)
+    print(feeds)
+    assert feeds == {"gcg, 2 gates": pytest.approx(1.0)}

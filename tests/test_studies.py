@@ -19,7 +19,8 @@ def study(name):
     return module
 
 
-corner_table, coupling, faults, noise_rank = (study(name) for name in ("corner_table", "coupling", "faults", "noise_rank"))
+corner_table, coupling, faults, match, noise_rank = (
+    study(name) for name in ("corner_table", "coupling", "faults", "match", "noise_rank"))
 
 
 # Corner table
@@ -48,6 +49,15 @@ def test_corner_table_follows_the_specification(order):
     print("\n".join(lines))
     assert [line.split("|")[1].strip() for line in lines[2:]] == ["tt", "ss_lowrc"]
     assert "not run" in lines[2]
+
+
+def test_corner_table_beside_a_second_run():
+    figures = {("s11", "tt", 27.0): -11.0, ("s11", "ss", 27.0): -12.0}
+    beside = {("s11", "tt", 27.0): -11.5}
+    lines = corner_table.table(figures, CORNERS, beside).splitlines()
+    print("\n".join(lines))
+    assert "| -11.00 (-11.50) |" in lines[2]
+    assert "| -12.00 (not run) |" in lines[3]
 
 
 # Worst corner
@@ -118,10 +128,10 @@ def earlier_results(tmp_path):
     return out
 
 
-@pytest.mark.parametrize("name", ["coupling", "faults"])
+@pytest.mark.parametrize("name", ["coupling", "faults", "match"])
 @pytest.mark.parametrize("edit", [("[cg]\n", "[cg]\nm = 2\n"), ("w = 3.0", "w = [")])
 def test_bad_sizes_keep_earlier_results(tmp_path, capsys, name, edit):
-    module = {"coupling": coupling, "faults": faults}[name]
+    module = {"coupling": coupling, "faults": faults, "match": match}[name]
     bad = tmp_path / "bad.sizes.toml"
     bad.write_text(SIZES.read_text().replace(*edit, 1))
     out = earlier_results(tmp_path)
@@ -152,3 +162,35 @@ def test_faults_need_patch(tmp_path, capsys, monkeypatch):
 def test_corner_table_missing_values(tmp_path, capsys):
     assert corner_table.project.main(corner_table.study, [str(tmp_path / "values.csv")]) == 1
     assert "values.csv" in capsys.readouterr().err
+
+
+# Input match
+def test_match_formula_by_hand():
+    point = {"gm_cg": 5e-3, "gmbs_cg": 0.5e-3, "gds_cg": 0.5e-3, "gm_cascode": 5e-3, "id_cg": 250e-6,
+             "input_ohm": 500.0}
+    sizes = {"cg": {"w": 2.5, "nf": 40}}
+    formula, gm_id, id_w = match.hand(point, sizes)
+    # (1 + 0.5 / 5) / (10 + 0.5 + 2) mS = 1.1 / 12.5 mS = 88 ohm; 5 mS over 250 uA = 20 /V; 250 uA over 100 um
+    assert formula == pytest.approx(88.0)
+    assert gm_id == pytest.approx(20.0)
+    assert id_w == pytest.approx(2.5)
+
+
+def test_match_parallel_form():
+    omega = 2 * math.pi * 1e9
+    impedance = 100 / (1 + 1j * omega * 100 * 1e-12)
+    shunt_ohm, shunt_farad = match.parallel(impedance, 1e9)
+    assert shunt_ohm == pytest.approx(100.0)
+    assert shunt_farad == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("loads, at", [([100.0, 50.0, 60 - 30j], 0.4e9), ([60 - 30j, 50.0, 100.0], 1.0e9)])
+def test_match_worst_in_both_orders(loads, at):
+    # 100 ohm reflects at -9.54 dB, 60 - 30j ohm at -11.14 dB, 50 ohm not at all
+    loads = [complex(load) for load in loads]
+    table = {"frequency": [0.4e9, 0.7e9, 1.0e9], "zb_re": [z.real for z in loads], "zb_im": [z.imag for z in loads],
+             "zin_re": [z.real for z in loads], "zin_im": [z.imag for z in loads]}
+    worst = match.worst(table)
+    assert worst["frequency"] == at
+    assert worst["s11"] == pytest.approx(20 * math.log10(1 / 3))
+    assert worst["s11_real"] == pytest.approx(worst["s11"])

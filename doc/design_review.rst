@@ -1,0 +1,186 @@
+Design review table
+===================
+
+This table follows every finding of the architecture's design review through the repository. For each one you find the failing case that the review gave, its severity, the fix or the reason there is none yet, and the test or run that covers it. The runs are named as in the design note *LNA pair core*, section Runs. A finding is marked covered only where that test or run exists in the repository and was run.
+
+Severity is high where the finding can let a limit of the specification be missed or a broken design pass, medium where it makes a reported figure or comparison wrong without putting a limit at risk, and low where it concerns the documents alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 20 7 22 20 12
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Status
+   * - R1
+     - No noise cancelling in a single-ended stage
+     - A single-ended probe at 584 uA gave 7.9 dB NF with the coupling capacitor and 8.3 dB without, since the cascode carries exactly the CG current.
+     - High
+     - The pair is pseudo-differential, with CCC on the CG gates and the cascode gates coupled to the opposite input.
+     - Run C1 (``study/coupling.py``). Opening the cascode-gate coupling costs 1.3 to 1.5 dB of NF and about 3 dB of gain. The fault ``coupling_cap_open`` in run S1.
+     - Fixed, covered on the schematic and in sign-off
+   * - R2
+     - ``boost_oversized`` need not raise the supply current
+     - Widening the boost PMOS 32 times raised the supply current only from 578 to 687 uA, because every CG microamp flows through the input bias path.
+     - High
+     - The boost PMOS is biased from its replica, the patch widens the boost device alone, and the fault has a named ``spec:gain`` entry beside its ``spec:current`` entry.
+     - Run F1, and the faults ``boost_oversized`` and ``boost_oversized_gain`` in run S1. The gain entry catches it at 0.68 dB (ff 85 C). The current entry reads 636.59 uA against 598.88 uA clean.
+     - Covered. ``spec:current`` is a listed miss in signoff/pending.
+   * - R3
+     - ``cg_width_halved`` may leave S11 inside its limit
+     - In a probe, halving W1 moved the worst S11 only from -15.1 to -11.8 dB.
+     - Medium
+     - The fault was simulated on the schematic when it was added, and its margin and shift are recorded.
+     - Run F1 and the fault ``cg_width_halved`` in run S1. The clean margin is 0.68 dB, and the fault moves the worst S11 by 2.12 dB to -8.56 dB (ss_lowrc 85 C).
+     - Covered, caught
+   * - R4
+     - The x = 3 comparison compares two different circuits
+     - The planned equations leave out the input bias path (14%), the coupling terms and the inductor loss, so Zin comes out 24% low.
+     - Medium
+     - Not built yet. The equation model will describe the simulated circuit, with the paper's plain form reported beside it.
+     - The x = 3 study and its test, listed as misgm:study:lna_x3.
+     - Open, for the sizing tool
+   * - R5
+     - One test port cannot form a mirror ratio
+     - With ITEST alone the ratio's spread is the reference core's (3 to 4%), not the mirror's (1 to 2%).
+     - Medium
+     - Not built yet. The bias block brings out ITEST and IREF, and the bench prints their ratio.
+     - The ``mirror`` bench, listed as misgm:spec:mirror_spread.
+     - Open, for the bias block
+   * - R6
+     - Corner budgets sit at opposite ends of the corner table
+     - A beta multiplier gave 1.43 times its tt current at ff, low passives and 85 C, and 0.69 times at ss, high passives and -40 C. Fixed gate voltages drew 137 to 683 uA over the corners.
+     - High
+     - The first cut binds current at ff 85 C with low passives, and match and gain at ss with high passives. The benches feed bias currents, never gate voltages.
+     - *LNA pair core*, First-cut sizing, and the bench bias sources in ``templates/dut.spice.j2``.
+     - Covered for the pair. The current row waits for the bias block (misgm:spec:current).
+   * - R7
+     - The 290 K source reads 317 K in ngspice 45
+     - A 50 ohm resistor with ``temp=16.85`` gave 1.093 times 4 k 290 R, so a true 5.00 dB NF would read 4.74 or 5.13 dB.
+     - High
+     - The source is noiseless and NF is formed from the output noise against 4 k 290 times 50 ohm.
+     - ``tests/test_benches.py``, a resistor-only stand-in through the real noise bench at -40 and 85 C against its closed form.
+     - Fixed, covered
+   * - R8
+     - No DC bench can see a dead start-up
+     - A reference with no start-up device gave 9.74 uA in ``.op`` at ss -40 C and 1.08 V. Only a ramp from 0 V with ``uic`` stayed dead.
+     - High
+     - Not built yet. The ``startup`` row, its transient bench and the ``startup_removed`` fault come with the bias block.
+     - Listed as lna:spec:startup and misgm:fault:startup_removed.
+     - Open, for the bias block
+   * - R9
+     - ``coupling_cap_open`` on a pending NF row cannot be caught
+     - While NF is over 5 dB the fault cannot turn the NF row from pass to fail.
+     - Medium
+     - The fault keeps its ``spec:nf`` entry and has named ``spec:gain`` and ``lvs`` entries. The design is never weakened to catch it.
+     - The faults ``coupling_cap_open_gain`` (13.21 dB at ff 85 C) and ``coupling_cap_open_lvs`` (one MIM missing on RFINN) in run S1.
+     - Covered. ``spec:nf`` is a listed miss while NF is open.
+   * - R10
+     - Sizing at tt leaves S11 and gain short at the far corners
+     - A single-ended core at 530 uA gave S11 of -8.4 dB at ss and 13.1 to 13.4 dB of gain at every corner.
+     - High
+     - The current is sized at ff, 85 C, low passives, and gm and RL at ss with high passives. misgm's sizing report will show both ends.
+     - Run S1 at every corner and temperature. S11 is -10.68 dB and gain 14.67 dB at ff 85 C.
+     - Partly. misgm's sizing report comes with the sizing tool.
+   * - R11
+     - NF at 85 C is above 5 dB in every probe
+     - A single-ended core at 750 uA gave 6.3 dB at 85 C at every process corner, with the CG channel noise dominant.
+     - High
+     - The NF row is listed from the start, and the noise study ranks the contributors at 85 C with a hand noise sum.
+     - Run N1 (``study/noise_rank.py``) and the NF row in run S1 (7.42 dB at ff 85 C).
+     - Partly. The NF row is open (lna:spec:nf).
+   * - R12
+     - Headroom in the stack at ss -40 C
+     - The CG device kept only 0.21 V of VDS at ss -40 C with the cascode gate at 1.15 V.
+     - High
+     - The input path is a poly resistor with a small drop, and the boost PMOS runs near moderate inversion. misgm will report every device's VDS minus VDSAT.
+     - *LNA pair core*, Headroom (the CG keeps 0.131 V of VDS against 0.059 V of VDSAT).
+     - Partly. The report comes with the sizing tool, and the bias block must deliver the cascode and boost gate voltages.
+   * - R13
+     - The 10% line row has under 1% margin at ss -40 C and 1.08 V
+     - A plain beta multiplier at L = 1 um changed by 11.5% at ss -40 C.
+     - High
+     - Not built yet. The test currents are NMOS sinks and the core uses L near 2 um.
+     - The ``line`` bench, listed as lna:spec:iref_line.
+     - Open, for the bias block
+   * - R14
+     - The output pole spreads with the resistor corners
+     - With RL of 450 ohm, flatness was 2.14 dB at ss 85 C with high passives while gain at ff 85 C was 13.1 dB.
+     - High
+     - RL times the output capacitance is kept near 100 ps at ss 85 C with high passives, and the cascode width and output wiring are capped. misgm will read the wiring capacitance from the extraction.
+     - The flatness row in run S1 (1.91 dB at ss 85 C, 0.09 dB of margin). RL C_out is about 125 ps there (*LNA pair core*, First-cut sizing).
+     - Partly. The row is met with little margin, and misgm's check comes with the sizing tool.
+   * - R15
+     - RC extraction fails S11 on the first pair's layout
+     - With wire resistance the first layout gave S11 of -9.78 dB at ff 85 C (run S0), with 12 ohm between each input and its CG sources.
+     - High
+     - The sign-off extracts with wire resistance. Each input is a met3 plate over RIN and M1's sources, joined through via fields, and the coupled gates are fed through via fields.
+     - Run S1 (S11 met at every corner, -10.68 dB worst). ``make input-path`` in CI fails a half over 2 ohm to its CG sources (1.70 ohm in run S1). ``tests/test_input_path.py``.
+     - Fixed for the CG sources. The path to RIN (5.41 ohm) is listed as misgm:layout:input_path_rin.
+   * - R16
+     - The NF gap is larger than the schematic sweep shows
+     - The best schematic point, 5.83 dB at ff 85 C, becomes about 6.4 dB with the first layout's input wiring.
+     - High
+     - Not built yet. The noise study's netlists will carry the extracted input-path resistance.
+     - The noise study. The resistances it needs (1.70 ohm to the CG sources, 21.2 and 32.3 ohm from the coupling capacitors to the CG and cascode gates) come from ``make input-path`` in run S1.
+     - Open, for the noise study
+   * - R17
+     - The constant-gm current peaks at ss with low passives
+     - A beta multiplier gave 1.56 times its tt current at ss with low passives and 85 C, more than the 1.37 planned at ff.
+     - High
+     - The specification keeps ``ss_lowrc`` and ``ff_highrc`` as corners, and the current is sized at the worst of the five.
+     - Run S1 at both crossings. No row met at the other corners fails there.
+     - Partly. The reference's own spread comes with the bias block.
+   * - R18
+     - A pair signed off on constant bench currents cannot confirm the noise study
+     - At ff 85 C constant bench currents give 1/1.32 of the current the study assumed, about 0.7 dB of NF.
+     - High
+     - Not built yet. The bias reference is drawn as a schematic before the noise study, and the benches then feed the pair from it.
+     - The bias reference schematic, listed as misgm:cell:lna_bias.
+     - Open, for the bias reference
+   * - R19
+     - The complementary attempt as first written cannot bias or adds nothing
+     - A PMOS gate coupled to its own input subtracts its current from the signal, and ``pfet_01v8`` leaves about 5 mV for a source feed at ss -40 C and 1.08 V.
+     - Medium
+     - Not built yet. Source coupling uses ``pfet_01v8_lvt``, or the gate is coupled to the opposite input, with the feed's noise and capacitance budgeted.
+     - The noise study's attempt, with its headroom table at ss -40 C and 1.08 V.
+     - Open, for the noise study
+   * - R19, also found
+     - A hand noise sum held to 1 dB of ``.noise`` cannot catch a factor of 2 in a small contributor
+     - Only the CG channel noise is large enough for a 1 dB bound to see a factor of 2.
+     - Medium
+     - Not built yet. The hand noise sum will be compared with ``.noise`` contributor by contributor.
+     - The hand noise sum's test, with the sizing tool.
+     - Open, for the sizing tool
+   * - R19, also found
+     - The specification names this table's file
+     - The table was kept in Markdown under another folder.
+     - Low
+     - This table, in reStructuredText, replaces it.
+     - This file.
+     - Fixed
+   * - R20
+     - A start-up sized for a strong-inversion core stays on with a weak-inversion core
+     - The probe's injector kept 0.37 to 0.76 uA flowing at 85 C, and the reference changed by 40.5% over the supply sweep.
+     - High
+     - Not built yet. The detector is sized to the core's current density, and the ``startup_off`` row bounds the injector current.
+     - The ``startup_off`` row on the ``line`` bench, listed as lna:spec:startup_off.
+     - Open, for the bias block
+   * - R21
+     - Mismatch spreads the supply current by about 13%
+     - 16 mismatch samples of the probe drew 404 to 618 uA at tt 27 C.
+     - High
+     - The ``current_mismatch`` row holds 40 fixed-seed samples at ``ss_lowrc`` and 85 C under 800 uA. misgm will size the mirrors from its Pelgrom estimate.
+     - The ``current_mismatch`` row in run S1 (614.66 uA at most, on ideal bench currents).
+     - Partly. The reference's and mirrors' mismatch comes with the bias block (misgm:spec:current_mismatch).
+   * - R22
+     - The complementary attempt's capacitors take the area row
+     - The probe's complementary point used 18,448 um2 of MIM for the pair, against the 20,000 um2 stretch row.
+     - Medium
+     - Not built yet. Each attempt of the noise study states its area.
+     - The area stretch row in run S1 (9,298 um2 for the present pair) and the noise study's attempts.
+     - Open, for the noise study

@@ -11,11 +11,13 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45
 | `make` | renders the netlists from the sizes file, draws the layout into `build/gds/` and runs the sign-off |
 | `make test` | runs the pytest suite, naming each test as it runs |
 
-Both commands install the `misgm` package and its test tools with pip the first time they run in a clone. `make study` repeats the design studies that docs/lna-core.md quotes. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
+Both commands install the `misgm` package and its test tools with pip the first time they run in a clone. `make study` repeats the design studies that the design note *LNA pair core* quotes. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a command that must be on your PATH (`signoff help`). `make` runs `signoff run signoff/lna.toml`, which judges what the flow has just built: DRC, LVS, extraction, every row of the specification `signoff/lna.limits.toml` at every corner, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason and best figure.
+The project is signed off by `signoff`, a command that must be on your PATH (`signoff help`). `make` runs `signoff run signoff/lna.toml`, which judges what the flow has just built: DRC, LVS, extraction with wire resistance, every row of the specification `signoff/lna.limits.toml` at every corner, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason and best figure.
+
+After the sign-off, `make` runs `make input-path`, which measures the series resistance from each RF input to its CG sources in the netlist that the sign-off extracted, and fails when a half is over 2 ohm. CI runs it too.
 
 `signoff/lna.limits.toml` is an exact copy of the locked specification. Never edit it. Copy it again with `rsync -rl --exclude pending ../shared/lock/ .` when the locked file changes.
 
@@ -35,7 +37,8 @@ misgm is the tool and `lna` is a design that it sizes, so misgm holds no path of
 | `benches/` | ngspice testbenches that signoff runs (`sp`, `ac`, `noise`, `op`) |
 | `study/` | design studies that are never signed off |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, deliberate test bugs in `tests/faults/` |
-| `docs/` | the design notes and the design review table |
+| `checks/` | `input_path.py`, the input-path resistance of the extracted netlist |
+| `doc/` | the design note `lna-core.md` and the design review table `design_review.rst` |
 
 misgm is the only reader of the sizes file. It refuses a section or key that the templates do not use, a device the kit cannot build, and a size out of the kit's range, and names what it refused. `make layout` runs `misgm view`, which writes the checked sizes as Tcl to `build/layout/sizes.tcl`, and the placement scripts read only that file.
 
@@ -43,7 +46,8 @@ misgm is the only reader of the sizes file. It refuses a section or key that the
 |---|---|
 | `make netlists` | `misgm netlist design/lna.sizes.toml --render TEMPLATE NETLIST ...` |
 | `make layout` | `misgm view`, then Magic on `layout/build.tcl` for each cell |
-| `make study` | the coupling, noise-ranking and faults studies |
+| `make input-path` | `checks/input_path.py` on the netlist that the last sign-off extracted |
+| `make study` | the coupling, input-match, noise-ranking and faults studies |
 
 A layout build removes its old GDS first. It fails, leaving no GDS and no scratch folder, when the sizes file is refused, when any Tcl command of the script fails, or when Magic writes no GDS. You can draw from another sizes file into another folder with `make layout SIZES=path BUILD=folder`.
 

@@ -1,0 +1,215 @@
+# LNA pair core
+
+The block `lna` is a pseudo-differential common-gate LNA. Each half has a common-gate device (M1) with its source on the input pin, a cascode (M3) with its drain on the output pin, a boost PMOS (M5) that sources a small fixed share of the CG current into the CG/cascode node X, and a poly load resistor. Capacitive cross-coupling (CCC) drives each CG gate from the opposite input, and a second capacitor (CC) couples each cascode gate to the opposite input, which gives the noise cancelling. A poly resistor from each input to VSS carries the CG current. Diode-connected replicas of the CG, cascode and boost devices are the mirror masters for the gate voltages. Until the bias block exists, the benches feed the replicas from current sources through the ports IBCG, IBCAS and IBBST.
+
+All sizes are in `design/lna.sizes.toml`. `make netlists` renders `cells/lna.spice` from it with `misgm netlist`, and `make layout` draws from the same sizes after `misgm view` has checked them.
+
+## Runs
+
+Every figure in this note names the run that made it. You can repeat each run from the commit it names.
+
+| run | what was run | on |
+|---|---|---|
+| M1 | `python3 study/match.py`: `.op` and `.ac` of half P at tt 27 C, RL at ss 85 C, and the band sweep of Zin at every corner and temperature | the schematic of commit "Put via fields on resistor pads and widen the supply rails to 2 um" |
+| S0 | `signoff run signoff/lna.toml` with `parasitics = "rc"` | the first layout, commit "Remove the old GDS before the sizes view too, so a refused sizes file leaves no layout" |
+| S1 | `signoff run signoff/lna.toml` (RC extraction), then `make input-path` | the rerouted layout, commit "Put via fields on resistor pads and widen the supply rails to 2 um" |
+| S2 | `signoff run signoff/lna.toml --only spec,pex,lvs` with the `parasitics` line removed from a copy of the configuration, so Magic extracts capacitance only | the same layout as S1 |
+| C1 | `python3 study/coupling.py` | the schematic of the first cut |
+| F1 | `python3 study/faults.py` | the schematic of the first cut |
+| N1 | `python3 study/noise_rank.py ss 85` and the same at tt 85 C | the schematic of the first cut |
+
+## Ports
+
+| port | direction | note |
+|---|---|---|
+| VDD | supply | 1.2 V nominal |
+| VSS | ground | the only net that taps the substrate |
+| RFINP, RFINN | input | at the DC level of the CG sources (about 0.11 V), so they need an external DC block |
+| RFOUTP, RFOUTN | output | each drives 100 fF |
+| IBCG | input | current into the CG replica (8.4 uA), the CG gate bias |
+| IBCAS | input | current into the cascode replica (8 uA), the cascode gate bias |
+| IBBST | output | current out of the boost replica (5.4 uA), the boost gate bias |
+
+## Devices
+
+| device | kit device | size | role |
+|---|---|---|---|
+| XM1P, XM1N | nfet_01v8_lvt | 40 fingers of 3 um, L = 0.15 um | CG input devices |
+| XM3P, XM3N | nfet_01v8_lvt | 20 fingers of 2 um, L = 0.15 um | cascodes |
+| XM5P, XM5N | pfet_01v8 | 5 fingers of 2 um, L = 0.15 um | boost sources |
+| XRLP, XRLN | res_high_po_1p41 | L = 2.4 um | loads |
+| XRINP, XRINN | res_high_po_2p85 | L = 2.4 um | input bias path |
+| XCCCP, XCCCN | cap_mim_m3_1 | 30 x 33 um | CCC, input to opposite CG gate |
+| XCCP, XCCN | cap_mim_m3_1 | 22 x 22 um | CC, input to opposite cascode gate |
+| XRBGP, XRBGN, XRBCP, XRBCN | res_high_po_0p35 | L = 19.1 um | CG and cascode gate bias feeds |
+| XMR1, XRR1 | nfet_01v8_lvt, res_high_po_0p35 | 1 finger of 3 um; L = 15.8 um | CG replica and its source resistor (40 times the input resistor) |
+| XMR3, XRR3 | nfet_01v8_lvt, res_high_po_0p35 | 1 finger of 2 um; L = 34 um | cascode replica and its source resistor |
+| XMR5 | pfet_01v8 | 1 finger of 2 um, L = 0.15 um | boost replica |
+
+## First-cut sizing
+
+The first cut was sized from closed-form design equations at the corner where each budget binds. The operating-point figures quoted below come from an ngspice `.op` of `cells/lna.spice` at tt 27 C and 1.2 V.
+
+Current binds at ff, low passives, 85 C. The constant-gm reference planned for the bias block gives about 1.37 times its tt current there, so the whole block may draw about 800 / 1.37 = 584 uA at tt. The replica branches take 21.8 uA, which leaves about 275 uA for each half.
+
+Input match binds at ss with high passives. At low frequency a half presents
+
+Re(Zin) = (1 + gds1/gm3) / (2 gm1 + gmb1 + 1/R_in)
+
+where the factor 2 comes from the CCC, which drives the CG gate with the opposite input. The input resistor is R_in = 416.6 ohm, its DC drop of 0.114 V over the CG current of 274.7 uA (run M1), small enough to leave the CG its VDS at ss -40 C. The probes of the architecture moved Re(Zin) by about 10% over the corners, so the target is about 70 ohm at tt. Then 2 gm1 + gmb1 must be about 12 mS, so gm1 is about 5.7 mS, a gm1/ID near 21 at 275 uA. Run M1 reads gm1/ID1 = 20.6 /V at 2.29 uA/um for nfet_01v8_lvt at L = 0.15 um, which gives W1 = 120 um (40 fingers of 3 um).
+
+Compare the formula with a simulation of the same thing. Run M1's `.op` gives gm1 = 5.66 mS, gmb1 = 0.62 mS, gds1 = 0.63 mS and gm3 = 4.42 mS, so the formula gives 79.7 ohm. It is a low-frequency conductance with the cascode-gate coupling in, and `.ac` at 50 MHz, coupling in, gives 76.6 - 3.5j ohm: the formula reads 4% high. At 0.9 GHz the series figure drops to 68.4 - 18.6j ohm, but the same Zin written as a resistance in parallel with a capacitance is 73.4 ohm with 0.66 pF. Most of the drop of the series Re(Zin) is the shunt capacitance of the input (the CG source, the input resistor and the wiring), not the coupling.
+
+| half P at tt 27 C (run M1) | formula | `.ac`, series | `.ac`, R parallel C |
+|---|---|---|---|
+| 50 MHz | 79.7 ohm | 76.6 - 3.5j ohm | 76.8 ohm |
+| 0.9 GHz | 79.7 ohm | 68.4 - 18.6j ohm | 73.4 ohm, 0.66 pF |
+| 1.0 GHz | 79.7 ohm | 67.0 - 19.8j ohm | 72.9 ohm, 0.65 pF |
+
+Size the match with the reactance in. For a real Zin, S11 under -10 dB needs 26 to 96 ohm, but Zin is not real in the band. At the worst frequency of each corner, Im(Zin) is -14 to -26 ohm, and the worst S11 is at 1.0 GHz at every corner and temperature except ff_highrc 85 C, where Re(Zin) is highest and the worst is at 0.4 GHz (run M1). At ff 85 C the imaginary part costs 2.71 dB: S11 is -10.70 dB, against -13.41 dB for Re(Zin) alone. At 85 C the cost is 2.7 to 3.0 dB wherever the worst is at 1.0 GHz, so the real-part window overstates the margin by about that much.
+
+| corner, 85 C (run M1, schematic) | worst at (GHz) | Zin (ohm) | S11 (dB) | S11 of Re(Zin) alone (dB) |
+|---|---|---|---|---|
+| tt | 1.00 | 73.9 - 24.1j | -11.41 | -14.30 |
+| ss | 1.00 | 72.0 - 22.7j | -11.89 | -14.89 |
+| ff | 1.00 | 77.2 - 26.4j | -10.70 | -13.41 |
+| ss_lowrc | 1.00 | 73.2 - 23.5j | -11.60 | -14.51 |
+| ff_highrc | 0.40 | 86.5 - 14.1j | -10.89 | -11.45 |
+
+Gain binds at ff with low passives and 85 C, where the load is lowest. The differential gain at low frequency is about (2 gm1 + gmb1) RL. With RL = 831 ohm at tt (run M1: 0.200 V over 240.5 uA) that is 9.9, or 19.9 dB, against 18.5 dB from `.ac` at 0.4 GHz. The CCC divider accounts for most of the difference, because the CG gate swings 0.863 of the opposite input at 0.4 GHz (run M1). RL is about 14% lower at ff with low passives and gm1 is about 15% lower at 85 C, which leaves about 15 dB, so the 14 dB row has a small margin.
+
+Flatness binds at ss with high passives and 85 C, where RL is highest. The gain falls monotonically over the band, so flatness is set by the single output pole. The planning budget of the architecture is RL C_out under 100 ps there. RL is 959 ohm there (run M1: 0.251 V over 261.9 uA at ss 85 C), and with 100 fF of load and about 30 fF of cascode drain and wiring that gives about 125 ps. This is over the planning budget, and the flatness row of 2 dB is still met with 0.09 dB of margin after RC extraction (run S1). A lower RL would meet the budget but would take the gain at ff 85 C to its row, so RL was kept and the pole is judged by the flatness row.
+
+The boost PMOS runs at 3.41 uA/um (34.1 uA in 10 um), k = 0.124 of the CG current (run M1), so the cascode carries 0.88 of it. At L = 0.15 um its VSG at ss -40 C is 0.97 V, which fits 1.08 V. Longer devices (L = 0.25 um and more) need 1.12 V or more there.
+
+The replicas carry 8.4 uA (CG), 8 uA (cascode) and 5.4 uA (boost). The CG replica is one finger of the CG device with a source resistor 40 times R_in, so the mirror holds the CG current against the drop on the input resistor. The cascode replica's source resistor (34 um of res_high_po_0p35) sets the X node at about 0.26 V at tt, which leaves the CG 0.13 V of VDS at ss -40 C and keeps the cascode gate below the supply there.
+
+NF binds at 85 C, and the first cut does not meet it (Noise).
+
+## Headroom
+
+The operating point at ss -40 C and 1.08 V, from an ngspice `.op` of `cells/lna.spice`:
+
+| device | VDS (V) | VDSAT (V) |
+|---|---|---|
+| XM1P (CG) | 0.131 | 0.059 |
+| XM3P (cascode) | 0.631 | 0.073 |
+| XM5P (boost) | 0.835 | 0.109 |
+
+Two bias nodes sit close to the rails there. The cascode gate (IBCAS) is at 1.017 V, 63 mV below the supply, and the boost gate (IBBST) is at 0.112 V. The bench current sources are ideal, so this does not show in the figures, but the bias block must deliver these voltages without a PMOS between the cascode gate and VDD and without a saturated NMOS sink under the boost replica. This is an open item for the bias block.
+
+## Coupling in and opened
+
+Run `python3 study/coupling.py` (run C1) to repeat this table. It simulates the schematic with both cascode-gate coupling capacitors (XCCP, XCCN) in and removed, on the real `sp`, `ac` and `noise` benches.
+
+| coupling capacitors | corner | NF (dB) | gain (dB) | S11 worst (dB) |
+|---|---|---|---|---|
+| in | tt 27 C | 5.51 | 17.54 | -13.14 |
+| in | ss 85 C | 6.22 | 17.74 | -11.89 |
+| opened | tt 27 C | 6.83 | 14.50 | -9.62 |
+| opened | ss 85 C | 7.69 | 14.62 | -8.68 |
+
+The coupling is the noise cancelling of the pair. Opening it costs 1.3 to 1.5 dB of NF and about 3 dB of gain, and it takes S11 past -10 dB, because the cascode-gate drive also lowers Re(Zin).
+
+## Figures after extraction
+
+The pair is signed off on a netlist that Magic extracts with wire resistance (`parasitics = "rc"` in signoff/lna.toml). This table is run S1 at the five corners of the specification, with the capacitance-only figures of run S2, on the same layout, in brackets. `python3 study/corner_table.py S1/spec/values.csv --beside S2/spec/values.csv` formats it from each run's `values.csv`. The bias currents come from ideal bench sources, so the current column holds the pair and its replicas but not the bias block.
+
+| corner | temp (C) | S11 worst (dB) | gain (dB) | flatness (dB) | NF (dB) | current (uA) |
+|---|---|---|---|---|---|---|
+| tt | -40 | -15.37 (-15.29) | 18.89 (18.96) | 1.42 (1.29) | 4.44 (4.20) | 548.92 (555.99) |
+| tt | 27 | -12.79 (-12.85) | 17.40 (17.47) | 1.50 (1.37) | 5.81 (5.57) | 568.22 (575.44) |
+| tt | 85 | -11.16 (-11.23) | 16.29 (16.36) | 1.59 (1.46) | 6.91 (6.67) | 583.90 (591.20) |
+| ss | -40 | -15.98 (-15.79) | 20.02 (20.14) | 1.72 (1.58) | 4.20 (3.94) | 569.88 (576.80) |
+| ss | 27 | -13.20 (-13.22) | 18.52 (18.62) | 1.81 (1.67) | 5.54 (5.29) | 583.57 (590.49) |
+| ss | 85 | -11.43 (-11.48) | 17.38 (17.48) | 1.91 (1.76) | 6.62 (6.37) | 595.07 (601.96) |
+| ff | -40 | -14.08 (-14.13) | 17.00 (17.00) | 1.11 (1.00) | 4.93 (4.72) | 503.88 (510.41) |
+| ff | 27 | -12.01 (-12.12) | 15.66 (15.66) | 1.19 (1.07) | 6.33 (6.12) | 534.37 (541.46) |
+| ff | 85 | -10.68 (-10.78) | 14.67 (14.67) | 1.26 (1.14) | 7.42 (7.22) | 558.30 (565.75) |
+| ss_lowrc | -40 | -15.40 (-15.37) | 17.62 (17.64) | 1.17 (1.04) | 4.74 (4.50) | 534.94 (542.32) |
+| ss_lowrc | 27 | -12.78 (-12.89) | 16.10 (16.12) | 1.25 (1.11) | 6.15 (5.92) | 550.73 (558.21) |
+| ss_lowrc | 85 | -11.11 (-11.22) | 14.92 (14.95) | 1.33 (1.19) | 7.28 (7.06) | 563.08 (570.60) |
+| ff_highrc | -40 | -14.77 (-14.67) | 19.58 (19.68) | 1.62 (1.49) | 4.29 (4.05) | 553.88 (560.61) |
+| ff_highrc | 27 | -12.44 (-12.47) | 18.15 (18.25) | 1.71 (1.58) | 5.63 (5.39) | 578.66 (585.67) |
+| ff_highrc | 85 | -10.87 (-10.99) | 17.11 (17.20) | 1.81 (1.68) | 6.69 (6.46) | 598.88 (606.05) |
+
+| row | limit | worst after RC extraction (run S1) | margin |
+|---|---|---|---|
+| s11 | at most -10 dB | -10.68 dB at ff 85 C | 0.68 dB |
+| gain | at least 14 dB | 14.67 dB at ff 85 C | 0.67 dB |
+| flatness | at most 2 dB | 1.91 dB at ss 85 C | 0.09 dB |
+| nf | at most 5 dB | 7.42 dB at ff 85 C | open, 2.42 dB over |
+| current | at most 800 uA | 598.88 uA at ff_highrc 85 C | 201 uA, bias block not included |
+| current_mismatch | at most 800 uA in 40 samples | 614.66 uA at ss_lowrc 85 C (sample 5) | 185 uA, bias block not included |
+
+The crossings `ss_lowrc` and `ff_highrc` fail no row that the other corners meet. Against capacitance only, wire resistance costs 0.20 to 0.26 dB of NF and adds 0.11 to 0.15 dB of flatness at every point (S1 against S2). Three parts of the extracted network show in the figures:
+
+- The CG gates. The extraction gives each 3 um CG finger about 700 ohm from its gate contact, so the forty fingers of a half sit 21.2 ohm from their CCC, and the twenty cascode fingers 32.3 ohm from their CC (run S1, `make input-path`). That resistance is in series with the gate drive that cancels the CG noise, so it adds noise. The finger resistance goes with the square of the finger width at a fixed total width, which the noise study can use.
+- The resistor heads. The extraction puts a few ohms into each poly resistor's contact head, on top of the end resistance of the kit's model. The input resistors gain about 14 ohm with their wiring (3%), so the CG current falls 1.2% against the replica; the loads gain about 30 ohm (3%), which lowers the output pole and adds flatness.
+- The input path, which was rerouted (Input path, below).
+
+### Input path
+
+The first layout fed each input through one via2 at each end of a 0.4 um met3 strap and along a 0.36 um met2 source bus. With RC extraction (run S0) that left 12 ohm between the port and the CG sources of each half, and S11 at ff 85 C read -9.78 dB, past its limit. The rerouted layout spreads each RFIN over a met3 plate that runs from the crossing, over RIN, to M1's source row. There a via2 field meets a met2 plate that covers the lower half of the fingers, and each source stripe takes a column of via1 cuts. RIN's head is joined to the plate through via1 and via2 fields.
+
+`make input-path` runs `checks/input_path.py` on the netlist that the sign-off extracted. It grounds the port, draws 1 A out of the 40 source terminals of a half in equal shares, and reports the power in the net's resistors over 1 A squared. It fails when a half is over 2 ohm to its CG sources, the plan's budget for the input series resistance.
+
+| half | run | to the CG sources (ohm) | to RIN (ohm) |
+|---|---|---|---|
+| P | S0, first layout | 12.15 | 17.92 |
+| N | S0, first layout | 12.27 | 18.03 |
+| P | S1, rerouted | 1.70 | 5.41 |
+| N | S1, rerouted | 1.70 | 5.41 |
+
+Most of the 1.70 ohm left to the CG sources is in the fingers' own source contacts: the extraction gives each of the 40 source terminals of a half 66 ohm or more. The path to RIN misses the 2 ohm budget. In the extracted network the plate reaches RIN's terminal through two resistors (8.4 and 14.9 ohm, 5.4 ohm in parallel), which take in the head's poly contact, local interconnect and mcon as well as the via fields over the head; the network does not split them further. That resistance is in series with RIN's 417 ohm, not with the source, so it moves R_in by 1.3% and the noise of the input path by less. It is listed in signoff/pending as misgm:layout:input_path_rin. A wider input resistor would lower it, and that is a sizing choice for the sizing tool.
+
+The layout is 9,298 um2 (run S1) and carries 597 fF of extracted wiring capacitance, summed from the C elements of run S1's extracted netlist. Most of it sits on the RFIN nets. Magic adds 87 fF across each CCC and 43 fF across each CC (about 4% of each capacitor), 37 to 39 fF from each RFIN to VSS and 22 fF from each RFIN to its X node.
+
+## Noise
+
+NF is the open row: 7.42 dB at ff 85 C after RC extraction (run S1), 7.22 dB with capacitance only (run S2). Run `python3 study/noise_rank.py ss 85` (run N1) to rank the contributors on the schematic. It sums each device's output noise at 0.9 GHz from the `noise` bench and reports its share of F - 1.
+
+| device | share of F - 1 at ss 85 C, high passives | share of F - 1 at tt 85 C |
+|---|---|---|
+| XM1P, XM1N (CG channel noise) | 1.98 | 2.09 |
+| XRLP, XRLN (loads) | 0.69 | 0.86 |
+| XM3P, XM3N (cascodes) | 0.19 | 0.22 |
+| XM5P, XM5N (boost sources) | 0.19 | 0.24 |
+| XRINP, XRINN (input resistors) | 0.13 | 0.14 |
+| NF | 6.22 dB | 6.59 dB |
+
+The CG channel noise is about 62% of F - 1. It is cancelled only in part, because full cancelling needs an input conductance near 1/Rs, while at the tt budget of about 275 uA a half gm1 holds Re(Zin) near 70 to 80 ohm. The bench currents are constant over temperature, so gm1 falls by about 15% from 27 to 85 C, which is where NF is worst. A constant-gm bias raises the current with temperature, and the architecture's first lever is a smaller spread of the reference current over corners, which would let more current flow at tt. Both come with the bias block. The sizing tool will add the noise-cancelling condition and a hand noise sum for the noise study, which must carry the extracted input-path and gate-feed resistances of Figures after extraction.
+
+## Faults
+
+Run `python3 study/faults.py` (run F1) to simulate each planted fault on the schematic at every corner and temperature of the specification (240 runs). `coupling_cap_open` is a layout-only patch, so on the schematic it is represented by the netlist without XCCP.
+
+| fault | S11 worst (dB) | gain least (dB) | NF worst (dB) | current most (uA) |
+|---|---|---|---|---|
+| clean | -10.70 (ff 85 C) | 14.49 (ff 85 C) | 7.26 (ff 85 C) | 611.49 (ss 85 C) |
+| cg_width_halved | -8.64 (ff 85 C) | 12.26 (ff 85 C) | 8.34 (ff 85 C) | 493.69 (ss -40 C) |
+| boost_oversized | -7.49 (ff 85 C) | -0.84 (ff 85 C) | 17.07 (ff 85 C) | 630.17 (ss 85 C) |
+| coupling_cap_open | -9.12 (ff_highrc 85 C) | 12.82 (ff 85 C) | 8.08 (ff 85 C) | 611.49 (ss 85 C) |
+
+In sign-off, on the layout extracted with wire resistance (run S1):
+
+| fault | entry | must fail | outcome |
+|---|---|---|---|
+| cg_width_halved | cg_width_halved | spec:s11 | caught, -8.56 dB at ss_lowrc 85 C |
+| boost_oversized | boost_oversized | spec:current | a listed miss: 636.59 uA at most, at ff_highrc 85 C (598.88 uA clean, limit 800 uA) |
+| boost_oversized | boost_oversized_gain | spec:gain | caught, 0.68 dB at ff 85 C |
+| coupling_cap_open | coupling_cap_open | spec:nf | a listed miss: the NF row fails without the fault |
+| coupling_cap_open | coupling_cap_open_gain | spec:gain | caught, 13.21 dB at ff 85 C |
+| coupling_cap_open | coupling_cap_open_lvs | lvs | caught, one MIM missing on RFINN |
+
+The worst-corner S11 margin of the clean pair after RC extraction is 0.68 dB (-10.68 dB at ff 85 C, run S1). `cg_width_halved` halves the CG width and with it the mirror ratio, so it moves the worst S11 by 2.06 dB on the schematic (-10.70 to -8.64 dB at ff 85 C, run F1) and by 2.12 dB to -8.56 dB (at ss_lowrc 85 C) after RC extraction (run S1).
+
+`boost_oversized` is not caught by the current row, for the KCL reason of the design review. Every CG microamp flows through the input resistor, which sets the total, so eight times the boost width only moves current from the cascode into the boost sources. The cascode starves and the gain collapses, which the gain entry catches.
+
+## Layout
+
+`layout/lna.tcl` places the pair with the procedures of the drawing library `layout/draw.tcl`, which draws each device with the kit's generators. `make layout` runs it in Magic through `layout/build.tcl` and writes `build/gds/lna.gds`. The script reads every size from `build/layout/sizes.tcl`, the checked view of `design/lna.sizes.toml` that `misgm view` writes. The pair is symmetric about a vertical axis, half P on the left and half N mirrored on the right, with the replicas on the axis. Each half's CCC and CC capacitors are stacked beside the transistor column, with their bottom plates (the opposite RFIN) facing the axis on a met4 bus. RIN, M1, M3 and RL are stacked in one column with shared guard rings. VSS is the only net that taps the substrate.
+
+Each RFIN is a met3 plate from its crossing, over RIN, to M1's source row (Input path). The crossings to the opposite half's capacitors are 0.6 um met3 lines that land on the capacitors' met4 bus through via3 fields. The CCC and CC reach their gates through via1, via2 and via3 fields that climb the whole inner gate column of M1 and M3, and every resistor pad wide enough for one takes a via1 field instead of single vias. The VDD (met2) and VSS (met1) rails are 2 um wide.
+
+A resistor longer than 20 um is drawn as an odd number of equal pieces in series, so RR3 (34 um) is three pieces of 11.33 um. Sign-off merges the pieces for LVS, but each piece brings its own contact heads, which add to the extracted resistance.
