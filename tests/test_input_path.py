@@ -103,39 +103,26 @@ def test_missing_netlist_fails(tmp_path):
     assert "no such netlist" in result.stderr
 
 
-def test_garbled_resistance_fails(tmp_path):
-    text = (CASES / "ladder.spice").read_text().replace("R1 RFINP a {FEED}", "R1 RFINP a 1x")
+@pytest.mark.parametrize("edits, message", [
+    ([("R1 RFINP a {FEED}", "R1 RFINP a 1x")], "unreadable resistance '1x'"),
+    ([("C1 RFINP VSS 1e-15", "L1 RFINP VSS 1n")], "unknown line"),
+    ([("R1 RFINP a {FEED}\n", ""), ("R4 RFINP rp {RIN}\n", "")], "no resistor touches the port"),
+    ([("XR1 rp VSS VSS", "XR1 rq VSS VSS")], "0 resistor terminals"),
+])
+def test_unreadable_case_fails(tmp_path, edits, message):
+    text = (CASES / "ladder.spice").read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
     result = run(ladder(tmp_path, text=text))
     assert result.returncode == 2
-    assert "unreadable resistance '1x'" in result.stderr
-
-
-def test_unknown_line_fails(tmp_path):
-    text = (CASES / "ladder.spice").read_text().replace("C1 RFINP VSS 1e-15", "L1 RFINP VSS 1n")
-    result = run(ladder(tmp_path, text=text))
-    assert result.returncode == 2
-    assert "unknown line" in result.stderr
-
-
-def test_capacitance_only_extraction_fails(tmp_path):
-    text = "\n".join(line for line in (CASES / "ladder.spice").read_text().splitlines()
-                     if not line.startswith(("R1 ", "R4 ")))
-    result = run(ladder(tmp_path, text=text))
-    assert result.returncode == 2
-    assert "no resistor touches the port" in result.stderr
+    assert message in result.stderr
 
 
 def test_unknown_port_fails(tmp_path):
     result = run(ladder(tmp_path), "--ports", "RFINQ")
     assert result.returncode == 2
     assert "RFINQ is not a port" in result.stderr
-
-
-def test_missing_input_resistor_fails(tmp_path):
-    text = (CASES / "ladder.spice").read_text().replace("XR1 rp VSS VSS", "XR1 rq VSS VSS")
-    result = run(ladder(tmp_path, text=text))
-    assert result.returncode == 2
-    assert "0 resistor terminals" in result.stderr
 
 
 def test_no_subcircuit_fails(tmp_path):
