@@ -48,7 +48,7 @@ def test_known_loads(tmp_path, half_ohm, farad):
     frequency, impedance = impedance_run(tmp_path / "ac", ideal, [], includes)
     sp_frequency, sp_gamma = reflection_run(tmp_path / "sp", ideal, [], includes)
 
-    # Work the port's reflection by hand: the load and its DC block, as the balun maps one half to the port
+    # Reflect the load and its DC block in closed form, as the balun maps one half to the port
     omega = 2 * math.pi * frequency
     load = half_ohm / (1 + 1j * omega * half_ohm * farad)
     hand_impedance = load + 1 / (1j * omega * BLOCK_FARAD)

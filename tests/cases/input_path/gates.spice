@@ -1,4 +1,4 @@
-* Gate-feed case worked by hand: a capacitor terminal with 1 and 3 ohm to two gates
+* Gate-feed case with its answer in closed form: a capacitor terminal with 1 and 3 ohm to two gates
 * With 0.5 A into each gate, R = (1 + 3) / 4 = 1.0 ohm.
 .subckt gates VSS RFINP X
 R1 cplate gcg__a1 1

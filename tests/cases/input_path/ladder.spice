@@ -1,4 +1,4 @@
-* Input-path case worked by hand
+* Input-path case with its answers in closed form
 * RFINP: a {FEED} ohm feed to node a, fingers of {LEFT} and {RIGHT} ohm to two CG sources, {RIN} ohm to RIN.
 * With 0.5 A out of each source, R = FEED + (LEFT + RIGHT) / 4; the path to RIN is RIN.
 * RFINN: 0.5 ohm feed, two 1-ohm fingers, 1 ohm to RIN, so 1.0 ohm to the CG sources.
