@@ -19,18 +19,23 @@ class PathError(Exception):
 
 # Read the netlist
 def read_netlist(path):
-    """Return (resistors, devices) of the first subcircuit; resistors are (a, b, ohm), devices (name, pins, model)."""
+    """Return (ports, resistors, devices) of the first subcircuit.
+
+    Resistors are (a, b, ohm) and devices (name, pins, model).
+    """
     path = Path(path)
     if not path.is_file():
         raise PathError(f"{path}: no such netlist")
+
+    # Join continuation lines, keeping the number of each statement's first line
     lines = []
-    for raw in path.read_text().splitlines():
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
         if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
+            lines[-1][1] += " " + raw[1:]
         else:
-            lines.append(raw)
+            lines.append([number, raw])
     resistors, devices, ports, inside = [], [], None, False
-    for number, line in enumerate(lines, 1):
+    for number, line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

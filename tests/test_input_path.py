@@ -104,8 +104,9 @@ def test_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("edits, message", [
-    ([("R1 RFINP a {FEED}", "R1 RFINP a 1x")], "unreadable resistance '1x'"),
-    ([("C1 RFINP VSS 1e-15", "L1 RFINP VSS 1n")], "unknown line"),
+    ([("R1 RFINP a {FEED}", "R1 RFINP a 1x")], "case.spice:6: unreadable resistance '1x'"),
+    ([("C1 RFINP VSS 1e-15", "L1 RFINP VSS 1n")], "case.spice:13: unknown line"),
+    ([("R8 RFINN rn 1", "L8 RFINN rn 1n")], "case.spice:18: unknown line"),
     ([("R1 RFINP a {FEED}\n", ""), ("R4 RFINP rp {RIN}\n", "")], "no resistor touches the port"),
     ([("XR1 rp VSS VSS", "XR1 rq VSS VSS")], "0 resistor terminals"),
 ])

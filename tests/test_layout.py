@@ -21,25 +21,26 @@ def make_layout(tmp_path, sizes_path):
     return result, stale, scratch
 
 
-def test_script_error_fails_and_leaves_no_gds(tmp_path):
-    """A 0.5 um CG finger is legal for the kit and the netlist, but the placement script refuses it."""
-    sizes_path = edited_sizes(tmp_path, '[cg]\nmodel = "nfet_01v8_lvt"\nw = 3.0', '[cg]\nmodel = "nfet_01v8_lvt"\nw = 0.5')
-    result, stale, scratch = make_layout(tmp_path, sizes_path)
+def refused(tmp_path, old, new, message):
+    """make layout on an edited sizes file, which must fail with the message and leave no GDS."""
+    result, stale, scratch = make_layout(tmp_path, edited_sizes(tmp_path, old, new))
     print(result.stderr[-2000:])
     assert result.returncode != 0
-    assert "fingers under 0.86 um" in result.stderr
+    assert message in result.stderr
     assert not stale.exists()
+    return scratch
+
+
+def test_script_error_fails_and_leaves_no_gds(tmp_path):
+    """A 0.5 um CG finger is legal for the kit and the netlist, but the placement script refuses it."""
+    scratch = refused(tmp_path, '[cg]\nmodel = "nfet_01v8_lvt"\nw = 3.0', '[cg]\nmodel = "nfet_01v8_lvt"\nw = 0.5',
+                      "fingers under 0.86 um")
     assert not any(scratch.iterdir()), "the layout's scratch folder was left behind"
 
 
 def test_refused_sizes_fail_before_drawing(tmp_path):
-    sizes_path = edited_sizes(tmp_path, "[cg]\n", "[cg]\nm = 2\n")
-    result, stale, _ = make_layout(tmp_path, sizes_path)
-    print(result.stderr[-2000:])
-    assert result.returncode != 0
-    assert "[cg] has unknown key m" in result.stderr
+    refused(tmp_path, "[cg]\n", "[cg]\nm = 2\n", "[cg] has unknown key m")
     assert not (tmp_path / "build" / "layout" / "sizes.tcl").exists()
-    assert not stale.exists()
 
 
 @pytest.mark.parametrize("variable", ["LAYOUT_SIZES", "LAYOUT_CELL"])
