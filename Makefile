@@ -3,6 +3,8 @@
 PYTHON ?= python3
 BUILD ?= build
 SIZES ?= design/lna.sizes.toml
+SPEC = signoff/lna.limits.toml
+LUT = $(BUILD)/lut
 CELLS = lna
 TEMPLATES = templates/lna.spice.j2 templates/dut.spice.j2
 MISGM = $(PYTHON) -m misgm
@@ -10,15 +12,28 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 INSTALLED = build/.installed
 
-.PHONY: all netlists view layout signoff input-path test study clean
+.PHONY: all lut bench-lut netlists view layout signoff input-path test study clean
 
-all: $(INSTALLED) netlists layout signoff
+all: $(INSTALLED) lut netlists layout signoff
 
 # Install the package and its test tools once a clone
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	mkdir -p build
 	touch $@
+
+# Build the gm/ID tables at every corner and temperature of the specification
+lut: $(LUT)/.built
+
+$(LUT)/.built: design/lut.toml $(SPEC) misgm/lut.py $(INSTALLED)
+	rm -rf $(LUT)
+	$(MISGM) lut design/lut.toml --spec $(SPEC) --out $(LUT)
+	touch $@
+
+# Time the build of the reference table, for comparison with other table builders
+bench-lut: $(INSTALLED)
+	rm -rf $(BUILD)/lut_bench
+	$(MISGM) lut study/lut_bench.toml --spec $(SPEC) --out $(BUILD)/lut_bench --corner tt --temp 27 --jobs 1
 
 # Render the committed schematic netlists
 netlists: $(INSTALLED)
@@ -47,7 +62,7 @@ signoff: netlists layout
 input-path: $(INSTALLED)
 	$(PYTHON) checks/input_path.py $(BUILD)/signoff/lna/netlists/lna.spice
 
-test: $(INSTALLED)
+test: $(INSTALLED) lut
 	$(PYTHON) -m pytest -v tests
 
 study: $(INSTALLED) netlists

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import netlist, sizes
+from . import kit, lut, netlist, sizes, spice
 
 
 def render_netlists(arguments):
@@ -34,6 +34,13 @@ def write_view(arguments):
     print(f"misgm view: wrote {output} from {arguments.sizes}")
 
 
+def build_tables(arguments):
+    tables, points, seconds = lut.build(arguments.plan, arguments.spec, arguments.out, arguments.corner,
+                                        arguments.temp, arguments.jobs)
+    print(f"misgm lut: {tables} tables, {points} DC points in {seconds:.1f} s wall time "
+          f"({points / seconds:.0f} points/s), in {arguments.out}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="misgm", description="gm/ID and design-equation sizing on SKY130")
     commands = top.add_subparsers(dest="command", required=True)
@@ -50,6 +57,15 @@ def parser():
     command.add_argument("--templates", nargs="+", required=True,
                          help="the netlist templates whose sections the sizes file must hold")
     command.set_defaults(run=write_view)
+
+    command = commands.add_parser("lut", help="build gm/ID tables at the specification's corners and temperatures")
+    command.add_argument("plan", help="the table plan: sweeps, devices and lengths")
+    command.add_argument("--spec", required=True, help="the specification whose corners and temperatures to build")
+    command.add_argument("--out", required=True, help="the folder that receives the tables")
+    command.add_argument("--corner", help="build only this corner of the specification")
+    command.add_argument("--temp", type=float, help="build only this row temperature, in C")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    command.set_defaults(run=build_tables)
     return top
 
 
@@ -57,7 +73,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except sizes.SizesError as error:
+    except (sizes.SizesError, kit.KitError, lut.LutError, spice.SpiceError) as error:
         print(f"misgm {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

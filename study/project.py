@@ -7,7 +7,7 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from misgm import kit, netlist, sizes, spice
+from misgm import kit, lut, netlist, sizes, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "lna.sizes.toml"
@@ -70,7 +70,7 @@ def main(run, argv):
     """Run a study's main, and print an input error as one line instead of a traceback."""
     try:
         run(argv)
-    except (StudyError, spice.SpiceError, OSError) as error:
+    except (StudyError, spice.SpiceError, lut.LutError, OSError) as error:
         print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
         return 1
     return 0

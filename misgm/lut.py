@@ -1,0 +1,472 @@
+"""gm/ID tables: ngspice sweeps, storage and lookups"""
+
+import json
+import math
+import os
+import shutil
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from spicelib import RawRead
+from tqdm import tqdm
+
+from . import kit, netlist, spice
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+# Operating-point parameters saved from the DC sweep
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdb", "csb",
+         "capbd", "capbs", "cgso", "cgdo", "cgbo")
+
+# Quantities a table holds, each per um of total width but the voltages
+STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "csb")
+DERIVED = ("gm_id", "ft", "gm_gds", "sid", "gamma")
+SWEEPS = ("vgs", "vds", "vsb")
+
+# Lengths at which each resistor is measured, the last a check that R is linear in L, and square capacitor sides, um
+RESISTOR_LENGTHS = (5.0, 50.0, 20.0)
+CAPACITOR_SIDES = (10.0, 40.0)
+PROBE_VOLTS = 0.1
+
+
+class LutError(ValueError):
+    """A table that is missing or garbled, or a lookup the table cannot answer."""
+
+
+def axis(start, stop, step):
+    """Sweep values from start to stop inclusive."""
+    count = round((stop - start) / step)
+    if step <= 0 or count < 1 or not math.isclose(start + count * step, stop, abs_tol=1e-9):
+        raise LutError(f"sweep {start:g} to {stop:g} V in {step:g} V steps does not land on its end")
+    return np.round(start + step * np.arange(count + 1), 9)
+
+
+def read_config(path):
+    """The table plan: kit, sweep axes, noise subgrid and devices with their lengths."""
+    try:
+        config = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise LutError(f"no table plan {path}") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise LutError(f"cannot read the table plan {path}: {error}") from None
+    try:
+        kit.kit_folder(config.get("kit", ""))
+        sweep, devices = config["sweep"], config["device"]
+        axes = {name: axis(*sweep[name]) for name in SWEEPS}
+        noise = {name: axis(axes[name][0], axes[name][-1], sweep[f"noise_{name}"]) for name in ("vgs", "vds")}
+        frequency = float(sweep["frequency"])
+        resistors, capacitors = config.get("resistors", []), config.get("capacitors", [])
+        for model in resistors:
+            kit.check_device(model, RESISTOR_LENGTHS[0])
+        for model in capacitors:
+            kit.check_device(model)
+        for device in devices:
+            if set(device) != {"model", "lengths", "w", "nf"} or not device["lengths"]:
+                raise LutError(f"{path}: a [[device]] needs exactly model, lengths, w and nf")
+            for length in device["lengths"]:
+                kit.check_device(device["model"], length)
+            if kit.check_device(device["model"], device["lengths"][0]) != "mos" or device["w"] <= 0 or device["nf"] < 1:
+                raise LutError(f"{path}: {device['model']} is not a transistor of positive width")
+    except kit.KitError as error:
+        raise LutError(f"{path}: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise LutError(f"{path}: missing or wrong entry {error}") from None
+
+    # Check that the noise points fall on the DC grid
+    for name, values in noise.items():
+        if not np.all(np.isin(np.round(values, 6), np.round(axes[name], 6))):
+            raise LutError(f"{path}: the noise {name} steps do not fall on the {name} sweep")
+    return {"kit": config["kit"], "axes": axes, "noise": noise, "frequency": frequency, "devices": devices,
+            "resistors": resistors, "capacitors": capacitors}
+
+
+def is_pmos(model):
+    return model.startswith("pfet")
+
+
+def device_name(index, body):
+    return f"x{index}_{body}"
+
+
+def deck(config, device, corner, temp):
+    """One deck: every length at every body bias, a DC sweep of VGS and VDS, then the noise subgrid."""
+    model, lengths, axes = device["model"], device["lengths"], config["axes"]
+    finger, fingers = device["w"], device["nf"]
+    pmos = is_pmos(model)
+    lines = [spice.header(corner, temp).rstrip()]
+
+    # Gate, drain and body sources; a PMOS is swept in magnitude below its source
+    lines += ["Vg 0 g dc 0 ac 1" if pmos else "Vg g 0 dc 0 ac 1", "Vd 0 d dc 0" if pmos else "Vd d 0 dc 0"]
+    for body, vsb in enumerate(axes["vsb"]):
+        lines.append(f"Vb{body} b{body} 0 dc {vsb if pmos else -vsb:g}")
+
+    # One device a length and body bias, its drain current sensed into a chain of unit transresistances
+    geometry = netlist.fet({"model": model, "w": finger, "nf": fingers, "l": 1.0}).split(" ", 2)[2]
+    names, output = [], "0"
+    for index, length in enumerate(lengths):
+        for body in range(len(axes["vsb"])):
+            name = device_name(index, body)
+            lines += [f"V{name} d d{name} 0",
+                      f"{name} d{name} g 0 b{body} {kit.PREFIX}{model} L={length:g} {geometry}",
+                      f"H{name} o{name} {output} V{name} 1"]
+            names.append(name)
+            output = f"o{name}"
+
+    # Noise at each point of the subgrid, copied into one plot
+    noise_vgs, noise_vds = config["noise"]["vgs"], config["noise"]["vds"]
+    count = len(noise_vgs) * len(noise_vds)
+    control = [".control", "setplot new", f"let index = vector({count})", "let point = 0"]
+    control += [f"let s_{name} = vector({count})" for name in names]
+    control += [f"foreach vds {' '.join(f'{value:g}' for value in noise_vds)}", "alter vd dc = $vds",
+                f"foreach vgs {' '.join(f'{value:g}' for value in noise_vgs)}", "alter vg dc = $vgs",
+                f"noise v({output}) vg lin 1 {config['frequency']:g} {config['frequency']:g} 1"]
+    control += [f"let unknown1.s_{name}[unknown1.point] = onoise.m.{name}.m{kit.PREFIX}{model}" for name in names]
+    control += ["let unknown1.point = unknown1.point + 1", "destroy $curplot", "end", "end",
+                "setplot unknown1", "write noise.raw", "print point"]
+
+    # DC sweep with every operating-point parameter saved
+    saves = [f"@m.{name}.m{kit.PREFIX}{model}[{parameter}]" for name in names for parameter in SAVED]
+    control += [f"save {' '.join(saves[start:start + 20])}" for start in range(0, len(saves), 20)]
+    vgs, vds = axes["vgs"], axes["vds"]
+    step = lambda values: values[1] - values[0] if len(values) > 1 else 1
+    control += [f"dc vg {vgs[0]:g} {vgs[-1]:g} {step(vgs):g} vd {vds[0]:g} {vds[-1]:g} {step(vds):g}",
+                "write dc.raw", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n", names
+
+
+def trace(raw, name, source):
+    """The samples of one vector of a raw file, found by name whatever the prefix spicelib gives it."""
+    for candidate in raw.get_trace_names():
+        if candidate == name or candidate.endswith(f"({name})"):
+            return np.real(raw.get_trace(candidate).get_wave())
+    raise LutError(f"{source} holds no vector {name}")
+
+
+def read_raw(path):
+    if not Path(path).is_file():
+        raise LutError(f"ngspice wrote no {Path(path).name}")
+    try:
+        return RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
+    except Exception as error:
+        raise LutError(f"cannot read {path}: {error}") from None
+
+
+def collect(config, device, names, folder, temp):
+    """{quantity: array over length, vgs, vds, vsb} per um of width from the run's raw files."""
+    axes, noise = config["axes"], config["noise"]
+    shape = (len(axes["vgs"]), len(axes["vds"]))
+    width = device["w"] * device["nf"]
+    model, pmos = device["model"], is_pmos(device["model"])
+    dc, spectra = read_raw(folder / "dc.raw"), read_raw(folder / "noise.raw")
+    full = (len(device["lengths"]), *shape, len(axes["vsb"]))
+    data = {name: np.empty(full) for name in STORED}
+    sid = np.empty((len(device["lengths"]), len(noise["vgs"]), len(noise["vds"]), len(axes["vsb"])))
+    for index in range(len(device["lengths"])):
+        for body in range(len(axes["vsb"])):
+            name = device_name(index, body)
+            values = {}
+            for parameter in SAVED:
+                samples = trace(dc, f"@m.{name}.m{kit.PREFIX}{model}[{parameter}]", folder / "dc.raw")
+                if samples.size != shape[0] * shape[1] or not np.all(np.isfinite(samples)):
+                    raise LutError(f"{folder / 'dc.raw'}: {name} {parameter} has {samples.size} finite points, "
+                                   f"not {shape[0] * shape[1]}")
+                # The DC sweep steps VGS fastest
+                values[parameter] = samples.reshape(shape[1], shape[0]).T
+
+            # Physical capacitances: intrinsic parts from the charge derivatives, plus overlap and junction
+            point = {
+                "id": np.abs(values["id"]) / width, "gm": values["gm"] / width, "gds": values["gds"] / width,
+                "gmb": values["gmbs"] / width, "vth": np.abs(values["vth"]), "vdsat": np.abs(values["vdsat"]),
+                "cgg": (values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]) / width,
+                "cgs": (values["cgso"] - values["cgs"]) / width, "cgd": (values["cgdo"] - values["cgd"]) / width,
+                "cdb": (values["capbd"] - values["cdb"]) / width, "csb": (values["capbs"] - values["csb"]) / width}
+            for quantity in STORED:
+                data[quantity][index, :, :, body] = point[quantity]
+
+            density = trace(spectra, f"s_{name}", folder / "noise.raw")
+            if density.size != sid[0].shape[0] * sid[0].shape[1] or not np.all(np.isfinite(density)):
+                raise LutError(f"{folder / 'noise.raw'}: {name} has {density.size} noise points")
+            # The noise loop steps VGS fastest too
+            sid[index, :, :, body] = (density ** 2).reshape(len(noise["vds"]), len(noise["vgs"])).T / width
+    return data, sid
+
+
+def passives_deck(config, corner, temp):
+    """One deck of every resistor at three lengths (.op) and every capacitor at two sizes (.ac at 1 MHz)."""
+    lines = [spice.header(corner, temp).rstrip(), f"Vr r 0 dc {PROBE_VOLTS:g} ac {PROBE_VOLTS:g}"]
+    prints = [".control", "op"]
+    for model in config["resistors"]:
+        for index, length in enumerate(RESISTOR_LENGTHS):
+            name = f"{model}_{index}"
+            lines += [f"V{name} r n{name} 0", f"X{name} n{name} 0 0 {kit.PREFIX}{model} L={length:g}"]
+            prints += [f"let r_{name} = {PROBE_VOLTS:g} / i(v{name})", f"print r_{name}"]
+    for model in config["capacitors"]:
+        for index, side in enumerate(CAPACITOR_SIDES):
+            name = f"{model}_{index}"
+            lines += [f"V{name} r n{name} 0", f"X{name} n{name} 0 {kit.PREFIX}{model} W={side:g} L={side:g}"]
+    prints.append("ac lin 1 1meg 1meg")
+    for model in config["capacitors"]:
+        for index in range(len(CAPACITOR_SIDES)):
+            name = f"{model}_{index}"
+            prints += [f"let c_{name} = imag(i(v{name})) / (2 * pi * 1e6 * {PROBE_VOLTS:g})", f"print c_{name}"]
+    return "\n".join(lines + prints + [".endc", ".end"]) + "\n"
+
+
+def fit_passives(config, figures, source):
+    """{model: coefficients}: a resistor's end and per-um resistance, a MIM capacitor's area value and edge bias."""
+    values = {}
+    for model in config["resistors"]:
+        ohms = [figures[f"r_{model}_{index}"] for index in range(len(RESISTOR_LENGTHS))]
+        per_um = (ohms[1] - ohms[0]) / (RESISTOR_LENGTHS[1] - RESISTOR_LENGTHS[0])
+        end = ohms[0] - per_um * RESISTOR_LENGTHS[0]
+        if per_um <= 0 or abs(end + per_um * RESISTOR_LENGTHS[2] - ohms[2]) > 1e-3 * ohms[2]:
+            raise LutError(f"{source}: {model} is not a resistance linear in its length")
+        values[model] = {"end": end, "per_um": per_um}
+    for model in config["capacitors"]:
+        farads = [figures[f"c_{model}_{index}"] for index in range(len(CAPACITOR_SIDES))]
+        ratio = math.sqrt(farads[1] / farads[0])
+        bias = (CAPACITOR_SIDES[1] - ratio * CAPACITOR_SIDES[0]) / (ratio - 1)
+        values[model] = {"per_um2": farads[0] / (CAPACITOR_SIDES[0] + bias) ** 2, "bias": bias}
+    return values
+
+
+def passives_path(folder, corner, temp):
+    return Path(folder) / "passives" / f"{corner}_{temp:g}.json"
+
+
+def build_passives(config, corner, temp, out):
+    """Measure the passives at one corner and temperature and store their coefficients."""
+    folder = Path(out) / "runs" / f"passives_{corner['name']}_{temp:g}"
+    shutil.rmtree(folder, ignore_errors=True)
+    names = [f"r_{model}_{index}" for model in config["resistors"] for index in range(len(RESISTOR_LENGTHS))]
+    names += [f"c_{model}_{index}" for model in config["capacitors"] for index in range(len(CAPACITOR_SIDES))]
+    figures = spice.run(passives_deck(config, corner, temp), folder, names=names)
+    path = passives_path(out, corner["name"], temp)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"kit": config["kit"], "corner": corner["name"], "temp": temp,
+                                "models": fit_passives(config, figures, folder / "run.log")}, indent=1))
+    return 0
+
+
+def table_path(folder, model, process, temp):
+    return Path(folder) / model / f"{process}_{temp:g}.npz"
+
+
+def build_one(config, device, corner, temp, out):
+    """Run one table's deck in its own folder and store the table; the number of DC points."""
+    model, process = device["model"], corner["process"]
+    folder = Path(out) / "runs" / f"{model}_{process}_{temp:g}"
+    shutil.rmtree(folder, ignore_errors=True)
+    text, names = deck(config, device, corner, temp)
+    figures = spice.run(text, folder, names=("point",))
+    count = len(config["noise"]["vgs"]) * len(config["noise"]["vds"])
+    if figures["point"] != count:
+        raise LutError(f"{folder}: the noise loop ran {figures['point']:g} points, not {count}")
+    data, sid = collect(config, device, names, folder, temp)
+    (folder / "dc.raw").unlink()
+
+    # Store the table with what it was built from
+    path = table_path(out, model, process, temp)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    meta = {"kit": config["kit"], "model": model, "process": process, "temp": temp, "w": device["w"],
+            "nf": device["nf"], "frequency": config["frequency"]}
+    arrays = {f"axis_{name}": config["axes"][name] for name in SWEEPS}
+    arrays |= {"axis_l": np.array(device["lengths"], float), "noise_vgs": config["noise"]["vgs"],
+               "noise_vds": config["noise"]["vds"]}
+    # Single precision keeps a build of every corner small; log interpolation needs no more
+    data = {name: array.astype(np.float32) for name, array in data.items()}
+    np.savez_compressed(path, meta=json.dumps(meta), **arrays, sid=sid.astype(np.float32), **data)
+    return data["id"].size
+
+
+def plan(config, spec, corner_name=None, temp=None):
+    """(device, corner, temperature) of every table: one a device, process and row temperature."""
+    corners, temps = kit.corners(spec)
+    if corner_name is not None:
+        corners = [corner for corner in corners if corner["name"] == corner_name]
+        if not corners:
+            raise LutError(f"corner {corner_name!r} is not in {spec}")
+    if temp is not None:
+        if temp not in temps:
+            raise LutError(f"{temp:g} C is not a row temperature of {spec}")
+        temps = [temp]
+
+    # Passive corners change no transistor, so each process is built once
+    processes = {}
+    for corner in corners:
+        processes.setdefault(corner["process"], dict(corner, res="typ", cap="typ"))
+    jobs = [(build_one, device, corner, value) for device in config["devices"] for corner in processes.values()
+            for value in temps]
+    if config["resistors"] or config["capacitors"]:
+        jobs += [(build_passives, None, corner, value) for corner in corners for value in temps]
+    return jobs
+
+
+def run_job(config, job, out):
+    function, device, corner, temp = job
+    return function(config, corner, temp, out) if device is None else function(config, device, corner, temp, out)
+
+
+def build(config_path, spec, out, corner_name=None, temp=None, workers=None):
+    """Build every planned table, one ngspice run a table on each core; (tables, DC points, seconds)."""
+    config = read_config(config_path)
+    kit.corners(spec)
+    jobs = plan(config, spec, corner_name, temp)
+    workers = workers or max(1, len(os.sched_getaffinity(0)))
+    start = time.monotonic()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        points = list(tqdm(pool.map(lambda job: run_job(config, job, out), jobs), total=len(jobs),
+                           desc="misgm lut", unit="table"))
+    return len([job for job in jobs if job[1] is not None]), sum(points), time.monotonic() - start
+
+
+class Table:
+    """One device's table at one process and temperature, looked up per um of width."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise LutError(f"no table {path}; build it with misgm lut")
+        try:
+            with np.load(path) as stored:
+                self.meta = json.loads(str(stored["meta"]))
+                self.axes = {name: stored[f"axis_{name}"] for name in ("l", *SWEEPS)}
+                self.noise_axes = (stored["axis_l"], stored["noise_vgs"], stored["noise_vds"], stored["axis_vsb"])
+                self.data = {name: stored[name] for name in STORED}
+                self.sid = stored["sid"]
+        except Exception as error:
+            raise LutError(f"cannot read table {path}: {error}") from None
+        grid = tuple(self.axes[name] for name in ("l", *SWEEPS))
+        shape = tuple(len(values) for values in grid)
+        if any(array.shape != shape or not np.all(np.isfinite(array)) for array in self.data.values()):
+            raise LutError(f"table {path} is garbled: its arrays do not fill the grid")
+        self.path, self.model = path, self.meta["model"]
+        self.kelvin = self.meta["temp"] + KELVIN
+
+        # Interpolate positive quantities in log, so exponential weak-inversion currents stay exact at the nodes
+        self.logged = {name: bool(np.all(array > 0)) for name, array in self.data.items()}
+        self.interpolators = {name: RegularGridInterpolator(grid, np.log(array) if self.logged[name] else array)
+                              for name, array in self.data.items()}
+        gamma = self.sid / (4 * BOLTZMANN * self.kelvin * self.gm_on_noise_grid())
+        self.gamma = RegularGridInterpolator(self.noise_axes, gamma)
+
+    def gm_on_noise_grid(self):
+        index_vgs = np.searchsorted(np.round(self.axes["vgs"], 6), np.round(self.noise_axes[1], 6))
+        index_vds = np.searchsorted(np.round(self.axes["vds"], 6), np.round(self.noise_axes[2], 6))
+        return np.maximum(self.data["gm"][:, index_vgs][:, :, index_vds], 1e-30)
+
+    def check(self, l, vgs, vds, vsb):
+        """Refuse a length the kit does not model and a point outside the table."""
+        try:
+            kit.check_device(self.model, l)
+        except kit.KitError as error:
+            raise LutError(str(error)) from None
+        for name, value in zip(("l", *SWEEPS), (l, vgs, vds, vsb)):
+            values = self.axes[name]
+            if not values[0] - 1e-9 <= value <= values[-1] + 1e-9:
+                unit = "um" if name == "l" else "V"
+                raise LutError(f"{self.model}: {name} = {value:g} {unit} is outside the table "
+                               f"({values[0]:g} to {values[-1]:g} {unit}) in {self.path}")
+
+    def at(self, name, l, vgs, vds, vsb=0.0):
+        """A quantity at one point: per um of width for currents, conductances and capacitances."""
+        self.check(l, vgs, vds, vsb)
+        point = (l, vgs, vds, vsb)
+        if name in STORED:
+            value = float(self.interpolators[name]([point])[0])
+            return math.exp(value) if self.logged[name] else value
+        if name == "gm_id":
+            return self.at("gm", *point) / self.at("id", *point)
+        if name == "gm_gds":
+            return self.at("gm", *point) / self.at("gds", *point)
+        if name == "ft":
+            return self.at("gm", *point) / (2 * math.pi * self.at("cgg", *point))
+        if name in ("gamma", "sid"):
+            gamma = float(self.gamma([point])[0])
+            return gamma if name == "gamma" else gamma * 4 * BOLTZMANN * self.kelvin * self.at("gm", *point)
+        raise LutError(f"a table holds no {name!r}; it holds {', '.join(STORED + DERIVED)}")
+
+    def vgs_for(self, name, value, l, vds, vsb=0.0):
+        """The VGS at which a quantity takes a value, on its steady stretch up to the top of the sweep.
+
+        Drain current rises over the whole sweep; gm/ID falls only above weak inversion, so its stretch starts at its peak.
+        """
+        vgs = self.axes["vgs"]
+        samples = np.array([self.at(name, l, point, vds, vsb) for point in vgs])
+        direction = 1 if samples[-1] > samples[-2] else -1
+        start = len(samples) - 1
+        while start > 0 and (samples[start] - samples[start - 1]) * direction > 0:
+            start -= 1
+        stretch, gates = samples[start:][::direction], vgs[start:][::direction]
+        if len(stretch) < 2 or not stretch[0] <= value <= stretch[-1]:
+            raise LutError(f"{self.model}: {name} = {value:g} is outside the table at L = {l:g} um, "
+                           f"VDS = {vds:g} V, VSB = {vsb:g} V ({stretch[0]:.4g} to {stretch[-1]:.4g})")
+        return float(np.interp(value, stretch, gates))
+
+
+class Library:
+    """The tables of one build, looked up by a specification's corner names and temperatures."""
+
+    def __init__(self, folder, spec, kit_name="sky130"):
+        kit.kit_folder(kit_name)
+        self.folder = Path(folder)
+        corners, self.temps = kit.corners(spec)
+        self.corners = {corner["name"]: corner for corner in corners}
+        self.kit_name, self.cache = kit_name, {}
+
+    def table(self, model, corner, temp):
+        if corner not in self.corners:
+            raise LutError(f"corner {corner!r} is not in the specification ({', '.join(self.corners)})")
+        if temp not in self.temps:
+            raise LutError(f"{temp:g} C is not a row temperature of the specification")
+        key = (model, self.corners[corner]["process"], temp)
+        if key not in self.cache:
+            table = Table(table_path(self.folder, *key))
+            if table.meta["kit"] != self.kit_name:
+                raise LutError(f"{table.path} was built for kit {table.meta['kit']!r}, not {self.kit_name!r}")
+            self.cache[key] = table
+        return self.cache[key]
+
+    def passives(self, corner, temp):
+        if corner not in self.corners or temp not in self.temps:
+            raise LutError(f"{corner} at {temp:g} C is not a corner and row temperature of the specification")
+        path = passives_path(self.folder, corner, temp)
+        if path not in self.cache:
+            try:
+                stored = json.loads(path.read_text())
+                models = stored["models"]
+            except FileNotFoundError:
+                raise LutError(f"no passive table {path}; build it with misgm lut") from None
+            except (OSError, ValueError, KeyError, TypeError) as error:
+                raise LutError(f"cannot read the passive table {path}: {error}") from None
+            if stored.get("kit") != self.kit_name:
+                raise LutError(f"{path} was built for kit {stored.get('kit')!r}, not {self.kit_name!r}")
+            self.cache[path] = models
+        return self.cache[path]
+
+    def coefficients(self, model, corner, temp):
+        models = self.passives(corner, temp)
+        if model not in models:
+            raise LutError(f"the passive table of {corner} at {temp:g} C holds no {model}")
+        return models[model]
+
+    def resistance(self, model, length, corner, temp):
+        """Ohms of a kit poly resistor of this length, in um."""
+        try:
+            kit.check_device(model, length)
+        except kit.KitError as error:
+            raise LutError(str(error)) from None
+        values = self.coefficients(model, corner, temp)
+        return values["end"] + values["per_um"] * length
+
+    def capacitance(self, model, width, length, corner, temp):
+        """Farads of a MIM capacitor of this width and length, in um."""
+        if width <= 0 or length <= 0:
+            raise LutError(f"{model} needs a positive width and length, not {width:g} x {length:g} um")
+        values = self.coefficients(model, corner, temp)
+        return values["per_um2"] * (width + values["bias"]) * (length + values["bias"])
