@@ -65,7 +65,9 @@ input-path: $(INSTALLED)
 test: $(INSTALLED) lut
 	$(PYTHON) -m pytest -v tests
 
-study: $(INSTALLED) netlists
+study: $(INSTALLED) lut netlists
+	$(PYTHON) study/equations_lna.py tt 27
+	$(PYTHON) study/lna_x3.py
 	$(PYTHON) study/coupling.py
 	$(PYTHON) study/match.py
 	$(PYTHON) study/noise_rank.py ss 85

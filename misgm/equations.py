@@ -130,18 +130,18 @@ class Half:
 
 # Gate dividers
 
-def cg_divider(half, omega):
-    """alpha: the CG gate follows -alpha times its own input through the CCC, counting its Cgs to that input."""
+def cg_divider(half, omega, x_ratio=0.0):
+    """alpha: the CG gate follows -alpha times its own input through the CCC; x_ratio is vx/v at its drain."""
     m1 = half.cg
     total = 1j * omega * (half.c_ccc + m1.cgs + m1.cgd + m1.cgb) + 1 / half.r_gate_cg
-    return 1j * omega * (half.c_ccc - m1.cgs) / total
+    return 1j * omega * (half.c_ccc - m1.cgs - m1.cgd * x_ratio) / total
 
 
-def cascode_divider(half, omega, source_ratio=0.0):
-    """beta: the cascode gate follows -beta times the input through the CC; source_ratio is vy/v at its source."""
+def cascode_divider(half, omega, source_ratio=0.0, out_ratio=0.0):
+    """beta: the cascode gate follows -beta times the input through the CC; vy/v and vo/v bootstrap its Cgs and Cgd."""
     m3 = half.cascode
     total = 1j * omega * (half.c_cc + m3.cgs + m3.cgd + m3.cgb) + 1 / half.r_gate_cascode
-    return 1j * omega * (half.c_cc - m3.cgs * source_ratio) / total
+    return 1j * omega * (half.c_cc - m3.cgs * source_ratio - m3.cgd * out_ratio) / total
 
 
 # Closed forms of the half circuit
@@ -181,29 +181,35 @@ def input_capacitance(half, omega, alpha, beta):
     return 1j * omega * (m1.csb + m1.cgs * (1 + alpha) + half.c_ccc * (1 - alpha) + half.c_cc * (1 - beta))
 
 
-def input_admittance(half, omega, alpha=None, beta=None):
+def input_admittance(half, omega, beta=None):
     """Circuit form of the input admittance of a half, with its named terms.
 
-    Y_in = 1/R_in + Y_C + [G (G3 + Y_X) + gds1 T3 beta] / (G3 + Y_X + gds1), with G = gm1 (1 + alpha) + gmb1 + gds1.
-    The channel term is the paper's (gm/(1 + Zeq/rds)) with Zeq = 1/(G3 + Y_X), plus the cascode-gate coupling.
+    Y_in = 1/R_in + Y_C + G - gds1 (G_X - T3 beta) / D, with G = gm1 (1 + alpha) + gmb1 + gds1, G_X = G - jw Cgd1 alpha
+    the drive that reaches X, and D = G3 + Y_X + gds1. Without the coupling terms this is the paper's gm/(1 + Zeq/rds)
+    with Zeq = 1/(G3 + Y_X). The dividers alpha and beta depend on vx/v, vy/v and vo/v, so they are settled together.
     """
-    m1 = half.cg
-    alpha = cg_divider(half, omega) if alpha is None else alpha
+    m1, m3 = half.cg, half.cascode
     t3, g3 = cascode_terms(half, omega)
+    t3_source, g3_source = cascode_source(half, omega)
     y_x = node_x_admittance(half, omega)
-    drive = m1.gm * (1 + alpha) + m1.gmb + m1.gds
-    if beta is None:
-        # Settle the bootstrap of the cascode's Cgs by its source voltage over the input, vy/v
-        t3_source, g3_source = cascode_source(half, omega)
-        branch = half.r_int + 1j * omega * half.l_int
-        beta = 0.0
-        for _ in range(4):
-            vx = (drive - t3 * beta) / (g3 + y_x + m1.gds)
-            beta = cascode_divider(half, omega, (vx - t3_source * beta * branch) / (1 + g3_source * branch))
-    zeq = 1 / (g3 + y_x)
-    channel = (drive * (g3 + y_x) + m1.gds * t3 * beta) / (g3 + y_x + m1.gds)
+    d = g3 + y_x + m1.gds
+    branch = half.r_int + 1j * omega * half.l_int
+    z_load = load_impedance(half, omega)
+    fixed = beta
+    beta, x_ratio, source_ratio, out_ratio = (fixed or 0.0), 0.0, 0.0, 0.0
+    for _ in range(8):
+        alpha = cg_divider(half, omega, x_ratio)
+        drive = m1.gm * (1 + alpha) + m1.gmb + m1.gds
+        drive_x = drive - 1j * omega * m1.cgd * alpha
+        x_ratio = (drive_x - t3 * beta) / d
+        source_ratio = (x_ratio - t3_source * beta * branch) / (1 + g3_source * branch)
+        channel3 = (-m3.gm * beta - (m3.gm + m3.gmb + m3.gds) * source_ratio) / (1 + m3.gds * z_load)
+        out_ratio = -z_load * channel3
+        if fixed is None:
+            beta = cascode_divider(half, omega, source_ratio, out_ratio)
+    channel = drive - m1.gds * x_ratio
     terms = {"bias": 1 / half.r_in, "capacitance": input_capacitance(half, omega, alpha, beta), "channel": channel,
-             "alpha": alpha, "beta": beta, "zeq": zeq, "drive": drive}
+             "alpha": alpha, "beta": beta, "zeq": 1 / (g3 + y_x), "drive": drive, "drive_x": drive_x}
     return terms["bias"] + terms["capacitance"] + channel, terms
 
 
@@ -221,38 +227,44 @@ def series_form(half, omega):
 
 
 def cancelling_beta(half, omega, source_ohm):
-    """The cascode-gate drive beta that cancels the CG channel noise: beta T3 Y_X = G3 (Y_b + 1/R_s).
+    """The cascode-gate drive beta that cancels the CG channel noise: beta T3 Y_X = G3 (Y_b + 1/R_s + jw Cgd1 alpha).
 
-    Y_b is everything at the pin but the CG channel. A real beta can meet it only where this value is real.
+    Y_b is everything at the pin but the CG channel, and its CC term jw C_cc (1 - beta) moves with beta, so the
+    condition is solved for beta with it. A real beta can meet it only where the result is real.
     """
-    admittance, terms = input_admittance(half, omega)
     t3, g3 = cascode_terms(half, omega)
-    y_b = terms["bias"] + terms["capacitance"]
-    return g3 * (y_b + 1 / source_ohm) / (t3 * node_x_admittance(half, omega))
+    coupling = 1j * omega * half.c_cc
+    beta = None
+    # alpha moves with beta through Cgd1, so the condition is met by a few passes
+    for _ in range(20):
+        _, terms = input_admittance(half, omega, beta)
+        rest = terms["bias"] + input_capacitance(half, omega, terms["alpha"], 1.0) + terms["drive"] - terms["drive_x"]
+        beta = g3 * (rest + coupling + 1 / source_ohm) / (t3 * node_x_admittance(half, omega) + g3 * coupling)
+    return beta
 
 
 def cancelling_residual(half, omega, source_ohm, beta=None):
-    """Share of the CG channel noise current that reaches the output, relative to a cascode with no coupling.
+    """Share of the CG channel noise current that reaches the output, against its share with the input held.
 
-    rho = 1 - [T3 beta (Y_X + gds1) + G3 G](G3 + Y_X) / [G3 D (Y_in + 1/R_s)], with D = G3 + Y_X + gds1.
+    rho = 1 - [T3 beta (Y_X + gds1) + G3 G_X](G3 + Y_X) / [G3 D (Y_in + 1/R_s)].
     """
     m1 = half.cg
     admittance, terms = input_admittance(half, omega, beta=beta)
-    beta = terms["beta"] if beta is None else beta
     t3, g3 = cascode_terms(half, omega)
     y_x = node_x_admittance(half, omega)
     d = g3 + y_x + m1.gds
-    return 1 - (t3 * beta * (y_x + m1.gds) + g3 * terms["drive"]) * (g3 + y_x) / (g3 * d * (admittance + 1 / source_ohm))
+    numerator = (t3 * terms["beta"] * (y_x + m1.gds) + g3 * terms["drive_x"]) * (g3 + y_x)
+    return 1 - numerator / (g3 * d * (admittance + 1 / source_ohm))
 
 
 def gain_form(half, omega):
-    """Differential voltage gain over the pins: Z_L [T3 beta (Y_X + gds1) + G3 G] / D."""
+    """Differential voltage gain over the pins: Z_L [T3 beta (Y_X + gds1) + G3 G_X] / D."""
     m1 = half.cg
     _, terms = input_admittance(half, omega)
     t3, g3 = cascode_terms(half, omega)
     y_x = node_x_admittance(half, omega)
     d = g3 + y_x + m1.gds
-    return load_impedance(half, omega) * (t3 * terms["beta"] * (y_x + m1.gds) + g3 * terms["drive"]) / d
+    return load_impedance(half, omega) * (t3 * terms["beta"] * (y_x + m1.gds) + g3 * terms["drive_x"]) / d
 
 
 def output_pole(half):

@@ -337,8 +337,8 @@ class Table:
                 self.meta = json.loads(str(stored["meta"]))
                 self.axes = {name: stored[f"axis_{name}"] for name in ("l", *SWEEPS)}
                 self.noise_axes = (stored["axis_l"], stored["noise_vgs"], stored["noise_vds"], stored["axis_vsb"])
-                self.data = {name: stored[name] for name in STORED}
-                self.sid = stored["sid"]
+                self.data = {name: stored[name].astype(float) for name in STORED}
+                self.sid = stored["sid"].astype(float)
         except Exception as error:
             raise LutError(f"cannot read table {path}: {error}") from None
         grid = tuple(self.axes[name] for name in ("l", *SWEEPS))

@@ -169,8 +169,9 @@ def size_x3(library, corner, temp, plan=X3Plan()):
     values = [real_part(value) for value in scan]
     crossings = [index for index in range(len(scan) - 1) if values[index] < 0 <= values[index + 1]]
     if not crossings:
-        best = max(values) + plan.source_ohm
-        raise SizingError(f"no inductor from 1 nH to 1 uH brings Re(Zin) to {plan.source_ohm:g} ohm (best {best:.1f} ohm)")
+        low, high = min(values) + plan.source_ohm, max(values) + plan.source_ohm
+        raise SizingError(f"no inductor from 1 nH to 1 uH brings Re(Zin) to {plan.source_ohm:g} ohm "
+                          f"(it spans {low:.1f} to {high:.1f} ohm)")
     index = crossings[0]
     inductance = brentq(real_part, scan[index], scan[index + 1], xtol=1e-13)
     half, op = half_at(inductance, 0.0)

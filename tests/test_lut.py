@@ -1,0 +1,189 @@
+"""gm/ID tables: lookups against ngspice, refusals and garbled inputs"""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+from conftest import ROOT, SPEC
+
+from misgm import kit, lut, spice
+
+TABLES = ROOT / "build" / "lut"
+CASES = ROOT / "tests" / "cases" / "lut"
+CORNER, TEMP = "tt", 27
+
+
+@pytest.fixture(scope="module")
+def library():
+    print(f"loading the tables in {TABLES}")
+    return lut.Library(TABLES, SPEC)
+
+
+def one_device(model, l, w, nf, vgs, vds, vsb, tmp_path, control):
+    """Run one device of the table's geometry at one bias; a PMOS is biased in magnitude below its source."""
+    corners, _ = kit.corners(SPEC)
+    corner = next(corner for corner in corners if corner["name"] == CORNER)
+    pmos = model.startswith("pfet")
+    sign = -1 if pmos else 1
+    geometry = lut.netlist.fet({"model": model, "w": w, "nf": nf, "l": l})
+    deck = spice.header(corner, TEMP) + "\n".join([
+        f"Vg g 0 dc {sign * vgs:g} ac 1", f"Vb b 0 dc {-sign * vsb:g}", *control["elements"](sign * vds),
+        f"X1 d g 0 b {geometry}", ".control", *control["lines"], ".endc", ".end"]) + "\n"
+    return spice.run(deck, tmp_path / "run", control["names"])
+
+
+# Small-signal values and the gate capacitance from .ac, at a grid point and between grid points
+OPERATING = {
+    "elements": lambda vds: [f"Vd d 0 dc {vds:g}"],
+    "lines": ["op", "let gm = @m.x1.m{device}[gm]", "let gds = @m.x1.m{device}[gds]", "print gm gds",
+              "ac lin 1 1meg 1meg", "let cgg = abs(imag(i(vg))) / (2 * pi * 1e6)", "print cgg"],
+    "names": ["gm", "gds", "cgg"]}
+
+
+@pytest.mark.parametrize("model, l, vgs, vds, vsb", [
+    ("nfet_01v8_lvt", 0.15, 0.6, 0.6, 0.1), ("nfet_01v8_lvt", 0.15, 0.605, 0.625, 0.15),
+    ("nfet_01v8_lvt", 0.5, 0.45, 0.3, 0.0), ("pfet_01v8", 0.15, 0.8, 0.6, 0.0), ("pfet_01v8_lvt", 0.35, 0.6, 0.4, 0.1)])
+def test_table_matches_an_operating_point(library, tmp_path, model, l, vgs, vds, vsb):
+    table = library.table(model, CORNER, TEMP)
+    w, nf = table.meta["w"], table.meta["nf"]
+    control = dict(OPERATING, lines=[line.format(device=kit.PREFIX + model) for line in OPERATING["lines"]])
+    figures = one_device(model, l, w, nf, vgs, vds, vsb, tmp_path, control)
+    for name in ("gm", "gds", "cgg"):
+        looked_up = table.at(name, l, vgs, vds, vsb) * w * nf
+        print(f"{model} L={l} at {vgs}/{vds}/{vsb} V: {name} table {looked_up:.4e}, ngspice {figures[name]:.4e}")
+        assert looked_up == pytest.approx(figures[name], rel=0.02)
+
+
+# Drain noise by a second method: the drain on a 1 ohm noiseless load through a DC choke
+NOISE = {
+    "elements": lambda vds: [f"Vd dd 0 dc {vds:g}", "Lchoke dd d 1", "Cblock d load 1", "Rload load 0 1 noisy=0"],
+    "lines": ["noise v(d) vg lin 1 0.9g 0.9g", "setplot noise1", "let sid = onoise_spectrum^2", "print sid"],
+    "names": ["sid"]}
+
+
+@pytest.mark.parametrize("model, l, vgs, vds, vsb", [("nfet_01v8_lvt", 0.15, 0.6, 0.65, 0.1),
+                                                     ("pfet_01v8", 0.15, 0.8, 0.65, 0.0)])
+def test_table_noise_matches_one_device(library, tmp_path, model, l, vgs, vds, vsb):
+    table = library.table(model, CORNER, TEMP)
+    w, nf = table.meta["w"], table.meta["nf"]
+    figures = one_device(model, l, w, nf, vgs, vds, vsb, tmp_path, NOISE)
+
+    # The 1 ohm load is in parallel with the device's own rds
+    rds = 1 / (table.at("gds", l, vgs, vds, vsb) * w * nf)
+    looked_up = table.at("sid", l, vgs, vds, vsb) * w * nf * (rds / (rds + 1)) ** 2
+    print(f"{model}: drain noise table {looked_up:.4e} A^2/Hz, .noise {figures['sid']:.4e} A^2/Hz")
+    assert looked_up == pytest.approx(figures["sid"], rel=0.02)
+
+
+def test_gm_id_lookup_inverts(library):
+    table = library.table("nfet_01v8_lvt", CORNER, TEMP)
+    for name, value in (("gm_id", 18.0), ("gm_id", 10.0), ("id", 2.3e-6)):
+        vgs = table.vgs_for(name, value, 0.15, 0.3, 0.1)
+        print(f"{name} = {value:g} at VGS = {vgs:.4f} V")
+        assert table.at(name, 0.15, vgs, 0.3, 0.1) == pytest.approx(value, rel=0.01)
+
+
+def test_passives_match_the_sizes_of_the_first_pair(library):
+    # The input resistor read 416.6 ohm in the .op of the first pair, and MIM is 2 fF/um2 on its edge-biased area
+    assert library.resistance("res_high_po_2p85", 2.4, CORNER, TEMP) == pytest.approx(416.6, rel=0.002)
+    assert library.capacitance("cap_mim_m3_1", 30, 33, CORNER, TEMP) == pytest.approx(2e-15 * 30.15 * 33.15, rel=0.01)
+
+
+def test_passives_follow_their_corners(library):
+    low, high = (library.resistance("res_high_po_0p35", 10, corner, 27) for corner in ("ff", "ss"))
+    print(f"res_high_po_0p35 L=10: {low:.0f} ohm at ff (low passives), {high:.0f} ohm at ss (high passives)")
+    assert low < library.resistance("res_high_po_0p35", 10, "tt", 27) < high
+
+
+# Refusals
+@pytest.mark.parametrize("model, l, vgs, vds, vsb, words", [
+    ("nfet_01v8_lvt", 0.15, 1.5, 0.6, 0.0, "vgs = 1.5 V is outside the table"),
+    ("nfet_01v8_lvt", 0.15, 0.6, 0.01, 0.0, "vds = 0.01 V is outside the table"),
+    ("nfet_01v8_lvt", 0.15, 0.6, 0.6, 0.75, "vsb = 0.75 V is outside the table"),
+    ("nfet_01v8_lvt", 4.0, 0.6, 0.6, 0.0, "l = 4 um is outside the table"),
+    ("nfet_01v8_lvt", 0.1, 0.6, 0.6, 0.0, "no model at L = 0.1 um"),
+    ("pfet_01v8_lvt", 0.3, 0.6, 0.6, 0.0, "no model at L = 0.3 um")])
+def test_lookup_refuses(library, model, l, vgs, vds, vsb, words):
+    with pytest.raises(lut.LutError, match=words):
+        library.table(model, CORNER, TEMP).at("gm", l, vgs, vds, vsb)
+
+
+def test_lookup_refuses_a_value_past_the_table(library):
+    table = library.table("nfet_01v8_lvt", CORNER, TEMP)
+    with pytest.raises(lut.LutError, match="outside the table"):
+        table.vgs_for("gm_id", 60.0, 0.15, 0.3, 0.1)
+    with pytest.raises(lut.LutError, match="holds no"):
+        table.at("beta", 0.15, 0.6, 0.6)
+
+
+def test_library_refuses_nokit_and_unknown_corners():
+    with pytest.raises(kit.KitError, match="nokit"):
+        lut.Library(TABLES, SPEC, kit_name="nokit")
+    library = lut.Library(TABLES, SPEC)
+    with pytest.raises(lut.LutError, match="corner 'sf'"):
+        library.table("nfet_01v8_lvt", "sf", 27)
+    with pytest.raises(lut.LutError, match="row temperature"):
+        library.table("nfet_01v8_lvt", "tt", 30)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("nokit.toml", "nokit"), ("sweep_off_end.toml", "does not land"), ("noise_off_grid.toml", "do not fall"),
+    ("short_length.toml", "no model at L = 0.1"), ("pfet_lvt_short.toml", "no model at L = 0.3"),
+    ("unknown_key.toml", "exactly model"), ("garbled.toml", "cannot read"), ("missing.toml", "no table plan")])
+def test_plan_refuses(case, words):
+    with pytest.raises(lut.LutError, match=words):
+        lut.read_config(CASES / case)
+
+
+# Missing and garbled tables
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(lut.LutError, match="no table"):
+        lut.Table(tmp_path / "none.npz")
+    (tmp_path / "garbled.npz").write_bytes(b"PK\x03\x04 cut short")
+    with pytest.raises(lut.LutError, match="cannot read table"):
+        lut.Table(tmp_path / "garbled.npz")
+
+    # A table whose arrays do not fill its grid
+    source = lut.table_path(TABLES, "nfet_01v8_lvt", "tt", 27)
+    with np.load(source) as stored:
+        arrays = dict(stored)
+    arrays["gm"] = arrays["gm"][:, :-1]
+    np.savez(tmp_path / "short.npz", **arrays)
+    with pytest.raises(lut.LutError, match="garbled"):
+        lut.Table(tmp_path / "short.npz")
+
+
+def test_missing_and_garbled_passive_tables_fail(tmp_path):
+    library = lut.Library(tmp_path, SPEC)
+    with pytest.raises(lut.LutError, match="no passive table"):
+        library.resistance("res_high_po_0p35", 10, "tt", 27)
+    path = lut.passives_path(tmp_path, "ss", 27)
+    path.parent.mkdir(parents=True)
+    path.write_text('{"kit": "sky130", "models": {"res_high_po_0p35": {"end"')
+    with pytest.raises(lut.LutError, match="cannot read the passive table"):
+        library.resistance("res_high_po_0p35", 10, "ss", 27)
+    with pytest.raises(lut.LutError, match="at least 0.5 um"):
+        lut.Library(TABLES, SPEC).resistance("res_high_po_0p35", 0.4, "tt", 27)
+
+
+def test_garbled_ngspice_output_fails(tmp_path):
+    config = lut.read_config(ROOT / "design" / "lut.toml")
+    device = config["devices"][0]
+    shutil.copy(CASES / "garbled.raw", tmp_path / "dc.raw")
+    shutil.copy(CASES / "garbled.raw", tmp_path / "noise.raw")
+    with pytest.raises(lut.LutError):
+        lut.collect(config, device, [], tmp_path, 27)
+    (tmp_path / "dc.raw").unlink()
+    with pytest.raises(lut.LutError, match="wrote no dc.raw"):
+        lut.collect(config, device, [], tmp_path, 27)
+
+
+def test_a_resistor_that_is_not_linear_fails():
+    config = {"resistors": ["res_high_po_0p35"], "capacitors": []}
+    ohms = [lut.RESISTOR_LENGTHS[index] * 1000 + 900 for index in range(3)]
+    figures = {f"r_res_high_po_0p35_{index}": value for index, value in enumerate(ohms)}
+    assert lut.fit_passives(config, figures, "case")["res_high_po_0p35"]["per_um"] == pytest.approx(1000)
+    figures["r_res_high_po_0p35_2"] *= 1.01
+    with pytest.raises(lut.LutError, match="not a resistance linear"):
+        lut.fit_passives(config, figures, "case")

@@ -8,10 +8,10 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45
 
 | command | what it does |
 |---|---|
-| `make` | renders the netlists from the sizes file, draws the layout into `build/gds/` and runs the sign-off |
-| `make test` | runs the pytest suite, naming each test as it runs |
+| `make` | builds the gm/ID tables, renders the netlists from the sizes file, draws the layout into `build/gds/` and runs the sign-off |
+| `make test` | builds the gm/ID tables if they are missing, then runs the pytest suite, naming each test as it runs |
 
-Both commands install the `misgm` package and its test tools with pip the first time they run in a clone. `make study` repeats the design studies that the design note *LNA pair core* quotes. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
+Both commands install the `misgm` package and its test tools with pip the first time they run in a clone. The tables take about a minute on two cores. `make study` repeats the design studies that the design note *LNA pair core* quotes. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
 
 ## Sign-off
 
@@ -30,6 +30,7 @@ misgm is the tool and `lna` is a design that it sizes, so misgm holds no path of
 | path | contents |
 |---|---|
 | `design/lna.sizes.toml` | every device size of the pair and the bench bias currents, the only place a size is written |
+| `design/lut.toml` | the plan of the gm/ID tables: devices, lengths, finger width, sweeps and the passives |
 | `templates/lna.spice.j2`, `templates/dut.spice.j2` | the schematic and the benches' shared supply, bias and block lines, which `misgm netlist` renders into `cells/lna.spice` and `benches/dut.spice` |
 | `layout/draw.tcl` | the Magic drawing library: kit devices, wires, vias, shared guard rings, pads and placement |
 | `layout/lna.tcl` | the pair's placement script |
@@ -38,16 +39,18 @@ misgm is the tool and `lna` is a design that it sizes, so misgm holds no path of
 | `study/` | design studies that are never signed off |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, deliberate test bugs in `tests/faults/` |
 | `checks/` | `input_path.py`, the input-path resistance of the extracted netlist |
-| `doc/` | the design note `lna-core.md` and the design review table `design_review.rst` |
+| `doc/` | the design note `lna-core.md`, the design equations `equations.md` and the design review table `design_review.rst` |
 
 misgm is the only reader of the sizes file. It refuses a section or key that the templates do not use, a device the kit cannot build, and a size out of the kit's range, and names what it refused. `make layout` runs `misgm view`, which writes the checked sizes as Tcl to `build/layout/sizes.tcl`, and the placement scripts read only that file.
 
 | command | what it does |
 |---|---|
+| `make lut` | `misgm lut design/lut.toml --spec signoff/lna.limits.toml --out build/lut`: one table a device, process and temperature, and the passives at every corner |
+| `make bench-lut` | builds the reference table of `study/lut_bench.toml` on one core and prints its wall time and points per second |
 | `make netlists` | `misgm netlist design/lna.sizes.toml --render TEMPLATE NETLIST ...` |
 | `make layout` | `misgm view`, then Magic on `layout/build.tcl` for each cell |
 | `make input-path` | `checks/input_path.py` on the netlist that the last sign-off extracted |
-| `make study` | the coupling, input-match, noise-ranking and faults studies |
+| `make study` | the equations against ngspice, the x = 3 study point, and the coupling, input-match, noise-ranking and faults studies |
 
 A layout build removes its old GDS first. It fails, leaving no GDS and no scratch folder, when the sizes file is refused, when any Tcl command of the script fails, or when Magic writes no GDS. You can draw from another sizes file into another folder with `make layout SIZES=path BUILD=folder`.
 
