@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table follows every finding of the architecture's design review through the repository. For each one you find the failing case that the review gave, its severity, the fix or the reason there is none yet, and the test or run that covers it. The runs are named as in the design note *LNA pair core*, section Runs. A finding is marked covered only where that test or run exists in the repository and was run.
+This table follows every finding of the architecture's design review through the repository. For each one you find the failing case that the review gave, its severity, the fix or the reason there is none yet, and the test or run that covers it. The runs are named as in the design note *LNA pair core*, section Runs, and in *Design equations*, section Runs. A finding is marked covered only where that test or run exists in the repository and was run.
 
 Severity is high where the finding can let a limit of the specification be missed or a broken design pass, medium where it makes a reported figure or comparison wrong without putting a limit at risk, and low where it concerns the documents alone.
 
@@ -41,9 +41,9 @@ Severity is high where the finding can let a limit of the specification be misse
      - The x = 3 comparison compares two different circuits
      - The planned equations leave out the input bias path (14%), the coupling terms and the inductor loss, so Zin comes out 24% low.
      - Medium
-     - Not built yet. The equation model will describe the simulated circuit, with the paper's plain form reported beside it.
-     - The x = 3 study and its test, listed as misgm:study:lna_x3.
-     - Open, for the sizing tool
+     - The circuit form in ``misgm/equations.py`` holds the input resistor, the CCC and CC terms with their dividers, the table capacitances at the pin and at X, the lossy inductor and Zeq of the whole L network. A nodal model of both halves and the balun solves the same KCL exactly. The paper's plain form is reported beside it.
+     - Run X1 and ``tests/test_equations.py::test_x3_acceptance``: Re(Zin) 50.00 ohm against ngspice's 50.67 ohm (-1.3%), the paper's plain form +681%. Run E1 on the first pair at four corners, within 2.7%.
+     - Covered
    * - R5
      - One test port cannot form a mirror ratio
      - With ITEST alone the ratio's spread is the reference core's (3 to 4%), not the mirror's (1 to 2%).
@@ -91,8 +91,8 @@ Severity is high where the finding can let a limit of the specification be misse
      - A single-ended core at 750 uA gave 6.3 dB at 85 C at every process corner, with the CG channel noise dominant.
      - High
      - The NF row is listed from the start, and the noise study ranks the contributors at 85 C with a hand noise sum.
-     - Run N1 (``study/noise_rank.py``) and the NF row in run S1 (7.42 dB at ff 85 C).
-     - Partly. The NF row is open (lna:spec:nf).
+     - Run N1 (``study/noise_rank.py``), the NF row in run S1 (7.42 dB at ff 85 C), and the hand noise sum of run E1 against ``.noise`` on the schematic (6.23 against 6.22 dB at ss 85 C, 7.13 against 7.26 dB at ff 85 C), with its contributors ranked in *Design equations*.
+     - Partly. The NF row is open (lna:spec:nf), and the noise study's three attempts are still to come.
    * - R12
      - Headroom in the stack at ss -40 C
      - The CG device kept only 0.21 V of VDS at ss -40 C with the cascode gate at 1.15 V.

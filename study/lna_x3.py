@@ -70,6 +70,11 @@ def compare(figures, half, frequency):
     return [(name, value, (value - simulated) / simulated) for name, value in forms]
 
 
+def judge(error):
+    """The acceptance test: the circuit form within the tolerance of ngspice, either way."""
+    return abs(error) <= TOLERANCE
+
+
 def study(argv):
     parser = argparse.ArgumentParser(description="size the x = 3 study point and compare Re(Zin) with ngspice")
     parser.add_argument("--lut", type=project.Path, default=project.ROOT / "build" / "lut", help="the table folder")
@@ -105,7 +110,7 @@ def study(argv):
     for name, value, error in compare(figures, half, 0.9e9):
         print(f"| {name} | {value:.2f} ohm | {error:+.1%} |")
     error = compare(figures, half, 0.9e9)[0][2]
-    if abs(error) > TOLERANCE:
+    if not judge(error):
         print(f"lna_x3: FAIL, the circuit form is {error:+.1%} from ngspice, over {TOLERANCE:.0%}")
         raise SystemExit(1)
     print(f"lna_x3: PASS, the circuit form is within {TOLERANCE:.0%} of ngspice")

@@ -166,7 +166,7 @@ def test_x3_acceptance(library, typical, tmp_path):
     rows = lna_x3.compare(figures, half, 0.9e9)
     for name, value, error in rows:
         print(f"x = 3, {name}: Re(Zin) {value:.2f} ohm, {error:+.1%} from ngspice's {figures['zin_re']:.2f} ohm")
-    assert abs(rows[0][2]) <= lna_x3.TOLERANCE
+    assert lna_x3.judge(rows[0][2])
     # The sizing meets the matching condition 1 + Zeq/rds = x at x = 3
     zeq = equations.input_admittance(half, OMEGA)[1]["zeq"]
     assert equations.boosting_factor(zeq.real, 1 / half.cg.gds) == pytest.approx(3, abs=0.3)
@@ -178,3 +178,9 @@ def test_x3_sizing_refuses(library):
         sizing.size_x3(library, "tt", 27, sizing.X3Plan(vdd=1.0))
     with pytest.raises(sizing.SizingError, match="no inductor"):
         sizing.size_x3(library, "tt", 27, sizing.X3Plan(x=1.0))
+
+
+def test_x3_judge_holds_fifteen_percent_either_way():
+    lna_x3 = study("lna_x3")
+    for error, verdict in ((0.149, True), (0.151, False), (-0.149, True), (-0.151, False)):
+        assert lna_x3.judge(error) is verdict

@@ -184,6 +184,11 @@ def test_a_resistor_that_is_not_linear_fails():
     ohms = [lut.RESISTOR_LENGTHS[index] * 1000 + 900 for index in range(3)]
     figures = {f"r_res_high_po_0p35_{index}": value for index, value in enumerate(ohms)}
     assert lut.fit_passives(config, figures, "case")["res_high_po_0p35"]["per_um"] == pytest.approx(1000)
-    figures["r_res_high_po_0p35_2"] *= 1.01
-    with pytest.raises(lut.LutError, match="not a resistance linear"):
-        lut.fit_passives(config, figures, "case")
+    # The check allows 0.1% of the third length's value
+    exact = figures["r_res_high_po_0p35_2"]
+    figures["r_res_high_po_0p35_2"] = exact * 1.0009
+    lut.fit_passives(config, figures, "case")
+    for factor in (1.0011, 0.9989):
+        figures["r_res_high_po_0p35_2"] = exact * factor
+        with pytest.raises(lut.LutError, match="not a resistance linear"):
+            lut.fit_passives(config, figures, "case")
