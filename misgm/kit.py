@@ -61,12 +61,19 @@ def check_device(model, length=None):
     raise KitError(f"{model} is not a device misgm draws")
 
 
+def read_toml(path, what):
+    """A TOML file as a dict; KitError naming what it is when it is missing or cannot be read."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise KitError(f"no {what} {path}") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"cannot read the {what} {path}: {error}") from None
+
+
 def corners(path):
     """The [[corner]] tables of a specification and the temperatures its rows are judged at."""
-    try:
-        limits = tomllib.loads(Path(path).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise KitError(f"cannot read the specification {path}: {error}") from None
+    limits = read_toml(path, "specification")
     kit_folder(limits.get("kit", ""))
     temps = sorted({temp for row in limits.get("spec", []) for temp in row.get("at", {}).get("temp", [])})
     if not limits.get("corner") or not temps:

@@ -5,7 +5,6 @@ import math
 import os
 import shutil
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -49,12 +48,7 @@ def axis(start, stop, step):
 def read_config(path):
     """The table plan: kit, sweep axes, noise subgrid and devices with their lengths."""
     try:
-        config = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise LutError(f"no table plan {path}") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise LutError(f"cannot read the table plan {path}: {error}") from None
-    try:
+        config = kit.read_toml(path, "table plan")
         kit.kit_folder(config.get("kit", ""))
         sweep, devices = config["sweep"], config["device"]
         axes = {name: axis(*sweep[name]) for name in SWEEPS}

@@ -1,6 +1,5 @@
 """Sizes file: reading, checking and the Tcl view for layout scripts"""
 
-import tomllib
 from pathlib import Path
 
 import jinja2
@@ -46,11 +45,9 @@ def template_needs(templates):
 def read(path, templates):
     """The sizes file, checked against the kit and against the sections the templates use."""
     try:
-        sizes = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise SizesError(f"no sizes file {path}") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizesError(f"cannot read sizes file {path}: {error}") from None
+        sizes = kit.read_toml(path, "sizes file")
+    except kit.KitError as error:
+        raise SizesError(str(error)) from None
 
     # Check the kit
     try:

@@ -38,7 +38,7 @@ def test_unknown_kit_refused(tmp_path):
 
 
 def test_missing_specification(tmp_path):
-    with pytest.raises(kit.KitError, match="cannot read the specification"):
+    with pytest.raises(kit.KitError, match="no specification"):
         kit.corners(tmp_path / "absent.toml")
 
 

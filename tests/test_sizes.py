@@ -80,7 +80,7 @@ def test_section_another_template_needs(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("garbled", "cannot read sizes file"),
+    ("garbled", "cannot read the sizes file"),
     ("nokit", "kit 'nokit' is not on this machine"),
     ("nfet_short", r"nfet_01v8_lvt has no model at L = 0.149"),
     ("pfet_lvt_short", r"pfet_01v8_lvt has no model at L = 0.349"),
