@@ -1,7 +1,6 @@
 """gm/ID tables: lookups against ngspice, refusals and garbled inputs"""
 
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -170,8 +169,11 @@ def test_missing_and_garbled_passive_tables_fail(tmp_path):
 def test_garbled_ngspice_output_fails(tmp_path):
     config = lut.read_config(ROOT / "design" / "lut.toml")
     device = config["devices"][0]
-    shutil.copy(CASES / "garbled.raw", tmp_path / "dc.raw")
-    shutil.copy(CASES / "garbled.raw", tmp_path / "noise.raw")
+    # A raw header that promises six points and holds two bytes
+    garbled = (b"Title: * garbled\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 3\n"
+               b"No. Points: 6\nVariables:\n\t0\tv(v-sweep)\tvoltage\nBinary:\n\x00\x01")
+    for name in ("dc.raw", "noise.raw"):
+        (tmp_path / name).write_bytes(garbled)
     with pytest.raises(lut.LutError):
         lut.collect(config, device, [], tmp_path, 27)
     (tmp_path / "dc.raw").unlink()
