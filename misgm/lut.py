@@ -111,7 +111,7 @@ def deck(config, device, corner, temp):
             names.append(name)
             output = f"o{name}"
 
-    # Noise at each point of the subgrid, copied into one plot
+    # Noise at each point of the subgrid, copied into one plot; ngspice names the first new plot unknown1
     noise_vgs, noise_vds = config["noise"]["vgs"], config["noise"]["vds"]
     count = len(noise_vgs) * len(noise_vds)
     control = [".control", "setplot new", f"let index = vector({count})", "let point = 0"]
@@ -130,7 +130,7 @@ def deck(config, device, corner, temp):
     step = lambda values: values[1] - values[0] if len(values) > 1 else 1
     control += [f"dc vg {vgs[0]:g} {vgs[-1]:g} {step(vgs):g} vd {vds[0]:g} {vds[-1]:g} {step(vds):g}",
                 "write dc.raw", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n", names
+    return "\n".join(lines + control) + "\n"
 
 
 def trace(raw, name, source):
@@ -150,7 +150,7 @@ def read_raw(path):
         raise LutError(f"cannot read {path}: {error}") from None
 
 
-def collect(config, device, names, folder, temp):
+def collect(config, device, folder):
     """{quantity: array over length, vgs, vds, vsb} per um of width from the run's raw files."""
     axes, noise = config["axes"], config["noise"]
     shape = (len(axes["vgs"]), len(axes["vds"]))
@@ -256,12 +256,11 @@ def build_one(config, device, corner, temp, out):
     model, process = device["model"], corner["process"]
     folder = Path(out) / "runs" / f"{model}_{process}_{temp:g}"
     shutil.rmtree(folder, ignore_errors=True)
-    text, names = deck(config, device, corner, temp)
-    figures = spice.run(text, folder, names=("point",))
+    figures = spice.run(deck(config, device, corner, temp), folder, names=("point",))
     count = len(config["noise"]["vgs"]) * len(config["noise"]["vds"])
     if figures["point"] != count:
         raise LutError(f"{folder}: the noise loop ran {figures['point']:g} points, not {count}")
-    data, sid = collect(config, device, names, folder, temp)
+    data, sid = collect(config, device, folder)
     (folder / "dc.raw").unlink()
 
     # Store the table with what it was built from

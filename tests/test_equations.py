@@ -66,6 +66,11 @@ def test_nodal_zin_of_a_bare_cg_stage():
     _, shares = equations.Pair(quiet).noise(0.9e9)
     assert shares["input resistor"] == pytest.approx(50 / 417 * 300.15 / 290, rel=1e-3)
 
+    # Wiring in series with the source adds r/R_s at T/290 to a plain CG stage (no CCC, which takes the pin's voltage)
+    wired = replace(quiet, r_in=1e12, r_series=2.0, c_ccc=1e-18, r_gate_cg=1.0)
+    _, shares = equations.Pair(wired).noise(0.9e9)
+    assert shares["input wiring"] == pytest.approx(2 / 50 * 300.15 / 290, rel=1e-3)
+
 
 def test_closed_forms_follow_the_nodal_model():
     pair = equations.Pair(half())

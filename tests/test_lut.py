@@ -175,10 +175,10 @@ def test_garbled_ngspice_output_fails(tmp_path):
     for name in ("dc.raw", "noise.raw"):
         (tmp_path / name).write_bytes(garbled)
     with pytest.raises(lut.LutError):
-        lut.collect(config, device, [], tmp_path, 27)
+        lut.collect(config, device, tmp_path)
     (tmp_path / "dc.raw").unlink()
     with pytest.raises(lut.LutError, match="wrote no dc.raw"):
-        lut.collect(config, device, [], tmp_path, 27)
+        lut.collect(config, device, tmp_path)
 
 
 def test_a_resistor_that_is_not_linear_fails():

@@ -4,7 +4,7 @@ misgm sizes the pair from its own gm/ID tables and from design equations of the 
 
 ## Runs
 
-Every figure in this note names the run that made it. All runs were made on commit "Settle the gate dividers together in the closed form, and test the equations against ngspice", with the first pair's sizes of `design/lna.sizes.toml`.
+Every figure in this note names the run that made it. Runs T1, B1, E1 and X1 were made on commit "Settle the gate dividers together in the closed form, and test the equations against ngspice", and run L1 on commit "Write the garbled raw file inside its test", both with the first pair's sizes of `design/lna.sizes.toml`.
 
 | run | what was run |
 |---|---|
@@ -31,7 +31,7 @@ A lookup interpolates with scipy, in log for a quantity that is positive over th
 | check (run L1) | table | ngspice | error |
 |---|---|---|---|
 | gm, `nfet_01v8_lvt` L = 0.15 um, 0.6/0.6/0.1 V | 458.60 uS | 458.60 uS, `.op` | under 0.01% |
-| gds, same point | 33.976 uS | 33.975 uS, `.op` | under 0.01% |
+| gds, same point | 33.975 uS | 33.975 uS, `.op` | under 0.01% |
 | Cgg, same point | 13.559 fF | 13.543 fF, `.ac` gate current | +0.12% |
 | gm, 0.605/0.625/0.15 V, between grid points | 472.92 uS | 473.09 uS | -0.04% |
 | Cgg, `pfet_01v8_lvt` L = 0.35 um | 29.475 fF | 29.301 fF | +0.59% |
