@@ -125,7 +125,7 @@ Severity is high where the finding can let a limit of the specification be misse
      - The NF gap is larger than the schematic sweep shows
      - The best schematic point, 5.83 dB at ff 85 C, becomes about 6.4 dB with the first layout's input wiring.
      - High
-     - Not built yet. The noise study's netlists will carry the extracted input-path resistance.
+     - The hand noise sum of ``misgm.equations.Pair`` takes the input wiring between each pin and its CG sources (``r_series``), and ``tests/test_equations.py`` checks its share against r/R_s on a plain CG stage. The noise study's netlists will carry the extracted input-path resistance.
      - The noise study. The resistances it needs (1.70 ohm to the CG sources, 21.2 and 32.3 ohm from the coupling capacitors to the CG and cascode gates) come from ``make input-path`` in run S1.
      - Open, for the noise study
    * - R17
