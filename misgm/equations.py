@@ -1,6 +1,5 @@
 """Design equations of the common-gate noise-cancelling pair"""
 
-import cmath
 import math
 from dataclasses import dataclass, field, replace
 

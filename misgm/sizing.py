@@ -4,8 +4,9 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
-from . import equations, lut
+from . import equations
 
 # Load on each output in every bench, F
 BENCH_LOAD = 100e-15
@@ -89,8 +90,6 @@ def size_x3(library, corner, temp, plan=X3Plan()):
 
     R_match is the source in parallel with minus the input resistor, so the CG branch alone carries the match.
     """
-    from scipy.optimize import brentq
-
     omega = 2 * math.pi * plan.frequency
     tables = {role: library.table(getattr(plan, role)[0], corner, temp) for role in ("cg", "cascode", "boost")}
     lengths = {role: resistor_length(library, getattr(plan, role)[0], getattr(plan, role)[1], corner, temp)

@@ -102,7 +102,7 @@ def test_cancelling_condition():
     assert closed == pytest.approx(nodal, rel=0.1)
 
 
-def test_coupling_raises_the_residual_the_wrong_way_round():
+def test_the_sense_of_the_coupling_moves_the_residual():
     # Swap the sense of the cascode-gate coupling: the residual must move, so a sign error shows
     this = half()
     natural = equations.cancelling_residual(this, OMEGA, 50)

@@ -1,6 +1,5 @@
 """gm/ID tables: lookups against ngspice, refusals and garbled inputs"""
 
-import math
 
 import numpy as np
 import pytest
