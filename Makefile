@@ -1,8 +1,9 @@
 # misgm flow
 
-PYTHON ?= python3
+BASE_PYTHON ?= python3
 BUILD ?= build
 SIZES ?= design/lna.sizes.toml
+PLAN ?= design/lut.toml
 SPEC = signoff/lna.limits.toml
 LUT = $(BUILD)/lut
 CELLS = lna
@@ -10,7 +11,11 @@ TEMPLATES = templates/lna.spice.j2 templates/dut.spice.j2
 MISGM = $(PYTHON) -m misgm
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-INSTALLED = build/.installed
+# One environment a clone, under the clone's own build folder whatever BUILD is
+# It sees the base interpreter's packages, which bring numpy and the kit's klayout module on this machine.
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+INSTALLED = $(VENV)/.installed
 
 .PHONY: all lut bench-lut netlists view layout signoff input-path test study clean
 
@@ -18,17 +23,20 @@ all: $(INSTALLED) lut netlists layout signoff
 
 # Install the package and its test tools once a clone
 $(INSTALLED): pyproject.toml
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
-	mkdir -p build
 	touch $@
 
 # Build the gm/ID tables at every corner and temperature of the specification
+# They are built beside the old tables, which are replaced only once the new ones are complete.
 lut: $(LUT)/.built
 
-$(LUT)/.built: design/lut.toml $(SPEC) misgm/lut.py $(INSTALLED)
+$(LUT)/.built: $(PLAN) $(SPEC) misgm/lut.py $(INSTALLED)
+	rm -rf $(LUT).new
+	$(MISGM) lut $(PLAN) --spec $(SPEC) --out $(LUT).new || { rm -rf $(LUT).new; exit 1; }
+	touch $(LUT).new/.built
 	rm -rf $(LUT)
-	$(MISGM) lut design/lut.toml --spec $(SPEC) --out $(LUT)
-	touch $@
+	mv $(LUT).new $(LUT)
 
 # Time the build of the reference table, for comparison with other table builders
 bench-lut: $(INSTALLED)
@@ -72,6 +80,9 @@ study: $(INSTALLED) lut netlists
 	$(PYTHON) study/match.py
 	$(PYTHON) study/noise_rank.py ss 85
 	$(PYTHON) study/faults.py
+	$(PYTHON) study/headroom.py ss -40 --vdd 1.08
+	$(PYTHON) study/cgg_check.py
+	$(PYTHON) study/wiring_caps.py $(BUILD)/signoff/lna/netlists/lna.spice
 
 clean:
 	rm -rf build

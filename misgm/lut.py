@@ -13,7 +13,7 @@ from scipy.interpolate import RegularGridInterpolator
 from spicelib import RawRead
 from tqdm import tqdm
 
-from . import kit, netlist, spice
+from . import MisgmError, kit, netlist, spice
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -33,7 +33,7 @@ CAPACITOR_SIDES = (10.0, 40.0)
 PROBE_VOLTS = 0.1
 
 
-class LutError(ValueError):
+class LutError(MisgmError):
     """A table that is missing or garbled, or a lookup the table cannot answer."""
 
 
@@ -46,35 +46,60 @@ def axis(start, stop, step):
 
 
 def read_config(path):
-    """The table plan: kit, sweep axes, noise subgrid and devices with their lengths."""
+    """The table plan: kit, sweep axes, noise subgrid and devices with their lengths; every fault is named at once."""
     try:
         config = kit.read_toml(path, "table plan")
         kit.kit_folder(config.get("kit", ""))
-        sweep, devices = config["sweep"], config["device"]
+    except kit.KitError as error:
+        raise LutError(f"{path}: {error}") from None
+    problems = []
+
+    # Check the sweeps
+    axes, noise, frequency = {}, {}, None
+    try:
+        sweep = config["sweep"]
         axes = {name: axis(*sweep[name]) for name in SWEEPS}
         noise = {name: axis(axes[name][0], axes[name][-1], sweep[f"noise_{name}"]) for name in ("vgs", "vds")}
         frequency = float(sweep["frequency"])
-        resistors, capacitors = config.get("resistors", []), config.get("capacitors", [])
-        for model in resistors:
-            kit.check_device(model, RESISTOR_LENGTHS[0])
-        for model in capacitors:
-            kit.check_device(model)
-        for device in devices:
-            if set(device) != {"model", "lengths", "w", "nf"} or not device["lengths"]:
-                raise LutError(f"{path}: a [[device]] needs exactly model, lengths, w and nf")
-            for length in device["lengths"]:
-                kit.check_device(device["model"], length)
-            if kit.check_device(device["model"], device["lengths"][0]) != "mos" or device["w"] <= 0 or device["nf"] < 1:
-                raise LutError(f"{path}: {device['model']} is not a transistor of positive width")
-    except kit.KitError as error:
-        raise LutError(f"{path}: {error}") from None
-    except (KeyError, TypeError) as error:
-        raise LutError(f"{path}: missing or wrong entry {error}") from None
-
-    # Check that the noise points fall on the DC grid
+    except (KeyError, TypeError, ValueError) as error:
+        problems.append(f"the sweep has a missing or wrong entry {error}")
     for name, values in noise.items():
         if not np.all(np.isin(np.round(values, 6), np.round(axes[name], 6))):
-            raise LutError(f"{path}: the noise {name} steps do not fall on the {name} sweep")
+            problems.append(f"the noise {name} steps do not fall on the {name} sweep")
+
+    # Check the passives
+    resistors, capacitors = config.get("resistors", []), config.get("capacitors", [])
+    for model, wanted in [(model, "resistor") for model in resistors] + [(model, "capacitor") for model in capacitors]:
+        try:
+            if kit.kind(model) != wanted:
+                problems.append(f"{model} is not a {wanted}")
+        except kit.KitError as error:
+            problems.append(str(error))
+
+    # Check each transistor and every length of it
+    devices = config.get("device")
+    if not isinstance(devices, list) or not devices:
+        problems.append("the plan has no [[device]]")
+        devices = []
+    for device in devices:
+        if not isinstance(device, dict) or set(device) != {"model", "lengths", "w", "nf"} or not device["lengths"]:
+            problems.append("a [[device]] needs exactly model, lengths, w and nf")
+            continue
+        try:
+            if kit.kind(device["model"]) != "mos" or not device["w"] > 0 or not device["nf"] >= 1:
+                problems.append(f"{device['model']} is not a transistor of positive width")
+                continue
+        except (kit.KitError, TypeError) as error:
+            problems.append(str(error))
+            continue
+        for length in device["lengths"]:
+            try:
+                kit.check_device(device["model"], length)
+            except (kit.KitError, TypeError) as error:
+                problems.append(str(error))
+
+    if problems:
+        raise LutError(f"{path}: " + "; ".join(problems))
     return {"kit": config["kit"], "axes": axes, "noise": noise, "frequency": frequency, "devices": devices,
             "resistors": resistors, "capacitors": capacitors}
 

@@ -5,9 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from misgm import cli, kit
-
 ROOT = Path(__file__).resolve().parent.parent
+
+# Import this clone's misgm ahead of any installed one, so that a copied tree tests its own code
+sys.path.insert(0, str(ROOT))
+
+from misgm import cli, kit  # noqa: E402
+
 SIZES = ROOT / "design" / "lna.sizes.toml"
 SPEC = ROOT / "signoff" / "lna.limits.toml"
 BENCHES = ROOT / "benches"

@@ -1,5 +1,7 @@
 """gm/ID tables: lookups against ngspice, refusals and garbled inputs"""
 
+import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -132,6 +134,38 @@ def test_library_refuses_nokit_and_unknown_corners():
 def test_plan_refuses(case, words):
     with pytest.raises(lut.LutError, match=words):
         lut.read_config(CASES / case)
+
+
+def test_plan_with_two_faults_names_both():
+    with pytest.raises(lut.LutError) as refusal:
+        lut.read_config(CASES / "two_faults.toml")
+    print(refusal.value)
+    assert "nfet_01v8_lvt has no model at L = 0.1 um" in str(refusal.value)
+    assert "pfet_01v8_lvt has no model at L = 0.3 um" in str(refusal.value)
+
+
+def files_of(folder):
+    return {path.relative_to(folder): (path.read_bytes(), path.stat().st_mtime) for path in folder.rglob("*")
+            if path.is_file()}
+
+
+def test_make_lut_keeps_the_tables_on_a_refused_plan(tmp_path):
+    # Plant a table folder whose stamp is older than every input, so that make runs the build
+    tables = tmp_path / "lut"
+    (tables / "nfet_01v8_lvt").mkdir(parents=True)
+    (tables / "nfet_01v8_lvt" / "tt_27.npz").write_bytes(b"an earlier table")
+    (tables / ".built").touch()
+    os.utime(tables / ".built", (0, 0))
+    before = files_of(tables)
+
+    # Build from the refused plan into that folder
+    command = ["make", "--no-print-directory", "lut", f"PLAN={CASES / 'two_faults.toml'}", f"BUILD={tmp_path}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    assert result.returncode != 0
+    assert "L = 0.1 um" in result.stderr and "L = 0.3 um" in result.stderr
+    assert files_of(tables) == before
+    assert not (tmp_path / "lut.new").exists()
 
 
 # Missing and garbled tables

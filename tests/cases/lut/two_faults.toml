@@ -1,0 +1,22 @@
+# Table plan with two lengths the kit does not model, one on each of two devices
+kit = "sky130"
+
+[sweep]
+vgs = [0.0, 1.2, 0.01]
+vds = [0.05, 1.25, 0.05]
+vsb = [0.0, 0.3, 0.1]
+noise_vgs = 0.05
+noise_vds = 0.1
+frequency = 0.9e9
+
+[[device]]
+model = "nfet_01v8_lvt"
+lengths = [0.1, 0.15]
+w = 3.0
+nf = 4
+
+[[device]]
+model = "pfet_01v8_lvt"
+lengths = [0.35, 0.3]
+w = 4.0
+nf = 4
