@@ -236,8 +236,10 @@ proc res {section args} {
 }
 
 # Generate a MIM capacitor
+# The generator stacks the units in a column and joins their plates.
 proc cap {section} {
-    set f [features [generate sky130_fd_pr__[size $section model] w [size $section w] l [size $section l]]]
+    set f [features [generate sky130_fd_pr__[size $section model] w [size $section w] l [size $section l] \
+        ny [size $section units]]]
     set shapes [dict get $f shapes]
     dict set f kind cap
     dict set f plate [enlarge [bbox_of [dict get $shapes mimcapcontact]] 1 1]

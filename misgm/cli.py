@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import kit, lut, netlist, sizes, spice
+from . import MisgmError, lut, netlist, sizes
 
 
 def render_netlists(arguments):
@@ -73,7 +73,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except (sizes.SizesError, kit.KitError, lut.LutError, spice.SpiceError) as error:
+    except MisgmError as error:
         print(f"misgm {arguments.command}: {error}", file=sys.stderr)
-        return 1
+        return 2
     return 0

@@ -5,12 +5,19 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from . import MisgmError
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 SOURCE_KELVIN = 290.0
 
 
-class EquationError(ValueError):
+# Settling of the fixed-point loops: relative change per pass, and passes before giving up
+TOLERANCE = 1e-10
+PASSES = 100
+
+
+class EquationError(MisgmError):
     """Values the equations cannot use."""
 
 
@@ -127,6 +134,19 @@ class Half:
             raise EquationError("r_series, l_int, r_int and c_x cannot be negative")
 
 
+# Settling loops
+
+def settle(what, passes=PASSES):
+    """Pass numbers of a fixed-point loop that must break once settled; EquationError when it never does."""
+    yield from range(passes)
+    raise EquationError(f"{what} did not settle to {TOLERANCE:g} within {passes} passes")
+
+
+def settled(before, after):
+    """True when no value moved by more than the tolerance, relative to its size."""
+    return all(abs(new - old) <= TOLERANCE * max(abs(new), 1e-30) for old, new in zip(before, after))
+
+
 # Gate dividers
 
 def cg_divider(half, omega, x_ratio=0.0):
@@ -196,7 +216,8 @@ def input_admittance(half, omega, beta=None):
     z_load = load_impedance(half, omega)
     fixed = beta
     beta, x_ratio, source_ratio, out_ratio = (fixed or 0.0), 0.0, 0.0, 0.0
-    for _ in range(8):
+    for _ in settle("the gate dividers alpha and beta"):
+        before = (x_ratio, beta)
         alpha = cg_divider(half, omega, x_ratio)
         drive = m1.gm * (1 + alpha) + m1.gmb + m1.gds
         drive_x = drive - 1j * omega * m1.cgd * alpha
@@ -206,6 +227,8 @@ def input_admittance(half, omega, beta=None):
         out_ratio = -z_load * channel3
         if fixed is None:
             beta = cascode_divider(half, omega, source_ratio, out_ratio)
+        if settled(before, (x_ratio, beta)):
+            break
     channel = drive - m1.gds * x_ratio
     terms = {"bias": 1 / half.r_in, "capacitance": input_capacitance(half, omega, alpha, beta), "channel": channel,
              "alpha": alpha, "beta": beta, "zeq": 1 / (g3 + y_x), "drive": drive, "drive_x": drive_x}
@@ -235,11 +258,13 @@ def cancelling_beta(half, omega, source_ohm):
     coupling = 1j * omega * half.c_cc
     beta = None
     # alpha moves with beta through Cgd1, so the condition is met by a few passes
-    for _ in range(20):
+    for _ in settle("the cancelling beta"):
+        before = beta
         _, terms = input_admittance(half, omega, beta)
         rest = terms["bias"] + input_capacitance(half, omega, terms["alpha"], 1.0) + terms["drive"] - terms["drive_x"]
         beta = g3 * (rest + coupling + 1 / source_ohm) / (t3 * node_x_admittance(half, omega) + g3 * coupling)
-    return beta
+        if before is not None and settled((before,), (beta,)):
+            return beta
 
 
 def cancelling_residual(half, omega, source_ohm, beta=None):

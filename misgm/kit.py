@@ -5,6 +5,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from . import MisgmError
+
 KITS = {"sky130": "sky130A"}
 PREFIX = "sky130_fd_pr__"
 
@@ -19,8 +21,25 @@ RESISTOR_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 CAPACITORS = ("cap_mim_m3_1",)
 PASSIVE_CORNERS = ("typ", "low", "high")
 
+# Finger widths, um: the kit's model cards bin one finger from 0.42 to 100 um
+FINGER_WIDTHS = (0.42, 100.0)
 
-class KitError(ValueError):
+# Fingers of one transistor
+# The drawing library lays every transistor out as one row of fingers, at 0.48 um a finger at L = 0.15 um in the
+# kit's Magic generator, so 290 fingers make a 139 um row, the side of the 20,000 um2 that the specification's
+# area row allows for the whole block.
+MOST_FINGERS = 290
+
+# Shortest resistor body, um, as the kit's Magic generator draws it
+SHORTEST_RESISTOR = 0.5
+
+# MIM unit sides, um, from the defaults of the kit's Magic generator, and units a capacitor
+# Twenty-two units of 30 x 30 um fill the area row's 20,000 um2.
+MIM_SIDES = (2.0, 30.0)
+MOST_UNITS = 22
+
+
+class KitError(MisgmError):
     """A kit, device, corner or size that the kit cannot build."""
 
 
@@ -44,21 +63,38 @@ def model_library():
     return kit_folder("sky130") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def check_device(model, length=None):
-    """The kind of a device (mos, resistor or capacitor); KitError unless the kit models it at this length."""
+def kind(model):
+    """The kind of a device the kit can build: mos, resistor or capacitor."""
+    if not isinstance(model, str):
+        raise KitError(f"a model must be a name, not {model!r}")
     if model in TRANSISTORS:
-        shortest, longest = TRANSISTORS[model]
-        if length is None or not shortest - 1e-9 <= length <= longest + 1e-9:
-            raise KitError(f"{model} has no model at L = {length} um (the kit models {shortest} to {longest} um)")
         return "mos"
     match = re.fullmatch(r"res_high_po_(\dp\d+)", model)
     if match and match[1] in RESISTOR_WIDTHS:
-        if length is None or length < 0.5:
-            raise KitError(f"{model} needs a length of at least 0.5 um, not {length}")
         return "resistor"
     if model in CAPACITORS:
         return "capacitor"
     raise KitError(f"{model} is not a device misgm draws")
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def check_device(model, length=None):
+    """The kind of a device; KitError unless the kit models it at this length."""
+    found = kind(model)
+    if found == "capacitor":
+        return found
+    if not is_number(length):
+        raise KitError(f"{model} needs its length as a number of um, not {length!r}")
+    if found == "mos":
+        shortest, longest = TRANSISTORS[model]
+        if not shortest - 1e-9 <= length <= longest + 1e-9:
+            raise KitError(f"{model} has no model at L = {length} um (the kit models {shortest} to {longest} um)")
+    elif length < SHORTEST_RESISTOR - 1e-9:
+        raise KitError(f"{model} needs a length of at least {SHORTEST_RESISTOR} um, not {length}")
+    return found
 
 
 def read_toml(path, what):

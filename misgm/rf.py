@@ -3,8 +3,10 @@
 import numpy as np
 import skrf
 
+from . import MisgmError
 
-class RFError(ValueError):
+
+class RFError(MisgmError):
     """Frequencies or impedances that cannot form a one-port."""
 
 

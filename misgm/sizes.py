@@ -5,19 +5,19 @@ from pathlib import Path
 import jinja2
 from jinja2 import meta, nodes
 
-from . import kit
+from . import MisgmError, kit
 
-# Keys of each kind of device section
-DEVICE_KEYS = {"mos": ("model", "w", "l", "nf"), "resistor": ("model", "l"), "capacitor": ("model", "w", "l")}
+# Keys of each kind of device section; a capacitor is units of w x l in parallel
+DEVICE_KEYS = {"mos": ("model", "w", "l", "nf"), "resistor": ("model", "l"), "capacitor": ("model", "w", "l", "units")}
+
+# Keys that count
+WHOLE_KEYS = ("nf", "units")
 
 # Functions that the netlist templates call, which are not sections
-TEMPLATE_FUNCTIONS = {"fet", "res", "cap", "generated"}
-
-# Narrowest finger the kit's transistor generators draw, um
-SHORTEST_FINGER = 0.42
+TEMPLATE_FUNCTIONS = {"fet", "res", "cap", "units", "generated"}
 
 
-class SizesError(ValueError):
+class SizesError(MisgmError):
     """A sizes file that is missing, garbled or names what the kit cannot build."""
 
 
@@ -76,27 +76,49 @@ def read(path, templates):
 
 
 def check_keys(name, section, keys):
-    """Exactly these keys, each a positive number but the model."""
+    """Exactly these keys, each a positive number but the model, and a whole number where it counts."""
     unknown = sorted(set(section) - set(keys))
     if unknown:
         raise SizesError(f"[{name}] has unknown key {', '.join(unknown)}")
     for key in keys:
         value = section.get(key)
-        if key != "model" and (not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0):
+        if key == "model":
+            continue
+        if key not in section:
+            raise SizesError(f"[{name}] needs {key}")
+        if isinstance(value, str):
+            raise SizesError(f"[{name}] {key} must be a number, not the text {value!r}")
+        if isinstance(value, bool):
+            raise SizesError(f"[{name}] {key} must be a number, not the boolean {str(value).lower()}")
+        if key in WHOLE_KEYS and not isinstance(value, int):
+            raise SizesError(f"[{name}] {key} must be a whole number, not {value!r}")
+        if not kit.is_number(value) or value <= 0:
             raise SizesError(f"[{name}] needs a positive {key}, not {value!r}")
 
 
+def within(name, key, value, bounds, source):
+    low, high = bounds
+    if not low - 1e-9 <= value <= high + 1e-9:
+        raise SizesError(f"[{name}] {key} = {value:g} is outside {low:g} to {high:g} ({source})")
+
+
 def check_device(name, device):
-    """A device section: a model the kit draws at this length, and exactly the keys of its kind."""
+    """A device section: exactly the keys of its kind with numbers of the right type, then the kit's ranges."""
     if not isinstance(device.get("model"), str):
-        raise SizesError(f"[{name}] needs a model")
+        raise SizesError(f"[{name}] needs a model name")
     try:
-        kind = kit.check_device(device["model"], device.get("l"))
+        kind = kit.kind(device["model"])
+        check_keys(name, device, DEVICE_KEYS[kind])
+        kit.check_device(device["model"], device.get("l"))
     except kit.KitError as error:
         raise SizesError(f"[{name}]: {error}") from None
-    check_keys(name, device, DEVICE_KEYS[kind])
-    if kind == "mos" and (not isinstance(device["nf"], int) or device["w"] < SHORTEST_FINGER):
-        raise SizesError(f"[{name}] needs a whole number of fingers and fingers of at least {SHORTEST_FINGER} um")
+    if kind == "mos":
+        within(name, "w", device["w"], kit.FINGER_WIDTHS, "the finger widths of the kit's model bins")
+        within(name, "nf", device["nf"], (1, kit.MOST_FINGERS), "one row of fingers within the area row's side")
+    if kind == "capacitor":
+        for key in ("w", "l"):
+            within(name, key, device[key], kit.MIM_SIDES, "a unit side of the kit's Magic generator")
+        within(name, "units", device["units"], (1, kit.MOST_UNITS), "units that fit the area row")
 
 
 def tcl_value(value):

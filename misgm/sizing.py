@@ -6,13 +6,13 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from . import equations
+from . import MisgmError, equations, kit
 
 # Load on each output in every bench, F
 BENCH_LOAD = 100e-15
 
 
-class SizingError(ValueError):
+class SizingError(MisgmError):
     """A sizing the tables or the equations cannot meet or answer."""
 
 
@@ -39,7 +39,7 @@ def half_from_op(sizes, library, corner, temp, op, r_series=0.0):
 
     def capacitor(role):
         section = sizes[role]
-        return library.capacitance(section["model"], section["w"], section["l"], corner, temp)
+        return section["units"] * library.capacitance(section["model"], section["w"], section["l"], corner, temp)
 
     cg = device("cg", op["gcg"] - op["rfin"], op["x"] - op["rfin"], op["rfin"])
     cascode = device("cascode", op["gcas"] - op["x"], op["out"] - op["x"], op["x"])
@@ -67,7 +67,7 @@ class X3Plan:
     input: tuple = ("res_high_po_5p73", 150.0)               # model, ohms
     load: tuple = ("res_high_po_1p41", 400.0)
     gate_bias: tuple = ("res_high_po_0p35", 20e3)
-    ccc: float = 60.0                                        # MIM side, um
+    ccc: float = 60.0                                        # side of a square MIM of the same capacitance, um
     cc: float = 40.0
 
 
@@ -78,6 +78,20 @@ def resistor_length(library, model, ohms, corner, temp):
     if length < 0.5:
         raise SizingError(f"{model} cannot make {ohms:g} ohm: it needs L = {length:g} um, under its 0.5 um least")
     return length
+
+
+def capacitor_units(library, model, farads, corner, temp):
+    """The fewest equal MIM units of the largest side that make this capacitance, as a capacitor section."""
+    low, high = kit.MIM_SIDES
+    largest = library.capacitance(model, high, high, corner, temp)
+    units = math.ceil(farads / largest - 1e-9)
+    if units > kit.MOST_UNITS:
+        raise SizingError(f"{farads * 1e12:.2f} pF needs {units} MIM units, over the {kit.MOST_UNITS} that fit")
+    values = library.coefficients(model, corner, temp)
+    length = round(farads / units / values["per_um2"] / (high + values["bias"]) - values["bias"], 2)
+    if length < low:
+        raise SizingError(f"{farads * 1e15:.1f} fF needs a unit of {high:g} x {length:g} um, under the {low:g} um side")
+    return {"model": model, "w": high, "l": length, "units": units}
 
 
 def fingers(current, density, finger):
@@ -97,12 +111,17 @@ def size_x3(library, corner, temp, plan=X3Plan()):
     ohms = {role: library.resistance(getattr(plan, role)[0], lengths[role], corner, temp) for role in lengths}
     r_match = 1 / (1 / plan.source_ohm - 1 / ohms["input"])
     drive = plan.x / r_match
-    c_ccc = library.capacitance("cap_mim_m3_1", plan.ccc, plan.ccc, corner, temp)
+    capacitors = {role: capacitor_units(library, "cap_mim_m3_1",
+                                        library.capacitance("cap_mim_m3_1", side, side, corner, temp), corner, temp)
+                  for role, side in (("ccc", plan.ccc), ("cc", plan.cc))}
+    c_ccc = capacitors["ccc"]["units"] * library.capacitance("cap_mim_m3_1", capacitors["ccc"]["w"],
+                                                             capacitors["ccc"]["l"], corner, temp)
 
     # CG: gm1 (1 + alpha) + gmb1 + gds1 = x/R_match at its gm/ID, iterating on its source voltage and Cgs
     model, l1, finger1, gm_id1 = plan.cg
     source, width1 = 0.0, 100.0
-    for _ in range(20):
+    for _ in equations.settle("the CG width and source voltage"):
+        before = (source, width1)
         vgs1 = tables["cg"].vgs_for("gm_id", gm_id1, l1, plan.cg_vds, source)
         point = (l1, vgs1, plan.cg_vds, source)
         cgs = tables["cg"].at("cgs", *point) * width1
@@ -111,6 +130,8 @@ def size_x3(library, corner, temp, plan=X3Plan()):
         current1 = drive / per_amp
         width1 = current1 / tables["cg"].at("id", *point)
         source = current1 * ohms["input"]
+        if equations.settled(before, (source, width1)):
+            break
     nf1 = fingers(current1, tables["cg"].at("id", *point), finger1)
     x_node = source + plan.cg_vds
 
@@ -145,8 +166,7 @@ def size_x3(library, corner, temp, plan=X3Plan()):
              "input": {"model": plan.input[0], "l": lengths["input"]},
              "load": {"model": plan.load[0], "l": lengths["load"]},
              "gate_bias": {"model": plan.gate_bias[0], "l": lengths["gate_bias"]},
-             "ccc": {"model": "cap_mim_m3_1", "w": plan.ccc, "l": plan.ccc},
-             "cc": {"model": "cap_mim_m3_1", "w": plan.cc, "l": plan.cc}}
+             **capacitors}
 
     def half_at(inductance, c_x):
         resistance = equations.inductor_resistance(omega, inductance, plan.q_inductor)

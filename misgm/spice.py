@@ -6,7 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import MisgmError, kit
 
 # Seconds a run may take
 TIMEOUT = 300
@@ -19,7 +19,7 @@ ERROR = re.compile(r"\berror\b|is not available or has zero length", re.IGNORECA
 INCLUDE = re.compile(r"(\.include\s+)(\S+)\s*$", re.IGNORECASE)
 
 
-class SpiceError(RuntimeError):
+class SpiceError(MisgmError):
     """An ngspice run that failed, timed out or printed what cannot be read."""
 
 

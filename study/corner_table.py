@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 import project
-from misgm import kit
 
 VALUES = project.ROOT / "build" / "signoff" / "lna" / "spec" / "values.csv"
 ROWS = [("s11", "S11 worst (dB)"), ("gain", "gain (dB)"), ("flatness", "flatness (dB)"), ("nf", "NF (dB)"),
@@ -22,9 +21,13 @@ def read(path, corners):
             if record.get("row") not in dict(ROWS):
                 continue
             match = re.fullmatch(r"(\w+) temp=(-?[\d.]+)", record.get("where") or "")
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                match = None
             if not match or match[1] not in corners or record.get("netlist") != "layout":
                 raise project.StudyError(f"{path}: cannot use the line {record}")
-            figures[record["row"], match[1], float(match[2])] = float(record["value"])
+            figures[record["row"], match[1], float(match[2])] = value
     if not figures:
         raise project.StudyError(f"{path} holds none of the rows {', '.join(row for row, _ in ROWS)}")
     return figures
@@ -56,10 +59,7 @@ def study(argv):
     parser.add_argument("--spec", type=Path, default=project.SPEC, help="specification (default: %(default)s)")
     parser.add_argument("--beside", type=Path, help="a second run's values.csv, whose figures follow in brackets")
     arguments = parser.parse_args(argv)
-    try:
-        corners = [corner["name"] for corner in kit.corners(arguments.spec)[0]]
-    except kit.KitError as error:
-        raise project.StudyError(str(error)) from None
+    corners = list(project.specification(arguments.spec)[0])
     beside = read(arguments.beside, corners) if arguments.beside else None
     print(table(read(arguments.values, corners), corners, beside))
 

@@ -16,7 +16,7 @@ def decks(arguments):
     """{(state, corner, temp, bench): (netlists, deck builder)}, every input checked before anything is written."""
     checked, corners, temps = project.load(arguments)
     clean = project.render(checked, arguments.sizes)
-    cell, removed = re.subn(r"(?m)^XCC[PN] .*\n", "", clean["lna.spice"])
+    cell, removed = re.subn(r"(?m)^XCC[PN]\d+ .*\n", "", clean["lna.spice"])
     opened = dict(clean, **{"lna.spice": cell})
     if removed != 2:
         raise project.StudyError("the cell has no cascode-gate coupling capacitors XCCP and XCCN to open")

@@ -87,7 +87,7 @@ def study(argv):
     project.add_arguments(parser, project.ROOT / "build" / "study" / "equations_lna")
     arguments = parser.parse_args(argv)
     checked, corners, temps = project.load(arguments)
-    corner = project.pick(corners, temps, arguments.corner, arguments.temp)
+    corner = project.pick(corners, temps, arguments.corner, arguments.temp, parser)
     library = lut.Library(arguments.lut, arguments.spec)
     folder = arguments.out / f"{arguments.corner}_{arguments.temp:g}"
     figures = simulate(checked, arguments.sizes, corner, arguments.temp, folder)

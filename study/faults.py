@@ -19,7 +19,7 @@ WORST = {"s11_max_db": max, "gain_db": min, "nf_db": max, "idd_ua": max}
 def worst(points, name):
     """The corner where a figure is worst: the highest S11, NF and current, the lowest gain."""
     if not points:
-        raise ValueError(f"no points of {name}")
+        raise project.StudyError(f"no points of {name}")
     return WORST[name](points, key=points.get)
 
 

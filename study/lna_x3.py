@@ -6,7 +6,7 @@ import shutil
 import sys
 
 import project
-from misgm import equations, kit, lut, netlist, sizes, sizing, spice
+from misgm import equations, lut, netlist, sizes, sizing, spice
 
 CORNER, TEMP = "tt", 27
 TEMPLATES = {"lna_x3.spice": project.ROOT / "study" / "templates" / "lna_x3.spice.j2",
@@ -82,8 +82,8 @@ def study(argv):
     parser.add_argument("--out", type=project.Path, default=project.ROOT / "build" / "study" / "lna_x3",
                         help="results folder (default: %(default)s)")
     arguments = parser.parse_args(argv)
-    corners, temps = kit.corners(arguments.spec)
-    corner = project.pick({corner["name"]: corner for corner in corners}, temps, CORNER, TEMP)
+    corners, temps = project.specification(arguments.spec)
+    corner = project.pick(corners, temps, CORNER, TEMP)
     library = lut.Library(arguments.lut, arguments.spec)
     arguments.out.mkdir(parents=True, exist_ok=True)
     checked, path, op, half, currents = design(library, CORNER, TEMP, arguments.out)

@@ -54,10 +54,7 @@ def study(argv):
     project.add_arguments(parser, project.ROOT / "build" / "study" / "noise_rank")
     arguments = parser.parse_args(argv)
     checked, corners, temps = project.load(arguments)
-    try:
-        corner = project.pick(corners, temps, arguments.corner, arguments.temp)
-    except project.StudyError as error:
-        parser.error(str(error))
+    corner = project.pick(corners, temps, arguments.corner, arguments.temp, parser)
     nf, shares = contributions(arguments, checked, corner)
 
     # Tabulate the largest shares

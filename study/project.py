@@ -7,16 +7,20 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from misgm import kit, lut, netlist, sizes, spice
-
 ROOT = Path(__file__).resolve().parent.parent
+
+# Import this clone's misgm ahead of any installed one, so that a copied tree runs its own code
+sys.path.insert(0, str(ROOT))
+
+from misgm import MisgmError, kit, netlist, sizes  # noqa: E402
+
 SIZES = ROOT / "design" / "lna.sizes.toml"
 SPEC = ROOT / "signoff" / "lna.limits.toml"
 BENCHES = ROOT / "benches"
 TEMPLATES = {"lna.spice": ROOT / "templates" / "lna.spice.j2", "dut.spice": ROOT / "templates" / "dut.spice.j2"}
 
 
-class StudyError(ValueError):
+class StudyError(MisgmError):
     """An input that a study cannot use."""
 
 
@@ -26,14 +30,16 @@ def add_arguments(parser, results):
     parser.add_argument("--out", type=Path, default=results, help="results folder (default: %(default)s)")
 
 
+def specification(path):
+    """The specification's corners by name and its row temperatures."""
+    corners, temps = kit.corners(path)
+    return {corner["name"]: corner for corner in corners}, temps
+
+
 def load(arguments):
     """Checked sizes, the specification's corners by name and its row temperatures."""
-    try:
-        checked = sizes.read(arguments.sizes, TEMPLATES.values())
-        corners, temps = kit.corners(arguments.spec)
-    except (sizes.SizesError, kit.KitError) as error:
-        raise StudyError(str(error)) from None
-    return checked, {corner["name"]: corner for corner in corners}, temps
+    checked = sizes.read(arguments.sizes, TEMPLATES.values())
+    return (checked, *specification(arguments.spec))
 
 
 def render(checked, source):
@@ -49,12 +55,17 @@ def write(texts, folder):
     return [folder / "lna.spice"], {"dut.spice": folder / "dut.spice"}
 
 
-def pick(corners, temps, name, temp):
-    """One corner of the specification at one of its row temperatures."""
+def pick(corners, temps, name, temp, parser=None):
+    """One corner of the specification at one of its row temperatures; a bad pair given on the command line is a usage error."""
+    problem = None
     if name not in corners:
-        raise StudyError(f"corner {name!r} is not in the specification ({', '.join(corners)})")
-    if temp not in temps:
-        raise StudyError(f"{temp:g} C is not a row temperature of the specification ({', '.join(f'{t:g}' for t in temps)})")
+        problem = f"corner {name!r} is not in the specification ({', '.join(corners)})"
+    elif temp not in temps:
+        problem = f"{temp:g} C is not a row temperature of the specification ({', '.join(f'{t:g}' for t in temps)})"
+    if problem and parser:
+        parser.error(problem)
+    if problem:
+        raise StudyError(problem)
     return corners[name]
 
 
@@ -67,10 +78,10 @@ def run_all(function, cases, label):
 
 
 def main(run, argv):
-    """Run a study's main, and print an input error as one line instead of a traceback."""
+    """Run a study's main, and print an input error as one line with exit status 2 instead of a traceback."""
     try:
         run(argv)
-    except (StudyError, spice.SpiceError, lut.LutError, OSError) as error:
+    except (MisgmError, OSError) as error:
         print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
-        return 1
+        return 2
     return 0

@@ -189,3 +189,28 @@ def test_x3_judge_holds_fifteen_percent_either_way():
     lna_x3 = study("lna_x3")
     for error, verdict in ((0.149, True), (0.151, False), (-0.149, True), (-0.151, False)):
         assert lna_x3.judge(error) is verdict
+
+
+# Settling loops
+def test_a_loop_that_cannot_settle_fails():
+    # A huge Cgd1 over a starved cascode gives the X-node loop a gain near gm1/D, about 500, so the passes diverge
+    runaway = half(cg=device(5e-3, 0.0, 1e-5, 1e-15, 10e-12), cascode=device(1e-5), boost=device(), c_ccc=1e-15)
+    with pytest.raises(equations.EquationError, match="did not settle"):
+        equations.input_admittance(runaway, OMEGA)
+    with pytest.raises(equations.EquationError, match="did not settle"):
+        equations.cancelling_beta(runaway, OMEGA, 50.0)
+
+
+def test_settled_loops_meet_their_tolerance():
+    admittance, terms = equations.input_admittance(half(), OMEGA)
+    again, _ = equations.input_admittance(half(), OMEGA, beta=terms["beta"])
+    print(f"Y_in {admittance * 1e3:.6f} mS, with beta held {again * 1e3:.6f} mS")
+    assert abs(again - admittance) <= 1e-8 * abs(admittance)
+    assert equations.settled((1.0, 2.0), (1.0 + 0.5e-10, 2.0))
+    assert not equations.settled((1.0, 2.0), (1.0 + 2e-10, 2.0))
+
+
+def test_x3_sizing_that_cannot_settle_fails(library, monkeypatch):
+    monkeypatch.setattr(equations, "settled", lambda before, after: False)
+    with pytest.raises(equations.EquationError, match="CG width and source voltage did not settle"):
+        sizing.size_x3(library, "tt", 27)

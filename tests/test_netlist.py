@@ -7,7 +7,7 @@ from misgm import cli, kit, netlist, sizes
 
 SOURCE = "design/lna.sizes.toml"
 
-# Instances of the template and the sizes table each one takes
+# Instances of the template and the sizes table each one takes; a capacitor repeats its name for each unit
 INSTANCES = {
     "XM1P": "cg", "XM1N": "cg",
     "XM3P": "cascode", "XM3N": "cascode",
@@ -47,15 +47,25 @@ def cell(checked):
     return netlist.render(CELL_TEMPLATE, checked, SOURCE)
 
 
+def expected_instances(checked):
+    """{instance: section}, with one instance a unit of each capacitor."""
+    expected = {}
+    for name, section in INSTANCES.items():
+        units = checked[section].get("units")
+        expected |= {f"{name}{unit}": section for unit in range(1, units + 1)} if units else {name: section}
+    return expected
+
+
 def test_one_line_per_device(checked, cell):
     lines = instance_lines(cell)
+    expected = expected_instances(checked)
     print(f"rendered {len(lines)} instances from {SIZES.name}")
-    assert set(lines) == set(INSTANCES)
+    assert set(lines) == set(expected)
     assert {name for name, device in checked.items() if isinstance(device, dict) and "model" in device} \
         == set(INSTANCES.values())
 
     for name, (model, parameters) in lines.items():
-        device = checked[INSTANCES[name]]
+        device = checked[expected[name]]
         assert model == kit.PREFIX + device["model"], name
         if "nf" in device:
             assert parameters["W"] == pytest.approx(device["w"] * device["nf"], rel=1e-5), name
@@ -74,7 +84,7 @@ def test_bench_currents(checked):
 def test_generated_by_line_names_the_file_read(tmp_path):
     copy = tmp_path / "other.sizes.toml"
     copy.write_text(SIZES.read_text())
-    assert cli.main(["netlist", str(copy), "--render", str(CELL_TEMPLATE), str(tmp_path / "lna.spice")]) == 1
+    assert cli.main(["netlist", str(copy), "--render", str(CELL_TEMPLATE), str(tmp_path / "lna.spice")]) == 2
     assert cli.main(["netlist", str(copy), "--render", str(CELL_TEMPLATE), str(tmp_path / "lna.spice"),
                      "--render", str(DUT_TEMPLATE), str(tmp_path / "dut.spice")]) == 0
     for name in ("lna.spice", "dut.spice"):
@@ -95,8 +105,8 @@ def test_command_writes_nothing_on_error(tmp_path):
     bad.write_text(SIZES.read_text().replace("[cg]\n", "[cg]\nm = 2\n"))
     out = tmp_path / "out"
     assert cli.main(["netlist", str(bad), "--render", str(CELL_TEMPLATE), str(out / "lna.spice"),
-                     "--render", str(DUT_TEMPLATE), str(out / "dut.spice")]) == 1
-    assert cli.main(["view", str(bad), str(out / "sizes.tcl"), "--templates", *map(str, TEMPLATES)]) == 1
+                     "--render", str(DUT_TEMPLATE), str(out / "dut.spice")]) == 2
+    assert cli.main(["view", str(bad), str(out / "sizes.tcl"), "--templates", *map(str, TEMPLATES)]) == 2
     assert not out.exists()
 
 

@@ -1,9 +1,11 @@
 """Sizes file: checks against the kit and the templates, and the Tcl view"""
 
 import re
+import subprocess
+import sys
 
 import pytest
-from conftest import CELL_TEMPLATE, SIZES, TEMPLATES, edited_sizes
+from conftest import CELL_TEMPLATE, ROOT, SIZES, TEMPLATES, edited_sizes
 
 from misgm import sizes
 
@@ -40,20 +42,24 @@ EDITS = {
     "multiplier in a device": ("[cg]\n", "[cg]\nm = 2\n", r"\[cg\] has unknown key m"),
     "misspelt section": ("[cascode]\n", "[cascod]\n", r"unknown section \[cascod\]"),
     "misspelt bench current": ("cg_ua", "cg_uA", r"\[bias\] has unknown key cg_uA"),
-    "missing bench current": ("cascode_ua = 8.0\n", "", r"\[bias\] needs a positive cascode_ua, not None"),
+    "missing bench current": ("cascode_ua = 8.0\n", "", r"\[bias\] needs cascode_ua"),
     "zero bench current": ("boost_ua = 5.4", "boost_ua = 0", r"\[bias\] needs a positive boost_ua"),
     "key outside a section": ('kit = "sky130"\n', 'kit = "sky130"\nscale = 1\n', "unknown key scale outside a section"),
-    "no model": ('[load]\nmodel = "res_high_po_1p41"\n', "[load]\n", r"\[load\] needs a model"),
+    "no model": ('[load]\nmodel = "res_high_po_1p41"\n', "[load]\n", r"\[load\] needs a model name"),
     "short resistor": ("[load]\nmodel = \"res_high_po_1p41\"\nl = 2.4", "[load]\nmodel = \"res_high_po_1p41\"\nl = 0.49",
                        "at least 0.5 um, not 0.49"),
     "unknown resistor width": ("res_high_po_1p41", "res_high_po_1p00", "not a device misgm draws"),
     "finger too narrow": ("[cg]\nmodel = \"nfet_01v8_lvt\"\nw = 3.0", "[cg]\nmodel = \"nfet_01v8_lvt\"\nw = 0.41",
-                          "fingers of at least 0.42 um"),
-    "fractional fingers": ("nf = 40", "nf = 40.5", "whole number of fingers"),
+                          r"\[cg\] w = 0.41 is outside 0.42 to 100"),
+    "fractional fingers": ("nf = 40", "nf = 40.5", r"\[cg\] nf must be a whole number, not 40.5"),
+    "text length": ("[cg]\nmodel = \"nfet_01v8_lvt\"\nw = 3.0\nl = 0.15", "[cg]\nmodel = \"nfet_01v8_lvt\"\nw = 3.0\nl = \"0.15\"",
+                    r"\[cg\] l must be a number, not the text '0.15'"),
+    "boolean fingers": ("nf = 40", "nf = true", r"\[cg\] nf must be a number, not the boolean true"),
+    "units missing": ("units = 1\n", "", r"\[cc\] needs units"),
     "width on a resistor": ("[input]\nmodel = \"res_high_po_2p85\"\n", "[input]\nmodel = \"res_high_po_2p85\"\nw = 2.85\n",
                             r"\[input\] has unknown key w"),
     "boolean width": ("[cc]\nmodel = \"cap_mim_m3_1\"\nw = 22.0", "[cc]\nmodel = \"cap_mim_m3_1\"\nw = true",
-                      r"\[cc\] needs a positive w"),
+                      r"\[cc\] w must be a number, not the boolean true"),
 }
 
 
@@ -110,3 +116,54 @@ def test_tcl_view_holds_every_key():
     assert "dict set sizes cg nf 40" in lines
     keys = sum(len(section) for section in checked.values() if isinstance(section, dict))
     assert len([line for line in lines if line.startswith("dict set sizes ")]) == keys + 1
+
+
+# Every bound misgm holds, with a value just inside that passes and one just outside that is refused
+SECTIONS = {"mos": 'model = "{model}"\nw = 2.0\nl = {l}\nnf = 4\n', "resistor": 'model = "{model}"\nl = 2.0\n',
+            "capacitor": 'model = "{model}"\nw = 20.0\nl = 20.0\nunits = 1\n'}
+BOUNDS = [
+    ("nfet_01v8_lvt", "mos", "l", 0.15, 0.149), ("nfet_01v8_lvt", "mos", "l", 8.0, 8.01),
+    ("nfet_01v8", "mos", "l", 0.15, 0.149), ("nfet_01v8", "mos", "l", 100.0, 100.01),
+    ("pfet_01v8", "mos", "l", 0.15, 0.149), ("pfet_01v8", "mos", "l", 100.0, 100.01),
+    ("pfet_01v8_lvt", "mos", "l", 0.35, 0.349), ("pfet_01v8_lvt", "mos", "l", 8.0, 8.01),
+    ("nfet_01v8_lvt", "mos", "w", 0.42, 0.419), ("nfet_01v8_lvt", "mos", "w", 100.0, 100.01),
+    ("pfet_01v8", "mos", "w", 0.42, 0.419), ("pfet_01v8", "mos", "w", 100.0, 100.01),
+    ("nfet_01v8_lvt", "mos", "nf", 1, 0), ("nfet_01v8_lvt", "mos", "nf", 290, 291),
+    ("res_high_po_0p35", "resistor", "l", 0.5, 0.49), ("res_high_po_5p73", "resistor", "l", 0.5, 0.49),
+    ("cap_mim_m3_1", "capacitor", "w", 2.0, 1.99), ("cap_mim_m3_1", "capacitor", "w", 30.0, 30.01),
+    ("cap_mim_m3_1", "capacitor", "l", 2.0, 1.99), ("cap_mim_m3_1", "capacitor", "l", 30.0, 30.01),
+    ("cap_mim_m3_1", "capacitor", "units", 1, 0), ("cap_mim_m3_1", "capacitor", "units", 22, 23),
+]
+
+
+def one_device(tmp_path, model, kind, key, value):
+    shortest = {"pfet_01v8_lvt": 0.35}.get(model, 0.15)
+    lines = [line for line in SECTIONS[kind].format(model=model, l=shortest).splitlines() if not line.startswith(f"{key} =")]
+    path = tmp_path / f"{model}_{key}_{value}.toml"
+    path.write_text('kit = "sky130"\n\n[device]\n' + "\n".join(lines) + f"\n{key} = {value!r}\n")
+    return path
+
+
+@pytest.mark.parametrize("model, kind, key, inside, outside", BOUNDS)
+def test_bound_on_both_sides(tmp_path, model, kind, key, inside, outside):
+    print(f"{model} {key}: {inside} must pass, {outside} must be refused")
+    assert sizes.read(one_device(tmp_path, model, kind, key, inside), DEVICE_TEMPLATE)["device"][key] == inside
+    with pytest.raises(sizes.SizesError, match=rf"\[device\].*{key}"):
+        sizes.read(one_device(tmp_path, model, kind, key, outside), DEVICE_TEMPLATE)
+
+
+def test_mim_unit_of_a_hundredth_refused(tmp_path):
+    with pytest.raises(sizes.SizesError, match=r"w = 0.01 is outside 2 to 30 \(a unit side of the kit's Magic generator\)"):
+        sizes.read(one_device(tmp_path, "cap_mim_m3_1", "capacitor", "w", 0.01), DEVICE_TEMPLATE)
+
+
+@pytest.mark.parametrize("old, new", [("l = 0.15", 'l = "0.15"'), ("w = 22.0\nl = 22.0", "w = 0.01\nl = 0.01")])
+def test_command_refuses_in_one_line(tmp_path, old, new):
+    bad = edited_sizes(tmp_path, old, new)
+    command = [sys.executable, "-m", "misgm", "view", str(bad), str(tmp_path / "sizes.tcl"), "--templates",
+               *map(str, TEMPLATES)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1 and "Traceback" not in result.stderr
+    assert not (tmp_path / "sizes.tcl").exists()

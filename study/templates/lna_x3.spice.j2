@@ -14,8 +14,12 @@ XRL{{ side }} VDD RFOUT{{ side }} VSS {{ res(load) }}
 XRIN{{ side }} RFIN{{ side }} VSS VSS {{ res(input) }}
 
 * half {{ side }}: cross-coupling from the opposite input and gate bias
-XCCC{{ side }} GCG{{ side }} RFIN{{ other }} {{ cap(ccc) }}
-XCC{{ side }} GCAS{{ side }} RFIN{{ other }} {{ cap(cc) }}
+{%- for unit in units(ccc) %}
+XCCC{{ side }}{{ unit }} GCG{{ side }} RFIN{{ other }} {{ cap(ccc) }}
+{%- endfor %}
+{%- for unit in units(cc) %}
+XCC{{ side }}{{ unit }} GCAS{{ side }} RFIN{{ other }} {{ cap(cc) }}
+{%- endfor %}
 XRBG{{ side }} VG1 GCG{{ side }} VSS {{ res(gate_bias) }}
 XRBC{{ side }} VGCAS GCAS{{ side }} VSS {{ res(gate_bias) }}
 {%- endfor %}
