@@ -2,6 +2,8 @@
 
 import importlib.util
 import math
+import subprocess
+import sys
 
 import pytest
 from conftest import ROOT, SIZES
@@ -110,15 +112,38 @@ def test_noise_shares_without_a_figure_fail():
 
 
 # Arguments and inputs
-@pytest.mark.parametrize("arguments", [["xx"], ["tt", "hot"], ["tt", "50"], ["ss", "high", "85"], ["nokit", "27"]])
-def test_noise_rank_usage(tmp_path, capsys, arguments):
-    with pytest.raises(SystemExit) as exit_status:
-        noise_rank.study(arguments + ["--out", str(tmp_path)])
-    error = capsys.readouterr().err
-    print(error)
-    assert exit_status.value.code == 2
-    assert error.startswith("usage: ")
-    assert not any(tmp_path.iterdir())
+STUDIES = ["cgg_check", "corner_table", "coupling", "equations_lna", "faults", "headroom", "lna_x3", "match",
+           "noise_rank", "wiring_caps"]
+BAD_ARGUMENTS = {"equations_lna": [["xx", "27"], ["tt", "50"], ["tt", "hot"]], "noise_rank": [["xx", "85"], ["ss", "50"]],
+                 "headroom": [["xx", "-40"], ["ss", "50"]], "cgg_check": [["--corner", "xx"]]}
+WITHOUT_OUT = ("corner_table", "wiring_caps")
+POSITIONAL = {"noise_rank": ["ss", "85"]}
+
+
+def run_study(name, arguments):
+    command = [sys.executable, str(ROOT / "study" / f"{name}.py"), *arguments]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(f"{name} {' '.join(arguments)}: exit {result.returncode}\n{result.stderr}")
+    return result
+
+
+@pytest.mark.parametrize("name, arguments", [(name, ["--no-such-option"]) for name in STUDIES]
+                         + [(name, arguments) for name, cases in BAD_ARGUMENTS.items() for arguments in cases])
+def test_study_usage(name, arguments):
+    result = run_study(name, arguments)
+    assert result.returncode == 2
+    assert result.stderr.startswith("usage: ")
+
+
+@pytest.mark.parametrize("name", [name for name in STUDIES if name != "wiring_caps"])
+@pytest.mark.parametrize("spec", ["design/lut.toml", "signoff/absent.limits.toml"])
+def test_study_bad_specification(tmp_path, name, spec):
+    out = [] if name in WITHOUT_OUT else ["--out", str(tmp_path / "out")]
+    result = run_study(name, [*POSITIONAL.get(name, []), "--spec", str(ROOT / spec), *out])
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1 and "Traceback" not in result.stderr
+    assert spec.split("/")[-1] in result.stderr
+    assert not (tmp_path / "out").exists()
 
 
 def earlier_results(tmp_path):
@@ -135,7 +160,7 @@ def test_bad_sizes_keep_earlier_results(tmp_path, capsys, name, edit):
     bad = tmp_path / "bad.sizes.toml"
     bad.write_text(SIZES.read_text().replace(*edit, 1))
     out = earlier_results(tmp_path)
-    assert module.project.main(module.study, ["--sizes", str(bad), "--out", str(out)]) == 1
+    assert module.project.main(module.study, ["--sizes", str(bad), "--out", str(out)]) == 2
     error = capsys.readouterr().err
     print(error)
     assert "Traceback" not in error and len(error.strip().splitlines()) == 1
@@ -144,7 +169,7 @@ def test_bad_sizes_keep_earlier_results(tmp_path, capsys, name, edit):
 
 def test_bad_specification_keeps_earlier_results(tmp_path, capsys):
     out = earlier_results(tmp_path)
-    assert coupling.project.main(coupling.study, ["--spec", str(CASES / "values_layout.csv"), "--out", str(out)]) == 1
+    assert coupling.project.main(coupling.study, ["--spec", str(CASES / "values_layout.csv"), "--out", str(out)]) == 2
     print(capsys.readouterr().err)
     assert (out / "earlier.txt").exists()
 
@@ -152,7 +177,7 @@ def test_bad_specification_keeps_earlier_results(tmp_path, capsys):
 def test_faults_need_patch(tmp_path, capsys, monkeypatch):
     out = earlier_results(tmp_path)
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert faults.project.main(faults.study, ["--out", str(out)]) == 1
+    assert faults.project.main(faults.study, ["--out", str(out)]) == 2
     error = capsys.readouterr().err
     print(error)
     assert "needs the patch command" in error
@@ -160,7 +185,7 @@ def test_faults_need_patch(tmp_path, capsys, monkeypatch):
 
 
 def test_corner_table_missing_values(tmp_path, capsys):
-    assert corner_table.project.main(corner_table.study, [str(tmp_path / "values.csv")]) == 1
+    assert corner_table.project.main(corner_table.study, [str(tmp_path / "values.csv")]) == 2
     assert "values.csv" in capsys.readouterr().err
 
 
@@ -194,3 +219,20 @@ def test_match_worst_in_both_orders(loads, at):
     assert worst["frequency"] == at
     assert worst["s11"] == pytest.approx(20 * math.log10(1 / 3))
     assert worst["s11_real"] == pytest.approx(worst["s11"])
+
+
+@pytest.mark.parametrize("loads, at", [([60 - 45j, 50.0, 100.0], 0.4e9), ([100.0, 50.0, 60 - 45j], 1.0e9)])
+def test_match_worst_with_a_reactive_point(loads, at):
+    # 60 - 45j ohm reflects at |10 - 45j| / |110 - 45j|, -8.23 dB, worse than 100 ohm; its real part alone at
+    # 10/110, -20.83 dB
+    loads = [complex(load) for load in loads]
+    table = {"frequency": [0.4e9, 0.7e9, 1.0e9], "zb_re": [z.real for z in loads], "zb_im": [z.imag for z in loads],
+             "zin_re": [z.real for z in loads], "zin_im": [z.imag for z in loads]}
+    worst = match.worst(table)
+    print(f"worst at {worst['frequency'] / 1e9:g} GHz: {worst['s11']:.3f} dB, real part alone {worst['s11_real']:.3f} dB")
+    assert worst["frequency"] == at
+    assert worst["s11"] == pytest.approx(20 * math.log10(abs(10 - 45j) / abs(110 - 45j)), abs=1e-6)
+    assert worst["s11"] == pytest.approx(-8.2263, abs=1e-3)
+    assert worst["s11_real"] == pytest.approx(20 * math.log10(10 / 110), abs=1e-6)
+    assert worst["s11_real"] == pytest.approx(-20.8279, abs=1e-3)
+    assert worst["zin_im"] == pytest.approx(-45.0)

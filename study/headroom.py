@@ -1,0 +1,96 @@
+"""Headroom of every transistor of the pair"""
+
+import argparse
+import shutil
+import sys
+
+import project
+from misgm import kit, spice
+
+# Instances of the cell with the sizes entry that draws each
+DEVICES = {"xm1p": "cg", "xm1n": "cg", "xm3p": "cascode", "xm3n": "cascode", "xm5p": "boost", "xm5n": "boost",
+           "xmr1": "cg_replica", "xmr3": "cascode_replica", "xmr5": "boost_replica"}
+QUANTITIES = ("vds", "vdsat")
+
+# Bias nodes of both halves; the bias inputs are ports, so the bench names them
+NODES = {"cascode gate": ("xdut.gcasp", "xdut.gcasn", "ibcas"), "CG gate": ("xdut.gcgp", "xdut.gcgn", "ibcg"),
+         "boost gate": ("ibbst",), "X node": ("xdut.xp", "xdut.xn")}
+
+
+def vector(name, quantity):
+    return f"{quantity}_{name}"
+
+
+def node_vector(node):
+    return f"v_{node.split('.')[-1]}"
+
+
+def control(checked):
+    """Control lines of one .op that print each device's VDS and VDSAT, the bias nodes and the supply."""
+    lines = ["op", "let v_supply = v(vdd)", "let v_ground = v(vss)"]
+    for name, role in DEVICES.items():
+        # The kit wraps each transistor in a subcircuit whose one device is named m plus the model
+        device = f"@m.xdut.{name}.m{kit.PREFIX}{checked[role]['model']}"
+        lines += [f"let {vector(name, quantity)} = {device}[{quantity}]" for quantity in QUANTITIES]
+    nets = [net for group in NODES.values() for net in group]
+    lines += [f"let {node_vector(net)} = v({net})" for net in nets]
+    names = ["v_supply", "v_ground"] + [vector(name, quantity) for name in DEVICES for quantity in QUANTITIES]
+    names += [node_vector(net) for net in nets]
+    lines += [f"print {' '.join(names[start:start + 8])}" for start in range(0, len(names), 8)]
+    return lines, names
+
+
+def rows(figures):
+    """Device rows (instance, role, VDS, VDSAT, margin) and node rows (group, net, V, above VSS, below VDD)."""
+    devices = []
+    for name, role in DEVICES.items():
+        # A PMOS reports negative VDS and VDSAT, so magnitudes are compared
+        vds, vdsat = (abs(figures[vector(name, quantity)]) for quantity in QUANTITIES)
+        devices.append((name.upper(), role, vds, vdsat, vds - vdsat))
+    supply, ground = figures["v_supply"], figures["v_ground"]
+    nodes = [(group, net.split(".")[-1].upper(), figures[node_vector(net)], figures[node_vector(net)] - ground,
+              supply - figures[node_vector(net)]) for group, nets in NODES.items() for net in nets]
+    return devices, nodes
+
+
+def study(argv):
+    parser = argparse.ArgumentParser(description="VDS, VDSAT and bias-node headroom of the pair from one .op")
+    parser.add_argument("corner", nargs="?", default="ss", help="a corner name of the specification")
+    parser.add_argument("temp", nargs="?", type=float, default=-40, help="a row temperature of the specification, in C")
+    parser.add_argument("--vdd", type=float, default=1.08, help="supply forced on the bench in V (default: %(default)s)")
+    project.add_arguments(parser, project.ROOT / "build" / "study" / "headroom")
+    arguments = parser.parse_args(argv)
+    if not 0 < arguments.vdd <= 2.0:
+        parser.error(f"--vdd must be above 0 and at most 2 V, not {arguments.vdd:g}")
+    checked, corners, temps = project.load(arguments)
+    corner = project.pick(corners, temps, arguments.corner, arguments.temp, parser)
+
+    # Force the supply through the corner's vdd, which the deck header writes as a parameter
+    forced = dict(corner, vdd=arguments.vdd)
+    folder = arguments.out / f"{arguments.corner}_{arguments.temp:g}_{arguments.vdd:g}"
+    shutil.rmtree(folder, ignore_errors=True)
+    cells, includes = project.write(project.render(checked, arguments.sizes), folder)
+    lines, names = control(checked)
+    deck = spice.deck(project.BENCHES / "op.sp", forced, arguments.temp, cells, includes, lines)
+    print(f"headroom: .op at {arguments.corner} {arguments.temp:g} C, {arguments.vdd:g} V in {folder}", flush=True)
+    figures = spice.run(deck, folder, names)
+    if abs(figures["v_supply"] - arguments.vdd) > 1e-6:
+        raise spice.SpiceError(f"the supply read {figures['v_supply']:g} V, not the forced {arguments.vdd:g} V")
+    devices, nodes = rows(figures)
+
+    # Tabulate the devices and the bias nodes
+    print(f"headroom: {arguments.corner} {arguments.temp:g} C, VDD {figures['v_supply']:g} V, magnitudes for a PMOS")
+    print("| device | role | VDS (V) | VDSAT (V) | VDS - VDSAT (V) |")
+    print("|---|---|---|---|---|")
+    for name, role, vds, vdsat, margin in devices:
+        print(f"| {name} | {role} | {vds:.3f} | {vdsat:.3f} | {margin:.3f} |")
+    tightest = min(devices, key=lambda row: row[4])
+    print(f"headroom: least VDS - VDSAT is {tightest[4]:.3f} V, in {tightest[0]}")
+    print("| node | net | V (V) | above VSS (V) | below VDD (V) |")
+    print("|---|---|---|---|---|")
+    for group, net, volts, above, below in nodes:
+        print(f"| {group} | {net} | {volts:.3f} | {above:.3f} | {below:.3f} |")
+
+
+if __name__ == "__main__":
+    sys.exit(project.main(study, sys.argv[1:]))

@@ -1,0 +1,41 @@
+"""Gate-capacitance study: one run and refused arguments"""
+
+import importlib.util
+import re
+
+import pytest
+from conftest import ROOT
+
+
+def load(name):
+    specification = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+cgg_check = load("cgg_check")
+
+
+def test_cgg_from_ac_matches_the_op_with_its_overlaps(tmp_path, capsys):
+    cgg_check.study(["--out", str(tmp_path)])
+    output = capsys.readouterr().out
+    print(output)
+    values = dict(re.findall(r"^\| (.+?) \| ([\d.]+) \| [-+\d.]+% \|$", output, re.M))
+    assert len(values) == 4
+    overlapped = float(values["@m[cgg] plus overlaps cgso, cgdo, cgbo"])
+    assert overlapped == pytest.approx(float(values["Im(Ig) / (omega Vac) from .ac"]), rel=0.01)
+    assert float(values["@m[cgg] from .op"]) < 0.7 * overlapped
+    table = next(value for name, value in values.items() if name.startswith("table"))
+    assert float(table) == pytest.approx(overlapped, rel=0.03)
+
+
+@pytest.mark.parametrize("arguments", [["--corner", "sf"], ["--temp", "30"], ["--l", "0.1"], ["--w", "0"],
+                                       ["--nf", "0"]])
+def test_cgg_check_usage(tmp_path, capsys, arguments):
+    with pytest.raises(SystemExit) as exit_status:
+        cgg_check.study(arguments + ["--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert exit_status.value.code == 2
+    assert error.startswith("usage: ")

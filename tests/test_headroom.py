@@ -1,0 +1,48 @@
+"""Headroom study: one run, a missing device and refused arguments"""
+
+import importlib.util
+import re
+
+import pytest
+from conftest import ROOT
+
+from misgm import spice
+
+
+def load(name):
+    specification = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+headroom = load("headroom")
+ROW = re.compile(r"^\| (XM\w+) \| \w+ \| ([\d.]+) \| ([\d.]+) \| (-?[\d.]+) \|$", re.M)
+
+
+# One run and its failures
+def test_headroom_lists_every_transistor(tmp_path, capsys):
+    headroom.study(["tt", "27", "--vdd", "1.2", "--out", str(tmp_path)])
+    output = capsys.readouterr().out
+    print(output)
+    rows = {match[1]: [float(value) for value in match.groups()[1:]] for match in ROW.finditer(output)}
+    assert sorted(rows) == sorted(name.upper() for name in headroom.DEVICES)
+    for vds, vdsat, margin in rows.values():
+        assert vds > 0 and vdsat > 0 and margin == pytest.approx(vds - vdsat, abs=2e-3)
+    assert "VDD 1.2 V" in output and "| boost gate | IBBST |" in output
+
+
+def test_headroom_fails_on_a_device_ngspice_lacks(tmp_path, monkeypatch):
+    monkeypatch.setitem(headroom.DEVICES, "xm9p", "cg")
+    with pytest.raises(spice.SpiceError, match="xm9p"):
+        headroom.study(["tt", "27", "--out", str(tmp_path)])
+
+
+@pytest.mark.parametrize("arguments", [["xx"], ["ss", "30"], ["ss", "cold"], ["--vdd", "0"], ["--vdd", "low"]])
+def test_headroom_usage(tmp_path, capsys, arguments):
+    with pytest.raises(SystemExit) as exit_status:
+        headroom.study(arguments + ["--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert exit_status.value.code == 2
+    assert error.startswith("usage: ")

@@ -1,0 +1,74 @@
+"""Wiring capacitance study: sums, pairs and refused netlists"""
+
+import importlib.util
+import os
+import subprocess
+import sys
+
+import pytest
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "wiring_caps"
+SCRIPT = ROOT / "study" / "wiring_caps.py"
+
+# Load the study, which imports its shared module by name
+specification = importlib.util.spec_from_file_location("wiring_caps", SCRIPT)
+wiring_caps = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(wiring_caps)
+
+
+def run(*arguments):
+    environment = os.environ | {"PYTHONPATH": str(ROOT)}
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                          capture_output=True, text=True, env=environment, cwd=ROOT / "study")
+
+
+# Values and sums
+@pytest.mark.parametrize("text, value", [("4.2f", 4.2e-15), ("2p", 2e-12), ("3n", 3e-9), ("4u", 4e-6),
+                                         ("5e-15", 5e-15), ("1.5pF", 1.5e-12), ("2MEG", 2e6), (".5", 0.5)])
+def test_values_read_with_their_suffixes(text, value):
+    assert wiring_caps.farads(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1.2xf", "f", "1e", "1..2p", "{c1}"])
+def test_garbled_values_fail(text):
+    with pytest.raises(ValueError):
+        wiring_caps.farads(text)
+
+
+def test_pairs_of_the_normal_case_match_the_hand_sums():
+    found = wiring_caps.capacitors(CASES / "normal.spice")
+    summed = wiring_caps.pairs(found)
+    print(f"wiring caps: {summed}")
+    assert sum(value for _, _, value in found) == pytest.approx(4.003003506e-6, rel=1e-12)
+    assert list(summed) == [("B", "X"), ("A", "X"), ("A", "B"), ("B", "VSS"), ("A", "VSS")]
+    assert summed["A", "B"] == pytest.approx(1e-15 + 2e-12, rel=1e-12)
+    assert summed["B", "VSS"] == pytest.approx(1.5e-12, rel=1e-12)
+
+
+def test_the_study_prints_the_total_and_the_table():
+    result = run(CASES / "normal.spice")
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "6 C elements between 5 pairs of nets, 4003003506.0 fF in all" in result.stdout
+    assert "| A | B | 2001.00 | 0.0% |" in result.stdout
+
+
+# Refused netlists
+@pytest.mark.parametrize("case, words", [("garbled.spice", "garbled.spice:4: cannot read the capacitor"),
+                                         ("short.spice", "short.spice:3: cannot read the capacitor"),
+                                         ("no_caps.spice", "holds no C element"),
+                                         ("missing.spice", "no netlist")])
+def test_unusable_netlists_fail_in_one_line(case, words):
+    result = run(CASES / case)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert "fF in all" not in result.stdout
+
+
+def test_bad_arguments_print_the_usage():
+    result = run(CASES / "normal.spice", "--top", "0")
+    assert result.returncode == 2
+    assert result.stderr.startswith("usage: ")
