@@ -39,13 +39,13 @@ def patched(arguments, fault):
 
 
 def netlists(arguments):
-    """{fault: netlists}; coupling_cap_open takes XCCP out of the netlist, as the layout patch does."""
+    """{fault: netlists}; coupling_cap_open takes the units of XCCP out of the netlist, as the layout patch does."""
     checked, corners, temps = project.load(arguments)
     texts = {"clean": project.render(checked, arguments.sizes)}
     for fault in SIZE_FAULTS:
         texts[fault] = project.render(patched(arguments, fault), f"{arguments.sizes} with {fault}.patch")
-    cell, removed = re.subn(r"(?m)^XCCP .*\n", "", texts["clean"]["lna.spice"])
-    if removed != 1:
+    cell, removed = re.subn(r"(?m)^XCCP\d+ .*\n", "", texts["clean"]["lna.spice"])
+    if not removed:
         raise project.StudyError("the cell has no XCCP to open")
     texts["coupling_cap_open"] = dict(texts["clean"], **{"lna.spice": cell})
     return texts, corners, temps

@@ -1,5 +1,6 @@
 """Study scripts: corner table, worst corner, noise shares and safe inputs"""
 
+import argparse
 import importlib.util
 import math
 import subprocess
@@ -182,6 +183,15 @@ def test_faults_need_patch(tmp_path, capsys, monkeypatch):
     print(error)
     assert "needs the patch command" in error
     assert (out / "earlier.txt").exists()
+
+
+def test_faults_open_every_unit_of_one_cascode_coupling(tmp_path):
+    arguments = argparse.Namespace(sizes=SIZES, spec=ROOT / "signoff" / "lna.limits.toml", out=tmp_path)
+    texts, _, _ = faults.netlists(arguments)
+    clean, opened = texts["clean"]["lna.spice"], texts["coupling_cap_open"]["lna.spice"]
+    print(f"{clean.count('XCCP')} XCCP units in the clean cell, {opened.count('XCCP')} after opening")
+    assert clean.count("\nXCCP") >= 1 and "\nXCCP" not in opened
+    assert opened.count("\nXCCN") == clean.count("\nXCCN") >= 1
 
 
 def test_corner_table_missing_values(tmp_path, capsys):
