@@ -98,8 +98,8 @@ Severity is high where the finding can let a limit of the specification be misse
      - The CG device kept only 0.21 V of VDS at ss -40 C with the cascode gate at 1.15 V.
      - High
      - The input path is a poly resistor with a small drop, and the boost PMOS runs near moderate inversion. misgm will report every device's VDS minus VDSAT.
-     - *LNA pair core*, Headroom (the CG keeps 0.131 V of VDS against 0.059 V of VDSAT).
-     - Partly. The report comes with the sizing tool, and the bias block must deliver the cascode and boost gate voltages.
+     - Run H1 (``study/headroom.py``) in *LNA pair core*, Headroom: at ss -40 C and 1.08 V the CG keeps 0.144 V of VDS against 0.059 V of VDSAT, and the cascode gate sits 24 mV below the supply. ``tests/test_headroom.py``.
+     - Partly. misgm's sizing report comes with the sizing tool, and the bias block must deliver the cascode and boost gate voltages.
    * - R13
      - The 10% line row has under 1% margin at ss -40 C and 1.08 V
      - A plain beta multiplier at L = 1 um changed by 11.5% at ss -40 C.
@@ -153,9 +153,9 @@ Severity is high where the finding can let a limit of the specification be misse
      - A hand noise sum held to 1 dB of ``.noise`` cannot catch a factor of 2 in a small contributor
      - Only the CG channel noise is large enough for a 1 dB bound to see a factor of 2.
      - Medium
-     - Not built yet. The hand noise sum will be compared with ``.noise`` contributor by contributor.
-     - The hand noise sum's test, with the sizing tool.
-     - Open, for the sizing tool
+     - The hand noise sum is compared with ngspice's noise of the same devices, group by group, within 30%.
+     - Run N2 and ``tests/test_noise_shares.py``, which fails on the boost share alone under the planted ``noise_share_doubled`` patch.
+     - Fixed, covered
    * - R19, also found
      - The specification names this table's file
      - The table was kept in Markdown under another folder.
@@ -182,5 +182,33 @@ Severity is high where the finding can let a limit of the specification be misse
      - The probe's complementary point used 18,448 um2 of MIM for the pair, against the 20,000 um2 stretch row.
      - Medium
      - Not built yet. Each attempt of the noise study states its area.
-     - The area stretch row in run S1 (9,298 um2 for the present pair) and the noise study's attempts.
+     - The area stretch row in run S3 (9,656 um2 for the present pair) and the noise study's attempts.
      - Open, for the noise study
+   * - R23
+     - A series inductor drops out of the cancelling condition
+     - In misgm's own model the inter-cascode inductor divides the cascode's drive and its load on X alike, so the needed beta moved only from 1.41 - 3.54j to 1.82 - 3.44j between 0 and 184 nH with made-up values.
+     - Medium
+     - Not built yet. The inductor study tables the needed beta, the residual and NF against L, and corrects or shows the remark of *Design equations*, Noise-cancelling condition, that an inductive node X is what the condition needs.
+     - The inductor study.
+     - Open, for the inductor study
+   * - R24
+     - A MIM range from the kit refuses the committed pair
+     - The committed CCC was one 30 x 33 um MIM, outside the 2 to 30 um unit of the kit's Magic generator.
+     - High
+     - A capacitor section holds a unit and a unit count, which the templates repeat as instances and the layout draws as a column of units through the generator. The CCC is two units of 30 x 16.43 um (1999.5 fF against 1998.9 fF at tt 27 C). misgm then refuses a unit side outside 2 to 30 um and more than 22 units.
+     - Run S3 (every met row still met, no figure moved by more than 0.008 dB or 0.006 uA but the mismatch samples) and ``tests/test_sizes.py::test_bound_on_both_sides``.
+     - Fixed, covered
+   * - R25
+     - One virtual environment a clone can hide the kit's Python modules and the fault copies' code
+     - An editable install into a shared interpreter made a second clone's studies import the first clone's misgm.
+     - High
+     - ``make`` creates ``build/venv`` with the system's site packages, under the literal ``build/``. Studies, checks and tests put their own clone's root first on the import path.
+     - ``tests/test_clone.py`` (a copied tree imports its own misgm from a study, the command and its tests) and ``tests/test_noise_shares.py::test_doubled_share_fails_in_a_copy``.
+     - Fixed, covered
+   * - R26
+     - A test of the refused table plan can pass on the faulty Makefile
+     - ``make lut`` removed ``build/lut`` before ``misgm lut`` read the plan, and named its plan itself.
+     - Medium
+     - ``make lut`` takes ``PLAN``, builds into ``build/lut.new`` and replaces the tables only when the build succeeds. A plan with two faults names both.
+     - ``tests/test_lut.py::test_make_lut_keeps_the_tables_on_a_refused_plan``, which failed on the old Makefile (it rebuilt the tables and exited 0), and ``test_plan_with_two_faults_names_both``.
+     - Fixed, covered

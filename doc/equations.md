@@ -14,6 +14,14 @@ Every figure in this note names the run that made it. Runs T1, B1, E1 and X1 wer
 | E1 | `python3 study/equations_lna.py` at tt 27 C, ss 85 C, ff 85 C and ss -40 C |
 | X1 | `python3 study/lna_x3.py` |
 
+Runs T2, G1 and N2 were made later, with the CCC drawn as two units of the same capacitance.
+
+| run | what was run | on |
+|---|---|---|
+| T2 | `taskset -c 0,1 make lut BUILD=scratch-folder`, two cores: 129.8 s of wall time for the 27 tables and 15 passive sets | commit "Open every unit of XCCP in the faults study, and test it" |
+| G1 | `build/venv/bin/python study/cgg_check.py` | commit "Add the headroom, wiring-capacitance and gate-capacitance studies, test each noise share against ngspice, and test the worst S11 on a reactive point" |
+| N2 | `build/venv/bin/python -m pytest -s tests/test_noise_shares.py` | the same commit |
+
 ## Tables
 
 `misgm lut design/lut.toml --spec signoff/lna.limits.toml --out build/lut` builds one table for each device, process and row temperature of the specification. The passive corners change no transistor, so each process is built once (tt, ss and ff at -40, 27 and 85 C). Each table is one ngspice run that loads the models once. It holds every length of the plan at every body bias as separate instances, so one DC sweep of VGS and VDS covers the whole grid. The runs share the cores, one thread each, with a progress bar, and the raw files are read with spicelib.
@@ -24,7 +32,15 @@ Every figure in this note names the run that made it. Runs T1, B1, E1 and X1 wer
 | `pfet_01v8` | 0.15, 0.25, 0.5, 1, 2 | 4 of 2 um |
 | `pfet_01v8_lvt` | 0.35, 0.5, 1, 2 | 4 of 4 um |
 
-The grid is VGS 0 to 1.35 V in 10 mV steps, VDS 0.05 to 1.35 V in 50 mV steps and VSB 0 to 0.7 V in 0.1 V steps, in magnitude for a PMOS. A table holds, per um of total width, ID, gm, gds, gmb, Cgg, Cgs, Cgd, Cdb and Csb, and VTH and VDSAT. The capacitances are the physical ones. The intrinsic parts come from ngspice's charge derivatives, and the overlap and junction capacitances are added to them, because `@m[cgg]` leaves out the overlap (Cgg of a 10 um device read 6.46 fF from `@m[cgg]` and 11.63 fF from `.ac`). The drain noise density at 0.9 GHz comes from `.noise` on every fifth VGS and every second VDS point. Each drain is sensed through its own 0 V source into a chain of unit transresistances, and ngspice reports each instance's share of the output noise.
+The grid is VGS 0 to 1.35 V in 10 mV steps, VDS 0.05 to 1.35 V in 50 mV steps and VSB 0 to 0.7 V in 0.1 V steps, in magnitude for a PMOS. A table holds, per um of total width, ID, gm, gds, gmb, Cgg, Cgs, Cgd, Cdb and Csb, and VTH and VDSAT. The capacitances are the physical ones. The intrinsic parts come from ngspice's charge derivatives, and the overlap and junction capacitances are added to them, because `@m[cgg]` leaves out the overlap. Run G1 shows it on one 10 um finger of `nfet_01v8_lvt` at L = 0.15 um, VGS 0.6 V and VDS 0.6 V, tt 27 C.
+
+| Cgg (run G1) | fF | against `.ac` |
+|---|---|---|
+| `@m[cgg]` from `.op` | 6.46 | -44.5% |
+| `@m[cgg]` with the overlaps cgso, cgdo and cgbo | 11.65 | +0.2% |
+| gate current of `.ac` at 1 MHz | 11.63 | |
+| table (4 fingers of 3 um) times W | 11.42 | -1.8% |
+ The drain noise density at 0.9 GHz comes from `.noise` on every fifth VGS and every second VDS point. Each drain is sensed through its own 0 V source into a chain of unit transresistances, and ngspice reports each instance's share of the output noise.
 
 A lookup interpolates with scipy, in log for a quantity that is positive over the whole table, so weak-inversion currents stay exact at the nodes. The noise is interpolated as gamma = S_id / (4 k T gm) and multiplied by the gm of the fine grid. `Table.vgs_for` inverts ID or gm/ID on their steady stretch up to the top of the sweep. A lookup refuses a point outside the table, a length that the kit does not model and a corner or temperature that the specification does not have. `misgm.lut.Library` refuses the kit name nokit. The same build measures the kit's poly resistors (end resistance and resistance per um) and the MIM capacitor (capacitance per um2 and its edge bias) at all five corners, with their own resistor and capacitor corners.
 
@@ -38,7 +54,7 @@ A lookup interpolates with scipy, in log for a quantity that is positive over th
 | drain noise, `nfet_01v8_lvt` L = 0.15 um | 1.2989e-23 A2/Hz | 1.2989e-23 A2/Hz, one device on a 1 ohm noiseless load through a choke | under 0.01% |
 | `res_high_po_2p85`, L = 2.4 um, tt 27 C | 416.6 ohm | 416.6 ohm in the first pair's `.op` | under 0.2% |
 
-The tests in `tests/test_lut.py` hold these comparisons to 2%. Run T1 built the 27 tables and 15 passive sets, 4,230,144 DC points, in 85.3 s of wall time on two cores (49,619 points per second).
+The tests in `tests/test_lut.py` hold these comparisons to 2%. Run T1 built the 27 tables and 15 passive sets, 4,230,144 DC points, in 85.3 s of wall time on two cores (49,619 points per second), and run T2 repeated it in 129.8 s (32,591 points per second). The two runs differ by half, so the tests and CI bound the tables by count, never by time.
 
 ### Benchmark
 
@@ -136,7 +152,19 @@ The paper's plain form here is (1/(2 gm1 + gmb1))(1 + gds1/gm3). It leaves out t
 | input resistors | 0.124 | 0.128 | 0.168 | 0.087 |
 | gate bias resistors | 0.008 | 0.008 | 0.011 | 0.005 |
 
-`tests/test_equations.py` runs the tt 27 C comparison in CI and holds Re(Zin) and the parallel resistance to 15%, the gains to 1 dB, and flatness and NF to 0.5 dB.
+`tests/test_equations.py` runs the tt 27 C comparison in CI and holds Re(Zin) and the parallel resistance to 15%, the gains to 1 dB, and flatness and NF to 0.5 dB. A 0.5 dB bound on NF cannot see a doubled share of a small contributor, so `tests/test_noise_shares.py` holds each share at tt 27 C within 30% of ngspice's own noise of the same devices in the `noise` bench (run N2). Under the deliberate test bug `tests/faults/noise_share_doubled.patch`, which doubles the boost devices' drain noise in the hand sum, the test fails on the boost share alone.
+
+| share of F - 1 at tt 27 C (run N2) | hand sum | ngspice | error |
+|---|---|---|---|
+| CG devices | 1.5136 | 1.5246 | -0.7% |
+| loads | 0.5903 | 0.6038 | -2.2% |
+| boost devices | 0.1746 | 0.1761 | -0.8% |
+| cascodes | 0.1165 | 0.1233 | -5.5% |
+| input resistors | 0.1242 | 0.1242 | 0.0% |
+| gate bias resistors | 0.0079 | 0.0079 | +0.1% |
+| F - 1 | 2.5271 | 2.5599 | -1.3% |
+
+The replicas and their source resistors drive both halves alike, and their share of the differential output is below 1e-28. The cascode has the largest error. Its fingers are 2 um wide, while the `nfet_01v8_lvt` table is built from 3 um fingers and the kit bins its models by finger width, so the table reads a cascode of another bin. The sizing tool needs a table at each finger width that it uses.
 
 ## x = 3 study point
 

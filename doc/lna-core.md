@@ -14,9 +14,14 @@ Every figure in this note names the run that made it. You can repeat each run fr
 | S0 | `signoff run signoff/lna.toml` with `parasitics = "rc"` | the first layout, commit "Remove the old GDS before the sizes view too, so a refused sizes file leaves no layout" |
 | S1 | `signoff run signoff/lna.toml` (RC extraction), then `make input-path` | the rerouted layout, commit "Put via fields on resistor pads and widen the supply rails to 2 um" |
 | S2 | `signoff run signoff/lna.toml --only spec,pex,lvs` with the `parasitics` line removed from a copy of the configuration, so Magic extracts capacitance only | the same layout as S1 |
-| C1 | `python3 study/coupling.py` | the schematic of the first cut |
-| F1 | `python3 study/faults.py` | the schematic of the first cut |
-| N1 | `python3 study/noise_rank.py ss 85` and the same at tt 85 C | the schematic of the first cut |
+| S3 | `make signoff`: `signoff run signoff/lna.toml` (RC extraction), then `make input-path` | the CCC drawn as two MIM units, commit "Add the headroom, wiring-capacitance and gate-capacitance studies, test each noise share against ngspice, and test the worst S11 on a reactive point" |
+| C1 | `build/venv/bin/python study/coupling.py` | the schematic of commit "Add the headroom, wiring-capacitance and gate-capacitance studies, test each noise share against ngspice, and test the worst S11 on a reactive point" |
+| F1 | `build/venv/bin/python study/faults.py` | the schematic of commit "Open every unit of XCCP in the faults study, and test it" |
+| N1 | `build/venv/bin/python study/noise_rank.py ss 85` and the same at tt 85 C | the schematic of commit "Add the headroom, wiring-capacitance and gate-capacitance studies, test each noise share against ngspice, and test the worst S11 on a reactive point" |
+| H1 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the schematic of commit "Add the headroom, wiring-capacitance and gate-capacitance studies, test each noise share against ngspice, and test the worst S11 on a reactive point" |
+| W1 | `build/venv/bin/python study/wiring_caps.py build/signoff/lna/netlists/lna.spice` | the netlist that run S3 extracted |
+
+Runs C1, F1 and N1 were first made on the schematic of commit "Draw the pair in Magic, add the sign-off faults, pending list, studies and core notes", with the CCC as one 30 x 33 um MIM. Repeated on two units of the same capacitance, C1 and N1 gave the same figures to the printed digit, and F1 moved only the S11 of `boost_oversized`, from -7.49 to -7.48 dB.
 
 ## Ports
 
@@ -39,8 +44,8 @@ Every figure in this note names the run that made it. You can repeat each run fr
 | XM5P, XM5N | pfet_01v8 | 5 fingers of 2 um, L = 0.15 um | boost sources |
 | XRLP, XRLN | res_high_po_1p41 | L = 2.4 um | loads |
 | XRINP, XRINN | res_high_po_2p85 | L = 2.4 um | input bias path |
-| XCCCP, XCCCN | cap_mim_m3_1 | 30 x 33 um | CCC, input to opposite CG gate |
-| XCCP, XCCN | cap_mim_m3_1 | 22 x 22 um | CC, input to opposite cascode gate |
+| XCCCP1, XCCCP2, XCCCN1, XCCCN2 | cap_mim_m3_1 | 2 units of 30 x 16.43 um a half | CCC, input to opposite CG gate |
+| XCCP1, XCCN1 | cap_mim_m3_1 | 1 unit of 22 x 22 um a half | CC, input to opposite cascode gate |
 | XRBGP, XRBGN, XRBCP, XRBCN | res_high_po_0p35 | L = 19.1 um | CG and cascode gate bias feeds |
 | XMR1, XRR1 | nfet_01v8_lvt, res_high_po_0p35 | 1 finger of 3 um; L = 15.8 um | CG replica and its source resistor (40 times the input resistor) |
 | XMR3, XRR3 | nfet_01v8_lvt, res_high_po_0p35 | 1 finger of 2 um; L = 34 um | cascode replica and its source resistor |
@@ -88,19 +93,31 @@ NF binds at 85 C, and the first cut does not meet it (Noise).
 
 ## Headroom
 
-The operating point at ss -40 C and 1.08 V, from an ngspice `.op` of `cells/lna.spice`:
+Run H1 forces the supply to 1.08 V at ss -40 C and reads every transistor's VDS and VDSAT from an ngspice `.op` of `cells/lna.spice`. The specification's ss corner has high passives.
 
-| device | VDS (V) | VDSAT (V) |
+| device (run H1) | VDS (V) | VDSAT (V) | VDS - VDSAT (V) |
+|---|---|---|---|
+| XM1P, XM1N (CG) | 0.144 | 0.059 | 0.085 |
+| XM3P, XM3N (cascode) | 0.565 | 0.074 | 0.491 |
+| XM5P, XM5N (boost) | 0.804 | 0.107 | 0.697 |
+| XMR1 (CG replica) | 0.722 | 0.058 | 0.664 |
+| XMR3 (cascode replica) | 0.758 | 0.064 | 0.694 |
+| XMR5 (boost replica) | 0.967 | 0.114 | 0.853 |
+
+| bias node (run H1) | V | below VDD (V) |
 |---|---|---|
-| XM1P (CG) | 0.131 | 0.059 |
-| XM3P (cascode) | 0.631 | 0.073 |
-| XM5P (boost) | 0.835 | 0.109 |
+| cascode gate (GCASP, GCASN, IBCAS) | 1.056 | 0.024 |
+| CG gate (GCGP, GCGN, IBCG) | 0.873 | 0.207 |
+| X node (XP, XN) | 0.275 | 0.805 |
+| boost gate (IBBST) | 0.112 | 0.968 |
 
-Two bias nodes sit close to the rails there. The cascode gate (IBCAS) is at 1.017 V, 63 mV below the supply, and the boost gate (IBBST) is at 0.112 V. The bench current sources are ideal, so this does not show in the figures, but the bias block must deliver these voltages without a PMOS between the cascode gate and VDD and without a saturated NMOS sink under the boost replica. This is an open item for the bias block.
+The CG has the least headroom, 85 mV over its VDSAT. Two bias nodes sit close to the rails. The cascode gate is 24 mV below the supply, and the boost gate is 0.112 V above ground. The bench current sources are ideal, so this does not show in the figures, but the bias block must deliver these voltages without a PMOS between the cascode gate and VDD and without a saturated NMOS sink under the boost replica. This is an open item for the bias block.
+
+An earlier version of this table had no script behind it. It gave the CG 0.131 V of VDS and put the cascode gate 63 mV below the supply, which run H1 does not reproduce at the specification's ss corner, so run H1 replaces it.
 
 ## Coupling in and opened
 
-Run `python3 study/coupling.py` (run C1) to repeat this table. It simulates the schematic with both cascode-gate coupling capacitors (XCCP, XCCN) in and removed, on the real `sp`, `ac` and `noise` benches.
+Run `build/venv/bin/python study/coupling.py` (run C1) to repeat this table. It simulates the schematic with both cascode-gate coupling capacitors (XCCP, XCCN) in and removed, on the real `sp`, `ac` and `noise` benches.
 
 | coupling capacitors | corner | NF (dB) | gain (dB) | S11 worst (dB) |
 |---|---|---|---|---|
@@ -113,7 +130,7 @@ The coupling is the noise cancelling of the pair. Opening it costs 1.3 to 1.5 dB
 
 ## Figures after extraction
 
-The pair is signed off on a netlist that Magic extracts with wire resistance (`parasitics = "rc"` in signoff/lna.toml). This table is run S1 at the five corners of the specification, with the capacitance-only figures of run S2, on the same layout, in brackets. `python3 study/corner_table.py S1/spec/values.csv --beside S2/spec/values.csv` formats it from each run's `values.csv`. The bias currents come from ideal bench sources, so the current column holds the pair and its replicas but not the bias block.
+The pair is signed off on a netlist that Magic extracts with wire resistance (`parasitics = "rc"` in signoff/lna.toml). This table is run S1 at the five corners of the specification, with the capacitance-only figures of run S2, on the same layout, in brackets. `build/venv/bin/python study/corner_table.py S1/spec/values.csv --beside S2/spec/values.csv` formats it from each run's `values.csv`. The bias currents come from ideal bench sources, so the current column holds the pair and its replicas but not the bias block.
 
 | corner | temp (C) | S11 worst (dB) | gain (dB) | flatness (dB) | NF (dB) | current (uA) |
 |---|---|---|---|---|---|---|
@@ -163,11 +180,36 @@ The first layout fed each input through one via2 at each end of a 0.4 um met3 st
 
 Most of the 1.70 ohm left to the CG sources is in the fingers' own source contacts: the extraction gives each of the 40 source terminals of a half 66 ohm or more. The path to RIN misses the 2 ohm budget. In the extracted network the plate reaches RIN's terminal through two resistors (8.4 and 14.9 ohm, 5.4 ohm in parallel), which take in the head's poly contact, local interconnect and mcon as well as the via fields over the head; the network does not split them further. That resistance is in series with RIN's 417 ohm, not with the source, so it moves R_in by 1.3% and the noise of the input path by less. It is listed in signoff/pending as misgm:layout:input_path_rin. A wider input resistor would lower it, and that is a sizing choice for the sizing tool.
 
-The layout is 9,298 um2 (run S1) and carries 597 fF of extracted wiring capacitance, summed from the C elements of run S1's extracted netlist. Most of it sits on the RFIN nets. Magic adds 87 fF across each CCC and 43 fF across each CC (about 4% of each capacitor), 37 to 39 fF from each RFIN to VSS and 22 fF from each RFIN to its X node.
+The layout is 9,656 um2 (run S3) and carries 604.7 fF of extracted wiring capacitance, the sum of the C elements of run S3's extracted netlist (run W1). Most of it sits on the RFIN nets.
+
+| between (run W1) | C (fF) |
+|---|---|
+| each CG gate and the opposite RFIN, across the CCC | 87.69 |
+| each cascode gate and the opposite RFIN, across the CC | 43.38 |
+| RFINN and VSS | 39.92 |
+| RFINP and VSS | 38.48 |
+| VDD and VSS | 33.68 |
+| each RFIN and its X node | 22.35 |
+
+### CCC as MIM units
+
+The kit's Magic generator draws a MIM unit of 2 to 30 um a side, so each CCC is now two units of 30 x 16.43 um in parallel instead of one 30 x 33 um MIM. The generator stacks the units in one column and joins their plates. The capacitance at tt 27 C is 1999.5 fF against 1998.9 fF before. Run S3 signs off the redrawn layout, and every row that run S1 met is still met.
+
+| row | run S1 | run S3 | shift over the 15 points |
+|---|---|---|---|
+| S11 worst | -10.677 dB at ff 85 C | -10.677 dB at ff 85 C | -0.008 to 0.000 dB |
+| gain least | 14.665 dB at ff 85 C | 14.664 dB at ff 85 C | -0.001 to +0.001 dB |
+| flatness worst | 1.910 dB at ss 85 C | 1.911 dB at ss 85 C | +0.001 to +0.002 dB |
+| NF worst | 7.424 dB at ff 85 C | 7.427 dB at ff 85 C | +0.002 to +0.003 dB |
+| current most | 598.880 uA at ff_highrc 85 C | 598.884 uA at ff_highrc 85 C | +0.003 to +0.006 uA |
+| current_mismatch most | 614.657 uA, sample 5 | 616.499 uA, sample 5 | -11.3 to +15.5 uA a sample |
+| area | 9,298 um2 | 9,656 um2 | +358 um2 |
+
+The mismatch samples move more than the other figures because each added instance takes its own draw. The CG gates are now 21.41 ohm from their CCC (21.23 ohm in run S1), the cascode gates 32.46 ohm from their CC (32.31 ohm), and the input path is unchanged at 1.70 ohm to the CG sources and 5.41 ohm to RIN (run S3, `make input-path`). The faults give the same outcomes as in run S1, with the same figures.
 
 ## Noise
 
-NF is the open row: 7.42 dB at ff 85 C after RC extraction (run S1), 7.22 dB with capacitance only (run S2). Run `python3 study/noise_rank.py ss 85` (run N1) to rank the contributors on the schematic. It sums each device's output noise at 0.9 GHz from the `noise` bench and reports its share of F - 1.
+NF is the open row: 7.42 dB at ff 85 C after RC extraction (run S1), 7.22 dB with capacitance only (run S2). Run `build/venv/bin/python study/noise_rank.py ss 85` (run N1) to rank the contributors on the schematic. It sums each device's output noise at 0.9 GHz from the `noise` bench and reports its share of F - 1.
 
 | device | share of F - 1 at ss 85 C, high passives | share of F - 1 at tt 85 C |
 |---|---|---|
@@ -182,7 +224,7 @@ The CG channel noise is about 62% of F - 1. It is cancelled only in part, becaus
 
 ## Faults
 
-Run `python3 study/faults.py` (run F1) to simulate each planted fault on the schematic at every corner and temperature of the specification (240 runs). `coupling_cap_open` is a layout-only patch, so on the schematic it is represented by the netlist without XCCP.
+Run `build/venv/bin/python study/faults.py` (run F1) to simulate each planted fault on the schematic at every corner and temperature of the specification (240 runs). `coupling_cap_open` is a layout-only patch, so on the schematic it is represented by the netlist without XCCP.
 
 | fault | S11 worst (dB) | gain least (dB) | NF worst (dB) | current most (uA) |
 |---|---|---|---|---|
