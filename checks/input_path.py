@@ -6,6 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+# Import this clone's misgm ahead of any installed one, so that a copied tree runs its own code
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from misgm import spice  # noqa: E402
+
 # Budget for the series resistance of each input, which judges the path to the CG sources.
 # The path to RIN is printed against it but does not fail, because it is in series with the input
 # resistor's few hundred ohms rather than with the source.
@@ -27,15 +33,8 @@ def read_netlist(path):
     if not path.is_file():
         raise PathError(f"{path}: no such netlist")
 
-    # Join continuation lines, keeping the number of each statement's first line
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        if raw.startswith("+") and lines:
-            lines[-1][1] += " " + raw[1:]
-        else:
-            lines.append([number, raw])
     resistors, devices, ports, inside = [], [], None, False
-    for number, line in lines:
+    for number, line in spice.statements(path.read_text()):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

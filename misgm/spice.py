@@ -73,6 +73,17 @@ def deck(bench_path, corner, temp, cells=(), includes=None, control=None):
     return text + body
 
 
+def statements(text):
+    """[line number, statement] of a netlist, with continuation lines joined onto the statement they continue."""
+    joined = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and joined:
+            joined[-1][1] += " " + line[1:]
+        else:
+            joined.append([number, line])
+    return joined
+
+
 def parse(text, names=()):
     """Read every "name = value" line of ngspice's output into floats."""
     figures = {}

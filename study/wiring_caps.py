@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import project
+from misgm import spice
 
 NETLIST = project.ROOT / "build" / "signoff" / "lna" / "netlists" / "lna.spice"
 TOP = 12
@@ -36,17 +37,9 @@ def capacitors(path):
     if not path.is_file():
         raise project.StudyError(f"no netlist {path}")
 
-    # Join continuation lines, keeping the number of each statement's first line
-    statements = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.startswith("+") and statements:
-            statements[-1][1] += " " + line[1:]
-        else:
-            statements.append([number, line])
-
     # Read each C element
     found = []
-    for number, line in statements:
+    for number, line in spice.statements(path.read_text()):
         words = line.split()
         if not words or words[0][0] not in "cC":
             continue

@@ -1,5 +1,6 @@
 """Shared fixtures of the misgm tests"""
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -21,6 +22,14 @@ TEMPLATES = [CELL_TEMPLATE, DUT_TEMPLATE]
 
 # Let the tests load the study scripts, which import their shared module by name
 sys.path.insert(0, str(ROOT / "study"))
+
+
+def load_study(name):
+    """A study script as a module; it imports its shared module by name from study/."""
+    specification = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture(scope="session")

@@ -1,20 +1,12 @@
 """Gate-capacitance study: one run and refused arguments"""
 
-import importlib.util
 import re
 
 import pytest
-from conftest import ROOT
+from conftest import load_study
 
 
-def load(name):
-    specification = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-cgg_check = load("cgg_check")
+cgg_check = load_study("cgg_check")
 
 
 def test_cgg_from_ac_matches_the_op_with_its_overlaps(tmp_path, capsys):

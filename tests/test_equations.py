@@ -4,7 +4,7 @@ import math
 from dataclasses import replace
 
 import pytest
-from conftest import ROOT, SIZES, SPEC
+from conftest import ROOT, SIZES, SPEC, load_study
 
 from misgm import equations, lut, sizes, sizing
 
@@ -135,21 +135,13 @@ def test_refusals():
 
 
 # Against ngspice on the first pair and on the x = 3 study point
-def study(name):
-    import importlib.util
-    specification = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
 def library():
     return lut.Library(TABLES, SPEC)
 
 
 def test_equations_match_ngspice_on_the_pair(library, typical, tmp_path):
-    equations_lna = study("equations_lna")
+    equations_lna = load_study("equations_lna")
     checked = sizes.read(SIZES, equations_lna.project.TEMPLATES.values())
     figures = equations_lna.simulate(checked, SIZES, typical, 27, tmp_path)
     result = equations_lna.model(checked, library, "tt", 27, figures)
@@ -165,7 +157,7 @@ def test_equations_match_ngspice_on_the_pair(library, typical, tmp_path):
 
 
 def test_x3_acceptance(library, typical, tmp_path):
-    lna_x3 = study("lna_x3")
+    lna_x3 = load_study("lna_x3")
     checked, path, op, half, currents = lna_x3.design(library, "tt", 27, tmp_path)
     figures = lna_x3.simulate(checked, path, typical, 27, tmp_path)
     rows = lna_x3.compare(figures, half, 0.9e9)
@@ -186,7 +178,7 @@ def test_x3_sizing_refuses(library):
 
 
 def test_x3_judge_holds_fifteen_percent_either_way():
-    lna_x3 = study("lna_x3")
+    lna_x3 = load_study("lna_x3")
     for error, verdict in ((0.149, True), (0.151, False), (-0.149, True), (-0.151, False)):
         assert lna_x3.judge(error) is verdict
 

@@ -1,22 +1,14 @@
 """Headroom study: one run, a missing device and refused arguments"""
 
-import importlib.util
 import re
 
 import pytest
-from conftest import ROOT
+from conftest import load_study
 
 from misgm import spice
 
 
-def load(name):
-    specification = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-headroom = load("headroom")
+headroom = load_study("headroom")
 ROW = re.compile(r"^\| (XM\w+) \| \w+ \| ([\d.]+) \| ([\d.]+) \| (-?[\d.]+) \|$", re.M)
 
 

@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, SIZES, SPEC
-from test_equations import TABLES, study
+from conftest import ROOT, SIZES, SPEC, load_study
+from test_equations import TABLES
 
 import misgm
 from misgm import lut, sizes
@@ -31,7 +31,7 @@ REPLICA_LIMIT = 0.01
 
 INSTANCES = sorted([stem + side for stem in LABELS for side in "pn"] + list(REPLICAS))
 
-equations_lna, noise_rank = study("equations_lna"), study("noise_rank")
+equations_lna, noise_rank = load_study("equations_lna"), load_study("noise_rank")
 
 
 def grouped(instances):

@@ -1,13 +1,12 @@
 """Study scripts: corner table, worst corner, noise shares and safe inputs"""
 
 import argparse
-import importlib.util
 import math
 import subprocess
 import sys
 
 import pytest
-from conftest import ROOT, SIZES
+from conftest import ROOT, SIZES, load_study
 
 from misgm import spice
 
@@ -15,15 +14,8 @@ CASES = ROOT / "tests" / "cases" / "studies"
 CORNERS = ["tt", "ss", "ff", "ss_lowrc", "ff_highrc"]
 
 
-def study(name):
-    specification = importlib.util.spec_from_file_location(name, ROOT / "study" / f"{name}.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
 corner_table, coupling, faults, match, noise_rank = (
-    study(name) for name in ("corner_table", "coupling", "faults", "match", "noise_rank"))
+    load_study(name) for name in ("corner_table", "coupling", "faults", "match", "noise_rank"))
 
 
 # Corner table

@@ -1,26 +1,20 @@
 """Wiring capacitance study: sums, pairs and refused netlists"""
 
-import importlib.util
-import os
 import subprocess
 import sys
 
 import pytest
-from conftest import ROOT
+from conftest import ROOT, load_study
 
 CASES = ROOT / "tests" / "cases" / "wiring_caps"
 SCRIPT = ROOT / "study" / "wiring_caps.py"
 
-# Load the study, which imports its shared module by name
-specification = importlib.util.spec_from_file_location("wiring_caps", SCRIPT)
-wiring_caps = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(wiring_caps)
+wiring_caps = load_study("wiring_caps")
 
 
 def run(*arguments):
-    environment = os.environ | {"PYTHONPATH": str(ROOT)}
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, env=environment, cwd=ROOT / "study")
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True,
+                          cwd=ROOT / "study")
 
 
 # Values and sums
