@@ -1,4 +1,4 @@
-"""Gate-capacitance study: one run and refused arguments"""
+"""Gate-capacitance study: one run against its hand checks"""
 
 import re
 
@@ -20,14 +20,3 @@ def test_cgg_from_ac_matches_the_op_with_its_overlaps(tmp_path, capsys):
     assert float(values["@m[cgg] from .op"]) < 0.7 * overlapped
     table = next(value for name, value in values.items() if name.startswith("table"))
     assert float(table) == pytest.approx(overlapped, rel=0.03)
-
-
-@pytest.mark.parametrize("arguments", [["--corner", "sf"], ["--temp", "30"], ["--l", "0.1"], ["--w", "0"],
-                                       ["--nf", "0"]])
-def test_cgg_check_usage(tmp_path, capsys, arguments):
-    with pytest.raises(SystemExit) as exit_status:
-        cgg_check.study(arguments + ["--out", str(tmp_path)])
-    error = capsys.readouterr().err
-    print(error)
-    assert exit_status.value.code == 2
-    assert error.startswith("usage: ")

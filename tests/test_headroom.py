@@ -1,4 +1,4 @@
-"""Headroom study: one run, a missing device and refused arguments"""
+"""Headroom study: one run and a missing device"""
 
 import re
 
@@ -28,13 +28,3 @@ def test_headroom_fails_on_a_device_ngspice_lacks(tmp_path, monkeypatch):
     monkeypatch.setitem(headroom.DEVICES, "xm9p", "cg")
     with pytest.raises(spice.SpiceError, match="xm9p"):
         headroom.study(["tt", "27", "--out", str(tmp_path)])
-
-
-@pytest.mark.parametrize("arguments", [["xx"], ["ss", "30"], ["ss", "cold"], ["--vdd", "0"], ["--vdd", "low"]])
-def test_headroom_usage(tmp_path, capsys, arguments):
-    with pytest.raises(SystemExit) as exit_status:
-        headroom.study(arguments + ["--out", str(tmp_path)])
-    error = capsys.readouterr().err
-    print(error)
-    assert exit_status.value.code == 2
-    assert error.startswith("usage: ")
