@@ -169,6 +169,23 @@ def test_x3_acceptance(library, typical, tmp_path):
     assert equations.boosting_factor(zeq.real, 1 / half.cg.gds) == pytest.approx(3, abs=0.3)
 
 
+def test_capacitor_units(library):
+    # One unit of 30 x 30 um holds 2 fF/um2 x (30 + 0.15)^2 um2 = 1818.0 fF at tt 27 C
+    largest = library.capacitance("cap_mim_m3_1", 30.0, 30.0, "tt", 27)
+    assert largest == pytest.approx(2e-15 * 30.15 ** 2, rel=1e-3)
+    assert sizing.capacitor_units(library, "cap_mim_m3_1", largest, "tt", 27)["units"] == 1
+    two = sizing.capacitor_units(library, "cap_mim_m3_1", 1.001 * largest, "tt", 27)
+    assert two["units"] == 2 and two["w"] == 30.0
+    # The first pair's CCC, 1998.9 fF, is two units of 30 x 16.425 um, rounded to 0.01 um
+    ccc = sizing.capacitor_units(library, "cap_mim_m3_1", 2e-15 * 30.15 * 33.15, "tt", 27)
+    print(f"CCC: {ccc}")
+    assert (ccc["units"], ccc["w"], ccc["l"]) == (2, 30.0, pytest.approx(16.425, abs=0.006))
+    with pytest.raises(sizing.SizingError, match="needs 23 MIM units"):
+        sizing.capacitor_units(library, "cap_mim_m3_1", 22.5 * largest, "tt", 27)
+    with pytest.raises(sizing.SizingError, match="under the 2 um side"):
+        sizing.capacitor_units(library, "cap_mim_m3_1", 0.05 * largest, "tt", 27)
+
+
 def test_x3_sizing_refuses(library):
     # A supply too low for the stack, and x = 1, whose CG branch alone is already above the source
     with pytest.raises(sizing.SizingError, match="supply|across it"):

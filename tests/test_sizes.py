@@ -148,7 +148,7 @@ def one_device(tmp_path, model, kind, key, value):
 def test_bound_on_both_sides(tmp_path, model, kind, key, inside, outside):
     print(f"{model} {key}: {inside} must pass, {outside} must be refused")
     assert sizes.read(one_device(tmp_path, model, kind, key, inside), DEVICE_TEMPLATE)["device"][key] == inside
-    with pytest.raises(sizes.SizesError, match=rf"\[device\].*{key}"):
+    with pytest.raises(sizes.SizesError, match=rf"\[device\].*{re.escape(format(outside, 'g'))}"):
         sizes.read(one_device(tmp_path, model, kind, key, outside), DEVICE_TEMPLATE)
 
 
