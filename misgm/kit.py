@@ -1,8 +1,11 @@
 """Process kit: paths, devices and corners"""
 
+import functools
+import math
 import os
 import re
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import MisgmError
@@ -20,6 +23,7 @@ TRANSISTORS = {
 RESISTOR_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
 CAPACITORS = ("cap_mim_m3_1",)
 PASSIVE_CORNERS = ("typ", "low", "high")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # Finger widths, um: the kit's model cards bin one finger from 0.42 to 100 um
 FINGER_WIDTHS = (0.42, 100.0)
@@ -116,7 +120,7 @@ def corners(path):
         raise KitError(f"{path} has no corners or no row temperatures")
     for corner in limits["corner"]:
         passives(corner)
-        if not isinstance(corner.get("vdd"), (int, float)) or corner.get("process") not in ("tt", "ss", "ff", "sf", "fs"):
+        if not isinstance(corner.get("vdd"), (int, float)) or corner.get("process") not in PROCESSES:
             raise KitError(f"{path}: corner {corner.get('name')!r} needs a process and a supply")
     return limits["corner"], temps
 
@@ -155,3 +159,175 @@ def model_lines(process, passive_corner="typ"):
         else:
             lines.append(line)
     return lines
+
+
+# Model-card parameters that carry a mismatch term, and the numbers in their expressions
+SLOPED = ("vth0", "toxe", "nfactor", "voff")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+SLOPED_EXPRESSION = re.compile(
+    rf"\s*(?P<nominal>{NUMBER})\s*\+\s*mc_mm_switch\s*\*\s*agauss\(\s*(?P<mean>{NUMBER})\s*,"
+    rf"\s*(?P<spread>{NUMBER})\s*,\s*(?P<sigmas>{NUMBER})\s*\)\s*\*\s*\("
+    rf"(?:(?P<scale>{NUMBER}(?:\s*\*\s*{NUMBER})*)\s*\*\s*\()?"
+    r"\s*(?P<slope>\w+)\s*/\s*sqrt\(\s*l\s*\*\s*w\s*\*\s*mult\s*\)\s*\)(?(scale)\s*\))\s*",
+    re.IGNORECASE)
+SLOPE_LINE = re.compile(rf"\.param\s+(\w+)\s*=\s*({NUMBER})\s*", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    """One-sigma mismatch of one device: vth0, nfactor and voff as absolute changes, toxe relative to its value."""
+
+    model: str
+    card: str
+    vth0: float
+    toxe: float
+    nfactor: float
+    voff: float
+    slopes: dict
+
+
+def card_folder():
+    return kit_folder("sky130") / "libs.ref" / "sky130_fd_pr" / "spice"
+
+
+def binned_library():
+    """The kit's ngspice library of binned model cards, the cards that mismatch() reads."""
+    return kit_folder("sky130") / "libs.tech" / "ngspice" / "sky130.lib.spice"
+
+
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise KitError(f"no {what} {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read the {what} {path}: {error}") from None
+
+
+def spice_statements(text):
+    """The statements of a SPICE file, continuation lines joined and comment lines dropped."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    return joined
+
+
+@functools.lru_cache(maxsize=None)
+def slope_values(path):
+    """{slope name: value} of a kit mismatch file, names in lower case."""
+    values = {}
+    for statement in spice_statements(read_text(path, "mismatch file")):
+        match = SLOPE_LINE.fullmatch(statement)
+        if not match:
+            raise KitError(f"{path}: cannot read {statement!r}")
+        values[match[1].lower()] = float(match[2])
+    if not values:
+        raise KitError(f"{path} defines no slope")
+    return values
+
+
+def sloped_term(path, card, parameter, expression):
+    """(slope name, factor) of one parameter's mismatch term: its one-sigma change is factor * slope / sqrt(L W).
+
+    The factor of toxe is divided by its nominal value, so toxe comes out relative.
+    """
+    match = SLOPED_EXPRESSION.fullmatch(expression)
+    if not match or float(match["mean"]) != 0 or float(match["sigmas"]) <= 0:
+        raise KitError(f"{path}: cannot read the mismatch term of {parameter} in {card}: {{{expression}}}")
+    factor = float(match["spread"]) / float(match["sigmas"])
+    for number in (match["scale"] or "1").split("*"):
+        factor *= float(number)
+    if parameter == "toxe":
+        nominal = float(match["nominal"])
+        if nominal <= 0:
+            raise KitError(f"{path}: {card} has a toxe of {nominal:g}")
+        factor /= nominal
+    return match["slope"].lower(), factor
+
+
+@functools.lru_cache(maxsize=None)
+def model_cards(path):
+    """The binned cards of a kit model file in file order: (name, L range, W range in um, {parameter: term})."""
+    cards = []
+    for statement in spice_statements(read_text(path, "model file")):
+        words = statement.split()
+        if words[0].lower() != ".model":
+            continue
+        if len(words) < 3:
+            raise KitError(f"{path}: cannot read {statement[:60]!r}")
+        name = words[1]
+
+        # Read the bin limits in um
+        limits = dict(re.findall(rf"\b(lmin|lmax|wmin|wmax)\s*=\s*({NUMBER})(?![\w.])", statement, re.IGNORECASE))
+        limits = {key.lower(): float(value) * 1e6 for key, value in limits.items()}
+        if set(limits) != {"lmin", "lmax", "wmin", "wmax"}:
+            raise KitError(f"{path}: {name} has no lmin, lmax, wmin and wmax")
+
+        # Read every mismatch term, each a parameter in braces with one AGAUSS
+        terms = {}
+        for parameter, expression in re.findall(r"\b(\w+)\s*=\s*\{([^{}]*)\}", statement):
+            if "agauss" not in expression.lower():
+                continue
+            if parameter.lower() not in SLOPED:
+                raise KitError(f"{path}: {name} varies {parameter}, which misgm does not estimate")
+            terms[parameter.lower()] = sloped_term(path, name, parameter.lower(), expression)
+        if len(terms) != statement.lower().count("agauss"):
+            raise KitError(f"{path}: {name} has a mismatch term outside braces or two on one parameter")
+        if "vth0" not in terms:
+            raise KitError(f"{path}: {name} has no mismatch term on vth0")
+        cards.append((name, (limits["lmin"], limits["lmax"]), (limits["wmin"], limits["wmax"]), terms))
+    if not cards:
+        raise KitError(f"{path} holds no .model card")
+    return cards
+
+
+def in_bin(value, low, high):
+    """Whether a length or width falls in a bin, low <= value < high as ngspice 45 selects it.
+
+    Both edges are matched to one part in 1e9, so a size written in um meets the edge written in metres.
+    """
+    at_low = math.isclose(value, low, rel_tol=1e-9)
+    return (at_low or value > low) and value < high and not math.isclose(value, high, rel_tol=1e-9)
+
+
+def mismatch(model, length, width, fingers=1, process="tt"):
+    """One-sigma mismatch of one transistor of this length and total width in um, from the kit's binned cards.
+
+    The bin is chosen on the width of one finger and the slopes are divided by sqrt(L W) of the whole device,
+    with mult = 1.
+    """
+    # Check the device
+    if check_device(model, length) != "mos":
+        raise KitError(f"{model} is not a transistor")
+    if not is_number(width) or width <= 0:
+        raise KitError(f"{model} needs a positive width in um, not {width!r}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise KitError(f"{model} needs a whole number of fingers, not {fingers!r}")
+    if process not in PROCESSES:
+        raise KitError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+
+    # Find the card that ngspice would bind
+    folder = card_folder()
+    cards_path = folder / f"{PREFIX}{model}__{process}.pm3.spice"
+    finger = width / fingers
+    found = [card for card in model_cards(cards_path) if in_bin(length, *card[1]) and in_bin(finger, *card[2])]
+    if not found:
+        raise KitError(f"{cards_path.name} has no bin for L = {length:g} um and a finger of {finger:g} um")
+    name, _, _, terms = found[0]
+
+    # Divide each slope by the root of the gate area
+    values = slope_values(folder / f"{PREFIX}{model}__mismatch.corner.spice")
+    area = math.sqrt(length * width)
+    sigmas, slopes = dict.fromkeys(SLOPED, 0.0), {}
+    for parameter, (slope, factor) in terms.items():
+        if slope not in values:
+            raise KitError(f"{name} uses {slope}, which {PREFIX}{model}__mismatch.corner.spice does not define")
+        sigmas[parameter] = factor * values[slope] / area
+        slopes[parameter] = slope
+    return Mismatch(model=model, card=name, slopes=slopes, **sigmas)
