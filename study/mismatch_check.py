@@ -23,7 +23,7 @@ JUDGED = "binned"
 # Largest ratio error between the sample sigma and the estimate
 # With 40 samples the sample sigma alone spreads by about 11 % (one sigma), so 30 % still catches a factor of 2.
 # Note that the binned pfet_01v8 row sits close to the limit. Its toxe draw also moves VT through K1ox, which
-# the estimate leaves out, and 400 samples give a ratio of 1.27.
+# the estimate leaves out, and 1000 samples give a ratio of about 1.25.
 TOLERANCE = 0.3
 
 
