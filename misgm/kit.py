@@ -1,5 +1,6 @@
 """Process kit: paths, devices and corners"""
 
+import ast
 import functools
 import math
 import os
@@ -133,20 +134,35 @@ def passives(corner):
     return res
 
 
+def read_text(path, what):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise KitError(f"no {what} {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read the {what} {path}: {error}") from None
+
+
+def library_section(process):
+    """The kit's model library and the text of its section for a process."""
+    library = model_library()
+    match = re.search(rf"^\.lib {re.escape(process)}[ \t]*$(.*?)^\.endl", read_text(library, "model library"),
+                      re.S | re.M)
+    if not match:
+        raise KitError(f"{library} has no section {process}")
+    return library, match[1]
+
+
 def model_lines(process, passive_corner="typ"):
     """The kit's model cards for a corner, with the resistor and capacitor corner swapped in.
 
     The kit pairs each passive corner with typical transistors only, so the section's passive includes are replaced.
     """
-    library = model_library()
-    text = library.read_text()
-    match = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not match:
-        raise KitError(f"{library} has no section {process}")
+    library, section = library_section(process)
     if passive_corner not in PASSIVE_CORNERS:
         raise KitError(f"passive corner {passive_corner!r} is not one of {', '.join(PASSIVE_CORNERS)}")
     lines = []
-    for line in match[1].split("\n"):
+    for line in section.split("\n"):
         words = line.split()
         if not words or not line.startswith((".include", ".param")):
             continue
@@ -161,16 +177,8 @@ def model_lines(process, passive_corner="typ"):
     return lines
 
 
-# Model-card parameters that carry a mismatch term, and the numbers in their expressions
-SLOPED = ("vth0", "toxe", "nfactor", "voff")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
-SLOPED_EXPRESSION = re.compile(
-    rf"\s*(?P<nominal>{NUMBER})\s*\+\s*mc_mm_switch\s*\*\s*agauss\(\s*(?P<mean>{NUMBER})\s*,"
-    rf"\s*(?P<spread>{NUMBER})\s*,\s*(?P<sigmas>{NUMBER})\s*\)\s*\*\s*\("
-    rf"(?:(?P<scale>{NUMBER}(?:\s*\*\s*{NUMBER})*)\s*\*\s*\()?"
-    r"\s*(?P<slope>\w+)\s*/\s*sqrt\(\s*l\s*\*\s*w\s*\*\s*mult\s*\)\s*\)(?(scale)\s*\))\s*",
-    re.IGNORECASE)
-SLOPE_LINE = re.compile(rf"\.param\s+(\w+)\s*=\s*({NUMBER})\s*", re.IGNORECASE)
+# Parameter assignments of a SPICE statement, the value bare, in braces or in quotes
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(?:\{([^{}]*)\}|'([^']*)'|([^\s{}'=]+))")
 
 
 @dataclass(frozen=True)
@@ -178,37 +186,21 @@ class Mismatch:
     """One-sigma mismatch of one device: vth0, nfactor and voff as absolute changes, toxe relative to its value."""
 
     model: str
-    card: str
     vth0: float
     toxe: float
     nfactor: float
     voff: float
-    slopes: dict
 
 
-def card_folder():
-    return kit_folder("sky130") / "libs.ref" / "sky130_fd_pr" / "spice"
-
-
-def binned_library():
-    """The kit's ngspice library of binned model cards, the cards that mismatch() reads."""
-    return kit_folder("sky130") / "libs.tech" / "ngspice" / "sky130.lib.spice"
-
-
-def read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise KitError(f"no {what} {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"cannot read the {what} {path}: {error}") from None
+def continuous_file(name):
+    return model_library().parent / "continuous" / name
 
 
 def spice_statements(text):
-    """The statements of a SPICE file, continuation lines joined and comment lines dropped."""
+    """The statements of a SPICE file in lower case, continuation lines joined, comments dropped."""
     joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
+    for line in text.lower().splitlines():
+        stripped = line.split(";")[0].strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+") and joined:
@@ -218,89 +210,132 @@ def spice_statements(text):
     return joined
 
 
-@functools.lru_cache(maxsize=None)
-def slope_values(path):
-    """{slope name: value} of a kit mismatch file, names in lower case."""
-    values = {}
-    for statement in spice_statements(read_text(path, "mismatch file")):
-        match = SLOPE_LINE.fullmatch(statement)
-        if not match:
-            raise KitError(f"{path}: cannot read {statement!r}")
-        values[match[1].lower()] = float(match[2])
-    if not values:
-        raise KitError(f"{path} defines no slope")
-    return values
+def assignments(statement):
+    """{name: expression} of the assignments in one statement."""
+    return {name: next(value for value in values if value) for name, *values in ASSIGNMENT.findall(statement)}
 
 
-def sloped_term(path, card, parameter, expression):
-    """(slope name, factor) of one parameter's mismatch term: its one-sigma change is factor * slope / sqrt(L W).
-
-    The factor of toxe is divided by its nominal value, so toxe comes out relative.
-    """
-    match = SLOPED_EXPRESSION.fullmatch(expression)
-    if not match or float(match["mean"]) != 0 or float(match["sigmas"]) <= 0:
-        raise KitError(f"{path}: cannot read the mismatch term of {parameter} in {card}: {{{expression}}}")
-    factor = float(match["spread"]) / float(match["sigmas"])
-    for number in (match["scale"] or "1").split("*"):
-        factor *= float(number)
-    if parameter == "toxe":
-        nominal = float(match["nominal"])
-        if nominal <= 0:
-            raise KitError(f"{path}: {card} has a toxe of {nominal:g}")
-        factor /= nominal
-    return match["slope"].lower(), factor
+def parameters(statements, path):
+    """{name: expression} of the .param statements; KitError when one holds anything else."""
+    found = {}
+    for statement in statements:
+        if statement.split()[0] != ".param":
+            continue
+        rest = statement[len(".param"):]
+        if ASSIGNMENT.sub("", rest).strip():
+            raise KitError(f"{path}: cannot read {statement[:80]!r}")
+        found.update(assignments(rest))
+    return found
 
 
 @functools.lru_cache(maxsize=None)
-def model_cards(path):
-    """The binned cards of a kit model file in file order: (name, L range, W range in um, {parameter: term})."""
-    cards = []
+def global_parameters(path):
+    return parameters(spice_statements(read_text(path, "model file")), path)
+
+
+@functools.lru_cache(maxsize=None)
+def subcircuits(path):
+    """{name: statements} of the subcircuits of a kit model file."""
+    found, current = {}, None
     for statement in spice_statements(read_text(path, "model file")):
         words = statement.split()
-        if words[0].lower() != ".model":
-            continue
-        if len(words) < 3:
-            raise KitError(f"{path}: cannot read {statement[:60]!r}")
-        name = words[1]
-
-        # Read the bin limits in um
-        limits = dict(re.findall(rf"\b(lmin|lmax|wmin|wmax)\s*=\s*({NUMBER})(?![\w.])", statement, re.IGNORECASE))
-        limits = {key.lower(): float(value) * 1e6 for key, value in limits.items()}
-        if set(limits) != {"lmin", "lmax", "wmin", "wmax"}:
-            raise KitError(f"{path}: {name} has no lmin, lmax, wmin and wmax")
-
-        # Read every mismatch term, each a parameter in braces with one AGAUSS
-        terms = {}
-        for parameter, expression in re.findall(r"\b(\w+)\s*=\s*\{([^{}]*)\}", statement):
-            if "agauss" not in expression.lower():
-                continue
-            if parameter.lower() not in SLOPED:
-                raise KitError(f"{path}: {name} varies {parameter}, which misgm does not estimate")
-            terms[parameter.lower()] = sloped_term(path, name, parameter.lower(), expression)
-        if len(terms) != statement.lower().count("agauss"):
-            raise KitError(f"{path}: {name} has a mismatch term outside braces or two on one parameter")
-        if "vth0" not in terms:
-            raise KitError(f"{path}: {name} has no mismatch term on vth0")
-        cards.append((name, (limits["lmin"], limits["lmax"]), (limits["wmin"], limits["wmax"]), terms))
-    if not cards:
-        raise KitError(f"{path} holds no .model card")
-    return cards
+        if words[0] == ".subckt" and len(words) > 1:
+            current = found.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            current = None
+        if current is not None:
+            current.append(statement)
+    if not found:
+        raise KitError(f"{path} defines no subcircuit")
+    return found
 
 
-def in_bin(value, low, high):
-    """Whether a length or width falls in a bin, low <= value < high as ngspice 45 selects it.
+def linear(node, resolve, draws):
+    """(value, draw) of an expression: its value at a zero Gaussian draw and its change for a draw of one.
 
-    Both edges are matched to one part in 1e9, so a size written in um meets the edge written in metres.
+    A value that rests on a parameter no file defines is the name of that parameter, which may not scale the draw.
     """
-    at_low = math.isclose(value, low, rel_tol=1e-9)
-    return (at_low or value > low) and value < high and not math.isclose(value, high, rel_tol=1e-9)
+    if isinstance(node, ast.Constant) and is_number(node.value):
+        return float(node.value), 0.0
+    if isinstance(node, ast.Name):
+        return resolve(node.id)
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+        value, draw = linear(node.operand, resolve, draws)
+        if isinstance(node.op, ast.UAdd):
+            return value, draw
+        return (value if isinstance(value, str) else -value), -draw
+
+    if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+        left, left_draw = linear(node.left, resolve, draws)
+        right, right_draw = linear(node.right, resolve, draws)
+        unknown = next((value for value in (left, right) if isinstance(value, str)), None)
+        if isinstance(node.op, (ast.Add, ast.Sub)):
+            sign = 1 if isinstance(node.op, ast.Add) else -1
+            return unknown or left + sign * right, left_draw + sign * right_draw
+
+        # Take a quotient as the product with the reciprocal of a fixed divisor
+        if isinstance(node.op, ast.Div):
+            if right_draw or isinstance(right, str) or right == 0:
+                raise KitError(f"cannot divide by {ast.unparse(node.right)}")
+            right = 1 / right
+        if left_draw and right_draw:
+            raise KitError(f"{ast.unparse(node)} is not linear in the draw")
+        for factor, draw in ((left, right_draw), (right, left_draw)):
+            if draw and isinstance(factor, str):
+                raise KitError(f"the draw is scaled by {factor}, which the kit does not define")
+        draw = (left_draw * right if left_draw else 0.0) + (right_draw * left if right_draw else 0.0)
+        return unknown or left * right, draw
+
+    if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and not node.keywords:
+        values = [linear(argument, resolve, draws) for argument in node.args]
+        fixed = all(not draw for _, draw in values)
+        if node.func.id == "sqrt" and len(values) == 1 and fixed:
+            value = values[0][0]
+            if isinstance(value, str) or value >= 0:
+                return (value if isinstance(value, str) else math.sqrt(value)), 0.0
+
+        # AGAUSS(mean, spread, sigmas) draws with a standard deviation of spread / sigmas
+        if node.func.id == "agauss" and len(values) == 3 and fixed:
+            mean, spread, sigmas = (value for value, _ in values)
+            if not any(isinstance(value, str) for value in (mean, spread, sigmas)) and sigmas > 0:
+                draws.append(ast.unparse(node))
+                return mean, spread / sigmas
+    raise KitError(f"cannot evaluate {ast.unparse(node)}")
+
+
+def evaluate(expression, scope):
+    """(value, draw, draws) of a kit expression, names looked up in scope, a dict of expressions."""
+    draws, stack = [], []
+
+    def resolve(name):
+        if name not in scope:
+            return name, 0.0
+        if name in stack:
+            raise KitError(f"{name} is defined through itself")
+        stack.append(name)
+        value, draw = linear(parse(scope[name]), resolve, draws)
+        stack.pop()
+        return value, draw
+
+    value, draw = linear(parse(expression), resolve, draws)
+    return value, draw, draws
+
+
+def parse(expression):
+    try:
+        return ast.parse(expression.strip(), mode="eval").body
+    except SyntaxError:
+        raise KitError(f"cannot parse {expression!r}") from None
 
 
 def mismatch(model, length, width, fingers=1, process="tt"):
-    """One-sigma mismatch of one transistor of this length and total width in um, from the kit's binned cards.
+    """One-sigma mismatch of one transistor of this length and total width in um, from the kit's continuous cards.
 
-    The bin is chosen on the width of one finger and the slopes are divided by sqrt(L W) of the whole device,
-    with mult = 1.
+    The sigma is the Gaussian term of the instance's delvto with mc_mm_switch at 1, evaluated at the instance's l and
+    w (the width of all fingers) and mult = 1. That is the VT slope of models_global.spice times the section's
+    mismatch_factor over sqrt(L W), and for nfet_01v8 also the geometry factor that its card applies to the whole VT
+    shift. The continuous cards vary VT alone, so toxe, nfactor and voff are 0. Every process section of the kit
+    reads the same slopes and sets mismatch_factor to 1, so process only picks the section.
     """
     # Check the device
     if check_device(model, length) != "mos":
@@ -312,22 +347,31 @@ def mismatch(model, length, width, fingers=1, process="tt"):
     if process not in PROCESSES:
         raise KitError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
 
-    # Find the card that ngspice would bind
-    folder = card_folder()
-    cards_path = folder / f"{PREFIX}{model}__{process}.pm3.spice"
-    finger = width / fingers
-    found = [card for card in model_cards(cards_path) if in_bin(length, *card[1]) and in_bin(finger, *card[2])]
-    if not found:
-        raise KitError(f"{cards_path.name} has no bin for L = {length:g} um and a finger of {finger:g} um")
-    name, _, _, terms = found[0]
+    # Find the subcircuit and its one transistor
+    library, section = library_section(process)
+    cards = continuous_file("models_fet.spice")
+    name = PREFIX + model
+    statements = subcircuits(cards).get(name)
+    if not statements:
+        raise KitError(f"{cards} has no subcircuit {name}")
+    transistors = [statement for statement in statements if statement.startswith("m")]
+    if len(transistors) != 1:
+        raise KitError(f"{cards}: {name} holds {len(transistors)} transistors, not one")
+    delvto = assignments(transistors[0]).get("delvto")
+    if delvto is None:
+        raise KitError(f"{cards}: {name} has no delvto, so no mismatch term")
 
-    # Divide each slope by the root of the gate area
-    values = slope_values(folder / f"{PREFIX}{model}__mismatch.corner.spice")
-    area = math.sqrt(length * width)
-    sigmas, slopes = dict.fromkeys(SLOPED, 0.0), {}
-    for parameter, (slope, factor) in terms.items():
-        if slope not in values:
-            raise KitError(f"{name} uses {slope}, which {PREFIX}{model}__mismatch.corner.spice does not define")
-        sigmas[parameter] = factor * values[slope] / area
-        slopes[parameter] = slope
-    return Mismatch(model=model, card=name, slopes=slopes, **sigmas)
+    # Evaluate the draw of delvto in the scope of the instance
+    scope = parameters(spice_statements(section), library)
+    scope.update(global_parameters(continuous_file("models_global.spice")))
+    scope.update(assignments(statements[0]))
+    scope.update(parameters(statements, cards))
+    scope.update(l=repr(float(length)), w=repr(float(width)), nf=str(fingers), mult="1", mc_mm_switch="1")
+    try:
+        _, draw, draws = evaluate(delvto, scope)
+    except KitError as error:
+        raise KitError(f"{cards}: cannot read the mismatch term of delvto in {name}: {error}") from None
+    if len(draws) != 1 or draw == 0:
+        raise KitError(f"{cards}: the delvto of {name} holds {len(draws)} Gaussian draws with a sigma of {draw:g} V, "
+                       f"not one mismatch term")
+    return Mismatch(model=model, vth0=abs(draw), toxe=0.0, nfactor=0.0, voff=0.0)

@@ -14,37 +14,27 @@ DEVICES = {
     "pfet_01v8": ("pfet_01v8", 0.15, 2.0, 1, 0.75),
 }
 
-# Model sets: the continuous cards that misgm simulates with, and the binned cards that kit.mismatch reads
-# Only the binned runs are judged, because the continuous cards vary VT alone with one slope a device, which
-# differs from the binned slope in some bins (pfet_01v8 at L = 0.15 um: 5.856e-3 against 7.356e-3 V um).
-LIBRARIES = ("combined", "binned")
-JUDGED = "binned"
-
-# Largest ratio error between the sample sigma and the estimate
+# Largest ratio error between a sample sigma and its estimate
 # With 40 samples the sample sigma alone spreads by about 11 % (one sigma), so 30 % still catches a factor of 2.
-# Note that the binned pfet_01v8 row sits close to the limit. Its toxe draw also moves VT through K1ox, which
-# the estimate leaves out, and 1000 samples give a ratio of about 1.25.
+# Note that the cards' drain current moves less for a delvto step than for the same step of VGS, mostly through
+# the BSIM4 mobility degradation of these bins, which weakens as VT rises. A 1 mV delvto step puts sigma(ID)/ID
+# 7 % below the estimate for nfet_01v8_lvt and 9 % below for pfet_01v8 at the points above, as runs of 1000
+# samples confirm.
 TOLERANCE = 0.3
 
 
-def models(corner, temp, library, seed):
+def models(corner, temp, seed):
     """Title, model cards, seed and temperature of one run."""
-    if library == "combined":
-        text = spice.header(corner, temp)
-        if text.count(".option seed=1\n") != 1:
-            raise project.StudyError("spice.header no longer writes the .option seed=1 line this study replaces")
-        return text.replace(".option seed=1\n", f".option seed={seed}\n")
-    path = kit.binned_library()
-    if not path.is_file():
-        raise kit.KitError(f"the kit has no binned model library {path}")
-    return (f"* mismatch check at {corner['name']}, {temp:g} C, binned cards\n"
-            f'.lib "{path}" {corner["process"]}\n.option seed={seed}\n.temp {temp:g}\n')
+    text = spice.header(corner, temp)
+    if text.count(".option seed=1\n") != 1:
+        raise project.StudyError("spice.header no longer writes the .option seed=1 line this study replaces")
+    return text.replace(".option seed=1\n", f".option seed={seed}\n")
 
 
-def deck(device, corner, temp, library, samples, seed, vds):
+def deck(device, corner, temp, samples, seed, vds):
     """samples copies of one device on shared gate and drain sources, each drain with its own ammeter.
 
-    The kit draws a new mismatch for every instance once mc_mm_switch is 1.
+    The kit draws a new delvto for every instance once mc_mm_switch is 1, and each instance's draw is printed.
     """
     model, length, finger, fingers, vgs = DEVICES[device]
     geometry = netlist.fet({"model": model, "w": finger, "nf": fingers, "l": length})
@@ -58,10 +48,12 @@ def deck(device, corner, temp, library, samples, seed, vds):
     for index in range(samples):
         lines += [f"V{index} d d{index} 0", f"X{index} d{index} g 0 0 {geometry}"]
 
-    names = [f"id{index}" for index in range(samples)]
+    # Print the drain currents and the draws, ten a line
+    names = [f"id{index}" for index in range(samples)] + [f"dv{index}" for index in range(samples)]
     control = [".control", "op"] + [f"let id{index} = abs(i(v{index}))" for index in range(samples)]
-    control += [f"print {' '.join(names[start:start + 10])}" for start in range(0, samples, 10)]
-    text = models(corner, temp, library, seed) + "\n".join(lines + control + [".endc", ".end"]) + "\n"
+    control += [f"let dv{index} = @m.x{index}.m{kit.PREFIX}{model}[delvto]" for index in range(samples)]
+    control += [f"print {' '.join(names[start:start + 10])}" for start in range(0, len(names), 10)]
+    text = models(corner, temp, seed) + "\n".join(lines + control + [".endc", ".end"]) + "\n"
     return text, names
 
 
@@ -73,17 +65,22 @@ def sample_sigma(currents, source):
 
 
 def estimate(table, device, process, vds):
-    """(gm/ID, Pelgrom estimate of sigma(ID)/ID) of one device from the table and the kit's slopes."""
+    """(gm/ID, sigma(VT), Pelgrom estimate of sigma(ID)/ID) of one device from the table and the kit's cards."""
     model, length, finger, fingers, vgs = DEVICES[device]
     gm_id = table.at("gm_id", length, vgs, vds, 0.0)
-    return gm_id, mismatch.current_sigma(gm_id, kit.mismatch(model, length, finger * fingers, fingers, process))
+    found = kit.mismatch(model, length, finger * fingers, fingers, process)
+    return gm_id, found.vth0, mismatch.current_sigma(gm_id, found)
+
+
+def verdict(ratios):
+    return f"within {TOLERANCE:.0%}" if all(abs(ratio - 1) <= TOLERANCE for ratio in ratios) else \
+        f"outside {TOLERANCE:.0%}"
 
 
 def study(argv):
-    parser = argparse.ArgumentParser(description="sigma(ID)/ID of one device from ngspice Monte Carlo and from the "
-                                                 "kit's Pelgrom slopes with the table's gm/ID")
+    parser = argparse.ArgumentParser(description="sigma(VT) and sigma(ID)/ID of one device from ngspice Monte Carlo, "
+                                                 "against the kit's cards and the Pelgrom estimate with the table's gm/ID")
     parser.add_argument("--device", choices=list(DEVICES), action="append", help="a device row (default: all)")
-    parser.add_argument("--library", choices=LIBRARIES, action="append", help="a model set (default: both)")
     parser.add_argument("--corner", default="tt", help="a corner name of the specification (default: %(default)s)")
     parser.add_argument("--temp", type=float, default=27, help="a row temperature, in C (default: %(default)s)")
     parser.add_argument("--samples", type=int, default=40, help="Monte Carlo samples (default: %(default)s)")
@@ -99,49 +96,46 @@ def study(argv):
     corners, temps = project.specification(arguments.spec)
     corner = project.pick(corners, temps, arguments.corner, arguments.temp, parser)
     devices = list(dict.fromkeys(arguments.device or DEVICES))
-    libraries = list(dict.fromkeys(arguments.library or LIBRARIES))
 
     # Estimate before the runs, so a missing table or kit file fails first
     library = lut.Library(arguments.lut, arguments.spec)
     estimates = {device: estimate(library.table(DEVICES[device][0], arguments.corner, arguments.temp), device,
                                   corner["process"], arguments.vds) for device in devices}
 
-    # Run every device and model set with its own seed
-    cases = [(device, name) for device in devices for name in libraries]
-    seeds = {case: arguments.seed + number for number, case in enumerate(cases)}
-    print(f"mismatch_check: {arguments.samples} samples a run, {', '.join(devices)} in {', '.join(libraries)} cards, "
-          f"drain {arguments.vds:g} V from the source, {arguments.corner} {arguments.temp:g} C, in {arguments.out}",
-          flush=True)
+    # Run every device with its own seed
+    seeds = {device: arguments.seed + number for number, device in enumerate(devices)}
+    print(f"mismatch_check: {arguments.samples} samples a run, {', '.join(devices)}, drain {arguments.vds:g} V from "
+          f"the source, {arguments.corner} {arguments.temp:g} C, in {arguments.out}", flush=True)
 
-    def run(case):
-        device, name = case
-        folder = arguments.out / f"{device}_{name}"
+    def run(device):
+        folder = arguments.out / device
         shutil.rmtree(folder, ignore_errors=True)
-        text, names = deck(device, corner, arguments.temp, name, arguments.samples, seeds[case], arguments.vds)
+        text, names = deck(device, corner, arguments.temp, arguments.samples, seeds[device], arguments.vds)
         figures = spice.run(text, folder, names)
-        return sample_sigma([figures[key] for key in names], folder / "run.log")
+        currents = [figures[f"id{index}"] for index in range(arguments.samples)]
+        draws = [figures[f"dv{index}"] for index in range(arguments.samples)]
+        return statistics.stdev(draws), sample_sigma(currents, folder / "run.log")
 
-    sigmas = project.run_all(run, cases, "mismatch")
+    sigmas = project.run_all(run, devices, "mismatch")
 
-    # Tabulate each run against its estimate
-    print("| device | cards | seed | samples | gm/ID (1/V) | ngspice sigma(ID)/ID | estimate | ratio | verdict |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    # Tabulate each run against the kit's sigma(VT) and the estimate
+    print("| device | seed | samples | gm/ID (1/V) | kit sigma(VT) | ngspice sigma(delvto) | ratio | "
+          "ngspice sigma(ID)/ID | estimate | ratio | verdict |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     outside = []
-    for device, name in cases:
+    for device in devices:
         model, length, finger, fingers, vgs = DEVICES[device]
         bias = "VSG" if lut.is_pmos(model) else "VGS"
-        gm_id, expected = estimates[device]
-        ratio = sigmas[device, name] / expected
-        verdict = "not judged"
-        if name == JUDGED:
-            verdict = f"within {TOLERANCE:.0%}" if abs(ratio - 1) <= TOLERANCE else f"outside {TOLERANCE:.0%}"
-            if abs(ratio - 1) > TOLERANCE:
-                outside.append(f"{device} ({ratio:.2f})")
-        print(f"| {model} L {length:g} W {finger * fingers:g} nf {fingers}, {bias} {vgs:g} V | {name} | "
-              f"{seeds[device, name]} | {arguments.samples} | {gm_id:.1f} | {sigmas[device, name]:.2%} | "
-              f"{expected:.2%} | {ratio:.2f} | {verdict} |")
+        gm_id, threshold, expected = estimates[device]
+        sampled_threshold, sampled = sigmas[device]
+        ratios = (sampled_threshold / threshold, sampled / expected)
+        if verdict(ratios).startswith("outside"):
+            outside.append(f"{device} ({ratios[0]:.2f}, {ratios[1]:.2f})")
+        print(f"| {model} L {length:g} W {finger * fingers:g} nf {fingers}, {bias} {vgs:g} V | {seeds[device]} | "
+              f"{arguments.samples} | {gm_id:.1f} | {threshold * 1e3:.2f} mV | {sampled_threshold * 1e3:.2f} mV | "
+              f"{ratios[0]:.2f} | {sampled:.2%} | {expected:.2%} | {ratios[1]:.2f} | {verdict(ratios)} |")
     if outside:
-        raise project.StudyError(f"Monte Carlo on the {JUDGED} cards and the estimate differ by more than "
+        raise project.StudyError(f"Monte Carlo and the kit's sigma(VT) or the estimate differ by more than "
                                  f"{TOLERANCE:.0%}: {', '.join(outside)}")
 
 

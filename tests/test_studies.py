@@ -111,7 +111,7 @@ BAD_ARGUMENTS = {"equations_lna": [["xx", "27"], ["tt", "50"], ["tt", "hot"]], "
                  "headroom": [["xx", "-40"], ["ss", "50"], ["ss", "cold"], ["--vdd", "0"], ["--vdd", "low"]],
                  "cgg_check": [["--corner", "sf"], ["--temp", "30"], ["--l", "0.1"], ["--w", "0"], ["--nf", "0"]],
                  "mismatch_check": [["--corner", "sf"], ["--temp", "30"], ["--samples", "1"], ["--seed", "0"],
-                                    ["--device", "nfet_nokit"], ["--library", "nokit"]]}
+                                    ["--device", "nfet_nokit"]]}
 WITHOUT_OUT = ("corner_table", "wiring_caps")
 POSITIONAL = {"noise_rank": ["ss", "85"]}
 
