@@ -112,6 +112,13 @@ def read_toml(path, what):
         raise KitError(f"cannot read the {what} {path}: {error}") from None
 
 
+def read_design(path, what):
+    """A TOML file that names its kit, which must be on this machine."""
+    data = read_toml(path, what)
+    kit_folder(data.get("kit", ""))
+    return data
+
+
 def corners(path):
     """The [[corner]] tables of a specification and the temperatures its rows are judged at."""
     limits = read_toml(path, "specification")
