@@ -1,5 +1,6 @@
 """gm/ID tables: ngspice sweeps, storage and lookups"""
 
+import bisect
 import json
 import math
 import os
@@ -48,8 +49,7 @@ def axis(start, stop, step):
 def read_config(path):
     """The table plan: kit, sweep axes, noise subgrid and devices with their lengths; every fault is named at once."""
     try:
-        config = kit.read_toml(path, "table plan")
-        kit.kit_folder(config.get("kit", ""))
+        config = kit.read_design(path, "table plan")
     except kit.KitError as error:
         raise LutError(f"{path}: {error}") from None
     problems = []
@@ -343,6 +343,19 @@ def build(config_path, spec, out, corner_name=None, temp=None, workers=None):
     return len([job for job in jobs if job[1] is not None]), sum(points), time.monotonic() - start
 
 
+def multilinear(stack, grid, point):
+    """Values of every array of a stack at one point of its grid, each linear between the grid's nodes."""
+    starts, weights = [], np.ones(1)
+    for axis_values, value in zip(grid, point):
+        start = min(max(bisect.bisect_right(axis_values, value) - 1, 0), len(axis_values) - 2)
+        low, high = axis_values[start], axis_values[start + 1]
+        fraction = min(1.0, max(0.0, (value - low) / (high - low)))
+        starts.append(start)
+        weights = np.outer(weights, (1 - fraction, fraction)).ravel()
+    cell = stack[(slice(None), *(slice(start, start + 2) for start in starts))]
+    return cell.reshape(len(stack), -1) @ weights
+
+
 class Table:
     """One device's table at one process and temperature, looked up per um of width."""
 
@@ -372,6 +385,13 @@ class Table:
                               for name, array in self.data.items()}
         gamma = self.sid / (4 * BOLTZMANN * self.kelvin * self.gm_on_noise_grid())
         self.gamma = RegularGridInterpolator(self.noise_axes, gamma)
+
+        # Stack every quantity for the sizing's point lookups, which must be far faster than one interpolator a name
+        self.stack = np.stack([np.log(self.data[name]) if self.logged[name] else self.data[name] for name in STORED])
+        self.gamma_grid = gamma
+        self.grid = [list(self.axes[name]) for name in ("l", *SWEEPS)]
+        self.noise_grid = [list(values) for values in self.noise_axes]
+        self.slices = {}
 
     def gm_on_noise_grid(self):
         index_vgs = np.searchsorted(np.round(self.axes["vgs"], 6), np.round(self.noise_axes[1], 6))
@@ -408,6 +428,40 @@ class Table:
             gamma = float(self.gamma([point])[0])
             return gamma if name == "gamma" else gamma * 4 * BOLTZMANN * self.kelvin * self.at("gm", *point)
         raise LutError(f"a table holds no {name!r}; it holds {', '.join(STORED + DERIVED)}")
+
+    def point(self, l, vgs, vds, vsb=0.0):
+        """Every stored quantity and gamma at one point, by the same multilinear interpolation as at()."""
+        self.check(l, vgs, vds, vsb)
+        values = dict(zip(STORED, multilinear(self.stack, self.grid, (l, vgs, vds, vsb))))
+        values = {name: math.exp(value) if self.logged[name] else value for name, value in values.items()}
+        values["gamma"] = float(multilinear(self.gamma_grid[np.newaxis], self.noise_grid, (l, vgs, vds, vsb))[0])
+        return values
+
+    def current(self, l, vgs, vds, vsb=0.0):
+        """Drain current per um at one point, the same value as at("id", ...), for the sizing's DC solves.
+
+        The log current is cut at each length once, so a lookup is a trilinear sum of eight numbers.
+        """
+        self.check(l, vgs, vds, vsb)
+        if l not in self.slices:
+            lengths = self.grid[0]
+            start = min(max(bisect.bisect_right(lengths, l) - 1, 0), len(lengths) - 2)
+            fraction = min(1.0, max(0.0, (l - lengths[start]) / (lengths[start + 1] - lengths[start])))
+            cut = (1 - fraction) * self.stack[0, start] + fraction * self.stack[0, start + 1]
+            self.slices[l] = cut
+        cut, total = self.slices[l], 0.0
+        starts, weights = [], []
+        for axis_values, value in zip(self.grid[1:], (vgs, vds, vsb)):
+            start = min(max(bisect.bisect_right(axis_values, value) - 1, 0), len(axis_values) - 2)
+            fraction = min(1.0, max(0.0, (value - axis_values[start]) / (axis_values[start + 1] - axis_values[start])))
+            starts.append(start)
+            weights.append((1 - fraction, fraction))
+        corner = cut[starts[0]:starts[0] + 2, starts[1]:starts[1] + 2, starts[2]:starts[2] + 2].tolist()
+        for i in (0, 1):
+            for j in (0, 1):
+                for k in (0, 1):
+                    total += weights[0][i] * weights[1][j] * weights[2][k] * corner[i][j][k]
+        return math.exp(total)
 
     def vgs_for(self, name, value, l, vds, vsb=0.0):
         """The VGS at which a quantity takes a value, on its steady stretch up to the top of the sweep.
