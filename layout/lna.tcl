@@ -64,9 +64,26 @@ proc draw_half {sign} {
     }
 
     # Drop M5's drain row to X
+    # The via sits halfway between two of M3's source straps, whose met2 it would otherwise crowd.
     lassign [dict get $m3 bus.bottom] a0 a1
     lassign [dict get $m5 bus.bottom] b0 b1 y5
-    set u_x [expr {([larger $a0 $b0] + [smaller $a1 $b1]) / 2}]
+    set lo [larger $a0 $b0]
+    set hi [smaller $a1 $b1]
+    set u_x [expr {($lo + $hi) / 2}]
+    set straps [stripes_u $m3 0]
+    set best {}
+    foreach u $straps v [lrange $straps 1 end] {
+        if {$v eq ""} {
+            break
+        }
+        set mid [expr {($u + $v) / 2}]
+        if {$mid >= $lo && $mid <= $hi && ($best eq "" || abs($mid - $u_x) < abs($best - $u_x))} {
+            set best $mid
+        }
+    }
+    if {$best ne ""} {
+        set u_x $best
+    }
     bus_reach m3 bottom $u_x
     bus_reach m5 bottom $u_x
     via 2 $u_x $yb
