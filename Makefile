@@ -4,6 +4,7 @@ BASE_PYTHON ?= python3
 BUILD ?= build
 SIZES ?= design/lna.sizes.toml
 PLAN ?= design/lut.toml
+SIZING ?= design/lna.plan.toml
 SPEC = signoff/lna.limits.toml
 LUT = $(BUILD)/lut
 CELLS = lna
@@ -17,9 +18,9 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all lut bench-lut netlists view layout signoff input-path test study clean
+.PHONY: all lut bench-lut sizes netlists view layout signoff input-path extracted test study clean
 
-all: $(INSTALLED) lut netlists layout signoff
+all: $(INSTALLED) lut sizes netlists layout signoff
 
 # Install the package and its test tools once a clone
 $(INSTALLED): pyproject.toml
@@ -43,6 +44,10 @@ bench-lut: $(INSTALLED)
 	rm -rf $(BUILD)/lut_bench
 	$(MISGM) lut study/lut_bench.toml --spec $(SPEC) --out $(BUILD)/lut_bench --corner tt --temp 27 --jobs 1
 
+# Size the pair from the tables into the committed sizes file
+sizes: $(INSTALLED) lut
+	$(MISGM) size $(SIZING) --lut $(LUT) --spec $(SPEC) --out $(SIZES)
+
 # Render the committed schematic netlists
 netlists: $(INSTALLED)
 	$(MISGM) netlist $(SIZES) --render templates/lna.spice.j2 cells/lna.spice \
@@ -64,11 +69,15 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl view
 
 signoff: netlists layout
 	signoff run signoff/lna.toml
-	$(MAKE) input-path
+	$(MAKE) input-path extracted
 
 # Measure the input-path resistance in the netlist that the sign-off extracted
 input-path: $(INSTALLED)
 	$(PYTHON) checks/input_path.py $(BUILD)/signoff/lna/netlists/lna.spice
+
+# Compare the sizing model with the sign-off of the extracted pair at tt 27 C
+extracted: $(INSTALLED)
+	$(PYTHON) study/extracted.py --signoff $(BUILD)/signoff/lna --plan $(SIZING) --lut $(LUT) --sizes $(SIZES)
 
 test: $(INSTALLED) lut
 	$(PYTHON) -m pytest -v tests
@@ -83,6 +92,8 @@ study: $(INSTALLED) lut netlists
 	$(PYTHON) study/headroom.py ss -40 --vdd 1.08
 	$(PYTHON) study/cgg_check.py
 	$(PYTHON) study/wiring_caps.py $(BUILD)/signoff/lna/netlists/lna.spice
+	$(PYTHON) study/reference_scaling.py --plan $(SIZING)
+	$(PYTHON) study/mismatch_check.py
 
 clean:
 	rm -rf build

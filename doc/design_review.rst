@@ -83,23 +83,23 @@ Severity is high where the finding can let a limit of the specification be misse
      - Sizing at tt leaves S11 and gain short at the far corners
      - A single-ended core at 530 uA gave S11 of -8.4 dB at ss and 13.1 to 13.4 dB of gain at every corner.
      - High
-     - The current is sized at ff, 85 C, low passives, and gm and RL at ss with high passives. misgm's sizing report will show both ends.
-     - Run S1 at every corner and temperature. S11 is -10.68 dB and gain 14.67 dB at ff 85 C.
-     - Partly. misgm's sizing report comes with the sizing tool.
+     - ``misgm size`` predicts every binding row at all five corners and both temperature ends, with every current scaled as the weak-inversion reference scales it (0.74 to 1.35 times, checked against ngspice within 1.3% in run R1) and on the bench's fixed currents. It keeps only sizes that meet S11, gain and flatness with a guard for the layout on the bench currents, and sets the current from the supply budget with three sigma of mismatch.
+     - Runs Z1 and T1 in *Sizing*. After RC extraction the sized pair gives S11 of -10.39 dB and gain of 14.52 dB at ff 85 C (run T1). ``tests/test_sizing.py``.
+     - Partly. With the reference's scaling, S11 at ff_highrc 85 C is predicted at -10.09 dB, inside the row but not its guard, and the current row with three sigma at 886.1 uA (run Z1), open until the bias block (misgm:spec:current_mismatch).
    * - R11
      - NF at 85 C is above 5 dB in every probe
      - A single-ended core at 750 uA gave 6.3 dB at 85 C at every process corner, with the CG channel noise dominant.
      - High
-     - The NF row is listed from the start, and the noise study ranks the contributors at 85 C with a hand noise sum.
-     - Run N1 (``study/noise_rank.py``), the NF row in run S1 (7.42 dB at ff 85 C), and the hand noise sum of run E1 against ``.noise`` on the schematic (6.23 against 6.22 dB at ss 85 C, 7.13 against 7.26 dB at ff 85 C), with its contributors ranked in *Design equations*.
+     - The NF row is listed from the start, and the noise study ranks the contributors at 85 C with a hand noise sum. The sizing report ranks them too, at the worst corner at 85 C.
+     - Run N1 (``study/noise_rank.py``), the hand noise sum of run E1 of *Design equations* against ``.noise``, run Z1 of *Sizing* (the CG 61% and the loads 22% of F - 1 at ff_highrc 85 C), and the NF row of run T1 (7.57 dB at ff 85 C).
      - Partly. The NF row is open (lna:spec:nf), and the noise study's three attempts are still to come.
    * - R12
      - Headroom in the stack at ss -40 C
      - The CG device kept only 0.21 V of VDS at ss -40 C with the cascode gate at 1.15 V.
      - High
-     - The input path is a poly resistor with a small drop, and the boost PMOS runs near moderate inversion. misgm will report every device's VDS minus VDSAT.
-     - Run H1 (``study/headroom.py``) in *LNA pair core*, Headroom: at ss -40 C and 1.08 V the CG keeps 0.144 V of VDS against 0.059 V of VDSAT, and the cascode gate sits 24 mV below the supply. ``tests/test_headroom.py``.
-     - Partly. misgm's sizing report comes with the sizing tool, and the bias block must deliver the cascode and boost gate voltages.
+     - The input path is a poly resistor with a small drop, and the boost PMOS runs near moderate inversion. ``misgm size`` reports every device's VDS minus VDSAT at ss -40 C and 1.08 V with the reference-scaled currents, and refuses a choice under 50 mV.
+     - Run H1 (``study/headroom.py``) in *LNA pair core*, Headroom, and run Z1 of *Sizing*, where the least margin is the CG's 0.113 V. ``tests/test_sizing.py`` holds the model's margins to within 20 mV of the headroom study's ``.op``.
+     - Partly. The bias block must deliver the cascode and boost gate voltages.
    * - R13
      - The 10% line row has under 1% margin at ss -40 C and 1.08 V
      - A plain beta multiplier at L = 1 um changed by 11.5% at ss -40 C.
@@ -125,16 +125,16 @@ Severity is high where the finding can let a limit of the specification be misse
      - The NF gap is larger than the schematic sweep shows
      - The best schematic point, 5.83 dB at ff 85 C, becomes about 6.4 dB with the first layout's input wiring.
      - High
-     - The hand noise sum of ``misgm.equations.Pair`` takes the input wiring between each pin and its CG sources (``r_series``), and ``tests/test_equations.py`` checks its share against r/R_s on a plain CG stage. The noise study's netlists will carry the extracted input-path resistance.
+     - The hand noise sum of ``misgm.equations.Pair`` takes the input wiring between each pin and its CG sources (``r_series``), and ``tests/test_equations.py`` checks its share against r/R_s on a plain CG stage. ``misgm size`` judges every choice with 2 ohm of wiring a half. The noise study's netlists will carry the extracted input-path resistance.
      - The noise study. The resistances it needs (1.70 ohm to the CG sources, 21.2 and 32.3 ohm from the coupling capacitors to the CG and cascode gates) come from ``make input-path`` in run S1.
      - Open, for the noise study
    * - R17
      - The constant-gm current peaks at ss with low passives
      - A beta multiplier gave 1.56 times its tt current at ss with low passives and 85 C, more than the 1.37 planned at ff.
      - High
-     - The specification keeps ``ss_lowrc`` and ``ff_highrc`` as corners, and the current is sized at the worst of the five.
-     - Run S1 at both crossings. No row met at the other corners fails there.
-     - Partly. The reference's own spread comes with the bias block.
+     - The specification keeps ``ss_lowrc`` and ``ff_highrc`` as corners, and ``misgm size`` sets the current at the worst of the five, with the weak-inversion reference's scaling from the tables.
+     - Run S1 at both crossings. No row met at the other corners fails there. Run R1 of *Sizing*: the modelled reference peaks at 1.35 times its tt current at ss_lowrc 85 C, within 1.3% of ngspice at every corner, and run Z1 sets the current there.
+     - Partly. The reference is a model and a study netlist until the bias block is drawn.
    * - R18
      - A pair signed off on constant bench currents cannot confirm the noise study
      - At ff 85 C constant bench currents give 1/1.32 of the current the study assumed, about 0.7 dB of NF.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import MisgmError, lut, netlist, sizes
+from . import MisgmError, lut, netlist, sizes, sizing
 
 
 def render_netlists(arguments):
@@ -41,6 +41,15 @@ def build_tables(arguments):
           f"({points / seconds:.0f} points/s), in {arguments.out}")
 
 
+def size_pair(arguments):
+    plan = sizing.read_plan(arguments.plan)
+    print(f"misgm size: searching {arguments.plan} on the tables in {arguments.lut}", flush=True)
+    prediction, results, rows, _ = sizing.size_pair(plan, arguments.lut, arguments.spec, arguments.jobs)
+    print("\n".join(sizing.report(prediction, results, rows, plan)))
+    sizes.write(arguments.out, prediction.sizes, plan["title"], f"misgm size from {arguments.plan}")
+    print(f"misgm size: wrote {arguments.out}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="misgm", description="gm/ID and design-equation sizing on SKY130")
     commands = top.add_subparsers(dest="command", required=True)
@@ -66,6 +75,14 @@ def parser():
     command.add_argument("--temp", type=float, help="build only this row temperature, in C")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     command.set_defaults(run=build_tables)
+
+    command = commands.add_parser("size", help="size the LNA pair from the tables and write its sizes file")
+    command.add_argument("plan", help="the sizing plan: fixed devices, search lists and budgets")
+    command.add_argument("--lut", required=True, help="the folder of gm/ID tables")
+    command.add_argument("--spec", required=True, help="the specification whose rows and corners to size for")
+    command.add_argument("--out", required=True, help="the sizes file to write")
+    command.add_argument("--jobs", type=int, help="processes at once (default: the cores this process may use)")
+    command.set_defaults(run=size_pair)
     return top
 
 

@@ -1,23 +1,20 @@
 """Sizing of the pair and the x = 3 study point from the tables"""
 
+import itertools
 import math
-from dataclasses import dataclass
+import os
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import brentq
 
-from . import MisgmError, equations, kit
-
-# Load on each output in every bench, F
-BENCH_LOAD = 100e-15
+from . import MisgmError, equations, kit, lut, pair, reference
+from .pair import BENCH_LOAD, width
 
 
 class SizingError(MisgmError):
     """A sizing the tables or the equations cannot meet or answer."""
-
-
-def width(device):
-    return device["w"] * device["nf"]
 
 
 def half_from_op(sizes, library, corner, temp, op, r_series=0.0):
@@ -196,3 +193,574 @@ def size_x3(library, corner, temp, plan=X3Plan()):
     half, op = half_at(inductance, 0.0)
     currents = {"cg": current1, "cascode": current3, "boost": current5}
     return sizes, op, half, currents
+
+
+# The pair, sized from the tables at every corner
+
+ROWS = ("s11", "gain", "flatness", "nf", "current", "current_mismatch")
+SEARCHED = {"cg_fingers": ("cg", "nf"), "cascode_fingers": ("cascode", "nf"), "load_lengths": ("load", "l")}
+BUDGET_KEYS = ("wiring_ohm", "sigmas", "headroom_v", "headroom_corner", "headroom_temp", "headroom_vdd", "s11_db",
+               "gain_db", "flatness_db")
+FIXED = ("boost", "cg_replica", "cascode_replica", "boost_replica", "input", "cascode_degeneration", "gate_bias",
+         "ccc", "cc")
+PARTIAL = {"cg": ("model", "w", "l"), "cascode": ("model", "w", "l"), "load": ("model",), "cg_degeneration": ("model",)}
+
+# Replica current at tt 27 C that the search starts from, A, and the step it is set to, uA
+START_CURRENT = 8e-6
+CURRENT_STEP = 0.01
+
+# Steps up from the budget's current while the signed-off rows miss
+RAISE = 1.04
+RAISES = 15
+
+
+def specification_rows(path):
+    """{row: {limit, temps, corners}} of the binding rows of a specification."""
+    limits = kit.read_toml(path, "specification")
+    rows = {row.get("name"): row for row in limits.get("spec", [])}
+    missing = [name for name in ROWS if name not in rows]
+    if missing:
+        raise SizingError(f"{path} has no row {', '.join(missing)}")
+    found = {}
+    for name in ROWS:
+        row = rows[name]
+        limit = row.get("max", row.get("min"))
+        temps = row.get("at", {}).get("temp")
+        if not kit.is_number(limit) or not temps:
+            raise SizingError(f"{path}: row {name} needs a limit and its temperatures")
+        found[name] = {"limit": float(limit), "sense": "max" if "max" in row else "min", "temps": temps,
+                       "corners": row.get("corners")}
+    return found
+
+
+def read_plan(path):
+    """The sizing plan, checked: its search lists, budget and the sections it holds whole or in part."""
+    try:
+        plan = kit.read_design(path, "sizing plan")
+    except kit.KitError as error:
+        raise SizingError(f"{path}: {error}") from None
+    known = {"kit", "title", "search", "budget", "bias", "reference", "block", *FIXED, *PARTIAL}
+    unknown = sorted(set(plan) - known)
+    missing = sorted(known - set(plan))
+    if unknown or missing:
+        raise SizingError(f"{path}: " + "; ".join(part for part in (
+            unknown and f"unknown section {', '.join(unknown)}", missing and f"no {', '.join(missing)}") if part))
+    if not isinstance(plan["title"], str):
+        raise SizingError(f"{path}: the title must be text")
+
+    # Check the search lists
+    search = plan["search"]
+    if set(search) != set(SEARCHED):
+        raise SizingError(f"{path}: [search] must hold exactly {', '.join(SEARCHED)}")
+    for key, values in search.items():
+        whole = key.endswith("fingers")
+        if (not isinstance(values, list) or not values
+                or not all(kit.is_number(value) and value > 0 and (isinstance(value, int) or not whole)
+                           for value in values)):
+            raise SizingError(f"{path}: [search] {key} must be a list of positive {'whole ' if whole else ''}numbers")
+
+    # Check the budget and the bias
+    budget = plan["budget"]
+    if set(budget) != set(BUDGET_KEYS):
+        raise SizingError(f"{path}: [budget] must hold exactly {', '.join(BUDGET_KEYS)}")
+    for key, value in budget.items():
+        if key == "headroom_corner":
+            if not isinstance(value, str):
+                raise SizingError(f"{path}: [budget] headroom_corner must be a corner name")
+        elif not kit.is_number(value) or (value < 0 and key != "headroom_temp"):
+            raise SizingError(f"{path}: [budget] {key} must be a number of at least 0, not {value!r}")
+    if set(plan["bias"]) != {"cascode_ua", "boost_share"} or not all(
+            kit.is_number(value) and value > 0 for value in plan["bias"].values()):
+        raise SizingError(f"{path}: [bias] must hold a positive cascode_ua and boost_share")
+
+    # Check the bias block
+    if set(plan["block"]) != {"branches"} or not isinstance(plan["block"]["branches"], int) or plan["block"]["branches"] < 0:
+        raise SizingError(f"{path}: [block] must hold a whole number of branches")
+    try:
+        reference.check(reference.Reference(**plan["reference"]))
+    except (TypeError, reference.ReferenceModelError) as error:
+        raise SizingError(f"{path}: [reference]: {error}") from None
+
+    # Check the partial sections
+    for name, keys in PARTIAL.items():
+        if set(plan[name]) != set(keys):
+            raise SizingError(f"{path}: [{name}] must hold exactly {', '.join(keys)}")
+    return plan
+
+
+def candidate_sizes(plan, library, choice, cg_ua):
+    """A sizes dict for one choice of the searched values and the CG replica current in uA at tt 27 C."""
+    sizes = {"kit": plan["kit"]}
+    for name in ("cg", "cascode", "load", *FIXED):
+        sizes[name] = dict(plan.get(name, {}))
+    for key, (section, field) in SEARCHED.items():
+        sizes[section][field] = choice[key]
+
+    # Scale the CG replica's source resistor with the fingers
+    ratio = choice["cg_fingers"] / plan["cg_replica"]["nf"]
+    r_input = library.resistance(plan["input"]["model"], plan["input"]["l"], "tt", 27)
+    model = plan["cg_degeneration"]["model"]
+    sizes["cg_degeneration"] = {"model": model, "l": resistor_length(library, model, ratio * r_input, "tt", 27)}
+    boost = plan["bias"]["boost_share"] * cg_ua * ratio * plan["boost_replica"]["nf"] / plan["boost"]["nf"]
+    sizes["bias"] = {"cg_ua": round(cg_ua, 2), "cascode_ua": plan["bias"]["cascode_ua"], "boost_ua": round(boost, 2)}
+    order = ("cg", "cg_replica", "cascode", "cascode_replica", "boost", "boost_replica", "load", "input",
+             "cg_degeneration", "cascode_degeneration", "gate_bias", "ccc", "cc", "bias")
+    return {"kit": sizes["kit"], **{name: sizes[name] for name in order}}
+
+
+def bias_currents(sizes, scale=1.0):
+    """Replica currents in A, each scaled as the reference scales its current."""
+    return {role: sizes["bias"][f"{role}_ua"] * 1e-6 * scale for role in ("cg", "cascode", "boost")}
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One corner of the prediction: a specification corner at a temperature and supply, with the bias it gets."""
+
+    name: str
+    temp: float
+    vdd: float
+    bench: bool = False
+
+
+def operating_point(sizes, library, block, corner, offsets=None):
+    """The pair's operating point at a corner, its replica currents scaled by the reference or held by the bench."""
+    scale = 1.0 if corner.bench else block.scale(corner.name, corner.temp)
+    solver = pair.Solver(sizes, library, corner.name, corner.temp, offsets)
+    op = solver.solve(bias_currents(sizes, scale), corner.vdd)
+    if not corner.bench:
+        op.supply += block.overhead(corner.name, corner.temp)
+    return op
+
+
+def supply_sigma(sizes, library, block, corner):
+    """One sigma of the supply current in A at a corner, from the threshold spread of every device on its path.
+
+    The kit's continuous cards, which every bench simulates, spread the threshold alone.
+
+    Devices of each half spread apart, so their part counts once a half; the replicas, the reference and each
+    distribution copy move both halves together. On bench currents only the pair's own devices spread.
+    """
+    base = operating_point(sizes, library, block, corner)
+    parts = {}
+
+    # Shift each device's threshold by one sigma
+    for role in ("cg", "boost", "cg_replica", "cascode_replica", "boost_replica"):
+        device = sizes[role]
+        spread = kit.mismatch(device["model"], device["l"], width(device), device["nf"],
+                              library.corners[corner.name]["process"])
+        moved = operating_point(sizes, library, block, corner, {role: (spread.vth0, 0.0)})
+        change = moved.supply - base.supply
+        parts[f"{role} threshold"] = abs(change) / math.sqrt(2) if role in ("cg", "boost") else abs(change)
+
+    # Move each replica current by its copy's spread, then all of them by the reference's; bench sources do not spread
+    if corner.bench:
+        return math.sqrt(sum(part ** 2 for part in parts.values())), parts
+    scale = block.scale(corner.name, corner.temp)
+    for role in ("cg", "cascode", "boost"):
+        current = sizes["bias"][f"{role}_ua"] * 1e-6 * scale
+        sigma = block.sigma_copy(role, current, corner.name, corner.temp)
+        moved = dict(sizes, bias=dict(sizes["bias"], **{f"{role}_ua": sizes["bias"][f"{role}_ua"] * (1 + sigma)}))
+        parts[f"{role} copy"] = abs(operating_point(moved, library, block, corner).supply - base.supply)
+    sigma = block.sigma_reference(corner.name, corner.temp)
+    moved = dict(sizes, bias={key: value * (1 + sigma) for key, value in sizes["bias"].items()})
+    parts["reference"] = abs(operating_point(moved, library, block, corner).supply - base.supply)
+    parts["reference"] += block.overhead(corner.name, corner.temp) * sigma
+    return math.sqrt(sum(part ** 2 for part in parts.values())), parts
+
+
+@dataclass
+class Prediction:
+    """The predicted figures of a sized pair at every corner, with the rows it misses.
+
+    misses holds the misses on the bench currents, which this release signs off, and budget those of the rows as
+    the reference will bias the pair, the current row with its mismatch spread among them.
+    """
+
+    sizes: dict
+    corners: list
+    figures: dict = field(default_factory=dict)
+    points: dict = field(default_factory=dict)
+    headroom: object = None
+    sigma: float = 0.0
+    sigma_parts: dict = field(default_factory=dict)
+    current_margin: float = 0.0
+    sigma_corner: object = None
+    misses: list = field(default_factory=list)
+    budget: list = field(default_factory=list)
+
+    @property
+    def worst_nf(self):
+        """The greatest NF over the corners the reference biases, and its corner."""
+        found = [(values["nf"], corner) for corner, values in self.figures.items() if not corner.bench]
+        return max(found, key=lambda item: item[0])
+
+
+def judge(figures, rows, guards):
+    """Every row a corner's figures miss, with the layout's guard taken off each limit."""
+    checks = (("s11", figures["s11"], rows["s11"]["limit"] - guards["s11_db"], "max"),
+              ("gain", figures["gain"], rows["gain"]["limit"] + guards["gain_db"], "min"),
+              ("flatness", figures["flatness"], rows["flatness"]["limit"] - guards["flatness_db"], "max"))
+    return [f"{name} {value:.2f} against {limit:.2f}" for name, value, limit, sense in checks
+            if ((value > limit) if sense == "max" else (value < limit))]
+
+
+def prediction_corners(library, rows):
+    """Every corner at both temperature ends, biased by the reference and then by the bench, and tt 27 C."""
+    temps = sorted({temp for name in ("s11", "gain", "flatness", "nf") for temp in rows[name]["temps"]})
+    ends = [temps[0], temps[-1]]
+    corners = [Corner(name, temp, corner["vdd"], bench) for bench in (False, True)
+               for name, corner in library.corners.items() for temp in ends]
+    if "tt" in library.corners and 27 in temps:
+        corners.append(Corner("tt", 27, library.corners["tt"]["vdd"]))
+    return corners
+
+
+def headroom_point(sizes, library, block, plan):
+    budget = plan["budget"]
+    corner = Corner(budget["headroom_corner"], budget["headroom_temp"], budget["headroom_vdd"])
+    return operating_point(sizes, library, block, corner)
+
+
+def headroom_miss(op, plan):
+    tightest = min(op.devices.values(), key=lambda device: device.margin)
+    if tightest.margin < plan["budget"]["headroom_v"]:
+        return f"headroom {tightest.margin:.3f} V in {tightest.name}"
+    return ""
+
+
+def signed_misses(sizes, library, block, rows, plan):
+    """The first miss of the rows this release signs off, on bench currents, and of the headroom; '' when none."""
+    for corner in prediction_corners(library, rows):
+        if corner.bench:
+            op = operating_point(sizes, library, block, corner)
+            missed = judge(pair.figures(pair.half(sizes, library, op, plan["budget"]["wiring_ohm"])), rows,
+                           plan["budget"])
+            if missed:
+                return f"{missed[0]} at {corner.name} {corner.temp:g} C on bench currents"
+    return headroom_miss(headroom_point(sizes, library, block, plan), plan)
+
+
+def predict(sizes, library, block, rows, plan):
+    """Figures of a sized pair at every corner, its headroom and its mismatch spread, with every miss."""
+    budget = plan["budget"]
+    prediction = Prediction(sizes, prediction_corners(library, rows))
+    for corner in prediction.corners:
+        op = operating_point(sizes, library, block, corner)
+        values = pair.figures(pair.half(sizes, library, op, budget["wiring_ohm"]))
+        values["current"] = op.supply * 1e6
+        prediction.points[corner], prediction.figures[corner] = op, values
+        where = f"at {corner.name} {corner.temp:g} C"
+        if corner.bench:
+            prediction.misses += [f"{missed} {where} on bench currents" for missed in judge(values, rows, budget)]
+        else:
+            prediction.budget += [f"{missed} {where}" for missed in judge(values, rows, budget)]
+            if values["current"] > rows["current"]["limit"]:
+                prediction.budget.append(f"current {values['current']:.1f} uA {where}")
+
+    # Check the headroom at the low supply
+    prediction.headroom = headroom_point(sizes, library, block, plan)
+    missed = headroom_miss(prediction.headroom, plan)
+    prediction.misses += [missed] if missed else []
+
+    # Budget the mismatch spread at the row's corner
+    corner = mismatch_corner(library, rows)
+    prediction.sigma, prediction.sigma_parts = supply_sigma(sizes, library, block, corner)
+    prediction.sigma_corner = corner
+    spread = (operating_point(sizes, library, block, corner).supply + budget["sigmas"] * prediction.sigma) * 1e6
+    if spread > rows["current_mismatch"]["limit"]:
+        prediction.budget.append(f"current with {budget['sigmas']:g} sigma {spread:.1f} uA at {corner.name} "
+                                 f"{corner.temp:g} C")
+    prediction.current_margin = current_margin(sizes, library, block, rows, plan)
+    return prediction
+
+
+def mismatch_corner(library, rows):
+    row = rows["current_mismatch"]
+    name = (row["corners"] or ["ss_lowrc"])[0]
+    if name not in library.corners:
+        raise SizingError(f"the mismatch row's corner {name!r} is not a corner of the specification")
+    return Corner(name, max(row["temps"]), library.corners[name]["vdd"])
+
+
+def current_margin(sizes, library, block, rows, plan, relative=None):
+    """uA left under the current row at its worst: the most of any reference-biased corner, or the mismatch spread.
+
+    relative, one sigma over the supply current, stands in for the full spread while the budget is solved.
+    """
+    corners = [corner for corner in prediction_corners(library, rows) if not corner.bench]
+    most = max(operating_point(sizes, library, block, corner).supply for corner in corners)
+    corner = mismatch_corner(library, rows)
+    supply = operating_point(sizes, library, block, corner).supply
+    sigma = supply * relative if relative is not None else supply_sigma(sizes, library, block, corner)[0]
+    spread = supply + plan["budget"]["sigmas"] * sigma
+    return min(rows["current"]["limit"] - most * 1e6, rows["current_mismatch"]["limit"] - spread * 1e6)
+
+
+def budget_current(plan, library, block, rows, choice, start=START_CURRENT * 1e6):
+    """The CG replica current in uA at tt 27 C, to 0.01 uA, that takes the current row to its limit and no further."""
+    # Take the mismatch spread as a fixed share of the supply current while solving
+    sizes = candidate_sizes(plan, library, choice, start)
+    corner = mismatch_corner(library, rows)
+    relative = supply_sigma(sizes, library, block, corner)[0] / operating_point(sizes, library, block, corner).supply
+
+    def margin(cg_ua):
+        return current_margin(candidate_sizes(plan, library, choice, cg_ua), library, block, rows, plan, relative)
+
+    # Step along the secant, which is near straight since every current follows the replica's
+    low, high = start, start * 1.1
+    below, above = margin(low), margin(high)
+    for _ in equations.settle("the current budget", 20):
+        if above == below:
+            break
+        low, high, below = high, high - above * (high - low) / (above - below), above
+        if high <= 0:
+            raise SizingError(f"no CG replica current meets the current row for {choice}")
+        above = margin(high)
+        if abs(high - low) < CURRENT_STEP / 2:
+            break
+    cg_ua = math.floor(high / CURRENT_STEP) * CURRENT_STEP
+    while margin(cg_ua) < 0:
+        cg_ua -= CURRENT_STEP
+    return round(cg_ua, 2)
+
+
+def least_current(plan, library, block, rows, choice, start):
+    """The least CG replica current in uA, from start up, at which the signed-off rows and the headroom hold.
+
+    Match and gain improve with current while the CG's headroom shrinks, so the current is stepped up and the
+    first step that holds is then halved down; (None, the last miss) when none holds within the steps.
+    """
+    def misses(cg_ua):
+        return signed_misses(candidate_sizes(plan, library, choice, cg_ua), library, block, rows, plan)
+
+    missed = misses(start)
+    if not missed:
+        return start, ""
+    low = start
+    for _ in range(RAISES):
+        high = round(low * RAISE, 2)
+        missed = misses(high)
+        if not missed:
+            break
+        low = high
+    else:
+        return None, missed
+    while high - low > CURRENT_STEP * 1.5:
+        middle = round((low + high) / 2, 2)
+        if misses(middle):
+            low = middle
+        else:
+            high = middle
+    return round(high, 2), ""
+
+
+@dataclass
+class Result:
+    """One choice of the search: its CG replica current in uA, the uA it draws over the current budget, its worst NF,
+    the first signed-off row it misses, and the replica current that the budget alone allows."""
+
+    choice: dict
+    cg_ua: float
+    over: float
+    nf: float
+    miss: str
+    budgeted: float
+
+
+def evaluate(plan, library, block, rows, choice, start):
+    """The result of one choice."""
+    try:
+        budgeted = budget_current(plan, library, block, rows, choice, start)
+        cg_ua, missed = least_current(plan, library, block, rows, choice, budgeted)
+        if cg_ua is None:
+            return Result(choice, budgeted, math.inf, math.inf, missed, budgeted)
+        sizes = candidate_sizes(plan, library, choice, cg_ua)
+        over = max(0.0, -current_margin(sizes, library, block, rows, plan))
+        worst = max(pair.figures(pair.half(sizes, library, operating_point(sizes, library, block, corner),
+                                           plan["budget"]["wiring_ohm"]))["nf"]
+                    for corner in prediction_corners(library, rows) if not corner.bench)
+        return Result(choice, cg_ua, round(over, 1), worst, "", budgeted)
+    except (pair.PairError, SizingError, equations.EquationError, lut.LutError, reference.ReferenceModelError) as error:
+        return Result(choice, 0.0, math.inf, math.inf, str(error), 0.0)
+
+
+def search_one(arguments):
+    """Every choice with one CG finger count."""
+    plan, folder, spec, cg_fingers = arguments
+    library, rows = lut.Library(folder, spec), specification_rows(spec)
+    block = BiasBlock(plan, library)
+    results, start = [], START_CURRENT * 1e6
+    for cascode, load in itertools.product(plan["search"]["cascode_fingers"], plan["search"]["load_lengths"]):
+        choice = {"cg_fingers": cg_fingers, "cascode_fingers": cascode, "load_lengths": load}
+        result = evaluate(plan, library, block, rows, choice, start)
+        start = result.cg_ua or start
+        results.append(result)
+    return results
+
+
+def pick(results):
+    """The result that meets the signed-off rows, comes nearest the current budget and then has the least NF."""
+    met = [result for result in results if not result.miss]
+    if not met:
+        closest = "; ".join(f"{result.choice}: {result.miss}" for result in results[:3])
+        raise SizingError(f"no choice of the plan meets the signed-off rows ({len(results)} tried; {closest})")
+    return min(met, key=lambda result: (result.over, result.nf))
+
+
+def size_pair(plan, folder, spec, workers=None):
+    """Search the plan's choices; the full prediction of the pick and every choice's result."""
+    rows = specification_rows(spec)
+    library = lut.Library(folder, spec)
+    for name in ("tt", plan["budget"]["headroom_corner"]):
+        if name not in library.corners:
+            raise SizingError(f"corner {name!r} is not in the specification")
+    block = BiasBlock(plan, library)
+    jobs = [(plan, folder, spec, fingers) for fingers in plan["search"]["cg_fingers"]]
+    workers = min(len(jobs), workers or max(1, len(os.sched_getaffinity(0))))
+    if workers == 1:
+        results = [result for job in jobs for result in search_one(job)]
+    else:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            results = [result for found in pool.map(search_one, jobs) for result in found]
+    best = pick(results)
+    choice, cg_ua = best.choice, best.cg_ua
+    prediction = predict(candidate_sizes(plan, library, choice, cg_ua), library, block, rows, plan)
+    return prediction, results, rows, block
+
+
+class BiasBlock:
+    """The bias block as the sizing sees it: the reference's scaling, its own current and the spread of its copies.
+
+    The CG and cascode replica currents are copies from the reference's PMOS diode, and the boost replica's from
+    its NMOS unit, each copy device that diode's fingers scaled by the current.
+    """
+
+    def __init__(self, plan, library):
+        self.library = library
+        self.reference = reference.Reference(**plan["reference"])
+        self.branches = plan["block"]["branches"]
+        self.length = reference.resistor_length(library, self.reference)
+        self.points = {}
+
+    def point(self, corner, temp):
+        if (corner, temp) not in self.points:
+            self.points[corner, temp] = reference.solve(self.library, self.reference, self.length, corner, temp)
+        return self.points[corner, temp]
+
+    def scale(self, corner, temp):
+        return self.point(corner, temp).current / self.point("tt", 27).current
+
+    def overhead(self, corner, temp):
+        """The core's two branches and the test copies, each at the reference current."""
+        return self.branches * self.point(corner, temp).current
+
+    def spread(self, model, length, finger, fingers, corner):
+        return kit.mismatch(model, length, finger * fingers, fingers, self.library.corners[corner]["process"])
+
+    def sigma_reference(self, corner, temp):
+        """One sigma of the reference current over itself: core offsets over the resistor drop."""
+        ref, op = self.reference, self.point(corner, temp)
+        unit = self.spread(ref.core_model, ref.core_length, ref.core_finger, ref.unit_fingers, corner)
+        degenerated = self.spread(ref.core_model, ref.core_length, ref.core_finger, ref.degenerated_fingers, corner)
+        mirror = self.spread(ref.mirror_model, ref.mirror_length, ref.mirror_finger, ref.mirror_fingers, corner)
+        mirror_gm_id = self.library.table(ref.mirror_model, corner, temp).at(
+            "gm_id", ref.mirror_length, op.vsg_mirror, op.vsg_mirror)
+
+        # A ratio error of the mirror acts as an offset of n VT times that error
+        ratio = mirror_gm_id * mirror.vth0 * math.sqrt(2)
+        offset = math.sqrt(unit.vth0 ** 2 + degenerated.vth0 ** 2 + (ratio / op.gm_id_unit) ** 2)
+        return offset / op.drop
+
+    def sigma_copy(self, role, current, corner, temp):
+        """One sigma of a copy of the reference current over itself, from its diode and its copy device."""
+        ref, op = self.reference, self.point(corner, temp)
+        if role == "boost":
+            model, length, finger, fingers, vgs = (ref.core_model, ref.core_length, ref.core_finger, ref.unit_fingers,
+                                                   op.vgs_unit)
+        else:
+            model, length, finger, fingers, vgs = (ref.mirror_model, ref.mirror_length, ref.mirror_finger,
+                                                   ref.mirror_fingers, op.vsg_mirror)
+        copies = max(1, round(fingers * current / op.current))
+        diode = self.spread(model, length, finger, fingers, corner)
+        copy = self.spread(model, length, finger, copies, corner)
+        gm_id = self.library.table(model, corner, temp).at("gm_id", length, vgs, vgs)
+        return gm_id * math.hypot(diode.vth0, copy.vth0)
+
+
+# Report of misgm size
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return lines + ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def report(prediction, results, rows, plan):
+    """The sizing report as markdown lines."""
+    sizes, budget = prediction.sizes, plan["budget"]
+    met = [result for result in results if not result.miss]
+    choice = {key: sizes[section][field] for key, (section, field) in SEARCHED.items()}
+    lines = [f"misgm size: {len(results)} choices tried, {len(met)} meet the signed-off rows; picked CG "
+             f"{choice['cg_fingers']} fingers, cascode {choice['cascode_fingers']} fingers, load L = "
+             f"{choice['load_lengths']:g} um, CG replica {sizes['bias']['cg_ua']:g} uA at tt 27 C"]
+    budgeted = [result.budgeted for result in results if result.budgeted > 0]
+    if met and budgeted:
+        within = sum(1 for result in met if result.over == 0)
+        lines.append(f"misgm size: the current budget allows {min(budgeted):.2f} to {max(budgeted):.2f} uA into the CG "
+                     f"replica; the choices that meet the signed-off rows need {min(result.cg_ua for result in met):.2f} to "
+                     f"{max(result.cg_ua for result in met):.2f} uA, and {within} of them stay within the budget")
+    lines.append("")
+
+    # Tabulate the devices
+    typical = next(corner for corner in prediction.corners if (corner.name, corner.temp) == ("tt", 27))
+    op, cold = prediction.points[typical], prediction.headroom
+    lines.append(f"Devices at tt 27 C, and VDS - VDSAT at {budget['headroom_corner']} {budget['headroom_temp']:g} C "
+                 f"and {budget['headroom_vdd']:g} V (magnitudes for a PMOS)")
+    body = []
+    for role, device in op.devices.items():
+        section = sizes[role]
+        body.append([device.name, role, section["model"], f"{section['nf']} x {section['w']:g}", f"{section['l']:g}",
+                     f"{device.current * 1e6:.1f}", f"{device.gm_id:.1f}", f"{cold.devices[role].margin:.3f}"])
+    lines += table(["device", "role", "model", "fingers x W (um)", "L (um)", "ID (uA)", "gm/ID (1/V)",
+                    "VDS - VDSAT (V)"], body) + [""]
+
+    # Tabulate the rows at every corner
+    for bench, title in ((False, "Predicted rows, every current scaled by the reference"),
+                         (True, "Predicted rows on the bench's fixed currents, as this release is signed off")):
+        lines.append(f"{title}, with {budget['wiring_ohm']:g} ohm of input wiring a half")
+        body = [[corner.name, f"{corner.temp:g}", f"{values['current']:.1f}", f"{values['s11']:.2f}",
+                 f"{values['gain']:.2f}", f"{values['flatness']:.2f}", f"{values['nf']:.2f}"]
+                for corner, values in prediction.figures.items() if corner.bench == bench]
+        lines += table(["corner", "temp (C)", "current (uA)", "S11 (dB)", "gain (dB)", "flatness (dB)", "NF (dB)"],
+                       body) + [""]
+    limits = {name: f"{rows[name]['sense']} {rows[name]['limit']:g}" for name in ("s11", "gain", "flatness", "nf")}
+    lines += [f"Limits: S11 {limits['s11']} dB, gain {limits['gain']} dB, flatness {limits['flatness']} dB, NF "
+              f"{limits['nf']} dB; the sizing keeps {budget['s11_db']:g}, {budget['gain_db']:g} and "
+              f"{budget['flatness_db']:g} dB of them for the layout.", ""]
+
+    # Tabulate the current budget
+    spread = prediction.sigma_corner
+    lines.append(f"Supply current spread at {spread.name} {spread.temp:g} C, one sigma by source")
+    body = [[name, f"{part * 1e6:.2f}"] for name, part in sorted(prediction.sigma_parts.items(),
+                                                                 key=lambda item: -item[1])]
+    lines += table(["source", "one sigma (uA)"], body)
+    lines += [f"One sigma is {prediction.sigma * 1e6:.1f} uA, so {budget['sigmas']:g} sigma is "
+              f"{budget['sigmas'] * prediction.sigma * 1e6:.1f} uA; the current row has "
+              f"{prediction.current_margin:.1f} uA left at its worst.", ""]
+
+    # Rank the noise at the hottest end
+    hot = max(corner.temp for corner in prediction.corners)
+    worst = max((corner for corner in prediction.corners if corner.temp == hot and not corner.bench),
+                key=lambda corner: prediction.figures[corner]["nf"])
+    figures = prediction.figures[worst]
+    lines.append(f"Noise contributors at {worst.name} {worst.temp:g} C, the worst NF at {hot:g} C "
+                 f"({figures['nf']:.2f} dB, F - 1 = {figures['excess']:.3f})")
+    body = [[label, f"{share:.3f}", f"{share / figures['excess']:.1%}"]
+            for label, share in sorted(figures["shares"].items(), key=lambda item: -item[1])]
+    lines += table(["contributor", "share of F - 1", "part of the noise"], body) + [""]
+
+    # List the misses
+    lines.append("Signed-off rows missed: " + ("; ".join(prediction.misses) if prediction.misses else "none"))
+    lines.append("Rows missed as the reference will bias the pair, against each limit less its guard: "
+                 + ("; ".join(prediction.budget) if prediction.budget else "none"))
+    return lines

@@ -5,7 +5,7 @@ import shutil
 import sys
 
 import project
-from misgm import kit, lut, netlist, reference, spice
+from misgm import kit, lut, netlist, reference, sizing, spice
 
 TYPICAL = reference.TYPICAL
 NAMES = ["iref", "iunit"]
@@ -100,6 +100,8 @@ def study(argv):
     parser = argparse.ArgumentParser(description="reference current over corners from the tables and from ngspice")
     parser.add_argument("--lut", type=project.Path, default=project.ROOT / "build" / "lut", help="the table folder")
     parser.add_argument("--spec", type=project.Path, default=project.SPEC, help="specification (default: %(default)s)")
+    parser.add_argument("--plan", type=project.Path, default=project.ROOT / "design" / "lna.plan.toml",
+                        help="the sizing plan whose [reference] to run (default: %(default)s)")
     parser.add_argument("--out", type=project.Path, default=project.ROOT / "build" / "study" / "reference_scaling",
                         help="results folder (default: %(default)s)")
     arguments = parser.parse_args(argv)
@@ -108,7 +110,8 @@ def study(argv):
     cases = [(name, temp) for name in corners for temp in temps]
 
     # Size the reference and solve it from the tables
-    library, choice = lut.Library(arguments.lut, arguments.spec), reference.Reference()
+    library = lut.Library(arguments.lut, arguments.spec)
+    choice = reference.Reference(**sizing.read_plan(arguments.plan)["reference"])
     length, point, start = design(library, choice)
     print(f"reference_scaling: {choice}", flush=True)
     print(f"reference_scaling: resistor {length:g} um, {point.resistance / 1e3:.2f} kohm at tt 27 C, unit gm/ID "

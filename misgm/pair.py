@@ -1,0 +1,218 @@
+"""Operating point and predicted figures of the pair from the tables"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import MisgmError, equations, lut, rf
+
+# Load on each output and the bands of the benches
+BENCH_LOAD = 100e-15
+FREQUENCY = 0.9e9
+BAND = np.linspace(0.4e9, 1.0e9, 13)
+SOURCE_OHM = 50.0
+
+# Drain currents are solved to this fraction
+CURRENT_TOLERANCE = 1e-9
+
+
+class PairError(MisgmError):
+    """A pair whose operating point or figures the tables cannot give."""
+
+
+def width(device):
+    return device["w"] * device["nf"]
+
+
+@dataclass
+class Device:
+    """One transistor of the pair at its terminal voltages, magnitudes for a PMOS, with its table values."""
+
+    name: str
+    role: str
+    current: float
+    vgs: float
+    vds: float
+    vsb: float
+    values: dict
+
+    @property
+    def gm_id(self):
+        return self.values["gm"] / self.values["id"]
+
+    @property
+    def margin(self):
+        """VDS minus VDSAT."""
+        return self.vds - self.values["vdsat"]
+
+
+@dataclass
+class OperatingPoint:
+    """Node voltages of half P, the currents of the pair and every device, at one corner."""
+
+    corner: str
+    temp: float
+    vdd: float
+    nodes: dict
+    devices: dict
+    supply: float
+
+    @property
+    def cg_current(self):
+        return self.devices["cg"].current
+
+
+class Solver:
+    """DC solves of a sizes dict at one corner, one table lookup at a time.
+
+    offsets moves a device's threshold by a voltage and its current by a fraction, {role: (volts, fraction)}, and
+    applies to both halves alike.
+    """
+
+    def __init__(self, sizes, library, corner, temp, offsets=None):
+        self.sizes, self.library, self.corner, self.temp = sizes, library, corner, temp
+        self.offsets = offsets or {}
+
+    def table(self, role):
+        return self.library.table(self.sizes[role]["model"], self.corner, self.temp)
+
+    def resistance(self, role):
+        return self.library.resistance(self.sizes[role]["model"], self.sizes[role]["l"], self.corner, self.temp)
+
+    def drain(self, role, vgs, vds, vsb=0.0):
+        """Drain current of a device, its voltages held to the table while the solver searches.
+
+        The solved point itself is looked up unclamped, but for a VDS under the table's least, which the headroom
+        margin then shows as negative.
+        """
+        table, device = self.table(role), self.sizes[role]
+        threshold, factor = self.offsets.get(role, (0.0, 0.0))
+        clamped = [min(max(value, table.axes[name][0]), table.axes[name][-1])
+                   for name, value in (("vgs", vgs - threshold), ("vds", vds), ("vsb", vsb))]
+        return table.current(device["l"], *clamped) * width(device) * (1 + factor)
+
+    def root(self, function, low, high, what):
+        """The root of a rising or falling function on a bracket; PairError when it holds none."""
+        try:
+            below, above = function(low), function(high)
+        except lut.LutError as error:
+            raise PairError(f"{what}: {error}") from None
+        if below * above > 0:
+            raise PairError(f"{what} has no solution from {low:.3f} to {high:.3f} at {self.corner} {self.temp:g} C")
+        try:
+            return brentq(function, low, high, xtol=1e-8, rtol=1e-9)
+        except lut.LutError as error:
+            raise PairError(f"{what}: {error}") from None
+
+    def diode(self, role, current, source=0.0):
+        """VGS of a diode-connected device carrying this current with its source at this voltage."""
+        top = self.table(role).axes["vgs"][-1]
+        return self.root(lambda vgs: self.drain(role, vgs, vgs, source) - current, 0.06, top - source,
+                         f"the {role} diode at {current * 1e6:.2f} uA")
+
+    def solve(self, bias, vdd):
+        """The operating point with these replica currents, in A, and this supply."""
+        r_in, r_load = self.resistance("input"), self.resistance("load")
+
+        # Replica gates
+        source_cg = bias["cg"] * self.resistance("cg_degeneration")
+        gate_cg = source_cg + self.diode("cg_replica", bias["cg"], source_cg)
+        source_cas = bias["cascode"] * self.resistance("cascode_degeneration")
+        gate_cas = source_cas + self.diode("cascode_replica", bias["cascode"], source_cas)
+        vsg_boost = self.diode("boost_replica", bias["boost"])
+
+        # The CG drain voltage that carries a current, taken at the table's least VDS when in triode
+        def cg_drain(current):
+            source = current * r_in
+            low, high = self.table("cg").axes["vds"][0], min(self.table("cg").axes["vds"][-1], vdd - source)
+
+            def balance(vds):
+                return self.drain("cg", gate_cg - source, vds, source) - current
+            if balance(low) >= 0:
+                return source + low
+            if balance(high) <= 0:
+                return source + high
+            return source + self.root(balance, low, high, "the CG drain")
+
+        def boost_current(x_node):
+            return self.drain("boost", vsg_boost, vdd - x_node)
+
+        # Solve the CG current that the cascode carries, less the boost's share
+        def cascode_balance(current):
+            x_node = cg_drain(current)
+            current_cascode = current - boost_current(x_node)
+            out = vdd - current_cascode * r_load
+            return self.drain("cascode", gate_cas - x_node, out - x_node, x_node) - current_cascode
+
+        highest = min(self.drain("cg", gate_cg, self.table("cg").axes["vds"][-1], 0.0), gate_cg / r_in)
+        current_cg = self.root(cascode_balance, 1e-9, highest, "the CG current")
+        x_node = cg_drain(current_cg)
+        current_boost = boost_current(x_node)
+        current_cascode = current_cg - current_boost
+        if current_cascode <= 0:
+            raise PairError(f"the boost carries all of the CG current at {self.corner} {self.temp:g} C")
+        source = current_cg * r_in
+        out = vdd - current_cascode * r_load
+        nodes = {"vdd": vdd, "rfin": source, "gcg": gate_cg, "x": x_node, "gcas": gate_cas, "out": out,
+                 "ibbst": vdd - vsg_boost, "scg": source_cg, "scas": source_cas}
+
+        # Devices at their terminals
+        terminals = {"cg": (current_cg, gate_cg - source, x_node - source, source),
+                     "cascode": (current_cascode, gate_cas - x_node, out - x_node, x_node),
+                     "boost": (current_boost, vsg_boost, vdd - x_node, 0.0),
+                     "cg_replica": (bias["cg"], gate_cg - source_cg, gate_cg - source_cg, source_cg),
+                     "cascode_replica": (bias["cascode"], gate_cas - source_cas, gate_cas - source_cas, source_cas),
+                     "boost_replica": (bias["boost"], vsg_boost, vsg_boost, 0.0)}
+        names = {"cg": "XM1P", "cascode": "XM3P", "boost": "XM5P", "cg_replica": "XMR1", "cascode_replica": "XMR3",
+                 "boost_replica": "XMR5"}
+        devices = {}
+        for role, (current, vgs, vds, vsb) in terminals.items():
+            table = self.table(role)
+            point = table.point(self.sizes[role]["l"], vgs, max(vds, table.axes["vds"][0]), vsb)
+            values = {name: value * width(self.sizes[role]) if name not in ("vth", "vdsat", "gamma") else value
+                      for name, value in point.items()}
+            devices[role] = Device(names[role], role, current, vgs, vds, vsb, values)
+        supply = 2 * current_cg + bias["cg"] + bias["cascode"] + bias["boost"]
+        return OperatingPoint(self.corner, self.temp, vdd, nodes, devices, supply)
+
+
+def half(sizes, library, op, r_series):
+    """The equation model of a half at an operating point, with r_series of input wiring."""
+    corner, temp = op.corner, op.temp
+    kelvin = temp + equations.KELVIN
+
+    def mos(role):
+        values = op.devices[role].values
+        sid = values["gamma"] * 4 * equations.BOLTZMANN * kelvin * values["gm"]
+        return equations.Mos(gm=values["gm"], gmb=values["gmb"], gds=values["gds"], cgs=values["cgs"],
+                             cgd=values["cgd"], cgb=max(0.0, values["cgg"] - values["cgs"] - values["cgd"]),
+                             cdb=values["cdb"], csb=values["csb"], sid=sid)
+
+    def resistor(role):
+        return library.resistance(sizes[role]["model"], sizes[role]["l"], corner, temp)
+
+    def capacitor(role):
+        section = sizes[role]
+        return section["units"] * library.capacitance(section["model"], section["w"], section["l"], corner, temp)
+
+    return equations.Half(cg=mos("cg"), cascode=mos("cascode"), boost=mos("boost"), r_in=resistor("input"),
+                          r_load=resistor("load"), c_load=BENCH_LOAD, c_ccc=capacitor("ccc"), c_cc=capacitor("cc"),
+                          r_gate_cg=resistor("gate_bias"), r_gate_cascode=resistor("gate_bias"), kelvin=kelvin,
+                          r_series=r_series)
+
+
+def figures(model):
+    """The bench figures of a half's model: worst S11 and flatness over the band, gain and NF at 0.9 GHz."""
+    pair = equations.Pair(model, SOURCE_OHM)
+    impedances, gains = [], []
+    for frequency in BAND:
+        voltages, pin_current = pair.solve(2 * math.pi * frequency)
+        impedances.append(voltages[0] / pin_current)
+        gains.append(20 * math.log10(abs(pair.output(voltages) / (voltages[0] - voltages[1]))))
+    excess, shares = pair.noise(FREQUENCY)
+    zin = pair.zin(FREQUENCY)
+    return {"s11": float(max(rf.reflection_db(BAND, impedances, SOURCE_OHM))),
+            "gain": 20 * math.log10(abs(pair.gain(FREQUENCY))), "flatness": equations.flatness_db(gains),
+            "nf": equations.noise_figure_db(excess), "excess": excess, "shares": shares, "zin": zin}

@@ -8,7 +8,7 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, renders the netlists from the sizes file, draws the layout into `build/gds/` and runs the sign-off |
+| `make` | builds the gm/ID tables, sizes the pair from them into the sizes file, renders the netlists, draws the layout into `build/gds/` and runs the sign-off |
 | `make test` | builds the gm/ID tables if they are missing, then runs the pytest suite, naming each test as it runs |
 
 The first time either command runs in a clone, it creates a virtual environment in `build/venv` and installs the `misgm` package and its test tools there with pip. The environment sees the system's site packages, because on this machine numpy and the kit's `klayout.db` module come only through the base interpreter. Every target runs `build/venv/bin/python`, so each clone runs its own misgm. To run a study or check by hand, use the same interpreter, for example `build/venv/bin/python study/noise_rank.py ss 85`. The scripts in `study/` and `checks/` and the tests put their own clone's root first on the import path, so a copied tree (as the sign-off makes for each fault) runs its own code too.
@@ -19,7 +19,7 @@ The tables took 129.8 s of wall time on two cores in run T2 of *Design equations
 
 The project is signed off by `signoff`, a command that must be on your PATH (`signoff help`). `make` runs `signoff run signoff/lna.toml`, which judges what the flow has just built: DRC, LVS, extraction with wire resistance, every row of the specification `signoff/lna.limits.toml` at every corner, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason and best figure.
 
-The verdict is the last line that `signoff run` prints, `SIGNOFF PASS` or `SIGNOFF OPEN`, and `signoff` also writes it to `build/signoff/lna/report.json`. It is not the last line of `make`, because after the sign-off `make` runs `make input-path`, which measures the series resistance from each RF input to its CG sources in the netlist that the sign-off extracted, and fails when a half is over 2 ohm. CI runs it too.
+The verdict is the last line that `signoff run` prints, `SIGNOFF PASS` or `SIGNOFF OPEN`, and `signoff` also writes it to `build/signoff/lna/report.json`. It is not the last line of `make`, because after the sign-off `make` runs two checks of its own. `make input-path` measures the series resistance from each RF input to its CG sources in the netlist that the sign-off extracted, and fails when a half is over 2 ohm. `make extracted` compares the sizing model with the sign-off's figures at tt 27 C and fails when an error is over its tolerance (*Sizing*, Against extraction). CI runs both.
 
 `signoff/lna.limits.toml` is an exact copy of the locked specification. Never edit it. Copy it again with `rsync -rl --exclude pending ../shared/lock/ .` when the locked file changes.
 
@@ -31,7 +31,8 @@ misgm is the tool and `lna` is a design that it sizes, so misgm holds no path of
 
 | path | contents |
 |---|---|
-| `design/lna.sizes.toml` | every device size of the pair and the bench bias currents, the only place a size is written |
+| `design/lna.plan.toml` | the sizing plan: the fixed devices, the lists that `misgm size` searches, the budgets and the bias reference |
+| `design/lna.sizes.toml` | every device size of the pair and the bench bias currents, written by `misgm size` and committed, the only place a size is written |
 | `design/lut.toml` | the plan of the gm/ID tables: devices, lengths, finger width, sweeps and the passives |
 | `templates/lna.spice.j2`, `templates/dut.spice.j2` | the schematic and the benches' shared supply, bias and block lines, which `misgm netlist` renders into `cells/lna.spice` and `benches/dut.spice` |
 | `layout/draw.tcl` | the Magic drawing library: kit devices, wires, vias, shared guard rings, pads and placement |
@@ -41,7 +42,7 @@ misgm is the tool and `lna` is a design that it sizes, so misgm holds no path of
 | `study/` | design studies that are never signed off |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, deliberate test bugs in `tests/faults/` |
 | `checks/` | `input_path.py`, the input-path resistance of the extracted netlist |
-| `doc/` | the design note `lna-core.md`, the design equations `equations.md` and the design review table `design_review.rst` |
+| `doc/` | the design note `lna-core.md`, the design equations `equations.md`, the sizing note `sizing.md` and the design review table `design_review.rst` |
 
 misgm is the only reader of the sizes file. It refuses a section or key that the templates do not use, a value of the wrong type (text or a boolean where a number belongs, a fraction where a count belongs), a device the kit cannot build, and a size out of the kit's range, and names what it refused in one line with exit status 2. A capacitor section holds one unit (`w`, `l`) and the number of equal units in parallel (`units`).
 
@@ -52,17 +53,21 @@ misgm is the only reader of the sizes file. It refuses a section or key that the
 | fingers | 1 to 290 | one row of fingers, 0.48 um a finger at L = 0.15 um, no longer than the 141 um side of the area row's 20,000 um2 |
 | resistor length | at least 0.5 um | the kit's Magic generator |
 | MIM unit side | 2 to 30 um | the defaults of the kit's Magic generator |
-| MIM units | 1 to 22 | 22 units of 30 x 30 um fill the area row's 20,000 um2 | `make layout` runs `misgm view`, which writes the checked sizes as Tcl to `build/layout/sizes.tcl`, and the placement scripts read only that file.
+| MIM units | 1 to 22 | 22 units of 30 x 30 um fill the area row's 20,000 um2 |
+
+`make layout` runs `misgm view`, which writes the checked sizes as Tcl to `build/layout/sizes.tcl`, and the placement scripts read only that file.
 
 | command | what it does |
 |---|---|
 | `make lut` | `misgm lut design/lut.toml --spec signoff/lna.limits.toml --out build/lut.new`: one table a device, process and temperature, and the passives at every corner; the new folder replaces `build/lut` only when the build succeeds, and `PLAN=path` builds from another plan |
+| `make sizes` | `misgm size design/lna.plan.toml --lut build/lut --spec signoff/lna.limits.toml --out design/lna.sizes.toml`: sizes the pair, prints the sizing report and writes the sizes file |
 | `make bench-lut` | builds the reference table of `study/lut_bench.toml` on one core and prints its wall time and points per second |
 | `make netlists` | `misgm netlist design/lna.sizes.toml --render TEMPLATE NETLIST ...` |
 | `make layout` | `misgm view`, then Magic on `layout/build.tcl` for each cell |
 | `make input-path` | `checks/input_path.py` on the netlist that the last sign-off extracted |
-| `make study` | the equations against ngspice, the x = 3 study point, the coupling, input-match, noise-ranking and faults studies, the headroom at ss -40 C and 1.08 V, the gate capacitance check and the wiring capacitance of the last sign-off's extraction |
+| `make extracted` | `study/extracted.py`: the sizing model against the last sign-off at tt 27 C |
+| `make study` | the equations against ngspice, the x = 3 study point, the coupling, input-match, noise-ranking and faults studies, the headroom at ss -40 C and 1.08 V, the gate capacitance check, the wiring capacitance of the last sign-off's extraction, the bias reference's scaling against ngspice and the mismatch Monte Carlo |
 
 A layout build removes its old GDS first. It fails, leaving no GDS and no scratch folder, when the sizes file is refused, when any Tcl command of the script fails, or when Magic writes no GDS. You can draw from another sizes file into another folder with `make layout SIZES=path BUILD=folder`.
 
-You change a size by editing `design/lna.sizes.toml` and running `make`. The netlist and the layout both follow.
+You change the design by editing `design/lna.plan.toml` and running `make`. The sizes file, the netlist and the layout all follow, and CI fails when the committed sizes file is not what `misgm size` writes from the tables. To try a size outside the search, draw from another sizes file as above.

@@ -2,7 +2,9 @@
 
 The block `lna` is a pseudo-differential common-gate LNA. Each half has a common-gate device (M1) with its source on the input pin, a cascode (M3) with its drain on the output pin, a boost PMOS (M5) that sources a small fixed share of the CG current into the CG/cascode node X, and a poly load resistor. Capacitive cross-coupling (CCC) drives each CG gate from the opposite input, and a second capacitor (CC) couples each cascode gate to the opposite input, which gives the noise cancelling. A poly resistor from each input to VSS carries the CG current. Diode-connected replicas of the CG, cascode and boost devices are the mirror masters for the gate voltages. Until the bias block exists, the benches feed the replicas from current sources through the ports IBCG, IBCAS and IBBST.
 
-All sizes are in `design/lna.sizes.toml`. `make netlists` renders `cells/lna.spice` from it with `misgm netlist`, and `make layout` draws from the same sizes after `misgm view` has checked them.
+All sizes are in `design/lna.sizes.toml`, which `misgm size` writes from the gm/ID tables and the plan `design/lna.plan.toml` (*Sizing*). `make netlists` renders `cells/lna.spice` from it with `misgm netlist`, and `make layout` draws from the same sizes after `misgm view` has checked them.
+
+The ports and devices below are those of the sized pair. The runs of this note, S0 to W1, were made on the first cut, which was sized by the closed forms of First-cut sizing. Its sizes are in `design/lna.sizes.toml` of commit "Match each refused bound on its own value, and test the split of a capacitance into MIM units", and *Sizing* compares the two.
 
 ## Runs
 
@@ -31,24 +33,24 @@ Runs C1, F1 and N1 were first made on the schematic of commit "Draw the pair in 
 | VSS | ground | the only net that taps the substrate |
 | RFINP, RFINN | input | at the DC level of the CG sources (about 0.11 V), so they need an external DC block |
 | RFOUTP, RFOUTN | output | each drives 100 fF |
-| IBCG | input | current into the CG replica (8.4 uA), the CG gate bias |
-| IBCAS | input | current into the cascode replica (8 uA), the cascode gate bias |
-| IBBST | output | current out of the boost replica (5.4 uA), the boost gate bias |
+| IBCG | input | current into the CG replica (7.84 uA), the CG gate bias |
+| IBCAS | input | current into the cascode replica (10 uA), the cascode gate bias |
+| IBBST | output | current out of the boost replica (5.02 uA), the boost gate bias |
 
 ## Devices
 
 | device | kit device | size | role |
 |---|---|---|---|
 | XM1P, XM1N | nfet_01v8_lvt | 40 fingers of 3 um, L = 0.15 um | CG input devices |
-| XM3P, XM3N | nfet_01v8_lvt | 20 fingers of 2 um, L = 0.15 um | cascodes |
+| XM3P, XM3N | nfet_01v8_lvt | 10 fingers of 3 um, L = 0.15 um | cascodes |
 | XM5P, XM5N | pfet_01v8 | 5 fingers of 2 um, L = 0.15 um | boost sources |
 | XRLP, XRLN | res_high_po_1p41 | L = 2.4 um | loads |
 | XRINP, XRINN | res_high_po_2p85 | L = 2.4 um | input bias path |
 | XCCCP1, XCCCP2, XCCCN1, XCCCN2 | cap_mim_m3_1 | 2 units of 30 x 16.43 um a half | CCC, input to opposite CG gate |
 | XCCP1, XCCN1 | cap_mim_m3_1 | 1 unit of 22 x 22 um a half | CC, input to opposite cascode gate |
 | XRBGP, XRBGN, XRBCP, XRBCN | res_high_po_0p35 | L = 19.1 um | CG and cascode gate bias feeds |
-| XMR1, XRR1 | nfet_01v8_lvt, res_high_po_0p35 | 1 finger of 3 um; L = 15.8 um | CG replica and its source resistor (40 times the input resistor) |
-| XMR3, XRR3 | nfet_01v8_lvt, res_high_po_0p35 | 1 finger of 2 um; L = 34 um | cascode replica and its source resistor |
+| XMR1, XRR1 | nfet_01v8_lvt, res_high_po_0p35 | 1 finger of 3 um; L = 15.78 um | CG replica and its source resistor (40 times the input resistor) |
+| XMR3, XRR3 | nfet_01v8_lvt, res_high_po_0p35 | 1 finger of 3 um; L = 34 um | cascode replica and its source resistor |
 | XMR5 | pfet_01v8 | 1 finger of 2 um, L = 0.15 um | boost replica |
 
 ## First-cut sizing
