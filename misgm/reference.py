@@ -247,3 +247,35 @@ def scaling(library, reference, vdd=None):
     typical = current(library, reference, length, *TYPICAL, vdd)
     return {(corner, temp): current(library, reference, length, corner, temp, vdd) / typical
             for corner in library.corners for temp in library.temps}
+
+
+def current_sigma(library, reference, length, corner, temp):
+    """One-sigma spread of the reference current over its value, from the kit's VT mismatch, at a corner.
+
+    The VT offsets of the two core devices and the mirror's current error, taken back to a gate offset through the
+    unit's gm/ID, add in quadrature and fall across the resistor drop. The resistor's own mismatch is left out, and
+    so is the degenerated device's body effect, which divides the spread by 1 + gmb/gm. The two partly cancel, and
+    the figure runs about 10 % above Monte Carlo at ss_lowrc 85 C.
+    """
+    point = solve(library, reference, length, corner, temp)
+    process = library.corners[corner]["process"]
+
+    def threshold(model, device_length, finger, fingers):
+        return kit.mismatch(model, device_length, finger * fingers, fingers, process).vth0
+
+    # Read the VT sigma of each device from the kit's cards, and the mirror's gm/ID at its diode
+    try:
+        unit = threshold(reference.core_model, reference.core_length, reference.core_finger, reference.unit_fingers)
+        degenerated = threshold(reference.core_model, reference.core_length, reference.core_finger,
+                                reference.degenerated_fingers)
+        mirror = threshold(reference.mirror_model, reference.mirror_length, reference.mirror_finger,
+                           reference.mirror_fingers)
+        vsg = point.vsg_mirror
+        gm_id_mirror = library.table(reference.mirror_model, corner, temp).at("gm_id", reference.mirror_length, vsg,
+                                                                              vsg)
+    except (kit.KitError, lut.LutError) as error:
+        raise ReferenceModelError(f"{corner} {temp} C: {error}") from None
+
+    # Refer the mirror's two-device current error to the core's gate
+    mirror_error = gm_id_mirror * math.sqrt(2) * mirror
+    return math.sqrt(unit ** 2 + degenerated ** 2 + (mirror_error / point.gm_id_unit) ** 2) / point.drop
