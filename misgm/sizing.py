@@ -659,18 +659,8 @@ class BiasBlock:
         return kit.mismatch(model, length, finger * fingers, fingers, self.library.corners[corner]["process"])
 
     def sigma_reference(self, corner, temp):
-        """One sigma of the reference current over itself: core offsets over the resistor drop."""
-        ref, op = self.reference, self.point(corner, temp)
-        unit = self.spread(ref.core_model, ref.core_length, ref.core_finger, ref.unit_fingers, corner)
-        degenerated = self.spread(ref.core_model, ref.core_length, ref.core_finger, ref.degenerated_fingers, corner)
-        mirror = self.spread(ref.mirror_model, ref.mirror_length, ref.mirror_finger, ref.mirror_fingers, corner)
-        mirror_gm_id = self.library.table(ref.mirror_model, corner, temp).at(
-            "gm_id", ref.mirror_length, op.vsg_mirror, op.vsg_mirror)
-
-        # A ratio error of the mirror acts as an offset of n VT times that error
-        ratio = mirror_gm_id * mirror.vth0 * math.sqrt(2)
-        offset = math.sqrt(unit.vth0 ** 2 + degenerated.vth0 ** 2 + (ratio / op.gm_id_unit) ** 2)
-        return offset / op.drop
+        """One sigma of the reference current over itself."""
+        return reference.current_sigma(self.library, self.reference, self.length, corner, temp)
 
     def sigma_copy(self, role, current, corner, temp):
         """One sigma of a copy of the reference current over itself, from its diode and its copy device."""
