@@ -11,9 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # Import this clone's misgm ahead of any installed one, so that a copied tree tests its own code
 sys.path.insert(0, str(ROOT))
 
-from misgm import cli, kit  # noqa: E402
+from misgm import cli, kit, lut  # noqa: E402
 
 SIZES = ROOT / "design" / "lna.sizes.toml"
+TABLES = ROOT / "build" / "lut"
 SPEC = ROOT / "signoff" / "lna.limits.toml"
 BENCHES = ROOT / "benches"
 CELL_TEMPLATE = ROOT / "templates" / "lna.spice.j2"
@@ -40,6 +41,13 @@ def rendered(tmp_path_factory):
     assert cli.main(["netlist", str(SIZES), "--render", str(CELL_TEMPLATE), str(folder / "lna.spice"),
                      "--render", str(DUT_TEMPLATE), str(folder / "dut.spice")]) == 0
     return folder
+
+
+@pytest.fixture(scope="session")
+def library():
+    """The gm/ID tables that make test builds, at the specification's corners."""
+    print(f"loading the tables in {TABLES}")
+    return lut.Library(TABLES, SPEC)
 
 
 @pytest.fixture(scope="session")

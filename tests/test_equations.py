@@ -4,12 +4,11 @@ import math
 from dataclasses import replace
 
 import pytest
-from conftest import ROOT, SIZES, SPEC, load_study
+from conftest import ROOT, SIZES, load_study
 
-from misgm import equations, lut, sizes, sizing
+from misgm import equations, sizes, sizing
 
 OMEGA = 2 * math.pi * 0.9e9
-TABLES = ROOT / "build" / "lut"
 
 
 def device(gm=0.0, gmb=0.0, gds=0.0, cgs=0.0, cgd=0.0, cgb=0.0, cdb=0.0, csb=0.0, sid=0.0):
@@ -135,11 +134,6 @@ def test_refusals():
 
 
 # Against ngspice on the first pair and on the x = 3 study point
-@pytest.fixture(scope="module")
-def library():
-    return lut.Library(TABLES, SPEC)
-
-
 def test_equations_match_ngspice_on_the_pair(library, typical, tmp_path):
     equations_lna = load_study("equations_lna")
     checked = sizes.read(SIZES, equations_lna.project.TEMPLATES.values())

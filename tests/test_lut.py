@@ -5,19 +5,12 @@ import subprocess
 
 import numpy as np
 import pytest
-from conftest import ROOT, SPEC
+from conftest import ROOT, SPEC, TABLES
 
 from misgm import kit, lut, spice
 
-TABLES = ROOT / "build" / "lut"
 CASES = ROOT / "tests" / "cases" / "lut"
 CORNER, TEMP = "tt", 27
-
-
-@pytest.fixture(scope="module")
-def library():
-    print(f"loading the tables in {TABLES}")
-    return lut.Library(TABLES, SPEC)
 
 
 def one_device(model, l, w, nf, vgs, vds, vsb, tmp_path, control):

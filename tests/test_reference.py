@@ -10,18 +10,11 @@ from conftest import ROOT, SPEC, load_study
 
 from misgm import MisgmError, kit, lut, reference
 
-TABLES = ROOT / "build" / "lut"
 SCRIPT = ROOT / "study" / "reference_scaling.py"
 ELECTRON = 1.602176634e-19
 
 reference_scaling = load_study("reference_scaling")
 project = reference_scaling.project
-
-
-@pytest.fixture(scope="module")
-def library():
-    print(f"loading the tables in {TABLES}")
-    return lut.Library(TABLES, SPEC)
 
 
 @pytest.fixture(scope="module")

@@ -9,17 +9,10 @@ from conftest import ROOT, SPEC, load_study
 
 from misgm import MisgmError, kit, lut, reference, spice
 
-TABLES = ROOT / "build" / "lut"
 SCRIPT = ROOT / "study" / "reference_mismatch.py"
 
 reference_mismatch = load_study("reference_mismatch")
 project = reference_mismatch.project
-
-
-@pytest.fixture(scope="module")
-def library():
-    print(f"loading the tables in {TABLES}")
-    return lut.Library(TABLES, SPEC)
 
 
 @pytest.fixture(scope="module")

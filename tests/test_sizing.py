@@ -6,19 +6,12 @@ import shutil
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, SPEC, load_study
+from conftest import ROOT, SPEC, TABLES, load_study
 
-from misgm import MisgmError, cli, lut, pair, sizes, sizing
+from misgm import MisgmError, cli, pair, sizes, sizing
 
-TABLES = ROOT / "build" / "lut"
 PLAN = ROOT / "design" / "lna.plan.toml"
-CASES = ROOT / "tests" / "cases" / "sizing"
 GUARDS = {"s11_db": 0.5, "gain_db": 0.5, "flatness_db": 0.4}
-
-
-@pytest.fixture(scope="module")
-def library():
-    return lut.Library(TABLES, SPEC)
 
 
 @pytest.fixture(scope="module")
@@ -319,9 +312,8 @@ def test_extracted_comparison_catches_a_factor_of_two():
         compare(dict(SIGNED, **{"Re(Zin) at 0.9 GHz": -60.0}), SIGNED)
 
 
-def test_plan_copy_is_not_changed(plan):
+def test_plan_copy_is_not_changed(plan, library):
     before = copy.deepcopy(plan)
-    sizing.candidate_sizes(plan, lut.Library(TABLES, SPEC), {"cg_fingers": 36, "cascode_fingers": 13,
-                                                             "load_lengths": 2.6}, 8.0)
+    sizing.candidate_sizes(plan, library, {"cg_fingers": 36, "cascode_fingers": 13, "load_lengths": 2.6}, 8.0)
     assert plan == before
     assert Path(PLAN).read_text().startswith("# LNA pair sizing plan")

@@ -10,9 +10,10 @@ Every figure in this note names the run that made it.
 
 | run | what was run | on |
 |---|---|---|
-| Z1 | `make sizes` | commit "Size the pair from the tables at every corner with misgm size" |
+| Z1 | `make sizes` | commit "Take the reference's spread in the sizing from the reference model" |
 | R1 | `build/venv/bin/python study/reference_scaling.py` | the same commit |
 | K1 | `build/venv/bin/python study/mismatch_check.py` | the same commit |
+| M1, M2 | `build/venv/bin/python study/reference_mismatch.py`, with 40 samples and with `--samples 400` | the same commit |
 | T0 | `signoff run signoff/lna.toml` on the sizes of a first search with a 0.2 dB flatness guard | a copy of the working tree before that commit, never committed |
 | T1 | `signoff run signoff/lna.toml` on the sized pair (RC extraction) | the same commit |
 | E1 | `make extracted`, the sizing model against run T1 | the same commit |
@@ -64,6 +65,15 @@ Run K1 checks one device's spread against a 40-sample Monte Carlo in ngspice, wi
 |---|---|---|---|---|---|---|
 | nfet_01v8_lvt, L 0.15 um, 1 finger of 3 um, VGS 0.7 V | 14.7 | 8.13 mV | 9.54 mV | 11.95% | 13.38% | 1.12 |
 | pfet_01v8, L 0.15 um, 1 finger of 2 um, VSG 0.75 V | 13.1 | 10.69 mV | 10.18 mV | 14.05% | 12.37% | 0.88 |
+
+Runs M1 and M2 check the reference's own spread against copies of the reference in one ngspice deck, each copy with its own mismatch draw, at ss_lowrc 85 C.
+
+| run | samples | sigma(I)/I, ngspice | estimate | ratio |
+|---|---|---|---|---|
+| M1 | 40 | 2.151% | 2.156% | 0.998 |
+| M2 | 400 | 1.916% | 2.156% | 0.889 |
+
+The estimate is about 11% high. It leaves out the degenerated device's body effect, which divides the spread by 1 + gmb/gm (1.197 there), and the resistor's own mismatch, which adds about 0.6%. Those two, worked out from the cards and not simulated apart, give 1.91%. The estimate is kept as it is, on the high side of the budget.
 
 The pair's own part of the spread is checked against the sign-off's 40 current_mismatch samples in Against extraction.
 
