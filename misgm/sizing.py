@@ -11,6 +11,7 @@ from scipy.optimize import brentq
 
 from . import MisgmError, equations, kit, lut, pair, reference
 from .pair import BENCH_LOAD, width
+from .sizes import SizesError, check_device
 
 
 class SizingError(MisgmError):
@@ -281,7 +282,12 @@ def read_plan(path):
     except (TypeError, reference.ReferenceModelError) as error:
         raise SizingError(f"{path}: [reference]: {error}") from None
 
-    # Check the partial sections
+    # Check the devices taken whole as a sizes file would, and the partial sections' keys
+    for name in FIXED:
+        try:
+            check_device(name, plan[name])
+        except SizesError as error:
+            raise SizingError(f"{path}: {error}") from None
     for name, keys in PARTIAL.items():
         if set(plan[name]) != set(keys):
             raise SizingError(f"{path}: [{name}] must hold exactly {', '.join(keys)}")

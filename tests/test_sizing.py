@@ -51,6 +51,8 @@ def plan_with(tmp_path, old, new):
     ("kit = \"sky130\"", "kit = \"nokit\"", "nokit"),
     ("title = \"LNA pair sizes\"", "title = 3", "title"),
     ("\n[search]\n", "\n[search\n", "cannot read"),
+    ("nf = 5\n", "nf = 0\n", r"\[boost\] needs a positive nf"),
+    ("[input]\nmodel = \"res_high_po_2p85\"", "[input]\nmodel = \"res_high_po_9p99\"", "not a device"),
 ])
 def test_plan_refusals(tmp_path, old, new, message):
     with pytest.raises(sizing.SizingError, match=message):
@@ -274,6 +276,14 @@ def test_extracted_refuses_missing_or_garbled_figures(tmp_path, values, log, mes
     extracted = load_study("extracted")
     with pytest.raises(MisgmError, match=message):
         extracted.signed_figures(signoff_folder(tmp_path, values, log))
+
+
+def test_extracted_refuses_garbled_sizes(tmp_path, capsys):
+    extracted = load_study("extracted")
+    bad = tmp_path / "bad.sizes.toml"
+    bad.write_text((ROOT / "design" / "lna.sizes.toml").read_text().replace("nf = 40", "nf = [", 1))
+    assert extracted.project.main(extracted.study, ["--sizes", str(bad), "--signoff", str(tmp_path)]) == 2
+    assert "Traceback" not in capsys.readouterr().err
 
 
 def test_extracted_refuses_a_missing_signoff(tmp_path):
