@@ -164,7 +164,7 @@ The paper's plain form here is (1/(2 gm1 + gmb1))(1 + gds1/gm3). It leaves out t
 | gate bias resistors | 0.0079 | 0.0079 | +0.1% |
 | F - 1 | 2.5271 | 2.5599 | -1.3% |
 
-The replicas and their source resistors drive both halves alike, and their share of the differential output is below 1e-28. The cascode has the largest error. Its fingers are 2 um wide, while the `nfet_01v8_lvt` table is built from 3 um fingers and the kit bins its models by finger width, so the table reads a cascode of another bin. The sizing tool needs a table at each finger width that it uses.
+The replicas and their source resistors drive both halves alike, and their share of the differential output is below 1e-28. The cascode has the largest error. Its fingers are 2 um wide, while the `nfet_01v8_lvt` table is built from 3 um fingers and the kit bins its models by finger width, so the table reads a cascode of another bin. So `misgm size` draws the CG, the cascode and their replicas with the table's 3 um finger (*Sizing*), and the boost and its replica with the `pfet_01v8` table's 2 um.
 
 ## x = 3 study point
 
