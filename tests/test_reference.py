@@ -2,15 +2,12 @@
 
 import dataclasses
 import math
-import subprocess
-import sys
 
 import pytest
-from conftest import ROOT, SPEC, load_study
+from conftest import SPEC, load_study
 
 from misgm import MisgmError, kit, lut, reference
 
-SCRIPT = ROOT / "study" / "reference_scaling.py"
 ELECTRON = 1.602176634e-19
 
 reference_scaling = load_study("reference_scaling")
@@ -199,11 +196,3 @@ def test_a_comparison_without_the_typical_point_is_refused():
     with pytest.raises(project.StudyError):
         reference_scaling.compare({reference.TYPICAL: 2e-6, ("ss", -40): 1.5e-6}, {reference.TYPICAL: 2e-6})
 
-
-def test_the_study_fails_in_one_line_without_tables(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--lut", str(tmp_path / "no_tables"), "--out",
-                             str(tmp_path / "out")], capture_output=True, text=True, cwd=ROOT / "study")
-    print(result.stderr)
-    assert result.returncode == 2
-    assert "no table" in result.stderr
-    assert len(result.stderr.strip().splitlines()) == 1

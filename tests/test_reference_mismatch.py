@@ -1,15 +1,11 @@
 """Reference current spread: Monte Carlo against the estimate, band and refusals"""
 
 import math
-import subprocess
-import sys
 
 import pytest
-from conftest import ROOT, SPEC, load_study
+from conftest import SPEC, load_study
 
 from misgm import MisgmError, kit, lut, reference, spice
-
-SCRIPT = ROOT / "study" / "reference_mismatch.py"
 
 reference_mismatch = load_study("reference_mismatch")
 project = reference_mismatch.project
@@ -130,11 +126,3 @@ def test_the_spread_of_two_currents():
     assert mean == pytest.approx(2e-6)
     assert sigma == pytest.approx(math.sqrt(2) * 0.1e-6 / 2e-6)
 
-
-def test_the_study_fails_in_one_line_without_tables(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--lut", str(tmp_path / "no_tables"), "--out",
-                             str(tmp_path / "out")], capture_output=True, text=True, cwd=ROOT / "study")
-    print(result.stderr)
-    assert result.returncode == 2
-    assert "no table" in result.stderr
-    assert len(result.stderr.strip().splitlines()) == 1

@@ -133,6 +133,13 @@ def test_study_usage(name, arguments):
     assert result.stderr.startswith("usage: ")
 
 
+@pytest.mark.parametrize("name", ["cgg_check", "mismatch_check", "reference_mismatch", "reference_scaling"])
+def test_study_without_tables_fails_in_one_line(tmp_path, name):
+    result = run_study(name, ["--lut", str(tmp_path / "no_tables"), "--out", str(tmp_path / "out")])
+    assert result.returncode == 2
+    assert "no table" in result.stderr and len(result.stderr.strip().splitlines()) == 1
+
+
 @pytest.mark.parametrize("name", [name for name in STUDIES if name != "wiring_caps"])
 @pytest.mark.parametrize("spec", ["design/lut.toml", "signoff/absent.limits.toml"])
 def test_study_bad_specification(tmp_path, name, spec):
