@@ -94,6 +94,7 @@ study: $(INSTALLED) lut netlists
 	$(PYTHON) study/wiring_caps.py $(BUILD)/signoff/lna/netlists/lna.spice
 	$(PYTHON) study/reference_scaling.py --plan $(SIZING)
 	$(PYTHON) study/mismatch_check.py
+	$(PYTHON) study/reference_mismatch.py
 
 clean:
 	rm -rf build

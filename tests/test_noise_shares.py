@@ -8,8 +8,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, SIZES, SPEC, load_study
-from test_equations import TABLES
+from conftest import ROOT, SIZES, SPEC, TABLES, load_study
 
 import misgm
 from misgm import lut, sizes

@@ -66,7 +66,7 @@ misgm is the only reader of the sizes file. It refuses a section or key that the
 | `make layout` | `misgm view`, then Magic on `layout/build.tcl` for each cell |
 | `make input-path` | `checks/input_path.py` on the netlist that the last sign-off extracted |
 | `make extracted` | `study/extracted.py`: the sizing model against the last sign-off at tt 27 C |
-| `make study` | the equations against ngspice, the x = 3 study point, the coupling, input-match, noise-ranking and faults studies, the headroom at ss -40 C and 1.08 V, the gate capacitance check, the wiring capacitance of the last sign-off's extraction, the bias reference's scaling against ngspice and the mismatch Monte Carlo |
+| `make study` | the equations against ngspice, the x = 3 study point, the coupling, input-match, noise-ranking and faults studies, the headroom at ss -40 C and 1.08 V, the gate capacitance check, the wiring capacitance of the last sign-off's extraction, the bias reference's scaling against ngspice and the Monte Carlo runs of one device's and of the reference's mismatch |
 
 A layout build removes its old GDS first. It fails, leaving no GDS and no scratch folder, when the sizes file is refused, when any Tcl command of the script fails, or when Magic writes no GDS. You can draw from another sizes file into another folder with `make layout SIZES=path BUILD=folder`.
 
