@@ -178,10 +178,24 @@ class Solver:
         return OperatingPoint(self.corner, self.temp, vdd, nodes, devices, supply)
 
 
+def assemble(sizes, library, corner, temp, devices, r_series):
+    """The equation model of a half from its three transistors and the sizes file's passives at a corner."""
+    def resistor(role):
+        return library.resistance(sizes[role]["model"], sizes[role]["l"], corner, temp)
+
+    def capacitor(role):
+        section = sizes[role]
+        return section["units"] * library.capacitance(section["model"], section["w"], section["l"], corner, temp)
+
+    return equations.Half(cg=devices["cg"], cascode=devices["cascode"], boost=devices["boost"],
+                          r_in=resistor("input"), r_load=resistor("load"), c_load=BENCH_LOAD, c_ccc=capacitor("ccc"),
+                          c_cc=capacitor("cc"), r_gate_cg=resistor("gate_bias"), r_gate_cascode=resistor("gate_bias"),
+                          kelvin=temp + equations.KELVIN, r_series=r_series)
+
+
 def half(sizes, library, op, r_series):
     """The equation model of a half at an operating point, with r_series of input wiring."""
-    corner, temp = op.corner, op.temp
-    kelvin = temp + equations.KELVIN
+    kelvin = op.temp + equations.KELVIN
 
     def mos(role):
         values = op.devices[role].values
@@ -190,17 +204,8 @@ def half(sizes, library, op, r_series):
                              cgd=values["cgd"], cgb=max(0.0, values["cgg"] - values["cgs"] - values["cgd"]),
                              cdb=values["cdb"], csb=values["csb"], sid=sid)
 
-    def resistor(role):
-        return library.resistance(sizes[role]["model"], sizes[role]["l"], corner, temp)
-
-    def capacitor(role):
-        section = sizes[role]
-        return section["units"] * library.capacitance(section["model"], section["w"], section["l"], corner, temp)
-
-    return equations.Half(cg=mos("cg"), cascode=mos("cascode"), boost=mos("boost"), r_in=resistor("input"),
-                          r_load=resistor("load"), c_load=BENCH_LOAD, c_ccc=capacitor("ccc"), c_cc=capacitor("cc"),
-                          r_gate_cg=resistor("gate_bias"), r_gate_cascode=resistor("gate_bias"), kelvin=kelvin,
-                          r_series=r_series)
+    return assemble(sizes, library, op.corner, op.temp, {role: mos(role) for role in ("cg", "cascode", "boost")},
+                    r_series)
 
 
 def figures(model):

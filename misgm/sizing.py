@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import MisgmError, equations, kit, lut, pair, reference
-from .pair import BENCH_LOAD, width
+from .pair import width
 from .sizes import SizesError, check_device
 
 
@@ -32,20 +32,10 @@ def half_from_op(sizes, library, corner, temp, op, r_series=0.0):
         table = library.table(section["model"], corner, temp)
         return equations.Mos.from_table(table, section["l"], width(section), vgs, vds, vsb)
 
-    def resistor(role):
-        return library.resistance(sizes[role]["model"], sizes[role]["l"], corner, temp)
-
-    def capacitor(role):
-        section = sizes[role]
-        return section["units"] * library.capacitance(section["model"], section["w"], section["l"], corner, temp)
-
     cg = device("cg", op["gcg"] - op["rfin"], op["x"] - op["rfin"], op["rfin"])
     cascode = device("cascode", op["gcas"] - op["x"], op["out"] - op["x"], op["x"])
     boost = device("boost", op["vdd"] - op["ibbst"], op["vdd"] - op["x"], 0.0)
-    return equations.Half(cg=cg, cascode=cascode, boost=boost, r_in=resistor("input"), r_load=resistor("load"),
-                          c_load=BENCH_LOAD, c_ccc=capacitor("ccc"), c_cc=capacitor("cc"),
-                          r_gate_cg=resistor("gate_bias"), r_gate_cascode=resistor("gate_bias"),
-                          kelvin=temp + equations.KELVIN, r_series=r_series)
+    return pair.assemble(sizes, library, corner, temp, {"cg": cg, "cascode": cascode, "boost": boost}, r_series)
 
 
 @dataclass
