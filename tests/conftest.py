@@ -59,10 +59,15 @@ def typical():
     return matches[0]
 
 
-def edited_sizes(tmp_path, old, new):
-    """A copy of the design's sizes file with one edit, which must apply."""
-    text = SIZES.read_text()
-    assert old in text, f"the sizes file no longer holds {old!r}"
-    path = tmp_path / "edited.sizes.toml"
+def edited_copy(tmp_path, source, old, new):
+    """A copy of a design file with one edit, which must apply."""
+    text = Path(source).read_text()
+    assert old in text, f"{Path(source).name} no longer holds {old!r}"
+    path = tmp_path / f"edited.{Path(source).name}"
     path.write_text(text.replace(old, new, 1))
     return path
+
+
+def edited_sizes(tmp_path, old, new):
+    """A copy of the design's sizes file with one edit, which must apply."""
+    return edited_copy(tmp_path, SIZES, old, new)

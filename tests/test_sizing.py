@@ -6,7 +6,7 @@ import shutil
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, SPEC, TABLES, load_study
+from conftest import ROOT, SPEC, TABLES, edited_copy, load_study
 
 from misgm import MisgmError, cli, pair, sizes, sizing
 
@@ -27,11 +27,7 @@ def rows():
 # Plan and specification
 
 def plan_with(tmp_path, old, new):
-    text = PLAN.read_text()
-    assert old in text, f"the plan no longer holds {old!r}"
-    path = tmp_path / "edited.plan.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return edited_copy(tmp_path, PLAN, old, new)
 
 
 @pytest.mark.parametrize("old, new, message", [
