@@ -8,7 +8,7 @@ SIZING ?= design/lna.plan.toml
 SPEC = signoff/lna.limits.toml
 LUT = $(BUILD)/lut
 CELLS = lna
-TEMPLATES = templates/lna.spice.j2 templates/dut.spice.j2
+TEMPLATES = templates/lna.spice.j2 templates/lna_bias.spice.j2 templates/dut.spice.j2
 MISGM = $(PYTHON) -m misgm
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -51,7 +51,7 @@ sizes: $(INSTALLED) lut
 # Render the committed schematic netlists
 netlists: $(INSTALLED)
 	$(MISGM) netlist $(SIZES) --render templates/lna.spice.j2 cells/lna.spice \
-		--render templates/dut.spice.j2 benches/dut.spice
+		--render templates/lna_bias.spice.j2 cells/lna_bias.spice --render templates/dut.spice.j2 benches/dut.spice
 
 # Write the checked sizes for the layout scripts, after removing every old GDS
 view: $(INSTALLED)

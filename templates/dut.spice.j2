@@ -1,8 +1,9 @@
-* dut: supply, bench bias currents and the LNA pair, shared by every bench
+* dut: supply, the bias block and the LNA pair, shared by every bench
 * {{ generated }}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibcg vdd ibcg {{ bias.cg_ua }}u
-Ibcas vdd ibcas {{ bias.cascode_ua }}u
-Ibbst ibbst vss {{ bias.boost_ua }}u
+
+* test copies on a source of their own, since they draw nothing from VDD in use
+Vtest vtest 0 {vdd}
+Xbias vdd vss ibcg ibcas ibbst vtest vtest vss lna_bias
 Xdut vdd vss inp inn outp outn ibcg ibcas ibbst lna

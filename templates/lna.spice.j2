@@ -21,10 +21,10 @@ XRBG{{ side }} IBCG GCG{{ side }} VSS {{ res(gate_bias) }}
 XRBC{{ side }} IBCAS GCAS{{ side }} VSS {{ res(gate_bias) }}
 {%- endfor %}
 
-* replicas: mirror masters for the CG, cascode and boost gates
-XMR1 IBCG IBCG SCG VSS {{ fet(cg_replica) }}
+* replicas: the CG replica under its own cascode, so that its drain sits near X as the CG's does, and the boost's
+* The lna_bias block feeds IBCG and IBBST with copies of its reference current, and holds IBCAS below VDD.
+XMR3 IBCG IBCAS XR VSS {{ fet(cascode_replica) }}
+XMR1 XR IBCG SCG VSS {{ fet(cg_replica) }}
 XRR1 SCG VSS VSS {{ res(cg_degeneration) }}
-XMR3 IBCAS IBCAS SCAS VSS {{ fet(cascode_replica) }}
-XRR3 SCAS VSS VSS {{ res(cascode_degeneration) }}
 XMR5 IBBST IBBST VDD VDD {{ fet(boost_replica) }}
 .ends lna
