@@ -179,8 +179,7 @@ set rl [res load gbc 0]
 set rin [res input viagb 100]
 set rbg [res gate_bias viagb 100]
 set rbc $rbg
-set rr1 [res cg_degeneration viagb 100 gbc 0]
-set rr3 [res cascode_degeneration viagb 100]
+set rr1 [res cg_degeneration viagb 100]
 set ccc [cap ccc]
 set cc [cap cc]
 
@@ -189,9 +188,12 @@ foreach name {m1 m3} {
     dict set $name gates {in out}
 }
 dict set m5 gates {in}
-foreach name {mr1 mr3 mr5} {
-    dict set $name gates {in}
-}
+dict set mr1 gates {in}
+dict set mr5 gates {in}
+
+# Face MR3's gate away from MR1's
+# The IBCG and IBCAS jogs in met3 then keep to their own sides of the axis and never cross.
+dict set mr3 gates {out}
 
 # Set spacing and rows
 set gap [um 1.0]
@@ -203,17 +205,17 @@ set y_vss [um -4.5]
 set rail_width [um 2.0]
 
 # Stack the replicas on the axis
-set rr3 [ring_at $rr3 0 [expr {$y_base - [lindex [dict get $rr3 bbox] 1] + [lindex [dict get $rr3 ring] 1]}]]
-set mr3 [on_ring $rr3 $mr3 0]
-set rr1 [on_ring $mr3 $rr1 0]
+# RR1 at the foot is far the widest replica, so its segment count sets how far apart the caps stand.
+set rr1 [ring_at $rr1 0 [expr {$y_base - [lindex [dict get $rr1 bbox] 1] + [lindex [dict get $rr1 ring] 1]}]]
 set mr1 [on_ring $rr1 $mr1 0]
-lassign [extent $mr1] - - - mr1_top
-set mr5 [ring_at $mr5 0 [expr {$mr1_top + $gap - [lindex [dict get $mr5 bbox] 1] + [lindex [dict get $mr5 ring] 1]}]]
+set mr3 [on_ring $mr1 $mr3 0]
+lassign [extent $mr3] - - - mr3_top
+set mr5 [ring_at $mr5 0 [expr {$mr3_top + $gap - [lindex [dict get $mr5 bbox] 1] + [lindex [dict get $mr5 ring] 1]}]]
 
 # Measure the axis column
 set axis_half 0
 set axis_top 0
-foreach name {rr3 mr3 rr1 mr1 mr5} {
+foreach name {rr1 mr1 mr3 mr5} {
     lassign [extent [set $name]] u0 - u1 top
     set axis_half [larger $axis_half [larger [expr {-$u0}] $u1]]
     set axis_top [larger $axis_top $top]
@@ -298,40 +300,48 @@ select top cell
 
 # Place the replicas
 set side 1
-foreach name {rr3 mr3 rr1 mr1 mr5} {
+foreach name {rr1 mr1 mr3 mr5} {
     place [set $name]
 }
 wire_mos mr1 1
 wire_mos mr3 1
 wire_mos mr5 0
 
-# Wire RR3 from SCAS to VSS
-lassign [wire_res $rr3] scas_pad vss_pad
-pad_to_bus $scas_pad mr3 bottom
-pad_to_vss $vss_pad $rr3
-
 # Wire RR1 from SCG to VSS
-# Its VSS end reaches the rail through the ring it shares with MR3.
 lassign [wire_res $rr1] scg_pad vss_pad
 pad_to_bus $scg_pad mr1 bottom
-lassign $vss_pad u0 - u1 y1
-foreach r [dict get $rr1 ring_bottom] {
-    set r [cell_rect $rr1 $r]
-    paint_rect met1 {*}$r
-    paint_rect met1 $u0 [lindex $r 1] $u1 $y1
+pad_to_vss $vss_pad $rr1
+
+# Strap MR1's drain row to MR3's source row
+set yb [lindex [dict get $mr3 bus.bottom] 2]
+set yt [lindex [dict get $mr1 bus.top] 2]
+foreach u [stripes_u $mr3 0] {
+    bus_reach mr1 top $u
+    paint_wire met2 52 $u $yt $u $yb
 }
 
-# Connect the replicas as diodes
-gate_to_bus mr1 top in
-gate_to_bus mr3 top in
+# Jog the replica gates to their tracks
+foreach {name face track} [list mr1 in $track_ibcg mr3 out $track_ibcas] {
+    set ug [gate_u [set $name] $face]
+    set yg [gate_y [set $name]]
+    stack $ug $yg 1 3
+    paint_wire met3 80 $ug $yg $track $yg
+}
+
+# Connect MR5 as a diode
 gate_to_bus mr5 bottom in
 
-# Raise the replicas to the bias lines
-foreach {name row track y} [list mr1 top $track_ibcg $y_ibcg mr3 top $track_ibcas $y_ibcas mr5 bottom $track_ibbst $y_ibbst] {
+# Tap the drain rows onto their tracks
+foreach {name row track} [list mr3 top $track_ibcg mr5 bottom $track_ibbst] {
     bus_reach $name $row $track
-    set yb [lindex [dict get [set $name] bus.$row] 2]
-    via 2 $track $yb
-    paint_wire met3 80 $track $yb $track $y
+    via 2 $track [lindex [dict get [set $name] bus.$row] 2]
+}
+
+# Raise the tracks to the bias lines
+# IBCG's track starts at MR1's gate and takes MR3's drain row on its way up.
+foreach {track y0 y} [list $track_ibcg [gate_y $mr1] $y_ibcg $track_ibcas [gate_y $mr3] $y_ibcas \
+                          $track_ibbst [lindex [dict get $mr5 bus.bottom] 2] $y_ibbst] {
+    paint_wire met3 80 $track $y0 $track $y
     via 2 $track $y
 }
 

@@ -1,10 +1,11 @@
 """Layout builds that fail leave no GDS"""
 
 import os
+import re
 import subprocess
 
 import pytest
-from conftest import ROOT, edited_sizes
+from conftest import ROOT, SIZES, edited_sizes
 
 
 def make_layout(tmp_path, sizes_path):
@@ -41,6 +42,21 @@ def test_script_error_fails_and_leaves_no_gds(tmp_path):
 def test_refused_sizes_fail_before_drawing(tmp_path):
     refused(tmp_path, "[cg]\n", "[cg]\nm = 2\n", "[cg] has unknown key m")
     assert not (tmp_path / "build" / "layout" / "sizes.tcl").exists()
+
+
+@pytest.mark.parametrize("section, key, value", [("cg_replica", "nf", "1"), ("cg_replica", "nf", "8"),
+                                                 ("cg_degeneration", "l", "100.0"),
+                                                 ("cg_degeneration", "l", "260.0")])
+def test_replicas_draw_over_their_range(tmp_path, section, key, value):
+    """The axis stack must follow the sizing tool's replicas to either end of their range."""
+    text, count = re.subn(rf"(\[{section}\]\n(?:\w+ = .*\n)*?{key} = ).*", rf"\g<1>{value}", SIZES.read_text())
+    assert count == 1, f"{SIZES.name} has no {key} in [{section}]"
+    sizes = tmp_path / "edited.lna.sizes.toml"
+    sizes.write_text(text)
+    result, stale, _ = make_layout(tmp_path, sizes)
+    print(result.stderr[-2000:])
+    assert result.returncode == 0
+    assert stale.read_bytes()[:4] == bytes([0, 6, 0, 2]), "make layout left no fresh GDS"
 
 
 @pytest.mark.parametrize("variable", ["LAYOUT_SIZES", "LAYOUT_CELL"])
