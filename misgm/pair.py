@@ -113,14 +113,24 @@ class Solver:
                          f"the {role} diode at {current * 1e6:.2f} uA")
 
     def solve(self, bias, vdd):
-        """The operating point with these replica currents, in A, and this supply."""
+        """The operating point with these feeds: the CG and boost replica currents in A and the cascode gate in V."""
         r_in, r_load = self.resistance("input"), self.resistance("load")
 
-        # Replica gates
-        source_cg = bias["cg"] * self.resistance("cg_degeneration")
-        gate_cg = source_cg + self.diode("cg_replica", bias["cg"], source_cg)
-        source_cas = bias["cascode"] * self.resistance("cascode_degeneration")
-        gate_cas = source_cas + self.diode("cascode_replica", bias["cascode"], source_cas)
+        # Settle the CG replica under its cascode, whose source is the replica's drain
+        current_rep, gate_cas = bias["cg"], bias["gcas"]
+        source_cg = current_rep * self.resistance("cg_degeneration")
+        x_rep = gate_cas - self.diode("cascode_replica", current_rep, gate_cas / 2)
+        gate_cg = x_rep
+        for _ in equations.settle("the CG replica under its cascode"):
+            before = (gate_cg, x_rep)
+            gate_cg = source_cg + self.root(
+                lambda vgs: self.drain("cg_replica", vgs, max(x_rep - source_cg, 1e-3), source_cg) - current_rep,
+                0.06, self.table("cg_replica").axes["vgs"][-1] - source_cg, "the CG replica")
+            x_rep = gate_cas - self.root(
+                lambda vgs: self.drain("cascode_replica", vgs, gate_cg - gate_cas + vgs, gate_cas - vgs) - current_rep,
+                0.06, gate_cas - source_cg - 1e-3, "the CG replica's cascode")
+            if equations.settled(before, (gate_cg, x_rep)):
+                break
         vsg_boost = self.diode("boost_replica", bias["boost"])
 
         # The CG drain voltage that carries a current, taken at the table's least VDS when in triode
@@ -156,14 +166,14 @@ class Solver:
         source = current_cg * r_in
         out = vdd - current_cascode * r_load
         nodes = {"vdd": vdd, "rfin": source, "gcg": gate_cg, "x": x_node, "gcas": gate_cas, "out": out,
-                 "ibbst": vdd - vsg_boost, "scg": source_cg, "scas": source_cas}
+                 "ibcg": gate_cg, "ibbst": vdd - vsg_boost, "scg": source_cg, "xr": x_rep}
 
         # Devices at their terminals
         terminals = {"cg": (current_cg, gate_cg - source, x_node - source, source),
                      "cascode": (current_cascode, gate_cas - x_node, out - x_node, x_node),
                      "boost": (current_boost, vsg_boost, vdd - x_node, 0.0),
-                     "cg_replica": (bias["cg"], gate_cg - source_cg, gate_cg - source_cg, source_cg),
-                     "cascode_replica": (bias["cascode"], gate_cas - source_cas, gate_cas - source_cas, source_cas),
+                     "cg_replica": (current_rep, gate_cg - source_cg, x_rep - source_cg, source_cg),
+                     "cascode_replica": (current_rep, gate_cas - x_rep, gate_cg - x_rep, x_rep),
                      "boost_replica": (bias["boost"], vsg_boost, vsg_boost, 0.0)}
         names = {"cg": "XM1P", "cascode": "XM3P", "boost": "XM5P", "cg_replica": "XMR1", "cascode_replica": "XMR3",
                  "boost_replica": "XMR5"}
@@ -174,7 +184,7 @@ class Solver:
             values = {name: value * width(self.sizes[role]) if name not in ("vth", "vdsat", "gamma") else value
                       for name, value in point.items()}
             devices[role] = Device(names[role], role, current, vgs, vds, vsb, values)
-        supply = 2 * current_cg + bias["cg"] + bias["cascode"] + bias["boost"]
+        supply = 2 * current_cg + current_rep + bias["boost"]
         return OperatingPoint(self.corner, self.temp, vdd, nodes, devices, supply)
 
 

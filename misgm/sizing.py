@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from . import MisgmError, equations, kit, lut, pair, reference
+from . import MisgmError, bias, equations, kit, lut, pair, reference
 from .pair import width
 from .sizes import SizesError, check_device
 
@@ -192,13 +192,18 @@ ROWS = ("s11", "gain", "flatness", "nf", "current", "current_mismatch")
 SEARCHED = {"cg_fingers": ("cg", "nf"), "cascode_fingers": ("cascode", "nf"), "load_lengths": ("load", "l")}
 BUDGET_KEYS = ("wiring_ohm", "sigmas", "headroom_v", "headroom_corner", "headroom_temp", "headroom_vdd", "s11_db",
                "gain_db", "flatness_db")
-FIXED = ("boost", "cg_replica", "cascode_replica", "boost_replica", "input", "cascode_degeneration", "gate_bias",
-         "ccc", "cc")
-PARTIAL = {"cg": ("model", "w", "l"), "cascode": ("model", "w", "l"), "load": ("model",), "cg_degeneration": ("model",)}
+FIXED = ("boost", "cg_replica", "cascode_replica", "boost_replica", "input", "gate_bias", "ccc", "cc",
+         "startup_pullup", "startup_injector")
+PARTIAL = {"cg": ("model", "w", "l"), "cascode": ("model", "w", "l"), "load": ("model",),
+           "cg_degeneration": ("model", "ratio")}
+BLOCK_KEYS = ("cascode_copies", "cascode_drop_v", "cascode_resistor", "detector_margin", "highest_supply")
 
 # Replica current at tt 27 C that the search starts from, A, and the step it is set to, uA
 START_CURRENT = 8e-6
 CURRENT_STEP = 0.01
+
+# Volts within which the feeds' drain voltages count as settled
+FEED_TOLERANCE = 1e-6
 
 # Steps up from the budget's current while the signed-off rows miss
 RAISE = 1.04
@@ -260,13 +265,25 @@ def read_plan(path):
                 raise SizingError(f"{path}: [budget] headroom_corner must be a corner name")
         elif not kit.is_number(value) or (value < 0 and key != "headroom_temp"):
             raise SizingError(f"{path}: [budget] {key} must be a number of at least 0, not {value!r}")
-    if set(plan["bias"]) != {"cascode_ua", "boost_share"} or not all(
+    if set(plan["bias"]) != {"boost_share"} or not all(
             kit.is_number(value) and value > 0 for value in plan["bias"].values()):
-        raise SizingError(f"{path}: [bias] must hold a positive cascode_ua and boost_share")
+        raise SizingError(f"{path}: [bias] must hold a positive boost_share")
 
     # Check the bias block
-    if set(plan["block"]) != {"branches"} or not isinstance(plan["block"]["branches"], int) or plan["block"]["branches"] < 0:
-        raise SizingError(f"{path}: [block] must hold a whole number of branches")
+    block = plan["block"]
+    if set(block) != set(BLOCK_KEYS):
+        raise SizingError(f"{path}: [block] must hold exactly {', '.join(BLOCK_KEYS)}")
+    if not isinstance(block["cascode_copies"], int) or isinstance(block["cascode_copies"], bool) or \
+            block["cascode_copies"] < 1:
+        raise SizingError(f"{path}: [block] cascode_copies must be a whole number of at least 1")
+    for key in ("cascode_drop_v", "detector_margin", "highest_supply"):
+        if not kit.is_number(block[key]) or block[key] <= 0:
+            raise SizingError(f"{path}: [block] {key} must be a positive number, not {block[key]!r}")
+    try:
+        if kit.kind(block["cascode_resistor"]) != "resistor":
+            raise SizingError(f"{path}: [block] cascode_resistor must be a resistor")
+    except (kit.KitError, TypeError) as error:
+        raise SizingError(f"{path}: [block] cascode_resistor: {error}") from None
     try:
         reference.check(reference.Reference(**plan["reference"]))
     except (TypeError, reference.ReferenceModelError) as error:
@@ -281,6 +298,9 @@ def read_plan(path):
     for name, keys in PARTIAL.items():
         if set(plan[name]) != set(keys):
             raise SizingError(f"{path}: [{name}] must hold exactly {', '.join(keys)}")
+    ratio = plan["cg_degeneration"]["ratio"]
+    if not kit.is_number(ratio) or ratio <= 0:
+        raise SizingError(f"{path}: [cg_degeneration] ratio must be a positive number, not {ratio!r}")
     return plan
 
 
@@ -292,52 +312,79 @@ def candidate_sizes(plan, library, choice, cg_ua):
     for key, (section, field) in SEARCHED.items():
         sizes[section][field] = choice[key]
 
-    # Scale the CG replica's source resistor with the fingers
-    ratio = choice["cg_fingers"] / plan["cg_replica"]["nf"]
+    # Drop as much across the CG replica's source resistor as across the input resistor
     r_input = library.resistance(plan["input"]["model"], plan["input"]["l"], "tt", 27)
     model = plan["cg_degeneration"]["model"]
-    sizes["cg_degeneration"] = {"model": model, "l": resistor_length(library, model, ratio * r_input, "tt", 27)}
+    sizes["cg_degeneration"] = {"model": model, "l": resistor_length(library, model,
+                                                                     plan["cg_degeneration"]["ratio"] * r_input,
+                                                                     "tt", 27)}
+
+    # Size the bias block for the replica currents
+    ratio = plan["cg_degeneration"]["ratio"]
     boost = plan["bias"]["boost_share"] * cg_ua * ratio * plan["boost_replica"]["nf"] / plan["boost"]["nf"]
-    sizes["bias"] = {"cg_ua": round(cg_ua, 2), "cascode_ua": plan["bias"]["cascode_ua"], "boost_ua": round(boost, 2)}
+    try:
+        block = bias.size_block(plan, library, cg_ua, boost)
+    except bias.BiasError as error:
+        raise SizingError(str(error)) from None
+    target = plan["reference"]["target"]
+    sizes.update(block)
+    sizes["bias"] = {"reference_ua": round(target * 1e6, 3), "cg_ua": round(cg_ua, 2), "boost_ua": round(boost, 2),
+                     "cascode_ua": round(plan["block"]["cascode_copies"] * target * 1e6, 3)}
     order = ("cg", "cg_replica", "cascode", "cascode_replica", "boost", "boost_replica", "load", "input",
-             "cg_degeneration", "cascode_degeneration", "gate_bias", "ccc", "cc", "bias")
+             "cg_degeneration", "gate_bias", "ccc", "cc", *bias.SECTIONS, "bias")
     return {"kit": sizes["kit"], **{name: sizes[name] for name in order}}
 
 
-def bias_currents(sizes, scale=1.0):
-    """Replica currents in A, each scaled as the reference scales its current."""
-    return {role: sizes["bias"][f"{role}_ua"] * 1e-6 * scale for role in ("cg", "cascode", "boost")}
+class Context:
+    """The tables and the reference's solved points, shared by every sizes dict of a search."""
+
+    def __init__(self, library):
+        self.library = library
+        self.points = {}
+        self.bases = {}
+
+    def block(self, sizes):
+        found = bias.Block(sizes, self.library)
+        key = (found.reference, sizes["reference_resistor"]["l"])
+        found.points = self.points.setdefault(key, {})
+        sections = tuple(tuple(sorted(sizes[name].items())) for name in bias.BASE_SECTIONS)
+        found.bases = self.bases.setdefault(sections, {})
+        return found
 
 
 @dataclass(frozen=True)
 class Corner:
-    """One corner of the prediction: a specification corner at a temperature and supply, with the bias it gets."""
+    """One corner of the prediction: a specification corner at a temperature and supply."""
 
     name: str
     temp: float
     vdd: float
-    bench: bool = False
 
 
-def operating_point(sizes, library, block, corner, offsets=None):
-    """The pair's operating point at a corner, its replica currents scaled by the reference or held by the bench."""
-    scale = 1.0 if corner.bench else block.scale(corner.name, corner.temp)
+def operating_point(sizes, library, context, corner, offsets=None, factors=None):
+    """The pair's operating point at a corner, fed by its bias block, with the block's own current in the supply."""
+    block = context.block(sizes)
     solver = pair.Solver(sizes, library, corner.name, corner.temp, offsets)
-    op = solver.solve(bias_currents(sizes, scale), corner.vdd)
-    if not corner.bench:
-        op.supply += block.overhead(corner.name, corner.temp)
+    nodes = None
+    for _ in equations.settle("the pair and its bias block"):
+        feeds = block.feeds(corner.name, corner.temp, corner.vdd, nodes, factors)
+        op = solver.solve({"cg": feeds.cg, "boost": feeds.boost, "gcas": feeds.gcas}, corner.vdd)
+        found = {"ibcg": op.nodes["ibcg"], "ibbst": op.nodes["ibbst"]}
+        if nodes and all(abs(found[name] - nodes[name]) < FEED_TOLERANCE for name in found):
+            break
+        nodes = found
+    op.supply += feeds.overhead
+    op.feeds = feeds
     return op
 
 
-def supply_sigma(sizes, library, block, corner):
+def supply_sigma(sizes, library, context, corner):
     """One sigma of the supply current in A at a corner, from the threshold spread of every device on its path.
 
-    The kit's continuous cards, which every bench simulates, spread the threshold alone.
-
-    Devices of each half spread apart, so their part counts once a half; the replicas, the reference and each
-    distribution copy move both halves together. On bench currents only the pair's own devices spread.
+    The kit's continuous cards, which every bench simulates, spread the threshold alone. Devices of each half spread
+    apart, so their part counts once a half; the replicas, the reference and each feed move both halves together.
     """
-    base = operating_point(sizes, library, block, corner)
+    base = operating_point(sizes, library, context, corner)
     parts = {}
 
     # Shift each device's threshold by one sigma
@@ -345,23 +392,22 @@ def supply_sigma(sizes, library, block, corner):
         device = sizes[role]
         spread = kit.mismatch(device["model"], device["l"], width(device), device["nf"],
                               library.corners[corner.name]["process"])
-        moved = operating_point(sizes, library, block, corner, {role: (spread.vth0, 0.0)})
+        moved = operating_point(sizes, library, context, corner, {role: (spread.vth0, 0.0)})
         change = moved.supply - base.supply
         parts[f"{role} threshold"] = abs(change) / math.sqrt(2) if role in ("cg", "boost") else abs(change)
 
-    # Move each replica current by its copy's spread, then all of them by the reference's; bench sources do not spread
-    if corner.bench:
-        return math.sqrt(sum(part ** 2 for part in parts.values())), parts
-    scale = block.scale(corner.name, corner.temp)
-    for role in ("cg", "cascode", "boost"):
-        current = sizes["bias"][f"{role}_ua"] * 1e-6 * scale
-        sigma = block.sigma_copy(role, current, corner.name, corner.temp)
-        moved = dict(sizes, bias=dict(sizes["bias"], **{f"{role}_ua": sizes["bias"][f"{role}_ua"] * (1 + sigma)}))
-        parts[f"{role} copy"] = abs(operating_point(moved, library, block, corner).supply - base.supply)
-    sigma = block.sigma_reference(corner.name, corner.temp)
-    moved = dict(sizes, bias={key: value * (1 + sigma) for key, value in sizes["bias"].items()})
-    parts["reference"] = abs(operating_point(moved, library, block, corner).supply - base.supply)
-    parts["reference"] += block.overhead(corner.name, corner.temp) * sigma
+    # Move each feed by its mirror's spread, then the reference
+    block = context.block(sizes)
+    try:
+        for role in ("cg", "boost", "cascode"):
+            sigma = block.sigma_copy(role, corner.name, corner.temp, corner.vdd)
+            moved = operating_point(sizes, library, context, corner, factors={role: sigma})
+            parts[f"{role} feed"] = abs(moved.supply - base.supply)
+        sigma = block.sigma_reference(corner.name, corner.temp)
+    except (bias.BiasError, reference.ReferenceModelError) as error:
+        raise SizingError(str(error)) from None
+    moved = operating_point(sizes, library, context, corner, factors={"reference": sigma})
+    parts["reference"] = abs(moved.supply - base.supply)
     return math.sqrt(sum(part ** 2 for part in parts.values())), parts
 
 
@@ -369,8 +415,8 @@ def supply_sigma(sizes, library, block, corner):
 class Prediction:
     """The predicted figures of a sized pair at every corner, with the rows it misses.
 
-    misses holds the misses on the bench currents, which this release signs off, and budget those of the rows as
-    the reference will bias the pair, the current row with its mismatch spread among them.
+    misses holds the misses of S11, gain, flatness with their guards and of the headroom, and budget those of the
+    current row, its mismatch spread among them.
     """
 
     sizes: dict
@@ -378,6 +424,7 @@ class Prediction:
     figures: dict = field(default_factory=dict)
     points: dict = field(default_factory=dict)
     headroom: object = None
+    block_headroom: list = field(default_factory=list)
     sigma: float = 0.0
     sigma_parts: dict = field(default_factory=dict)
     current_margin: float = 0.0
@@ -387,8 +434,8 @@ class Prediction:
 
     @property
     def worst_nf(self):
-        """The greatest NF over the corners the reference biases, and its corner."""
-        found = [(values["nf"], corner) for corner, values in self.figures.items() if not corner.bench]
+        """The greatest NF over the corners, and its corner."""
+        found = [(values["nf"], corner) for corner, values in self.figures.items()]
         return max(found, key=lambda item: item[0])
 
 
@@ -402,11 +449,10 @@ def judge(figures, rows, guards):
 
 
 def prediction_corners(library, rows):
-    """Every corner at both temperature ends, biased by the reference and then by the bench, and tt 27 C."""
+    """Every corner at both temperature ends, and tt 27 C."""
     temps = sorted({temp for name in ("s11", "gain", "flatness", "nf") for temp in rows[name]["temps"]})
     ends = [temps[0], temps[-1]]
-    corners = [Corner(name, temp, corner["vdd"], bench) for bench in (False, True)
-               for name, corner in library.corners.items() for temp in ends]
+    corners = [Corner(name, temp, corner["vdd"]) for name, corner in library.corners.items() for temp in ends]
     if "tt" in library.corners and 27 in temps:
         corners.append(Corner("tt", 27, library.corners["tt"]["vdd"]))
     return corners
@@ -418,6 +464,18 @@ def headroom_point(sizes, library, block, plan):
     return operating_point(sizes, library, block, corner)
 
 
+def block_headroom(sizes, library, context, plan, op):
+    """[(device, role, VDS, VDSAT)] of the bias block at the headroom point, its test copies at their diode's VDS."""
+    budget = plan["budget"]
+    nodes = {"ibcg": op.nodes["ibcg"], "ibbst": op.nodes["ibbst"], "itest": op.feeds.voltages["gd"],
+             "iref": op.feeds.voltages["gn"]}
+    try:
+        return context.block(sizes).headroom(budget["headroom_corner"], budget["headroom_temp"], budget["headroom_vdd"],
+                                             nodes)
+    except bias.BiasError as error:
+        raise SizingError(str(error)) from None
+
+
 def headroom_miss(op, plan):
     tightest = min(op.devices.values(), key=lambda device: device.margin)
     if tightest.margin < plan["budget"]["headroom_v"]:
@@ -426,14 +484,13 @@ def headroom_miss(op, plan):
 
 
 def signed_misses(sizes, library, block, rows, plan):
-    """The first miss of the rows this release signs off, on bench currents, and of the headroom; '' when none."""
+    """The first miss of S11, gain and flatness with their guards, and of the headroom; '' when none."""
     for corner in prediction_corners(library, rows):
-        if corner.bench:
-            op = operating_point(sizes, library, block, corner)
-            missed = judge(pair.figures(pair.half(sizes, library, op, plan["budget"]["wiring_ohm"])), rows,
-                           plan["budget"])
-            if missed:
-                return f"{missed[0]} at {corner.name} {corner.temp:g} C on bench currents"
+        op = operating_point(sizes, library, block, corner)
+        missed = judge(pair.figures(pair.half(sizes, library, op, plan["budget"]["wiring_ohm"])), rows,
+                       plan["budget"])
+        if missed:
+            return f"{missed[0]} at {corner.name} {corner.temp:g} C"
     return headroom_miss(headroom_point(sizes, library, block, plan), plan)
 
 
@@ -447,15 +504,13 @@ def predict(sizes, library, block, rows, plan):
         values["current"] = op.supply * 1e6
         prediction.points[corner], prediction.figures[corner] = op, values
         where = f"at {corner.name} {corner.temp:g} C"
-        if corner.bench:
-            prediction.misses += [f"{missed} {where} on bench currents" for missed in judge(values, rows, budget)]
-        else:
-            prediction.budget += [f"{missed} {where}" for missed in judge(values, rows, budget)]
-            if values["current"] > rows["current"]["limit"]:
-                prediction.budget.append(f"current {values['current']:.1f} uA {where}")
+        prediction.misses += [f"{missed} {where}" for missed in judge(values, rows, budget)]
+        if values["current"] > rows["current"]["limit"]:
+            prediction.budget.append(f"current {values['current']:.1f} uA {where}")
 
     # Check the headroom at the low supply
     prediction.headroom = headroom_point(sizes, library, block, plan)
+    prediction.block_headroom = block_headroom(sizes, library, block, plan, prediction.headroom)
     missed = headroom_miss(prediction.headroom, plan)
     prediction.misses += [missed] if missed else []
 
@@ -484,8 +539,7 @@ def current_margin(sizes, library, block, rows, plan, relative=None):
 
     relative, one sigma over the supply current, stands in for the full spread while the budget is solved.
     """
-    corners = [corner for corner in prediction_corners(library, rows) if not corner.bench]
-    most = max(operating_point(sizes, library, block, corner).supply for corner in corners)
+    most = max(operating_point(sizes, library, block, corner).supply for corner in prediction_corners(library, rows))
     corner = mismatch_corner(library, rows)
     supply = operating_point(sizes, library, block, corner).supply
     sigma = supply * relative if relative is not None else supply_sigma(sizes, library, block, corner)[0]
@@ -575,9 +629,10 @@ def evaluate(plan, library, block, rows, choice, start):
         over = max(0.0, -current_margin(sizes, library, block, rows, plan))
         worst = max(pair.figures(pair.half(sizes, library, operating_point(sizes, library, block, corner),
                                            plan["budget"]["wiring_ohm"]))["nf"]
-                    for corner in prediction_corners(library, rows) if not corner.bench)
+                    for corner in prediction_corners(library, rows))
         return Result(choice, cg_ua, round(over, 1), worst, "", budgeted)
-    except (pair.PairError, SizingError, equations.EquationError, lut.LutError, reference.ReferenceModelError) as error:
+    except (pair.PairError, SizingError, equations.EquationError, lut.LutError, reference.ReferenceModelError,
+            bias.BiasError) as error:
         return Result(choice, 0.0, math.inf, math.inf, str(error), 0.0)
 
 
@@ -585,7 +640,7 @@ def search_one(arguments):
     """Every choice with one CG finger count."""
     plan, folder, spec, cg_fingers = arguments
     library, rows = lut.Library(folder, spec), specification_rows(spec)
-    block = BiasBlock(plan, library)
+    block = Context(library)
     results, start = [], START_CURRENT * 1e6
     for cascode, load in itertools.product(plan["search"]["cascode_fingers"], plan["search"]["load_lengths"]):
         choice = {"cg_fingers": cg_fingers, "cascode_fingers": cascode, "load_lengths": load}
@@ -611,7 +666,7 @@ def size_pair(plan, folder, spec, workers=None):
     for name in ("tt", plan["budget"]["headroom_corner"]):
         if name not in library.corners:
             raise SizingError(f"corner {name!r} is not in the specification")
-    block = BiasBlock(plan, library)
+    block = Context(library)
     jobs = [(plan, folder, spec, fingers) for fingers in plan["search"]["cg_fingers"]]
     workers = min(len(jobs), workers or max(1, len(os.sched_getaffinity(0))))
     if workers == 1:
@@ -623,55 +678,6 @@ def size_pair(plan, folder, spec, workers=None):
     choice, cg_ua = best.choice, best.cg_ua
     prediction = predict(candidate_sizes(plan, library, choice, cg_ua), library, block, rows, plan)
     return prediction, results, rows, block
-
-
-class BiasBlock:
-    """The bias block as the sizing sees it: the reference's scaling, its own current and the spread of its copies.
-
-    The CG and cascode replica currents are copies from the reference's PMOS diode, and the boost replica's from
-    its NMOS unit, each copy device that diode's fingers scaled by the current.
-    """
-
-    def __init__(self, plan, library):
-        self.library = library
-        self.reference = reference.Reference(**plan["reference"])
-        self.branches = plan["block"]["branches"]
-        self.length = reference.resistor_length(library, self.reference)
-        self.points = {}
-
-    def point(self, corner, temp):
-        if (corner, temp) not in self.points:
-            self.points[corner, temp] = reference.solve(self.library, self.reference, self.length, corner, temp)
-        return self.points[corner, temp]
-
-    def scale(self, corner, temp):
-        return self.point(corner, temp).current / self.point("tt", 27).current
-
-    def overhead(self, corner, temp):
-        """The core's two branches and the test copies, each at the reference current."""
-        return self.branches * self.point(corner, temp).current
-
-    def spread(self, model, length, finger, fingers, corner):
-        return kit.mismatch(model, length, finger * fingers, fingers, self.library.corners[corner]["process"])
-
-    def sigma_reference(self, corner, temp):
-        """One sigma of the reference current over itself."""
-        return reference.current_sigma(self.library, self.reference, self.length, corner, temp)
-
-    def sigma_copy(self, role, current, corner, temp):
-        """One sigma of a copy of the reference current over itself, from its diode and its copy device."""
-        ref, op = self.reference, self.point(corner, temp)
-        if role == "boost":
-            model, length, finger, fingers, vgs = (ref.core_model, ref.core_length, ref.core_finger, ref.unit_fingers,
-                                                   op.vgs_unit)
-        else:
-            model, length, finger, fingers, vgs = (ref.mirror_model, ref.mirror_length, ref.mirror_finger,
-                                                   ref.mirror_fingers, op.vsg_mirror)
-        copies = max(1, round(fingers * current / op.current))
-        diode = self.spread(model, length, finger, fingers, corner)
-        copy = self.spread(model, length, finger, copies, corner)
-        gm_id = self.library.table(model, corner, temp).at("gm_id", length, vgs, vgs)
-        return gm_id * math.hypot(diode.vth0, copy.vth0)
 
 
 # Report of misgm size
@@ -686,14 +692,14 @@ def report(prediction, results, rows, plan):
     sizes, budget = prediction.sizes, plan["budget"]
     met = [result for result in results if not result.miss]
     choice = {key: sizes[section][field] for key, (section, field) in SEARCHED.items()}
-    lines = [f"misgm size: {len(results)} choices tried, {len(met)} meet the signed-off rows; picked CG "
+    lines = [f"misgm size: {len(results)} choices tried, {len(met)} meet the match, gain and flatness rows; picked CG "
              f"{choice['cg_fingers']} fingers, cascode {choice['cascode_fingers']} fingers, load L = "
              f"{choice['load_lengths']:g} um, CG replica {sizes['bias']['cg_ua']:g} uA at tt 27 C"]
     budgeted = [result.budgeted for result in results if result.budgeted > 0]
     if met and budgeted:
         within = sum(1 for result in met if result.over == 0)
         lines.append(f"misgm size: the current budget allows {min(budgeted):.2f} to {max(budgeted):.2f} uA into the CG "
-                     f"replica; the choices that meet the signed-off rows need {min(result.cg_ua for result in met):.2f} to "
+                     f"replica; the choices that meet the match, gain and flatness rows need {min(result.cg_ua for result in met):.2f} to "
                      f"{max(result.cg_ua for result in met):.2f} uA, and {within} of them stay within the budget")
     lines.append("")
 
@@ -710,15 +716,20 @@ def report(prediction, results, rows, plan):
     lines += table(["device", "role", "model", "fingers x W (um)", "L (um)", "ID (uA)", "gm/ID (1/V)",
                     "VDS - VDSAT (V)"], body) + [""]
 
-    # Tabulate the rows at every corner
-    for bench, title in ((False, "Predicted rows, every current scaled by the reference"),
-                         (True, "Predicted rows on the bench's fixed currents, as this release is signed off")):
-        lines.append(f"{title}, with {budget['wiring_ohm']:g} ohm of input wiring a half")
-        body = [[corner.name, f"{corner.temp:g}", f"{values['current']:.1f}", f"{values['s11']:.2f}",
-                 f"{values['gain']:.2f}", f"{values['flatness']:.2f}", f"{values['nf']:.2f}"]
-                for corner, values in prediction.figures.items() if corner.bench == bench]
-        lines += table(["corner", "temp (C)", "current (uA)", "S11 (dB)", "gain (dB)", "flatness (dB)", "NF (dB)"],
-                       body) + [""]
+    # Tabulate the bias block at the headroom point
+    block = prediction.block_headroom
+    lines.append(f"Bias block at {budget['headroom_corner']} {budget['headroom_temp']:g} C and "
+                 f"{budget['headroom_vdd']:g} V (magnitudes for a PMOS)")
+    body = [[name, role, f"{vds:.3f}", f"{vdsat:.3f}", f"{vds - vdsat:.3f}"] for name, role, vds, vdsat in block]
+    lines += table(["device", "role", "VDS (V)", "VDSAT (V)", "VDS - VDSAT (V)"], body) + [""]
+
+    # Tabulate the rows and the bias at every corner
+    lines.append(f"Predicted rows, with {budget['wiring_ohm']:g} ohm of input wiring a half")
+    body = [[corner.name, f"{corner.temp:g}", f"{prediction.points[corner].feeds.reference * 1e6:.3f}",
+             f"{values['current']:.1f}", f"{values['s11']:.2f}", f"{values['gain']:.2f}", f"{values['flatness']:.2f}",
+             f"{values['nf']:.2f}"] for corner, values in prediction.figures.items()]
+    lines += table(["corner", "temp (C)", "reference (uA)", "current (uA)", "S11 (dB)", "gain (dB)", "flatness (dB)",
+                    "NF (dB)"], body) + [""]
     limits = {name: f"{rows[name]['sense']} {rows[name]['limit']:g}" for name in ("s11", "gain", "flatness", "nf")}
     lines += [f"Limits: S11 {limits['s11']} dB, gain {limits['gain']} dB, flatness {limits['flatness']} dB, NF "
               f"{limits['nf']} dB; the sizing keeps {budget['s11_db']:g}, {budget['gain_db']:g} and "
@@ -736,7 +747,7 @@ def report(prediction, results, rows, plan):
 
     # Rank the noise at the hottest end
     hot = max(corner.temp for corner in prediction.corners)
-    worst = max((corner for corner in prediction.corners if corner.temp == hot and not corner.bench),
+    worst = max((corner for corner in prediction.corners if corner.temp == hot),
                 key=lambda corner: prediction.figures[corner]["nf"])
     figures = prediction.figures[worst]
     lines.append(f"Noise contributors at {worst.name} {worst.temp:g} C, the worst NF at {hot:g} C "
@@ -746,7 +757,7 @@ def report(prediction, results, rows, plan):
     lines += table(["contributor", "share of F - 1", "part of the noise"], body) + [""]
 
     # List the misses
-    lines.append("Signed-off rows missed: " + ("; ".join(prediction.misses) if prediction.misses else "none"))
-    lines.append("Rows missed as the reference will bias the pair, against each limit less its guard: "
-                 + ("; ".join(prediction.budget) if prediction.budget else "none"))
+    lines.append("Rows missed, against each limit less its guard: "
+                 + ("; ".join(prediction.misses) if prediction.misses else "none"))
+    lines.append("Current budget missed: " + ("; ".join(prediction.budget) if prediction.budget else "none"))
     return lines

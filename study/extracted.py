@@ -55,16 +55,17 @@ def signed_figures(folder):
 
 
 def modelled_figures(checked, plan, library, rows):
-    """The same figures from the sizing's model on the bench's currents, with its wiring budget.
+    """The same figures from the sizing's model of the pair fed by its bias block, with its wiring budget.
 
-    The spread is the model's one sigma of the supply current at the mismatch row's corner, from the pair's own
-    devices, since the bench sources do not spread.
+    The spread is the model's one sigma of the supply current at the mismatch row's corner, from the pair, its
+    replicas and the bias block.
     """
-    corner = sizing.Corner(CORNER, TEMP, library.corners[CORNER]["vdd"], bench=True)
-    op = sizing.operating_point(checked, library, None, corner)
+    context = sizing.Context(library)
+    corner = sizing.Corner(CORNER, TEMP, library.corners[CORNER]["vdd"])
+    op = sizing.operating_point(checked, library, context, corner)
     figures = pair.figures(pair.half(checked, library, op, plan["budget"]["wiring_ohm"]))
     spread = sizing.mismatch_corner(library, rows)
-    sigma, _ = sizing.supply_sigma(checked, library, None, sizing.Corner(spread.name, spread.temp, spread.vdd, True))
+    sigma, _ = sizing.supply_sigma(checked, library, context, spread)
     return {"Re(Zin) at 0.9 GHz": figures["zin"].real, "gain at 0.9 GHz": figures["gain"],
             "NF at 0.9 GHz": figures["nf"], "flatness": figures["flatness"], "supply current": op.supply * 1e6,
             "current spread at the mismatch corner": sigma * 1e6}
@@ -78,12 +79,12 @@ def corner_rows(folder, checked, plan, library):
             match = re.fullmatch(r"(\w+) temp=(-?[\d.]+)", record.get("where") or "")
             if match and record.get("row") in ("s11", "gain", "flatness", "nf") and match[1] in library.corners:
                 found[match[1], float(match[2]), record["row"]] = float(record["value"])
-    rows = []
+    rows, context = [], sizing.Context(library)
     for name, corner in library.corners.items():
         for temp in library.temps:
             if not all((name, temp, row) in found for row in ("s11", "gain", "flatness", "nf")):
                 continue
-            op = sizing.operating_point(checked, library, None, sizing.Corner(name, temp, corner["vdd"], True))
+            op = sizing.operating_point(checked, library, context, sizing.Corner(name, temp, corner["vdd"]))
             figures = pair.figures(pair.half(checked, library, op, plan["budget"]["wiring_ohm"]))
             rows.append((name, temp, [(found[name, temp, row], figures[row]) for row in ("s11", "gain", "flatness", "nf")]))
     return rows

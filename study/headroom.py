@@ -1,4 +1,4 @@
-"""Headroom of every transistor of the pair"""
+"""Headroom of every transistor of the pair and its bias block"""
 
 import argparse
 import shutil
@@ -7,9 +7,13 @@ import sys
 import project
 from misgm import kit, spice
 
-# Instances of the cell with the sizes entry that draws each
-DEVICES = {"xm1p": "cg", "xm1n": "cg", "xm3p": "cascode", "xm3n": "cascode", "xm5p": "boost", "xm5n": "boost",
-           "xmr1": "cg_replica", "xmr3": "cascode_replica", "xmr5": "boost_replica"}
+# Instances of the pair (xdut) and of its bias block (xbias), with the sizes entry that draws each
+DEVICES = {"xdut.xm1p": "cg", "xdut.xm1n": "cg", "xdut.xm3p": "cascode", "xdut.xm3n": "cascode",
+           "xdut.xm5p": "boost", "xdut.xm5n": "boost", "xdut.xmr1": "cg_replica", "xdut.xmr3": "cascode_replica",
+           "xdut.xmr5": "boost_replica",
+           "xbias.xmn1": "reference_unit", "xbias.xmn2": "reference_degenerated", "xbias.xmp1": "reference_mirror",
+           "xbias.xmp2": "reference_mirror", "xbias.xmpcg": "cg_feed", "xbias.xmpd": "reference_mirror",
+           "xbias.xmnd": "reference_unit", "xbias.xmncas": "cascode_sink", "xbias.xmnbst": "boost_sink"}
 QUANTITIES = ("vds", "vdsat")
 
 # Bias nodes of both halves; the bias inputs are ports, so the bench names them
@@ -18,7 +22,7 @@ NODES = {"cascode gate": ("xdut.gcasp", "xdut.gcasn", "ibcas"), "CG gate": ("xdu
 
 
 def vector(name, quantity):
-    return f"{quantity}_{name}"
+    return f"{quantity}_{name.replace('.', '_')}"
 
 
 def node_vector(node):
@@ -30,7 +34,7 @@ def control(checked):
     lines = ["op", "let v_supply = v(vdd)", "let v_ground = v(vss)"]
     for name, role in DEVICES.items():
         # The kit wraps each transistor in a subcircuit whose one device is named m plus the model
-        device = f"@m.xdut.{name}.m{kit.PREFIX}{checked[role]['model']}"
+        device = f"@m.{name}.m{kit.PREFIX}{checked[role]['model']}"
         lines += [f"let {vector(name, quantity)} = {device}[{quantity}]" for quantity in QUANTITIES]
     nets = [net for group in NODES.values() for net in group]
     lines += [f"let {node_vector(net)} = v({net})" for net in nets]
@@ -46,7 +50,7 @@ def rows(figures):
     for name, role in DEVICES.items():
         # A PMOS reports negative VDS and VDSAT, so magnitudes are compared
         vds, vdsat = (abs(figures[vector(name, quantity)]) for quantity in QUANTITIES)
-        devices.append((name.upper(), role, vds, vdsat, vds - vdsat))
+        devices.append((name.split(".")[-1].upper(), role, vds, vdsat, vds - vdsat))
     supply, ground = figures["v_supply"], figures["v_ground"]
     nodes = [(group, net.split(".")[-1].upper(), figures[node_vector(net)], figures[node_vector(net)] - ground,
               supply - figures[node_vector(net)]) for group, nets in NODES.items() for net in nets]
@@ -54,7 +58,8 @@ def rows(figures):
 
 
 def study(argv):
-    parser = argparse.ArgumentParser(description="VDS, VDSAT and bias-node headroom of the pair from one .op")
+    parser = argparse.ArgumentParser(description="VDS, VDSAT and bias-node headroom of the pair and its bias block "
+                                                 "from one .op")
     parser.add_argument("corner", nargs="?", default="ss", help="a corner name of the specification")
     parser.add_argument("temp", nargs="?", type=float, default=-40, help="a row temperature of the specification, in C")
     parser.add_argument("--vdd", type=float, default=1.08, help="supply forced on the bench in V (default: %(default)s)")

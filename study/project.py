@@ -17,7 +17,8 @@ from misgm import MisgmError, kit, netlist, sizes  # noqa: E402
 SIZES = ROOT / "design" / "lna.sizes.toml"
 SPEC = ROOT / "signoff" / "lna.limits.toml"
 BENCHES = ROOT / "benches"
-TEMPLATES = {"lna.spice": ROOT / "templates" / "lna.spice.j2", "dut.spice": ROOT / "templates" / "dut.spice.j2"}
+TEMPLATES = {"lna.spice": ROOT / "templates" / "lna.spice.j2", "lna_bias.spice": ROOT / "templates" / "lna_bias.spice.j2",
+             "dut.spice": ROOT / "templates" / "dut.spice.j2"}
 
 
 class StudyError(MisgmError):
@@ -43,7 +44,7 @@ def load(arguments):
 
 
 def render(checked, source):
-    """{file name: text} of the cell and the bench include."""
+    """{file name: text} of the cells and the bench include."""
     return {name: netlist.render(template, checked, source) for name, template in TEMPLATES.items()}
 
 
@@ -52,7 +53,7 @@ def write(texts, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         (folder / name).write_text(text)
-    return [folder / "lna.spice"], {"dut.spice": folder / "dut.spice"}
+    return [folder / "lna.spice", folder / "lna_bias.spice"], {"dut.spice": folder / "dut.spice"}
 
 
 def pick(corners, temps, name, temp, parser=None):

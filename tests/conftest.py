@@ -18,8 +18,9 @@ TABLES = ROOT / "build" / "lut"
 SPEC = ROOT / "signoff" / "lna.limits.toml"
 BENCHES = ROOT / "benches"
 CELL_TEMPLATE = ROOT / "templates" / "lna.spice.j2"
+BIAS_TEMPLATE = ROOT / "templates" / "lna_bias.spice.j2"
 DUT_TEMPLATE = ROOT / "templates" / "dut.spice.j2"
-TEMPLATES = [CELL_TEMPLATE, DUT_TEMPLATE]
+TEMPLATES = [CELL_TEMPLATE, BIAS_TEMPLATE, DUT_TEMPLATE]
 
 # Let the tests load the study scripts, which import their shared module by name
 sys.path.insert(0, str(ROOT / "study"))
@@ -35,10 +36,11 @@ def load_study(name):
 
 @pytest.fixture(scope="session")
 def rendered(tmp_path_factory):
-    """cells/lna.spice and benches/dut.spice rendered from the sizes file into a folder of their own."""
+    """cells/lna.spice, cells/lna_bias.spice and benches/dut.spice rendered from the sizes file into a folder."""
     folder = tmp_path_factory.mktemp("rendered")
     print(f"rendering {SIZES.name} into {folder}")
     assert cli.main(["netlist", str(SIZES), "--render", str(CELL_TEMPLATE), str(folder / "lna.spice"),
+                     "--render", str(BIAS_TEMPLATE), str(folder / "lna_bias.spice"),
                      "--render", str(DUT_TEMPLATE), str(folder / "dut.spice")]) == 0
     return folder
 

@@ -97,7 +97,8 @@ def simulate(tmp_path_factory, rendered, typical):
         key = (bench, case, temp, change)
         if key not in results:
             ideal = {"name": "ideal elements", "vdd": typical["vdd"]}
-            deck = spice.deck(BENCHES / f"{bench}.sp", ideal, temp, [CASES / f"lna_{case}.spice"],
+            deck = spice.deck(BENCHES / f"{bench}.sp", ideal, temp,
+                              [CASES / f"lna_{case}.spice", CASES / "lna_bias_ideal.spice"],
                               {"dut.spice": rendered / "dut.spice"})
             if change:
                 assert change[0] in deck, f"{bench}.sp no longer holds {change[0]!r}"

@@ -18,13 +18,13 @@ def test_headroom_lists_every_transistor(tmp_path, capsys):
     output = capsys.readouterr().out
     print(output)
     rows = {match[1]: [float(value) for value in match.groups()[1:]] for match in ROW.finditer(output)}
-    assert sorted(rows) == sorted(name.upper() for name in headroom.DEVICES)
+    assert sorted(rows) == sorted(name.split(".")[-1].upper() for name in headroom.DEVICES)
     for vds, vdsat, margin in rows.values():
         assert vds > 0 and vdsat > 0 and margin == pytest.approx(vds - vdsat, abs=2e-3)
     assert "VDD 1.2 V" in output and "| boost gate | IBBST |" in output
 
 
 def test_headroom_fails_on_a_device_ngspice_lacks(tmp_path, monkeypatch):
-    monkeypatch.setitem(headroom.DEVICES, "xm9p", "cg")
+    monkeypatch.setitem(headroom.DEVICES, "xdut.xm9p", "cg")
     with pytest.raises(spice.SpiceError, match="xm9p"):
         headroom.study(["tt", "27", "--out", str(tmp_path)])

@@ -8,10 +8,10 @@ from pathlib import Path
 import pytest
 from conftest import ROOT, SPEC, TABLES, edited_copy, load_study
 
-from misgm import MisgmError, cli, pair, sizes, sizing
+from misgm import MisgmError, bias, cli, kit, pair, sizes, sizing
 
 PLAN = ROOT / "design" / "lna.plan.toml"
-GUARDS = {"s11_db": 0.5, "gain_db": 0.5, "flatness_db": 0.4}
+GUARDS = {"s11_db": 0.3, "gain_db": 0.5, "flatness_db": 0.4}
 
 
 @pytest.fixture(scope="module")
@@ -38,11 +38,16 @@ def plan_with(tmp_path, old, new):
     ("wiring_ohm = 2.0", "wiring_ohm = -2.0", "at least 0"),
     ("wiring_ohm = 2.0", "", "exactly"),
     ("headroom_corner = \"ss\"", "headroom_corner = 1", "corner name"),
-    ("cascode_ua = 10.0", "cascode_ua = 0.0", "positive"),
-    ("branches = 4", "branches = 4.5", "whole number"),
-    ("ratio = 8", "ratio = 1", "ratio K"),
-    ("ratio = 8", "ratio = 8\nspare = 1", "spare"),
+    ("boost_share = 0.08", "boost_share = 0.0", "positive"),
+    ("cascode_copies = 1", "cascode_copies = 1.5", "whole number"),
+    ("cascode_drop_v = 0.08", "cascode_drop_v = 0.0", "positive"),
+    ("cascode_resistor = \"res_high_po_0p35\"", "cascode_resistor = \"cap_mim_m3_1\"", "must be a resistor"),
+    ("highest_supply = 1.32", "", "exactly"),
+    ("ratio = 16", "ratio = 1", "ratio K"),
+    ("ratio = 16", "ratio = 16\nspare = 1", "spare"),
+    ("ratio = 40.0", "ratio = -40.0", "ratio must be a positive"),
     ("[cg_degeneration]\nmodel", "[cg_degeneration]\nl = 3.0\nmodel", "exactly"),
+    ("[startup_pullup]\nmodel = \"pfet_01v8\"", "[startup_pullup]\nmodel = \"pfet_9v9\"", "startup_pullup"),
     ("[cc]", "[cc_spare]", "no cc"),
     ("kit = \"sky130\"", "kit = \"nokit\"", "nokit"),
     ("title = \"LNA pair sizes\"", "title = 3", "title"),
@@ -117,48 +122,69 @@ def test_pick_of_nothing_met_fails():
 
 @pytest.mark.parametrize("order", [(6.0, 7.0), (7.0, 6.0)])
 def test_worst_nf_in_both_orders(order):
-    corners = [sizing.Corner("tt", -40, 1.2), sizing.Corner("ff", 85, 1.2), sizing.Corner("ss", 85, 1.2, bench=True)]
+    corners = [sizing.Corner("tt", -40, 1.2), sizing.Corner("ff", 85, 1.2)]
     prediction = sizing.Prediction({}, corners)
-    for corner, nf in zip(corners, (*order, 9.0)):
+    for corner, nf in zip(corners, order):
         prediction.figures[corner] = {"nf": nf}
     nf, corner = prediction.worst_nf
-    assert nf == 7.0 and not corner.bench and corner.name == ("ff" if order[1] == 7.0 else "tt")
+    assert nf == 7.0 and corner.name == ("ff" if order[1] == 7.0 else "tt")
 
 
 # Bias block, operating point and budget on the tables
 
-def test_bias_block_scales_as_the_reference(plan, library):
-    block = sizing.BiasBlock(plan, library)
-    assert block.scale("tt", 27) == 1.0
-    assert block.scale("tt", 85) > 1.05 and block.scale("tt", -40) < 0.95
-    assert block.scale("ss_lowrc", 85) > block.scale("ss", 85)
-    assert block.overhead("tt", 27) == pytest.approx(4 * block.point("tt", 27).current)
+@pytest.fixture(scope="module")
+def checked():
+    return sizes.read(ROOT / "design" / "lna.sizes.toml", load_study("headroom").project.TEMPLATES.values())
+
+
+def test_bias_block_follows_the_reference(checked, library):
+    block = bias.Block(checked, library)
+    typical = block.feeds("tt", 27, 1.2)
+    hot, cold = block.feeds("tt", 85, 1.2), block.feeds("tt", -40, 1.2)
+    assert hot.reference > 1.05 * typical.reference and cold.reference < 0.95 * typical.reference
+    assert block.feeds("ss_lowrc", 85, 1.2).reference > block.feeds("ss", 85, 1.2).reference
+
+    # Check each copy's current against its finger count, and the cascode gate's drop
+    unit, mirror = checked["reference_unit"], checked["reference_mirror"]
+    ratio = checked["cg_feed"]["w"] * checked["cg_feed"]["nf"] / (mirror["w"] * mirror["nf"])
+    assert typical.cg == pytest.approx(ratio * typical.reference, rel=0.05)
+    ratio = checked["boost_sink"]["w"] * checked["boost_sink"]["nf"] / (unit["w"] * unit["nf"])
+    assert typical.boost == pytest.approx(ratio * typical.distribution, rel=0.1)
+    drop = typical.cascode * library.resistance(checked["cascode_bias"]["model"], checked["cascode_bias"]["l"], "tt", 27)
+    assert 1.2 - typical.gcas == pytest.approx(drop, rel=1e-6)
+    assert typical.overhead == pytest.approx(2 * typical.reference + typical.distribution + typical.cascode
+                                             + typical.pullup, rel=1e-9)
 
     # Bound the reference's spread by its two parts: the core offsets and the mirror's ratio error, over the drop
-    point = block.point("ss_lowrc", 85)
+    point = block.point("ss_lowrc", 85, 1.2)
     reference = block.reference
-    unit = block.spread(reference.core_model, reference.core_length, reference.core_finger, reference.unit_fingers,
-                        "ss_lowrc")
-    degenerated = block.spread(reference.core_model, reference.core_length, reference.core_finger,
-                               reference.degenerated_fingers, "ss_lowrc")
-    mirror = block.spread(reference.mirror_model, reference.mirror_length, reference.mirror_finger,
-                          reference.mirror_fingers, "ss_lowrc")
+
+    def spread(section):
+        device = checked[section]
+        return kit.mismatch(device["model"], device["l"], device["w"] * device["nf"], device["nf"], "ss").vth0
+
     mirror_gm_id = library.table(reference.mirror_model, "ss_lowrc", 85).at(
         "gm_id", reference.mirror_length, point.vsg_mirror, point.vsg_mirror)
-    core = math.hypot(unit.vth0, degenerated.vth0) / point.drop
-    ratio = mirror_gm_id * mirror.vth0 * math.sqrt(2) / point.gm_id_unit / point.drop
+    core = math.hypot(spread("reference_unit"), spread("reference_degenerated")) / point.drop
+    ratio = mirror_gm_id * spread("reference_mirror") * math.sqrt(2) / point.gm_id_unit / point.drop
     sigma = block.sigma_reference("ss_lowrc", 85)
     print(f"reference spread {sigma:.4f}: core {core:.4f}, mirror {ratio:.4f}")
     assert max(core, ratio) < sigma < core + ratio
 
 
+def test_degenerated_device_must_be_whole_units(checked):
+    broken = dict(checked, reference_degenerated=dict(checked["reference_degenerated"], nf=65))
+    with pytest.raises(bias.BiasError, match="whole number of units"):
+        bias.reference_of(broken)
+
+
 def test_operating_point_against_ngspice(plan, library, typical, tmp_path):
-    """The solver's nodes against ngspice's .op of the schematic at tt 27 C, on the bench's currents."""
+    """The solver's nodes against ngspice's .op of the schematic at tt 27 C, fed by the bias block."""
     equations_lna = load_study("equations_lna")
     checked = sizes.read(ROOT / "design" / "lna.sizes.toml", equations_lna.project.TEMPLATES.values())
     print("running .op and .ac of the schematic at tt 27 C")
     figures = equations_lna.simulate(checked, ROOT / "design" / "lna.sizes.toml", typical, 27, tmp_path)
-    op = sizing.operating_point(checked, library, None, sizing.Corner("tt", 27, 1.2, bench=True))
+    op = sizing.operating_point(checked, library, sizing.Context(library), sizing.Corner("tt", 27, 1.2))
     for name in ("rfin", "gcg", "x", "gcas", "out", "ibbst"):
         print(f"{name}: ngspice {figures[f'op_{name}']:.4f} V, model {op.nodes[name]:.4f} V")
         assert op.nodes[name] == pytest.approx(figures[f"op_{name}"], abs=0.01)
@@ -166,7 +192,7 @@ def test_operating_point_against_ngspice(plan, library, typical, tmp_path):
 
 
 def test_headroom_against_ngspice(library, tmp_path):
-    """VDS - VDSAT of every device at ss -40 C and 1.08 V against the headroom study's .op, on the bench's currents."""
+    """VDS - VDSAT of every device of the pair and its bias block at ss -40 C and 1.08 V against the headroom study."""
     headroom = load_study("headroom")
     print("running the headroom study at ss -40 C and 1.08 V")
     out = tmp_path / "headroom"
@@ -177,16 +203,22 @@ def test_headroom_against_ngspice(library, tmp_path):
     lines, names = headroom.control(checked)
     deck = spice.deck(headroom.project.BENCHES / "op.sp", dict(corners["ss"], vdd=1.08), -40, cells, includes, lines)
     devices, _ = headroom.rows(spice.run(deck, out, names))
-    op = sizing.operating_point(checked, library, None, sizing.Corner("ss", -40, 1.08, bench=True))
+    context = sizing.Context(library)
+    op = sizing.operating_point(checked, library, context, sizing.Corner("ss", -40, 1.08))
     margins = {device.name: device.margin for device in op.devices.values()}
+    nodes = {"ibcg": op.nodes["ibcg"], "ibbst": op.nodes["ibbst"]}
+    margins |= {name: vds - vdsat for name, role, vds, vdsat in context.block(checked).headroom("ss", -40, 1.08, nodes)}
+    compared = 0
     for name, role, vds, vdsat, margin in devices:
         if name in margins:
             print(f"{name}: ngspice {margin:.3f} V, model {margins[name]:.3f} V")
-            assert margins[name] == pytest.approx(margin, abs=0.02)
+            assert margins[name] == pytest.approx(margin, abs=0.02), name
+            compared += 1
+    assert compared == len(devices)
 
 
 def test_budget_current_stops_just_under_the_row(plan, library, rows):
-    block = sizing.BiasBlock(plan, library)
+    block = sizing.Context(library)
     choice = {"cg_fingers": 40, "cascode_fingers": 10, "load_lengths": 2.4}
     cg_ua = sizing.budget_current(plan, library, block, rows, choice)
     corner = sizing.mismatch_corner(library, rows)
@@ -197,6 +229,7 @@ def test_budget_current_stops_just_under_the_row(plan, library, rows):
     print(f"budget: {cg_ua} uA")
     assert sizing.current_margin(here, library, block, rows, plan, relative) >= 0
     past = sizing.candidate_sizes(plan, library, choice, cg_ua + 0.02)
+    assert cg_ua > 0
     assert sizing.current_margin(past, library, block, rows, plan, relative) < 0
 
 
@@ -217,19 +250,21 @@ def test_size_refuses_missing_or_garbled_tables(tmp_path, capsys):
 
 def test_size_writes_a_generated_file(tmp_path, capsys, library):
     """A one-choice plan: the report's sections, and a sizes file that the templates accept."""
-    small = plan_with(tmp_path, "cg_fingers = [36, 40, 44, 48]", "cg_fingers = [40]")
-    text = small.read_text().replace("cascode_fingers = [10, 13]", "cascode_fingers = [10]")
-    small.write_text(text.replace("load_lengths = [2.2, 2.4, 2.6, 2.8]", "load_lengths = [2.4]"))
+    picked = sizes.read(ROOT / "design" / "lna.sizes.toml", load_study("headroom").project.TEMPLATES.values())
+    small = plan_with(tmp_path, "cg_fingers = [32, 36, 40, 44]", f"cg_fingers = [{picked['cg']['nf']}]")
+    text = small.read_text().replace("cascode_fingers = [10, 13]", f"cascode_fingers = [{picked['cascode']['nf']}]")
+    small.write_text(text.replace("load_lengths = [2.0, 2.2, 2.4, 2.6]", f"load_lengths = [{picked['load']['l']}]"))
     out = tmp_path / "sized.toml"
     assert cli.main(["size", str(small), "--lut", str(TABLES), "--spec", str(SPEC), "--out", str(out), "--jobs", "1"]) == 0
     printed = capsys.readouterr().out
-    for heading in ("Devices at tt 27 C", "Predicted rows, every current", "Predicted rows on the bench",
-                    "Supply current spread at ss_lowrc 85 C", "Noise contributors at", "Signed-off rows missed"):
+    for heading in ("Devices at tt 27 C", "Bias block at ss -40 C", "Predicted rows, with",
+                    "Supply current spread at ss_lowrc 85 C", "Noise contributors at", "Rows missed",
+                    "Current budget missed"):
         assert heading in printed
     lines = out.read_text().splitlines()
     assert lines[1] == f"# generated by misgm size from {small}; do not edit"
-    checked = sizes.read(out, [ROOT / "templates" / "lna.spice.j2", ROOT / "templates" / "dut.spice.j2"])
-    assert checked["cg"]["nf"] == 40 and checked["cascode"]["nf"] == 10 and checked["load"]["l"] == 2.4
+    checked = sizes.read(out, load_study("headroom").project.TEMPLATES.values())
+    assert checked == picked
     assert out.read_text().split("\n", 2)[2] == (ROOT / "design" / "lna.sizes.toml").read_text().split("\n", 2)[2]
 
 
