@@ -641,12 +641,10 @@ def search_one(arguments):
     plan, folder, spec, cg_fingers = arguments
     library, rows = lut.Library(folder, spec), specification_rows(spec)
     block = Context(library)
-    results, start = [], START_CURRENT * 1e6
+    results = []
     for cascode, load in itertools.product(plan["search"]["cascode_fingers"], plan["search"]["load_lengths"]):
         choice = {"cg_fingers": cg_fingers, "cascode_fingers": cascode, "load_lengths": load}
-        result = evaluate(plan, library, block, rows, choice, start)
-        start = result.cg_ua or start
-        results.append(result)
+        results.append(evaluate(plan, library, block, rows, choice, START_CURRENT * 1e6))
     return results
 
 
@@ -667,6 +665,10 @@ def size_pair(plan, folder, spec, workers=None):
         if name not in library.corners:
             raise SizingError(f"corner {name!r} is not in the specification")
     block = Context(library)
+    try:
+        bias.core_and_detector(plan, library)
+    except bias.BiasError as error:
+        raise SizingError(str(error)) from None
     jobs = [(plan, folder, spec, fingers) for fingers in plan["search"]["cg_fingers"]]
     workers = min(len(jobs), workers or max(1, len(os.sched_getaffinity(0))))
     if workers == 1:
