@@ -18,7 +18,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all lut bench-lut sizes netlists view layout signoff input-path extracted test study clean
+.PHONY: all lut bench-lut sizes netlists view layout signoff input-path extracted mirror-spread test study clean
 
 all: $(INSTALLED) lut sizes netlists layout signoff
 
@@ -69,7 +69,7 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/draw.tcl layout/build.tcl view
 
 signoff: netlists layout
 	signoff run signoff/lna.toml
-	$(MAKE) input-path extracted
+	$(MAKE) input-path extracted mirror-spread
 
 # Measure the input-path resistance in the netlist that the sign-off extracted
 input-path: $(INSTALLED)
@@ -78,6 +78,10 @@ input-path: $(INSTALLED)
 # Compare the sizing model with the sign-off of the extracted pair at tt 27 C
 extracted: $(INSTALLED)
 	$(PYTHON) study/extracted.py --signoff $(BUILD)/signoff/lna --plan $(SIZING) --lut $(LUT) --sizes $(SIZES)
+
+# Compare the Pelgrom estimate of ITEST over IREF with the sign-off's Monte Carlo
+mirror-spread: $(INSTALLED)
+	$(PYTHON) study/mirror_spread.py --signoff $(BUILD)/signoff/lna --lut $(LUT) --sizes $(SIZES)
 
 test: $(INSTALLED) lut
 	$(PYTHON) -m pytest -v tests
@@ -95,6 +99,7 @@ study: $(INSTALLED) lut netlists
 	$(PYTHON) study/reference_scaling.py --plan $(SIZING)
 	$(PYTHON) study/mismatch_check.py
 	$(PYTHON) study/reference_mismatch.py
+	$(PYTHON) study/bias_cores.py
 
 clean:
 	rm -rf build

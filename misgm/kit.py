@@ -38,6 +38,9 @@ MOST_FINGERS = 290
 # Shortest resistor body, um, as the kit's Magic generator draws it
 SHORTEST_RESISTOR = 0.5
 
+# Longest piece, um, that the layout draws a resistor in; a longer one is an odd number of equal pieces in series
+LONGEST_PIECE = 20.0
+
 # MIM unit sides, um, from the defaults of the kit's Magic generator, and units a capacitor
 # Twenty-two units of 30 x 30 um fill the area row's 20,000 um2.
 MIM_SIDES = (2.0, 30.0)
@@ -382,3 +385,9 @@ def mismatch(model, length, width, fingers=1, process="tt"):
         raise KitError(f"{cards}: the delvto of {name} holds {len(draws)} Gaussian draws with a sigma of {draw:g} V, "
                        f"not one mismatch term")
     return Mismatch(model=model, vth0=abs(draw), toxe=0.0, nfactor=0.0, voff=0.0)
+
+
+def segments(length):
+    """Pieces in series that the layout draws a resistor of this length in, um: an odd count of at most 20 um each."""
+    count = max(1, math.ceil(length / LONGEST_PIECE - 1e-9))
+    return count if count % 2 else count + 1

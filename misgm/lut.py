@@ -527,14 +527,14 @@ class Library:
             raise LutError(f"the passive table of {corner} at {temp:g} C holds no {model}")
         return models[model]
 
-    def resistance(self, model, length, corner, temp):
-        """Ohms of a kit poly resistor of this length, in um."""
+    def resistance(self, model, length, corner, temp, segments=1):
+        """Ohms of a kit poly resistor of this length, in um, drawn as this many pieces in series."""
         try:
             kit.check_device(model, length)
         except kit.KitError as error:
             raise LutError(str(error)) from None
         values = self.coefficients(model, corner, temp)
-        return values["end"] + values["per_um"] * length
+        return segments * values["end"] + values["per_um"] * length
 
     def capacitance(self, model, width, length, corner, temp):
         """Farads of a MIM capacitor of this width and length, in um."""

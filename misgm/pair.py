@@ -6,13 +6,16 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from . import MisgmError, equations, lut, rf
+from . import MisgmError, equations, kit, lut, rf
 
 # Load on each output and the bands of the benches
 BENCH_LOAD = 100e-15
 FREQUENCY = 0.9e9
 BAND = np.linspace(0.4e9, 1.0e9, 13)
 SOURCE_OHM = 50.0
+
+# Resistors that the schematic draws as the layout's pieces in series
+SEGMENTED = ("cg_degeneration",)
 
 # Drain currents are solved to this fraction
 CURRENT_TOLERANCE = 1e-9
@@ -79,7 +82,9 @@ class Solver:
         return self.library.table(self.sizes[role]["model"], self.corner, self.temp)
 
     def resistance(self, role):
-        return self.library.resistance(self.sizes[role]["model"], self.sizes[role]["l"], self.corner, self.temp)
+        section = self.sizes[role]
+        pieces = kit.segments(section["l"]) if role in SEGMENTED else 1
+        return self.library.resistance(section["model"], section["l"], self.corner, self.temp, pieces)
 
     def drain(self, role, vgs, vds, vsb=0.0):
         """Drain current of a device, its voltages held to the table while the solver searches.

@@ -14,7 +14,7 @@ DEVICE_KEYS = {"mos": ("model", "w", "l", "nf"), "resistor": ("model", "l"), "ca
 WHOLE_KEYS = ("nf", "units")
 
 # Functions that the netlist templates call, which are not sections
-TEMPLATE_FUNCTIONS = {"fet", "res", "cap", "units", "generated"}
+TEMPLATE_FUNCTIONS = {"fet", "res", "chain", "cap", "units", "generated"}
 
 
 class SizesError(MisgmError):

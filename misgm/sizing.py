@@ -68,6 +68,20 @@ def resistor_length(library, model, ohms, corner, temp):
     return length
 
 
+def pieces_length(library, model, ohms, corner, temp):
+    """Length in um, to 0.01 um, of a resistor of about this value drawn as the layout's pieces in series."""
+    values = library.coefficients(model, corner, temp)
+    pieces = 1
+    for _ in range(kit.MOST_FINGERS):
+        length = round(round((ohms - pieces * values["end"]) / values["per_um"] / pieces, 2) * pieces, 2)
+        if length < 0.5:
+            raise SizingError(f"{model} cannot make {ohms:g} ohm: it needs L = {length:g} um, under its 0.5 um least")
+        if kit.segments(length) == pieces:
+            return length
+        pieces = kit.segments(length)
+    raise SizingError(f"{model}: no length of whole pieces makes {ohms:g} ohm")
+
+
 def capacitor_units(library, model, farads, corner, temp):
     """The fewest equal MIM units of the largest side that make this capacitance, as a capacitor section."""
     low, high = kit.MIM_SIDES
@@ -315,9 +329,9 @@ def candidate_sizes(plan, library, choice, cg_ua):
     # Drop as much across the CG replica's source resistor as across the input resistor
     r_input = library.resistance(plan["input"]["model"], plan["input"]["l"], "tt", 27)
     model = plan["cg_degeneration"]["model"]
-    sizes["cg_degeneration"] = {"model": model, "l": resistor_length(library, model,
-                                                                     plan["cg_degeneration"]["ratio"] * r_input,
-                                                                     "tt", 27)}
+    sizes["cg_degeneration"] = {"model": model, "l": pieces_length(library, model,
+                                                                   plan["cg_degeneration"]["ratio"] * r_input,
+                                                                   "tt", 27)}
 
     # Size the bias block for the replica currents
     ratio = plan["cg_degeneration"]["ratio"]

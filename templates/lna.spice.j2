@@ -25,6 +25,6 @@ XRBC{{ side }} IBCAS GCAS{{ side }} VSS {{ res(gate_bias) }}
 * The lna_bias block feeds IBCG and IBBST with copies of its reference current, and holds IBCAS below VDD.
 XMR3 IBCG IBCAS XR VSS {{ fet(cascode_replica) }}
 XMR1 XR IBCG SCG VSS {{ fet(cg_replica) }}
-XRR1 SCG VSS VSS {{ res(cg_degeneration) }}
+{{ chain("XRR1", "SCG", "VSS", "VSS", cg_degeneration) }}
 XMR5 IBBST IBBST VDD VDD {{ fet(boost_replica) }}
 .ends lna

@@ -93,13 +93,19 @@ def simulate(tmp_path_factory, rendered, typical):
     """Run a bench on a stand-in once, optionally with a change to the bench text."""
     results = {}
 
+    # Stand in for the bench's copy of the bias block, whose kit devices need the kit's models
+    text = (rendered / "dut.spice").read_text()
+    start, end = text.index(".subckt bench_bias "), text.index(".ends bench_bias")
+    stand_in = (CASES / "lna_bias_ideal.spice").read_text().replace("lna_bias", "bench_bias")
+    ideal_dut = tmp_path_factory.mktemp("dut") / "dut.spice"
+    ideal_dut.write_text(text[:start] + stand_in + text[end + len(".ends bench_bias"):])
+
     def run(bench, case, temp=27, change=None):
         key = (bench, case, temp, change)
         if key not in results:
             ideal = {"name": "ideal elements", "vdd": typical["vdd"]}
-            deck = spice.deck(BENCHES / f"{bench}.sp", ideal, temp,
-                              [CASES / f"lna_{case}.spice", CASES / "lna_bias_ideal.spice"],
-                              {"dut.spice": rendered / "dut.spice"})
+            deck = spice.deck(BENCHES / f"{bench}.sp", ideal, temp, [CASES / f"lna_{case}.spice"],
+                              {"dut.spice": ideal_dut})
             if change:
                 assert change[0] in deck, f"{bench}.sp no longer holds {change[0]!r}"
                 deck = deck.replace(change[0], change[1])

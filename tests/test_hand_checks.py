@@ -29,11 +29,13 @@ def runs(tmp_path_factory, rendered, typical, checked):
     cells, includes = [rendered / "lna.spice"], {"dut.spice": rendered / "dut.spice"}
 
     # Build the operating point readout
-    readout = ["op", "let v_supply = v(vdd)", "let v_out = v(outp)", f"let i_load = @r.xdut.{LOAD}.x0.rbody[i]"]
+    readout = ["op", "let v_supply = v(vdd)", "let v_out = v(outp)", f"let i_load = @r.xdut.{LOAD}.x0.rbody[i]",
+               f"let id_cg = @m.xdut.{CG}.m{kit.PREFIX}{checked['cg']['model']}[id]",
+               f"let i_reference = @m.xbias.xmn1.m{kit.PREFIX}{checked['reference_unit']['model']}[id]"]
     for role, name in (("cg", CG), ("cascode", CASCODE)):
         device = f"@m.xdut.{name}.m{kit.PREFIX}{checked[role]['model']}"
         readout += [f"let {quantity}_{role} = {device}[{quantity}]" for quantity in SMALL_SIGNAL]
-    readout.append("print v_supply v_out i_load " + " ".join(
+    readout.append("print v_supply v_out i_load id_cg i_reference " + " ".join(
         f"{quantity}_{role}" for role in ("cg", "cascode") for quantity in SMALL_SIGNAL))
 
     # Build the S11 and input impedance readout
@@ -108,19 +110,25 @@ def test_gain_from_operating_point(runs):
 
 
 def test_supply_current_from_mirror_ratios(runs, checked):
-    """Supply current of op.sp against the bench currents and the CG mirror ratio.
+    """Supply current of op.sp against the CG devices' current and the bias block's copies by their widths.
 
-    The bench sources draw IBCG and IBCAS from VDD, and the boost replica passes IBBST to VSS. Each CG
-    device mirrors the CG replica by its width, so each half draws W1 / WR1 times IBCG from VDD through
-    its load and boost source, since every CG microamp leaves through the input resistor.
+    Each half draws its CG current from VDD through its load and boost source, since every CG microamp leaves
+    through the input resistor. The bias block draws its reference twice in the core, once in the distribution
+    diode, and again in each copy by the copy's width over its diode's.
     """
     idd = runs["op"].result()["idd_ua"]
-    bench = checked["bias"]
-    ratio = (checked["cg"]["w"] * checked["cg"]["nf"]) / (checked["cg_replica"]["w"] * checked["cg_replica"]["nf"])
-    hand = bench["cg_ua"] + bench["cascode_ua"] + bench["boost_ua"] + 2 * ratio * bench["cg_ua"]
-    print(f"supply current: op.sp {idd:.2f} uA, hand {hand:.2f} uA with a CG mirror ratio of {ratio:g}, "
-          f"op over hand {idd / hand:.3f}")
+    found = runs["readout"].result()
+    reference, cg = found["i_reference"] * 1e6, found["id_cg"] * 1e6
 
-    # Expect op.sp up to about 20% under the hand figure, because each CG device runs at 0.13 to 0.2 V of VDS
-    # against the replica's VGS. Half or twice the hand figure fails.
-    assert 0.7 * hand < idd <= 1.02 * hand
+    def width(name):
+        return checked[name]["w"] * checked[name]["nf"]
+
+    copies = width("cg_feed") / width("reference_mirror") + 3
+    copies += (width("boost_sink") + width("cascode_sink")) / width("reference_unit")
+    hand = 2 * cg + copies * reference
+    print(f"supply current: op.sp {idd:.2f} uA, hand {hand:.2f} uA from {cg:.2f} uA a CG device and "
+          f"{copies:.2f} copies of the {reference:.3f} uA reference, op over hand {idd / hand:.3f}")
+
+    # Expect op.sp within a few percent of the hand figure: the copies run at their own VDS and the start-up
+    # pull-up adds about 0.3 uA. Half or twice the hand figure fails.
+    assert 0.95 * hand < idd <= 1.05 * hand

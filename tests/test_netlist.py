@@ -3,7 +3,7 @@
 import pytest
 from conftest import BIAS_TEMPLATE, CELL_TEMPLATE, DUT_TEMPLATE, ROOT, SIZES, TEMPLATES
 
-from misgm import cli, kit, netlist, sizes
+from misgm import cli, kit, netlist, pair, sizes
 
 SOURCE = "design/lna.sizes.toml"
 
@@ -58,11 +58,17 @@ def cell(checked):
 
 
 def expected_instances(checked, instances=INSTANCES):
-    """{instance: section}, with one instance a unit of each capacitor."""
+    """{instance: section}, with one instance a unit of each capacitor and a piece of each segmented resistor."""
     expected = {}
     for name, section in instances.items():
         units = checked[section].get("units")
-        expected |= {f"{name}{unit}": section for unit in range(1, units + 1)} if units else {name: section}
+        pieces = kit.segments(checked[section]["l"]) if section in pair.SEGMENTED else 1
+        if units:
+            expected |= {f"{name}{unit}": section for unit in range(1, units + 1)}
+        elif pieces > 1:
+            expected |= {f"{name}_{piece}": section for piece in range(1, pieces + 1)}
+        else:
+            expected[name] = section
     return expected
 
 
@@ -84,15 +90,21 @@ def test_one_line_per_device(checked, template, instances):
             assert parameters["nf"] == device["nf"], name
         elif "w" in device:
             assert parameters["W"] == pytest.approx(device["w"], rel=1e-5), name
-        assert parameters["L"] == pytest.approx(device["l"], rel=1e-5), name
+        pieces = kit.segments(device["l"]) if expected[name] in pair.SEGMENTED else 1
+        assert parameters["L"] * pieces == pytest.approx(device["l"], rel=1e-3), name
 
 
 def test_benches_feed_the_pair_from_the_bias_block(checked):
     text = netlist.render(DUT_TEMPLATE, checked, SOURCE)
     print(text)
-    assert "Xbias vdd vss ibcg ibcas ibbst vtest vtest vss lna_bias" in text
+    assert "Xbias vdd vss ibcg ibcas ibbst vtest vtest vss bench_bias" in text
     assert "Xdut vdd vss inp inn outp outn ibcg ibcas ibbst lna" in text
     assert not [line for line in text.splitlines() if line[:1].upper() == "I"], "an ideal current source is left"
+
+    # The bench's copy is the lna_bias schematic, renamed so that the sign-off keeps it in the deck
+    cell = netlist.render(BIAS_TEMPLATE, checked, SOURCE)
+    body = cell[cell.index(".subckt lna_bias "):cell.index(".ends lna_bias")]
+    assert body.replace(".subckt lna_bias ", ".subckt bench_bias ") in text and ".ends bench_bias" in text
 
 
 def test_bias_block_states_its_currents(checked):

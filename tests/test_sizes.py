@@ -23,7 +23,7 @@ def test_templates_name_devices_and_values():
     needs = sizes.template_needs(TEMPLATES)
     print(f"sections the templates use: {sorted(needs)}")
     assert needs["cg"] == set() and needs["load"] == set()
-    assert needs["bias"] == {"cg_ua", "cascode_ua", "boost_ua"}
+    assert needs["bias"] == {"reference_ua", "cg_ua", "cascode_ua", "boost_ua"}
     assert not {"fet", "res", "cap", "generated", "side", "other"} & set(needs)
 
 
@@ -41,12 +41,13 @@ def test_missing_template(tmp_path):
 EDITS = {
     "multiplier in a device": ("[cg]\n", "[cg]\nm = 2\n", r"\[cg\] has unknown key m"),
     "misspelt section": ("[cascode]\n", "[cascod]\n", r"unknown section \[cascod\]"),
-    "misspelt bench current": ("cg_ua", "cg_uA", r"\[bias\] has unknown key cg_uA"),
-    "missing bench current": ("cascode_ua = 10.0\n", "", r"\[bias\] needs cascode_ua"),
-    "zero bench current": ("boost_ua = 5.02", "boost_ua = 0", r"\[bias\] needs a positive boost_ua"),
+    "misspelt bias current": ("cg_ua", "cg_uA", r"\[bias\] has unknown key cg_uA"),
+    "missing bias current": ("cascode_ua = 2.0\n", "", r"\[bias\] needs cascode_ua"),
+    "zero bias current": ("reference_ua = 2.0", "reference_ua = 0", r"\[bias\] needs a positive reference_ua"),
+    "multiplier in a bias device": ("[cg_feed]\n", "[cg_feed]\nm = 2\n", r"\[cg_feed\] has unknown key m"),
     "key outside a section": ('kit = "sky130"\n', 'kit = "sky130"\nscale = 1\n', "unknown key scale outside a section"),
     "no model": ('[load]\nmodel = "res_high_po_1p41"\n', "[load]\n", r"\[load\] needs a model name"),
-    "short resistor": ("[load]\nmodel = \"res_high_po_1p41\"\nl = 2.4", "[load]\nmodel = \"res_high_po_1p41\"\nl = 0.49",
+    "short resistor": ("[input]\nmodel = \"res_high_po_2p85\"\nl = 2.4", "[input]\nmodel = \"res_high_po_2p85\"\nl = 0.49",
                        "at least 0.5 um, not 0.49"),
     "unknown resistor width": ("res_high_po_1p41", "res_high_po_1p00", "not a device misgm draws"),
     "finger too narrow": ("[cg]\nmodel = \"nfet_01v8_lvt\"\nw = 3.0", "[cg]\nmodel = \"nfet_01v8_lvt\"\nw = 0.41",
@@ -80,7 +81,7 @@ def test_missing_section_named(tmp_path):
 
 
 def test_section_another_template_needs(tmp_path):
-    """The bench currents are unknown to the cell template alone."""
+    """The bias block's sections are unknown to the pair's template alone."""
     with pytest.raises(sizes.SizesError, match=r"unknown section \[bias\]"):
         sizes.read(SIZES, [CELL_TEMPLATE])
 

@@ -8,7 +8,7 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, sizes the pair from them into the sizes file, renders the netlists, draws the layout into `build/gds/` and runs the sign-off |
+| `make` | builds the gm/ID tables, sizes the pair and its bias block from them into the sizes file, renders the netlists, draws the layout into `build/gds/` and runs the sign-off |
 | `make test` | builds the gm/ID tables if they are missing, then runs the pytest suite, naming each test as it runs |
 
 The first time either command runs in a clone, it creates a virtual environment in `build/venv` and installs the `misgm` package and its test tools there with pip. The environment sees the system's site packages, because on this machine numpy and the kit's `klayout.db` module come only through the base interpreter. Every target runs `build/venv/bin/python`, so each clone runs its own misgm. To run a study or check by hand, use the same interpreter, for example `build/venv/bin/python study/noise_rank.py ss 85`. The scripts in `study/` and `checks/` and the tests put their own clone's root first on the import path, so a copied tree (as the sign-off makes for each fault) runs its own code too.
@@ -19,7 +19,9 @@ The tables took 129.8 s of wall time on two cores in run T2 of *Design equations
 
 The project is signed off by `signoff`, a command that must be on your PATH (`signoff help`). `make` runs `signoff run signoff/lna.toml`, which judges what the flow has just built: DRC, LVS, extraction with wire resistance, every row of the specification `signoff/lna.limits.toml` at every corner, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason and best figure.
 
-The verdict is the last line that `signoff run` prints, `SIGNOFF PASS` or `SIGNOFF OPEN`, and `signoff` also writes it to `build/signoff/lna/report.json`. It is not the last line of `make`, because after the sign-off `make` runs two checks of its own. `make input-path` measures the series resistance from each RF input to its CG sources in the netlist that the sign-off extracted, and fails when a half is over 2 ohm. `make extracted` compares the sizing model with the sign-off's figures at tt 27 C and fails when an error is over its tolerance (*Sizing*, Against extraction). CI runs both.
+The verdict is the last line that `signoff run` prints, `SIGNOFF PASS` or `SIGNOFF OPEN`, and `signoff` also writes it to `build/signoff/lna/report.json`. It is not the last line of `make`, because after the sign-off `make` runs three checks of its own. `make input-path` measures the series resistance from each RF input to its CG sources in the netlist that the sign-off extracted, and fails when a half is over 2 ohm. `make extracted` compares the sizing model with the sign-off's figures at tt 27 C and fails when an error is over its tolerance (*Sizing*, Against extraction). `make mirror-spread` compares misgm's Pelgrom estimate of ITEST over IREF with the sign-off's 40-sample Monte Carlo (*Bias block*, Mismatch). CI runs all three.
+
+The bias block `lna_bias` has a schematic and no layout yet. The sign-off runs its own benches (`line`, `startup`, `mirror`) on that schematic, and its rows stay in `signoff/pending` until it is laid out. The pair's benches feed the extracted pair from a copy of the same schematic that `benches/dut.spice` holds under the name `bench_bias`, so the pair's rows are judged on its layout.
 
 `signoff/lna.limits.toml` is an exact copy of the locked specification. Never edit it. Copy it again with `rsync -rl --exclude pending ../shared/lock/ .` when the locked file changes.
 
@@ -32,17 +34,17 @@ misgm is the tool and `lna` is a design that it sizes, so misgm holds no path of
 | path | contents |
 |---|---|
 | `design/lna.plan.toml` | the sizing plan: the fixed devices, the lists that `misgm size` searches, the budgets and the bias reference |
-| `design/lna.sizes.toml` | every device size of the pair and the bench bias currents, written by `misgm size` and committed, the only place a size is written |
+| `design/lna.sizes.toml` | every device size of the pair and its bias block, and the bias currents at tt 27 C, written by `misgm size` and committed, the only place a size is written |
 | `design/lut.toml` | the plan of the gm/ID tables: devices, lengths, finger width, sweeps and the passives |
-| `templates/lna.spice.j2`, `templates/dut.spice.j2` | the schematic and the benches' shared supply, bias and block lines, which `misgm netlist` renders into `cells/lna.spice` and `benches/dut.spice` |
+| `templates/lna.spice.j2`, `templates/lna_bias.spice.j2`, `templates/dut.spice.j2` | the pair's and the bias block's schematics and the benches' shared supply, bias and block lines, which `misgm netlist` renders into `cells/lna.spice`, `cells/lna_bias.spice` and `benches/dut.spice` |
 | `layout/draw.tcl` | the Magic drawing library: kit devices, wires, vias, shared guard rings, pads and placement |
 | `layout/lna.tcl` | the pair's placement script |
 | `layout/build.tcl` | runs one placement script in Magic and writes `build/gds/CELL.gds` |
-| `benches/` | ngspice testbenches that signoff runs (`sp`, `ac`, `noise`, `op`) |
+| `benches/` | ngspice testbenches that signoff runs: the pair's (`sp`, `ac`, `noise`, `op`) and the bias block's (`line`, `startup`, `mirror`) |
 | `study/` | design studies that are never signed off |
 | `tests/` | pytest tests, own inputs in `tests/cases/`, deliberate test bugs in `tests/faults/` |
 | `checks/` | `input_path.py`, the input-path resistance of the extracted netlist |
-| `doc/` | the design note `lna-core.md`, the design equations `equations.md`, the sizing note `sizing.md` and the design review table `design_review.rst` |
+| `doc/` | the design note `lna-core.md`, the design equations `equations.md`, the sizing note `sizing.md`, the bias block note `bias.md` and the design review table `design_review.rst` |
 
 misgm is the only reader of the sizes file. It refuses a section or key that the templates do not use, a value of the wrong type (text or a boolean where a number belongs, a fraction where a count belongs), a device the kit cannot build, and a size out of the kit's range, and names what it refused in one line with exit status 2. A capacitor section holds one unit (`w`, `l`) and the number of equal units in parallel (`units`).
 
@@ -60,13 +62,14 @@ misgm is the only reader of the sizes file. It refuses a section or key that the
 | command | what it does |
 |---|---|
 | `make lut` | `misgm lut design/lut.toml --spec signoff/lna.limits.toml --out build/lut.new`: one table a device, process and temperature, and the passives at every corner; the new folder replaces `build/lut` only when the build succeeds, and `PLAN=path` builds from another plan |
-| `make sizes` | `misgm size design/lna.plan.toml --lut build/lut --spec signoff/lna.limits.toml --out design/lna.sizes.toml`: sizes the pair, prints the sizing report and writes the sizes file |
+| `make sizes` | `misgm size design/lna.plan.toml --lut build/lut --spec signoff/lna.limits.toml --out design/lna.sizes.toml`: sizes the pair and its bias block, prints the sizing report and writes the sizes file |
 | `make bench-lut` | builds the reference table of `study/lut_bench.toml` on one core and prints its wall time and points per second |
 | `make netlists` | `misgm netlist design/lna.sizes.toml --render TEMPLATE NETLIST ...` |
 | `make layout` | `misgm view`, then Magic on `layout/build.tcl` for each cell |
 | `make input-path` | `checks/input_path.py` on the netlist that the last sign-off extracted |
 | `make extracted` | `study/extracted.py`: the sizing model against the last sign-off at tt 27 C |
-| `make study` | the equations against ngspice, the x = 3 study point, the coupling, input-match, noise-ranking and faults studies, the headroom at ss -40 C and 1.08 V, the gate capacitance check, the wiring capacitance of the last sign-off's extraction, the bias reference's scaling against ngspice and the Monte Carlo runs of one device's and of the reference's mismatch |
+| `make mirror-spread` | `study/mirror_spread.py`: the Pelgrom estimate of ITEST over IREF against the last sign-off's Monte Carlo |
+| `make study` | the equations against ngspice, the x = 3 study point, the coupling, input-match, noise-ranking and faults studies, the headroom at ss -40 C and 1.08 V, the gate capacitance check, the wiring capacitance of the last sign-off's extraction, the bias reference's scaling against ngspice, the Monte Carlo runs of one device's and of the reference's mismatch, and the reference and supply currents of the weak-inversion core against a strong-inversion one |
 
 A layout build removes its old GDS first. It fails, leaving no GDS and no scratch folder, when the sizes file is refused, when any Tcl command of the script fails, or when Magic writes no GDS. You can draw from another sizes file into another folder with `make layout SIZES=path BUILD=folder`.
 
