@@ -69,9 +69,9 @@ Severity is high where the finding can let a limit of the specification be misse
      - No DC bench can see a dead start-up
      - A reference with no start-up device gave 9.74 uA in ``.op`` at ss -40 C and 1.08 V. Only a ramp from 0 V with ``uic`` stayed dead.
      - High
-     - Not built yet. The ``startup`` row, its transient bench and the ``startup_removed`` fault come with the bias block.
-     - Listed as lna:spec:startup and misgm:fault:startup_removed.
-     - Open, for the bias block
+     - The ``startup`` bench ramps the supply from 0 V in 1 us and in 1 ms with ``uic``. The fault ``startup_removed`` takes the injector out of the schematic.
+     - Run B1 of *Bias block*: 0.99999 at least on the schematic, and 4.8e-7 at ss_lowrc -40 C and 1.08 V under ``startup_removed``, which ``startup/schematic`` catches. ``tests/test_bias_benches.py`` checks that the bench takes the smaller ratio with the ramps in either order.
+     - Fixed on the schematic. The row and the fault's layout half wait for the layout (lna:spec:startup, misgm:fault:startup_removed).
    * - R9
      - ``coupling_cap_open`` on a pending NF row cannot be caught
      - While NF is over 5 dB the fault cannot turn the NF row from pass to fail.
@@ -98,15 +98,15 @@ Severity is high where the finding can let a limit of the specification be misse
      - The CG device kept only 0.21 V of VDS at ss -40 C with the cascode gate at 1.15 V.
      - High
      - The input path is a poly resistor with a small drop, and the boost PMOS runs near moderate inversion. ``misgm size`` reports every device's VDS minus VDSAT at ss -40 C and 1.08 V with the reference-scaled currents, and refuses a choice under 50 mV.
-     - Run H1 (``study/headroom.py``) in *LNA pair core*, Headroom, and run Z1 of *Sizing*, where the least margin is the CG's 0.113 V. ``tests/test_sizing.py`` holds the model's margins to within 20 mV of the headroom study's ``.op``.
-     - Partly. The bias block must deliver the cascode and boost gate voltages.
+     - Run H1 of *Bias block* (``study/headroom.py``, now over the pair and its bias block): every device keeps at least 88 mV, the CG replica's, with the cascode gate 75 mV below VDD and the boost gate at 0.126 V. ``tests/test_sizing.py`` holds the model's margins of every device of both to within 20 mV of the study's ``.op``.
+     - Fixed on the schematic. The cascode gate is VDD less the drop of a copy in a resistor, and the boost replica's sink runs in weak inversion, where VDSAT is 33 mV.
    * - R13
      - The 10% line row has under 1% margin at ss -40 C and 1.08 V
      - A plain beta multiplier at L = 1 um changed by 11.5% at ss -40 C.
      - High
-     - Not built yet. The test currents are NMOS sinks and the core uses L near 2 um.
-     - The ``line`` bench, listed as lna:spec:iref_line.
-     - Open, for the bias block
+     - The test currents are NMOS sinks held by bench sources, the core's NMOS devices are 2 um long and its PMOS mirror 4 um, since 2 um gave 9.00% at ss -40 C in run L0 of *Bias block*.
+     - The ``line`` bench in run B1 of *Bias block*: 6.33% at most, at ss -40 C, on the schematic. ``tests/test_bias_benches.py`` checks ``iref_change_pct`` on a stand-in against its closed form.
+     - Fixed on the schematic. The row stays pending until the block is laid out (lna:spec:iref_line).
    * - R14
      - The output pole spreads with the resistor corners
      - With RL of 450 ohm, flatness was 2.14 dB at ss 85 C with high passives while gain at ff 85 C was 13.1 dB.
@@ -133,15 +133,15 @@ Severity is high where the finding can let a limit of the specification be misse
      - A beta multiplier gave 1.56 times its tt current at ss with low passives and 85 C, more than the 1.37 planned at ff.
      - High
      - The specification keeps ``ss_lowrc`` and ``ff_highrc`` as corners, and ``misgm size`` sets the current at the worst of the five, with the weak-inversion reference's scaling from the tables.
-     - Run S1 at both crossings. No row met at the other corners fails there. Run R1 of *Sizing*: the modelled reference peaks at 1.35 times its tt current at ss_lowrc 85 C, within 1.3% of ngspice at every corner, and run Z1 sets the current there.
-     - Partly. The reference is a model and a study netlist until the bias block is drawn.
+     - Run S1 at both crossings. No row met at the other corners fails there. Run R1 of *Sizing*: the modelled reference peaks at 1.35 times its tt current at ss_lowrc 85 C, within 1.3% of ngspice at every corner. Run B1 of *Bias block* signs off the extracted pair fed by the bias block's schematic: the current peaks at 747.3 uA at ss_lowrc 85 C, and every row met on bench currents is still met. Run C1 of *Bias block* gives 1.87 times between the least and most supply current for the weak core and 2.92 times for a strong-inversion one.
+     - Fixed on the schematic. The bias block's layout is open (misgm:cell:lna_bias).
    * - R18
      - A pair signed off on constant bench currents cannot confirm the noise study
      - At ff 85 C constant bench currents give 1/1.32 of the current the study assumed, about 0.7 dB of NF.
      - High
-     - Not built yet. The bias reference is drawn as a schematic before the noise study, and the benches then feed the pair from it.
-     - The bias reference schematic, listed as misgm:cell:lna_bias.
-     - Open, for the bias reference
+     - ``cells/lna_bias.spice`` is rendered from ``templates/lna_bias.spice.j2`` and the sizes file, which ``misgm size`` writes for the pair and the block together. ``benches/dut.spice`` holds a copy of the same schematic under the name ``bench_bias`` and feeds the pair from it in every bench, with no ideal source left.
+     - Run B1 of *Bias block* (the corner table in *LNA pair core*, Fed by the bias block), and ``tests/test_netlist.py``, which checks that the bench's copy is the block's schematic and that no ideal current source is left.
+     - Fixed on the schematic. The block's layout inside ``lna`` is open (misgm:cell:lna_bias).
    * - R19
      - The complementary attempt as first written cannot bias or adds nothing
      - A PMOS gate coupled to its own input subtracts its current from the signal, and ``pfet_01v8`` leaves about 5 mV for a source feed at ss -40 C and 1.08 V.
@@ -167,16 +167,16 @@ Severity is high where the finding can let a limit of the specification be misse
      - A start-up sized for a strong-inversion core stays on with a weak-inversion core
      - The probe's injector kept 0.37 to 0.76 uA flowing at 85 C, and the reference changed by 40.5% over the supply sweep.
      - High
-     - Not built yet. The detector is sized to the core's current density, and the ``startup_off`` row bounds the injector current.
-     - The ``startup_off`` row on the ``line`` bench, listed as lna:spec:startup_off.
-     - Open, for the bias block
+     - ``misgm size`` gives the detector enough units of the core's density to carry four times the pull-up's most current at 1.32 V at every corner. The ``line`` bench reads the injector's current through ISTART and prints ``startup_leak_pct``.
+     - Run B1 of *Bias block*: 1.0e-4% at most, at ff_highrc 85 C, on the schematic. ``tests/test_bias_benches.py`` checks the figure on a stand-in against its closed form and catches two planted bench faults. The fault ``startup_removed`` is caught by ``startup/schematic``.
+     - Fixed on the schematic. The row stays pending until the block is laid out (lna:spec:startup_off).
    * - R21
      - Mismatch spreads the supply current by about 13%
      - 16 mismatch samples of the probe drew 404 to 618 uA at tt 27 C.
      - High
-     - The ``current_mismatch`` row holds 40 fixed-seed samples at ``ss_lowrc`` and 85 C under 800 uA. misgm will size the mirrors from its Pelgrom estimate.
-     - The ``current_mismatch`` row in run S1 (614.66 uA at most, on ideal bench currents).
-     - Partly. The reference's and mirrors' mismatch comes with the bias block (misgm:spec:current_mismatch).
+     - The ``current_mismatch`` row holds 40 fixed-seed samples at ``ss_lowrc`` and 85 C under 800 uA. ``misgm size`` sizes the core, the mirrors and the CG replica (8 fingers) from its Pelgrom estimate, so that three sigma fits the budget (14.4 uA one sigma in run Z2 of *Bias block*).
+     - Run B1 of *Bias block*: 777.7 uA at most over the 40 samples, with the bias block's schematic feeding the pair; ``make extracted`` holds the model's sigma within 35% of the samples' (15.6% under in run E2), and ``make mirror-spread`` holds the ITEST over IREF estimate within 0.74 to 1.35 of the Monte Carlo (1.05 in run P1).
+     - Fixed on the schematic. The bias block's layout is open (misgm:cell:lna_bias).
    * - R22
      - The complementary attempt's capacitors take the area row
      - The probe's complementary point used 18,448 um2 of MIM for the pair, against the 20,000 um2 stretch row.

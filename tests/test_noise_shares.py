@@ -11,7 +11,7 @@ import pytest
 from conftest import ROOT, SIZES, SPEC, TABLES, load_study
 
 import misgm
-from misgm import lut, sizes
+from misgm import kit, lut, sizes
 
 TOLERANCE = 0.30
 TEMP = 27.0
@@ -23,9 +23,11 @@ LABELS = {"xm1": "CG", "xm3": "cascode", "xm5": "boost", "xrl": "load", "xrin": 
           "xrbg": "gate bias resistors", "xrbc": "gate bias resistors"}
 GROUPS = list(dict.fromkeys(LABELS.values()))
 
-# The mirror masters and their degeneration resistors have no label in the hand sum. They drive both halves alike,
+# The mirror masters, the CG replica's source resistor in its layout's pieces and the bench's bias block have no label in the hand sum. They drive both halves alike,
 # so the differential output rejects their noise. Their shares are summed apart and must stay under 1% of F - 1.
-REPLICAS = ("xmr1", "xmr3", "xmr5", "xrr1", "xrr3")
+PIECES = kit.segments(sizes.read(SIZES, load_study("equations_lna").project.TEMPLATES.values())["cg_degeneration"]["l"])
+REPLICAS = ("xmr1", "xmr3", "xmr5", *([f"xrr1_{piece}" for piece in range(1, PIECES + 1)] if PIECES > 1 else ["xrr1"]),
+            "xbias")
 REPLICA_LIMIT = 0.01
 
 INSTANCES = sorted([stem + side for stem in LABELS for side in "pn"] + list(REPLICAS))

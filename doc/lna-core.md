@@ -42,15 +42,15 @@ Runs C1, F1 and N1 were first made on the schematic of commit "Draw the pair in 
 | device | kit device | size | role |
 |---|---|---|---|
 | XM1P, XM1N | nfet_01v8_lvt | 40 fingers of 3 um, L = 0.15 um | CG input devices |
-| XM3P, XM3N | nfet_01v8_lvt | 10 fingers of 3 um, L = 0.15 um | cascodes |
+| XM3P, XM3N | nfet_01v8_lvt | 13 fingers of 3 um, L = 0.15 um | cascodes |
 | XM5P, XM5N | pfet_01v8 | 5 fingers of 2 um, L = 0.15 um | boost sources |
-| XRLP, XRLN | res_high_po_1p41 | L = 2.4 um | loads |
+| XRLP, XRLN | res_high_po_1p41 | L = 2.2 um | loads |
 | XRINP, XRINN | res_high_po_2p85 | L = 2.4 um | input bias path |
 | XCCCP1, XCCCP2, XCCCN1, XCCCN2 | cap_mim_m3_1 | 2 units of 30 x 16.43 um a half | CCC, input to opposite CG gate |
 | XCCP1, XCCN1 | cap_mim_m3_1 | 1 unit of 22 x 22 um a half | CC, input to opposite cascode gate |
 | XRBGP, XRBGN, XRBCP, XRBCN | res_high_po_0p35 | L = 19.1 um | CG and cascode gate bias feeds |
-| XMR1, XRR1 | nfet_01v8_lvt, res_high_po_0p35 | 1 finger of 3 um; L = 15.78 um | CG replica and its source resistor (40 times the input resistor) |
-| XMR3, XRR3 | nfet_01v8_lvt, res_high_po_0p35 | 1 finger of 3 um; L = 34 um | cascode replica and its source resistor |
+| XMR1, XRR1 | nfet_01v8_lvt, res_high_po_2p85 | 8 fingers of 3 um; 7 pieces of 19.64 um | CG replica and its source resistor, of the input resistor's width and about 40 times its value |
+| XMR3 | nfet_01v8_lvt | 1 finger of 3 um, L = 0.15 um | cascode of the CG replica, its gate on IBCAS, so that the replica's drain sits near X |
 | XMR5 | pfet_01v8 | 1 finger of 2 um, L = 0.15 um | boost replica |
 
 ## First-cut sizing
@@ -113,7 +113,7 @@ Run H1 forces the supply to 1.08 V at ss -40 C and reads every transistor's VDS 
 | X node (XP, XN) | 0.275 | 0.805 |
 | boost gate (IBBST) | 0.112 | 0.968 |
 
-The CG has the least headroom, 85 mV over its VDSAT. Two bias nodes sit close to the rails. The cascode gate is 24 mV below the supply, and the boost gate is 0.112 V above ground. The bench current sources are ideal, so this does not show in the figures, but the bias block must deliver these voltages without a PMOS between the cascode gate and VDD and without a saturated NMOS sink under the boost replica. This is an open item for the bias block.
+The CG has the least headroom, 85 mV over its VDSAT. Two bias nodes sit close to the rails. The cascode gate is 24 mV below the supply, and the boost gate is 0.112 V above ground. This was the first cut on ideal bench currents. The bias block now delivers both voltages, the cascode gate as VDD less the drop of a copy in a resistor and the boost gate over a weak-inversion sink, and *Bias block* (Headroom) gives every device's margin at this point.
 
 An earlier version of this table had no script behind it. It gave the CG 0.131 V of VDS and put the cascode gate 63 mV below the supply, which run H1 does not reproduce at the specification's ss corner, so run H1 replaces it.
 
@@ -250,10 +250,34 @@ The worst-corner S11 margin of the clean pair after RC extraction is 0.68 dB (-1
 
 `boost_oversized` is not caught by the current row, for the KCL reason of the design review. Every CG microamp flows through the input resistor, which sets the total, so eight times the boost width only moves current from the cascode into the boost sources. The cascode starves and the gain collapses, which the gain entry catches.
 
+## Fed by the bias block
+
+Every bench now feeds the pair from the bias block's schematic instead of ideal bench currents (*Bias block*). Run B1 of *Bias block* signed off the extracted pair fed that way. The current column now holds the bias block too.
+
+| corner | temp (C) | S11 worst (dB) | gain (dB) | flatness (dB) | NF (dB) | current (uA) |
+|---|---|---|---|---|---|---|
+| tt | -40 | -13.44 | 17.36 | 1.33 | 4.90 | 463.1 |
+| tt | 27 | -12.61 | 16.93 | 1.39 | 6.03 | 550.6 |
+| tt | 85 | -12.05 | 16.69 | 1.45 | 6.84 | 629.9 |
+| ss | -40 | -11.95 | 17.21 | 1.64 | 5.05 | 406.3 |
+| ss | 27 | -11.43 | 16.93 | 1.71 | 6.14 | 490.0 |
+| ss | 85 | -11.02 | 16.74 | 1.78 | 6.94 | 563.9 |
+| ff | -40 | -15.34 | 17.40 | 1.01 | 4.79 | 546.8 |
+| ff | 27 | -14.16 | 16.83 | 1.06 | 5.94 | 641.0 |
+| ff | 85 | -13.44 | 16.55 | 1.11 | 6.76 | 730.5 |
+| ss_lowrc | -40 | -16.10 | 17.59 | 1.07 | 4.78 | 546.4 |
+| ss_lowrc | 27 | -15.19 | 17.26 | 1.12 | 5.84 | 652.5 |
+| ss_lowrc | 85 | -14.47 | 17.02 | 1.17 | 6.62 | 747.3 |
+| ff_highrc | -40 | -11.54 | 17.03 | 1.55 | 5.04 | 408.0 |
+| ff_highrc | 27 | -10.73 | 16.49 | 1.62 | 6.23 | 482.9 |
+| ff_highrc | 85 | -10.23 | 16.24 | 1.70 | 7.08 | 553.6 |
+
+Every row that the pair met on bench currents is still met. The current now peaks at ss_lowrc 85 C, where the reference peaks, and the 40 mismatch samples there draw 777.70 uA at most. S11 is worst at ff_highrc 85 C, where the reference gives its least current at 85 C. NF improved from 7.57 to 7.08 dB at its worst, because the reference raises the current with temperature, so the CG's gm no longer falls at 85 C.
+
 ## Layout
 
 `layout/lna.tcl` places the pair with the procedures of the drawing library `layout/draw.tcl`, which draws each device with the kit's generators. `make layout` runs it in Magic through `layout/build.tcl` and writes `build/gds/lna.gds`. The script reads every size from `build/layout/sizes.tcl`, the checked view of `design/lna.sizes.toml` that `misgm view` writes. The pair is symmetric about a vertical axis, half P on the left and half N mirrored on the right, with the replicas on the axis. Each half's CCC and CC capacitors are stacked beside the transistor column, with their bottom plates (the opposite RFIN) facing the axis on a met4 bus. RIN, M1, M3 and RL are stacked in one column with shared guard rings. VSS is the only net that taps the substrate.
 
 Each RFIN is a met3 plate from its crossing, over RIN, to M1's source row (Input path). The crossings to the opposite half's capacitors are 0.6 um met3 lines that land on the capacitors' met4 bus through via3 fields. The CCC and CC reach their gates through via1, via2 and via3 fields that climb the whole inner gate column of M1 and M3, and every resistor pad wide enough for one takes a via1 field instead of single vias. The VDD (met2) and VSS (met1) rails are 2 um wide.
 
-A resistor longer than 20 um is drawn as an odd number of equal pieces in series, so RR3 (34 um) is three pieces of 11.33 um. Sign-off merges the pieces for LVS, but each piece brings its own contact heads, which add to the extracted resistance.
+A resistor longer than 20 um is drawn as an odd number of equal pieces in series, so RR1 (137.48 um) is seven pieces of 19.64 um. Sign-off merges the pieces for LVS, but each piece brings its own contact heads. The schematic therefore draws RR1 as the same seven pieces, and misgm counts seven heads in its value.

@@ -1,0 +1,166 @@
+# Bias block
+
+`lna_bias` biases the LNA pair from a beta-multiplier reference whose core runs in weak inversion, so that its current goes as n VT ln(K)/R, proportional to T/R and free of mobility. A PMOS mirror copies the reference into the pair's CG replica, and a distribution mirror of NMOS units sinks the boost replica's current and the current that holds the cascode gate below VDD. A start-up injector pulls the core out of its zero-current state and is held off by a detector once the core runs. Two test copies leave the block as NMOS sinks, ITEST from the distribution mirror and IREF from the reference leg.
+
+`misgm size` sizes the block with the pair from the gm/ID tables, and `misgm netlist` renders `cells/lna_bias.spice` from `templates/lna_bias.spice.j2` and the sizes file. The block has no layout yet. Until it is laid out inside `lna`, every bench of the pair feeds the pair from a copy of the same schematic, which `benches/dut.spice` holds under the name `bench_bias`, so the pair is still judged on its extracted layout.
+
+## Ports
+
+| port | direction | note |
+|---|---|---|
+| VDD, VSS | supply | VSS is the only net that taps the substrate |
+| IBCG | output | current into the pair's CG replica, which sets the CG gates |
+| IBCAS | output | the cascode gates' bias, VDD less the drop of a copy in a resistor |
+| IBBST | output | current out of the pair's boost replica, which sets the boost gates |
+| ITEST, IREF | output | test copies as NMOS sinks, not used in operation |
+| ISTART | input | source of the start-up injector, tied to VSS in use; the `line` bench reads the injector's current through it |
+
+## Runs
+
+Every figure in this note names the run that made it.
+
+| run | what was run | on |
+|---|---|---|
+| Z2 | `make sizes` (`misgm size`) | commit "Feed the extracted pair from a bench copy of the bias block, draw the long replica resistor in the layout's pieces, and plant the start-up fault" |
+| B1 | `signoff run signoff/lna.toml`, the pair after RC extraction and the bias block's schematic | the same commit |
+| E2 | `make extracted`, the sizing model against run B1 | the same commit |
+| P1 | `make mirror-spread`, the Pelgrom estimate against run B1 | the same commit |
+| H1 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the same commit |
+| C1 | `build/venv/bin/python study/bias_cores.py` | the same commit |
+| Q0 | ngspice `.op` of a first draft of the block feeding the pair, with and without the CG replica's cascode, in a scratch folder | a working tree before commit "Size the bias block with the pair and feed the pair from it in every bench (work in progress)", never committed |
+| L0 | the `line` bench on variants of an earlier sizing's schematic, in a scratch folder | the same working tree, never committed |
+
+## Circuit
+
+| devices | kit device | size (run Z2) | role |
+|---|---|---|---|
+| XMN1 | nfet_01v8_lvt | 4 fingers of 12 um, L = 2 um | unit diode of the core |
+| XMN2 | nfet_01v8_lvt | 64 fingers of 12 um, L = 2 um | degenerated device, K = 16 |
+| XRREF | res_high_po_0p35 | L = 43.35 um | the core's resistor, 2.0 uA at tt 27 C |
+| XMP1, XMP2 | pfet_01v8_lvt | 16 fingers of 8 um, L = 4 um | the core's PMOS mirror, its diode on the degenerated side |
+| XMPCG | pfet_01v8_lvt | 83 fingers of 8 um, L = 4 um | CG replica feed, 10.37 uA at tt 27 C |
+| XMPD, XMND | pfet_01v8_lvt, nfet_01v8_lvt | as XMP1 and XMN1 | distribution mirror |
+| XRCAS, XMNCAS | res_high_po_0p35, nfet_01v8_lvt | L = 39.24 um; as XMN1 | cascode gate, 80 mV below VDD at tt 27 C |
+| XMNBST | nfet_01v8_lvt | 13 fingers of 12.25 um, L = 2 um | boost replica sink, 6.64 uA at tt 27 C |
+| XMNT, XMNR | nfet_01v8_lvt | as XMN1 | ITEST and IREF |
+| XMSP | pfet_01v8 | 1 finger of 0.42 um, L = 2 um | start-up pull-up, gate on VSS |
+| XMSD | nfet_01v8_lvt | 12 fingers of 12 um, L = 2 um | start-up detector, gate on the core's NMOS gate |
+| XMSI | nfet_01v8 | 1 finger of 1 um, L = 1 um | start-up injector, pulls the PMOS gate down |
+
+The plan fixes the core's devices, the mirror's and the start-up's, and misgm sizes the rest from the tables. It sets the core's resistor for 2 uA at tt 27 C, trims each copy's finger width to its current, sets the cascode-gate resistor for an 80 mV drop at tt 27 C, and gives the detector enough units of the core's density to carry four times the pull-up's most current at 1.32 V at every corner.
+
+These choices follow from the corners:
+
+- The core runs at about 0.04 uA/um, deep in weak inversion, so its current scales as T/R. K = 16 gives a drop of about 90 mV across the resistor, which divides the core's threshold offsets.
+- At ss -40 C and 1.08 V the cascode gate must sit within about 75 mV of VDD, so no PMOS fits between it and VDD. XRCAS and XMNCAS hold it at VDD less a PTAT drop, since the copy goes as T/R and XRCAS as R. The pair's old cascode replica is now the cascode of the CG replica, its gate on IBCAS, so that the CG replica's drain sits near X as the CG's does. In run Q0 the CG current over its replica's ranged from 31.25 to 37.67 over the corners without that cascode, and from 37.61 to 40.84 with it.
+- The boost gate sits at 0.126 V at ss -40 C and 1.08 V (run H1). XMNBST runs at the core's density, where VDSAT is 33 mV, so it stays saturated with 93 mV to spare.
+- The CG replica's source resistor is of the input resistor's width (`res_high_po_2p85`) and drops what the input resistor drops at a 40:1 current ratio, so the two track over corners. It is 7 pieces in series, as the layout draws it. The replica has 8 fingers at a fifth of the CG's current density, which cuts its threshold spread to a third of one finger's.
+- The PMOS mirror is 4 um long. In run L0 the line change at ss -40 C was 9.00% with the mirror at L = 2 um and 5.91% at L = 4 um. The tables cover `pfet_01v8_lvt` at 4 um for it.
+
+## Reference and supply current over corners
+
+Run C1 runs the `op` bench on the schematic of the pair and its bias block at every corner and temperature, for the chosen core and for a strong-inversion core of the planning probes (one 1 um finger at L = 2 um, 1:4, its resistor set for the same current at tt 27 C). Ratios are over each core's value at tt 27 C.
+
+| corner | temp (C) | weak core (uA) | ratio | supply (uA) | strong core (uA) | ratio | supply (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.738 | 0.839 | 472.8 | 1.681 | 0.784 | 463.9 |
+| tt | 27 | 2.070 | 1.000 | 561.8 | 2.145 | 1.000 | 602.3 |
+| tt | 85 | 2.359 | 1.139 | 642.4 | 2.471 | 1.152 | 698.2 |
+| ss | -40 | 1.530 | 0.739 | 417.9 | 1.490 | 0.695 | 414.9 |
+| ss | 27 | 1.837 | 0.887 | 502.1 | 1.900 | 0.886 | 538.5 |
+| ss | 85 | 2.099 | 1.014 | 576.4 | 2.182 | 1.017 | 621.1 |
+| ff | -40 | 2.031 | 0.981 | 554.0 | 1.976 | 0.921 | 546.5 |
+| ff | 27 | 2.402 | 1.160 | 652.2 | 2.535 | 1.182 | 714.1 |
+| ff | 85 | 2.735 | 1.321 | 745.3 | 2.952 | 1.376 | 839.2 |
+| ss_lowrc | -40 | 2.080 | 1.004 | 565.0 | 2.286 | 1.066 | 656.5 |
+| ss_lowrc | 27 | 2.478 | 1.197 | 672.2 | 2.987 | 1.393 | 877.9 |
+| ss_lowrc | 85 | 2.821 | 1.363 | 767.9 | 3.492 | 1.628 | 1037.2 |
+| ff_highrc | -40 | 1.498 | 0.724 | 410.9 | 1.318 | 0.614 | 354.9 |
+| ff_highrc | 27 | 1.785 | 0.862 | 488.7 | 1.653 | 0.771 | 450.4 |
+| ff_highrc | 85 | 2.041 | 0.986 | 561.8 | 1.898 | 0.885 | 520.1 |
+
+The weak core spans 0.72 to 1.36 times its tt current, and the supply 1.87 times from its least to its most. The strong core spans 0.61 to 1.63 times, and the supply 2.92 times, because its current goes as 1/(mu R^2) and the resistor's spread counts twice. At ff_highrc -40 C the strong core's block draws 0.34 of what it draws at ss_lowrc 85 C (354.9 over 1037.2 uA), and the weak core's 0.54 (410.9 over 767.9 uA), so under one current budget the weak core leaves the pair 1.6 times more current at its leanest corner. The schematic holds the weak core.
+
+The supply figures are of the schematic pair. After RC extraction the pair draws 747.3 uA at ss_lowrc 85 C (run B1).
+
+## Headroom
+
+At ss -40 C and 1.08 V, every device of the block and of the pair stays saturated (run H1, ngspice `.op` of the schematic). misgm's own figures at that point (run Z2) are within 12 mV of these, and `tests/test_sizing.py` holds them within 20 mV.
+
+| device | role | VDS (V) | VDSAT (V) | VDS - VDSAT (V) |
+|---|---|---|---|---|
+| XMN1 | reference_unit | 0.463 | 0.033 | 0.430 |
+| XMN2 | reference_degenerated | 0.361 | 0.030 | 0.332 |
+| XMP1 | reference_mirror | 0.648 | 0.046 | 0.603 |
+| XMP2 | reference_mirror | 0.617 | 0.046 | 0.571 |
+| XMPCG | cg_feed | 0.273 | 0.046 | 0.227 |
+| XMPD | reference_mirror | 0.617 | 0.046 | 0.571 |
+| XMND | reference_unit | 0.463 | 0.033 | 0.430 |
+| XMNCAS | cascode_sink | 1.005 | 0.033 | 0.972 |
+| XMNBST | boost_sink | 0.126 | 0.033 | 0.093 |
+| XMR1 (pair) | cg_replica | 0.129 | 0.042 | 0.088 |
+| XMR3 (pair) | cascode_replica | 0.542 | 0.057 | 0.484 |
+| XMR5 (pair) | boost_replica | 0.953 | 0.104 | 0.849 |
+| XM1P (pair) | cg | 0.167 | 0.053 | 0.114 |
+
+The cascode gate sits at 1.005 V, 75 mV below VDD, and the CG gate at 0.807 V. The least margin is the CG replica's 88 mV. The test copies XMNT and XMNR run at their bench's port voltage, and the start-up devices are off.
+
+## Line, start-up and mirror on the schematic
+
+The sign-off runs the bias block's benches on its schematic (run B1). The `line` bench sweeps the supply from 1.08 to 1.32 V with IREF and ITEST held at 0.6 V and reads the injector's current through ISTART. The `startup` bench ramps the supply from 0 V in 1 us and in 1 ms with `uic` and divides the smaller settled current, 0.5 ms after the slow ramp ends, by the `.op` current.
+
+| corner | temp (C) | iref_change_pct (%) | startup_leak_pct (%) | iref_ratio, 1.08 V | iref_ratio, 1.32 V |
+|---|---|---|---|---|---|
+| tt | -40 | 5.92 | 3.4e-09 | 1.00000 | 1.00000 |
+| tt | 27 | 4.58 | 1.5e-06 | 1.00000 | 0.99999 |
+| tt | 85 | 3.83 | 4.7e-05 | 1.00000 | 1.00000 |
+| ss | -40 | 6.33 | 1.6e-09 | 0.99999 | 1.00000 |
+| ss | 27 | 4.84 | 8.6e-07 | 1.00000 | 0.99999 |
+| ss | 85 | 4.02 | 2.9e-05 | 1.00000 | 0.99999 |
+| ff | -40 | 5.51 | 6.9e-09 | 0.99999 | 1.00000 |
+| ff | 27 | 4.31 | 2.6e-06 | 1.00000 | 1.00000 |
+| ff | 85 | 3.62 | 7.1e-05 | 1.00000 | 1.00000 |
+| ss_lowrc | -40 | 6.10 | 1.1e-09 | 1.00000 | 0.99999 |
+| ss_lowrc | 27 | 4.67 | 6.1e-07 | 1.00000 | 0.99999 |
+| ss_lowrc | 85 | 3.88 | 2.1e-05 | 1.00000 | 1.00000 |
+| ff_highrc | -40 | 5.74 | 1.0e-08 | 1.00000 | 1.00000 |
+| ff_highrc | 27 | 4.48 | 3.7e-06 | 1.00000 | 0.99999 |
+| ff_highrc | 85 | 3.75 | 1.0e-04 | 1.00000 | 1.00000 |
+
+The rows allow 10%, 1% and 0.9. The line change is largest cold, at 6.33% at ss -40 C. The injector carries at most 1.0e-4% of the reference current, because the detector holds its gate within a few millivolts of VSS. With the injector taken out (the fault `startup_removed`), the core stays off after the slow ramp and the ratio falls to 4.8e-7 at ss_lowrc -40 C and 1.08 V (run B1).
+
+The `mirror` bench divides ITEST by IREF over 40 fixed-seed mismatch samples at tt. Its spread is 0.0282 (sigma over mean, run B1).
+
+## Mismatch
+
+misgm sums the supply current's spread at ss_lowrc 85 C from every device on its path, each threshold shifted by one sigma of the kit's continuous cards, and sizes the CG replica current so that the worst corner and three sigma at ss_lowrc 85 C both stay within 800 uA.
+
+| source | one sigma (uA, run Z2) |
+|---|---|
+| CG replica threshold | 9.1 |
+| CG replica feed (XMP1 and XMPCG) | 7.7 |
+| reference | 7.3 |
+| CG thresholds | 3.0 |
+| the CG replica's cascode | 1.8 |
+| the boost's and the cascode gate's paths | 0.55 together |
+
+One sigma is 14.4 uA, so three sigma is 43.3 uA, and with the 753.9 uA that the model gives at ss_lowrc 85 C the budget has 2.8 uA left (run Z2). The sign-off's 40 samples there draw 685.2 to 777.7 uA, with a mean of 749.1 uA and a sigma of 17.09 uA (run B1). The model's sigma is 15.6% under it, within the 35% that `make extracted` allows (run E2).
+
+misgm's Pelgrom estimate of ITEST over IREF adds the distribution mirror's PMOS pair and NMOS pair and IREF's own NMOS pair, each through its diode's gm/ID.
+
+| source | sigma over mean (run P1) |
+|---|---|
+| Monte Carlo, 40 samples at tt (run B1) | 0.0282 |
+| Pelgrom estimate | 0.0296 |
+
+The estimate is 1.05 times the Monte Carlo. `make mirror-spread` fails when the ratio leaves 0.74 to 1.35, which a factor of 2 either way does.
+
+## The pair fed from it
+
+Every row that the pair met on ideal bench currents is still met after RC extraction with the bias block's schematic feeding it (run B1). S11 is -10.23 dB at its worst, at ff_highrc 85 C, the gain 16.24 dB at its least, the flatness 1.78 dB at its worst, and the supply current 747.3 uA at its most, at ss_lowrc 85 C. NF is 7.08 dB at ff_highrc 85 C and stays open. *LNA pair core* (Fed by the bias block) has the corner table.
+
+## Open
+
+- `lna_bias` has no layout, so its rows (`iref_line`, `startup`, `startup_off`, and the stretch row `mirror_spread`) are met on the schematic only and stay in `signoff/pending`.
+- The guard ring, the whole block `lna` with one `lna_bias` inside, and the faults `mirror_finger_removed` and `guard_ring_open` wait for the layout. `startup_removed` is planted in the schematic alone.
+- The CG replica feed is a large device, 83 fingers of 8 um at L = 4 um, because the feed copies 5.2 times the reference from a 4 um mirror.
