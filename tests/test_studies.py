@@ -8,7 +8,7 @@ import sys
 import pytest
 from conftest import ROOT, SIZES, load_study
 
-from misgm import spice
+from misgm import MisgmError, spice
 
 CASES = ROOT / "tests" / "cases" / "studies"
 CORNERS = ["tt", "ss", "ff", "ss_lowrc", "ff_highrc"]
@@ -105,8 +105,9 @@ def test_noise_shares_without_a_figure_fail():
 
 
 # Arguments and inputs
-STUDIES = ["cgg_check", "corner_table", "coupling", "equations_lna", "extracted", "faults", "headroom", "lna_x3",
-           "match", "mismatch_check", "noise_rank", "reference_mismatch", "reference_scaling", "wiring_caps"]
+STUDIES = ["bias_cores", "cgg_check", "corner_table", "coupling", "equations_lna", "extracted", "faults", "headroom",
+           "lna_x3", "match", "mirror_spread", "mismatch_check", "noise_rank", "reference_mismatch", "reference_scaling",
+           "wiring_caps"]
 BAD_ARGUMENTS = {"equations_lna": [["xx", "27"], ["tt", "50"], ["tt", "hot"]], "noise_rank": [["xx", "85"], ["ss", "50"]],
                  "headroom": [["xx", "-40"], ["ss", "50"], ["ss", "cold"], ["--vdd", "0"], ["--vdd", "low"]],
                  "cgg_check": [["--corner", "sf"], ["--temp", "30"], ["--l", "0.1"], ["--w", "0"], ["--nf", "0"]],
@@ -114,7 +115,7 @@ BAD_ARGUMENTS = {"equations_lna": [["xx", "27"], ["tt", "50"], ["tt", "hot"]], "
                                     ["--device", "nfet_nokit"]],
                  "reference_mismatch": [["--corner", "sf"], ["--temp", "30"], ["--samples", "1"], ["--seed", "0"],
                                         ["--samples", "many"]]}
-WITHOUT_OUT = ("corner_table", "extracted", "wiring_caps")
+WITHOUT_OUT = ("corner_table", "extracted", "mirror_spread", "wiring_caps")
 POSITIONAL = {"noise_rank": ["ss", "85"]}
 
 
@@ -133,7 +134,7 @@ def test_study_usage(name, arguments):
     assert result.stderr.startswith("usage: ")
 
 
-@pytest.mark.parametrize("name", ["cgg_check", "mismatch_check", "reference_mismatch", "reference_scaling"])
+@pytest.mark.parametrize("name", ["bias_cores", "cgg_check", "mismatch_check", "reference_mismatch", "reference_scaling"])
 def test_study_without_tables_fails_in_one_line(tmp_path, name):
     result = run_study(name, ["--lut", str(tmp_path / "no_tables"), "--out", str(tmp_path / "out")])
     assert result.returncode == 2
@@ -250,3 +251,39 @@ def test_match_worst_with_a_reactive_point(loads, at):
     assert worst["s11_real"] == pytest.approx(20 * math.log10(10 / 110), abs=1e-6)
     assert worst["s11_real"] == pytest.approx(-20.8279, abs=1e-3)
     assert worst["zin_im"] == pytest.approx(-45.0)
+
+
+# ITEST over IREF against the sign-off's Monte Carlo
+def mirror_signoff(tmp_path, record="mirror_spread,\"tt, sigma/mean of 40 samples\",0.0282,1,schematic\n"):
+    folder = tmp_path / "signoff"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + record)
+    return folder
+
+
+def test_mirror_spread_reads_the_signoff(tmp_path):
+    mirror_spread = load_study("mirror_spread")
+    assert mirror_spread.signed_spread(mirror_signoff(tmp_path)) == (0.0282, 40)
+
+
+@pytest.mark.parametrize("record, message", [
+    ("", "0 mirror_spread values"),
+    ("mirror_spread,\"tt, sigma/mean of 16 samples\",0.0282,1,schematic\n", "at least 40"),
+    ("mirror_spread,\"ss, sigma/mean of 40 samples\",0.0282,1,schematic\n", "at least 40"),
+    ("mirror_spread,\"tt, sigma/mean of 40 samples\",wide,1,schematic\n", "cannot read"),
+    ("mirror_spread,\"tt, sigma/mean of 40 samples\",0,1,schematic\n", "not a positive"),
+])
+def test_mirror_spread_refuses_missing_or_garbled_values(tmp_path, record, message):
+    with pytest.raises(MisgmError, match=message):
+        load_study("mirror_spread").signed_spread(mirror_signoff(tmp_path, record))
+
+
+def test_mirror_spread_refuses_a_missing_signoff(tmp_path):
+    with pytest.raises(MisgmError, match="no sign-off values"):
+        load_study("mirror_spread").signed_spread(tmp_path)
+
+
+@pytest.mark.parametrize("estimate, met", [(0.02 * 1.349, True), (0.02 * 1.351, False), (0.02 / 1.349, True),
+                                           (0.02 / 1.351, False), (0.04, False), (0.01, False)])
+def test_mirror_spread_just_past_its_tolerance(estimate, met):
+    assert load_study("mirror_spread").compare(0.02, estimate)[1] is met

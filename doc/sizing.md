@@ -4,6 +4,8 @@
 
 Run it with `make sizes`. `make` runs it after the tables and before the netlists, and CI runs it again and fails when the committed sizes file is not what it writes.
 
+Since the bias block was drawn, `misgm size` sizes the block with the pair, feeds the pair from the block's model at every corner, and judges S11, gain and flatness on those currents, since the benches now feed the pair from the block's schematic. *Bias block* gives the present sizing (run Z2) and its sign-off (run B1). The runs below are of the pair on ideal bench currents, before the block existed, and its figures describe that pair.
+
 ## Runs
 
 Every figure in this note names the run that made it.
