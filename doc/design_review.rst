@@ -174,8 +174,8 @@ Severity is high where the finding can let a limit of the specification be misse
      - Mismatch spreads the supply current by about 13%
      - 16 mismatch samples of the probe drew 404 to 618 uA at tt 27 C.
      - High
-     - The ``current_mismatch`` row holds 40 fixed-seed samples at ``ss_lowrc`` and 85 C under 800 uA. ``misgm size`` sizes the core, the mirrors and the CG replica (8 fingers) from its Pelgrom estimate, so that three sigma fits the budget (14.4 uA one sigma in run Z2 of *Bias block*).
-     - Run B1 of *Bias block*: 777.7 uA at most over the 40 samples, with the bias block's schematic feeding the pair; ``make extracted`` holds the model's sigma within 35% of the samples' (15.6% under in run E2), and ``make mirror-spread`` holds the ITEST over IREF estimate within 0.74 to 1.35 of the Monte Carlo (1.05 in run P1).
+     - The ``current_mismatch`` row holds 40 fixed-seed samples at ``ss_lowrc`` and 85 C under 800 uA. ``misgm size`` sizes the core, the mirrors and the CG replica (8 fingers) from its Pelgrom estimate, so that three sigma fits the budget (14.8 uA one sigma in run Z2 of *Bias block*).
+     - Run B1 of *Bias block*: 777.7 uA at most over the 40 samples, with the bias block's schematic feeding the pair; ``make extracted`` holds the model's sigma within 35% of the samples' (13.2% under in run E2), and ``make mirror-spread`` holds the ITEST over IREF estimate within 0.74 to 1.35 of the Monte Carlo (1.05 in run P1).
      - Fixed on the schematic. The bias block's layout is open (misgm:cell:lna_bias).
    * - R22
      - The complementary attempt's capacitors take the area row

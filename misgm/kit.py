@@ -387,6 +387,27 @@ def mismatch(model, length, width, fingers=1, process="tt"):
     return Mismatch(model=model, vth0=abs(draw), toxe=0.0, nfactor=0.0, voff=0.0)
 
 
+def resistor_mismatch(model, length):
+    """One-sigma mismatch of a kit poly resistor's value over itself, from the sheet-resistance term of the cards.
+
+    The continuous cards draw rsh with sw_mm_sky130_fd_pr__res_high_po over sqrt(w l) in um, with mult = 1 and
+    mismatch_factor 1.
+    """
+    if check_device(model, length) != "resistor":
+        raise KitError(f"{model} is not a resistor")
+    match = re.fullmatch(r"res_high_po_(\d)p(\d\d)", model)
+    if not match:
+        raise KitError(f"{model} has no mismatch term that misgm reads")
+    width = float(f"{match[1]}.{match[2]}")
+    name = "sw_mm_sky130_fd_pr__res_high_po"
+    scope = global_parameters(continuous_file("models_global.spice"))
+    try:
+        slope = float(scope[name])
+    except (KeyError, ValueError):
+        raise KitError(f"models_global.spice has no number {name}") from None
+    return slope / math.sqrt(width * length)
+
+
 def segments(length):
     """Pieces in series that the layout draws a resistor of this length in, um: an odd count of at most 20 um each."""
     count = max(1, math.ceil(length / LONGEST_PIECE - 1e-9))

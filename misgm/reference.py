@@ -250,12 +250,11 @@ def scaling(library, reference, vdd=None):
 
 
 def current_sigma(library, reference, length, corner, temp):
-    """One-sigma spread of the reference current over its value, from the kit's VT mismatch, at a corner.
+    """One-sigma spread of the reference current over its value, from the kit's mismatch cards, at a corner.
 
     The VT offsets of the two core devices and the mirror's current error, taken back to a gate offset through the
-    unit's gm/ID, add in quadrature and fall across the resistor drop. The resistor's own mismatch is left out, and
-    so is the degenerated device's body effect, which divides the spread by 1 + gmb/gm. The two partly cancel, and
-    the figure runs about 10 % above Monte Carlo at ss_lowrc 85 C.
+    unit's gm/ID, add in quadrature and fall across the resistor drop, divided by 1 + gmb/gm of the degenerated
+    device, whose source rides on the drop. The resistor's own spread moves the current one for one.
     """
     point = solve(library, reference, length, corner, temp)
     process = library.corners[corner]["process"]
@@ -276,6 +275,11 @@ def current_sigma(library, reference, length, corner, temp):
     except (kit.KitError, lut.LutError) as error:
         raise ReferenceModelError(f"{corner} {temp} C: {error}") from None
 
-    # Refer the mirror's two-device current error to the core's gate
+    # Refer the mirror's two-device current error to the core's gate, and add the resistor's spread
     mirror_error = gm_id_mirror * math.sqrt(2) * mirror
-    return math.sqrt(unit ** 2 + degenerated ** 2 + (mirror_error / point.gm_id_unit) ** 2) / point.drop
+    core = math.sqrt(unit ** 2 + degenerated ** 2 + (mirror_error / point.gm_id_unit) ** 2) / point.drop
+    try:
+        resistor = kit.resistor_mismatch(reference.resistor_model, length)
+    except kit.KitError as error:
+        raise ReferenceModelError(str(error)) from None
+    return math.hypot(core / (1 + point.body_degenerated), resistor)

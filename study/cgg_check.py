@@ -36,10 +36,7 @@ def study(argv):
     parser.add_argument("--vds", type=float, default=0.6, help="in V (default: %(default)s)")
     parser.add_argument("--vsb", type=float, default=0.0, help="in V (default: %(default)s)")
     parser.add_argument("--frequency", type=float, default=1e6, help="of the .ac point, in Hz (default: %(default)g)")
-    parser.add_argument("--lut", type=project.Path, default=project.ROOT / "build" / "lut", help="the table folder")
-    parser.add_argument("--spec", type=project.Path, default=project.SPEC, help="specification (default: %(default)s)")
-    parser.add_argument("--out", type=project.Path, default=project.ROOT / "build" / "study" / "cgg_check",
-                        help="results folder (default: %(default)s)")
+    project.add_table_arguments(parser, "cgg_check")
     arguments = parser.parse_args(argv)
     if arguments.w <= 0 or arguments.nf < 1 or arguments.frequency <= 0:
         parser.error("the width and frequency must be positive and the fingers at least 1")

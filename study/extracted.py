@@ -107,11 +107,8 @@ def compare(signed, modelled):
 
 def study(argv):
     parser = argparse.ArgumentParser(description="compare the sizing model with the extracted pair's sign-off at tt 27 C")
-    parser.add_argument("--signoff", type=project.Path, default=SIGNOFF, help="sign-off folder (default: %(default)s)")
+    project.add_signoff_arguments(parser, SIGNOFF)
     parser.add_argument("--plan", type=project.Path, default=PLAN, help="sizing plan (default: %(default)s)")
-    parser.add_argument("--lut", type=project.Path, default=project.ROOT / "build" / "lut", help="the table folder")
-    parser.add_argument("--sizes", type=project.Path, default=project.SIZES, help="sizes file (default: %(default)s)")
-    parser.add_argument("--spec", type=project.Path, default=project.SPEC, help="specification (default: %(default)s)")
     arguments = parser.parse_args(argv)
     checked = sizes.read(arguments.sizes, project.TEMPLATES.values())
     plan = sizing.read_plan(arguments.plan)

@@ -49,10 +49,7 @@ def compare(signed, estimate):
 def study(argv):
     parser = argparse.ArgumentParser(description="compare misgm's Pelgrom estimate of ITEST over IREF with the "
                                                  "sign-off's 40-sample Monte Carlo")
-    parser.add_argument("--signoff", type=project.Path, default=SIGNOFF, help="sign-off folder (default: %(default)s)")
-    parser.add_argument("--lut", type=project.Path, default=project.ROOT / "build" / "lut", help="the table folder")
-    parser.add_argument("--sizes", type=project.Path, default=project.SIZES, help="sizes file (default: %(default)s)")
-    parser.add_argument("--spec", type=project.Path, default=project.SPEC, help="specification (default: %(default)s)")
+    project.add_signoff_arguments(parser, SIGNOFF)
     arguments = parser.parse_args(argv)
     checked = sizes.read(arguments.sizes, project.TEMPLATES.values())
     library = lut.Library(arguments.lut, arguments.spec)

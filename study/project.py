@@ -31,6 +31,33 @@ def add_arguments(parser, results):
     parser.add_argument("--out", type=Path, default=results, help="results folder (default: %(default)s)")
 
 
+def add_table_arguments(parser, name):
+    """The options of a study that reads the tables: the table folder, the specification and its results folder."""
+    parser.add_argument("--lut", type=Path, default=ROOT / "build" / "lut", help="the table folder")
+    parser.add_argument("--spec", type=Path, default=SPEC, help="specification (default: %(default)s)")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "study" / name,
+                        help="results folder (default: %(default)s)")
+
+
+def add_sample_arguments(parser):
+    """The options of a Monte Carlo study: samples and the first seed."""
+    parser.add_argument("--samples", type=int, default=40, help="Monte Carlo samples (default: %(default)s)")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the first run (default: %(default)s)")
+
+
+def check_samples(parser, arguments):
+    if arguments.samples < 2 or arguments.seed < 1:
+        parser.error("the samples must be at least 2 and the seed at least 1")
+
+
+def add_signoff_arguments(parser, signoff):
+    """The options of a study that reads a sign-off: its folder, the tables, the sizes and the specification."""
+    parser.add_argument("--signoff", type=Path, default=signoff, help="sign-off folder (default: %(default)s)")
+    parser.add_argument("--lut", type=Path, default=ROOT / "build" / "lut", help="the table folder")
+    parser.add_argument("--sizes", type=Path, default=SIZES, help="sizes file (default: %(default)s)")
+    parser.add_argument("--spec", type=Path, default=SPEC, help="specification (default: %(default)s)")
+
+
 def specification(path):
     """The specification's corners by name and its row temperatures."""
     corners, temps = kit.corners(path)

@@ -8,7 +8,7 @@ import sys
 import mismatch_check
 import project
 import reference_scaling
-from misgm import lut, reference, spice
+from misgm import lut, reference, spice, sizing
 
 # Band of the sampled sigma over the estimate
 # With 40 samples the sample sigma alone spreads by about 11 % (one sigma), and the band still catches a factor of 2.
@@ -91,18 +91,16 @@ def study(argv):
     parser.add_argument("--corner", default="ss_lowrc",
                         help="a corner name of the specification (default: %(default)s)")
     parser.add_argument("--temp", type=float, default=85, help="a row temperature, in C (default: %(default)s)")
-    parser.add_argument("--samples", type=int, default=40, help="Monte Carlo samples (default: %(default)s)")
-    parser.add_argument("--seed", type=int, default=1, help="seed of the run (default: %(default)s)")
-    parser.add_argument("--lut", type=project.Path, default=project.ROOT / "build" / "lut", help="the table folder")
-    parser.add_argument("--spec", type=project.Path, default=project.SPEC, help="specification (default: %(default)s)")
-    parser.add_argument("--out", type=project.Path, default=project.ROOT / "build" / "study" / "reference_mismatch",
-                        help="results folder (default: %(default)s)")
+    project.add_sample_arguments(parser)
+    project.add_table_arguments(parser, "reference_mismatch")
+    parser.add_argument("--plan", type=project.Path, default=project.ROOT / "design" / "lna.plan.toml",
+                        help="the sizing plan whose [reference] to run (default: %(default)s)")
     arguments = parser.parse_args(argv)
-    if arguments.samples < 2 or arguments.seed < 1:
-        parser.error("the samples must be at least 2 and the seed at least 1")
+    project.check_samples(parser, arguments)
     corners, temps = project.specification(arguments.spec)
     project.pick(corners, temps, arguments.corner, arguments.temp, parser)
-    library, choice = lut.Library(arguments.lut, arguments.spec), reference.Reference()
+    library = lut.Library(arguments.lut, arguments.spec)
+    choice = reference.Reference(**sizing.read_plan(arguments.plan)["reference"])
 
     # Run every copy in one deck
     print(f"reference_mismatch: {arguments.samples} copies of {choice}", flush=True)

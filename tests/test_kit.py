@@ -1,5 +1,7 @@
 """Corners and model cards from the specification"""
 
+import math
+
 import pytest
 from conftest import SPEC
 
@@ -52,3 +54,15 @@ def test_passive_corner_swapped_in(passives, expected):
 def test_unknown_process_refused():
     with pytest.raises(kit.KitError, match="no section xx"):
         kit.model_lines("xx")
+
+
+def test_resistor_mismatch_by_hand():
+    # The cards' slope of 2.06 % um over sqrt(w l), for 0.35 x 10 um
+    assert kit.resistor_mismatch("res_high_po_0p35", 10.0) == pytest.approx(0.0206 / math.sqrt(3.5), rel=1e-9)
+    assert kit.resistor_mismatch("res_high_po_2p85", 10.0) < kit.resistor_mismatch("res_high_po_0p35", 10.0)
+
+
+@pytest.mark.parametrize("model, length", [("nfet_01v8_lvt", 2.0), ("res_high_po_0p35", 0.1), ("res_nokit", 5.0)])
+def test_resistor_mismatch_refuses_what_is_no_resistor(model, length):
+    with pytest.raises(kit.KitError):
+        kit.resistor_mismatch(model, length)

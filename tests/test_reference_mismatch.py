@@ -41,11 +41,14 @@ def test_the_estimate_follows_its_formula(library, length):
     mirror = kit.mismatch(choice.mirror_model, choice.mirror_length, 16.0, 4, "tt").vth0
     vsg = point.vsg_mirror
     gm_id = library.table(choice.mirror_model, "tt", 27).at("gm_id", choice.mirror_length, vsg, vsg)
-    hand = math.sqrt(unit ** 2 + degenerated ** 2 + (gm_id * math.sqrt(2) * mirror / point.gm_id_unit) ** 2)
-    hand /= point.drop
+    core = math.sqrt(unit ** 2 + degenerated ** 2 + (gm_id * math.sqrt(2) * mirror / point.gm_id_unit) ** 2)
+    core /= point.drop * (1 + point.body_degenerated)
+    resistor = 2.060e-02 / math.sqrt(0.35 * length)
+    hand = math.hypot(core, resistor)
     found = reference.current_sigma(library, choice, length, "tt", 27)
     print(f"reference mismatch: sigma(VT) {unit * 1e3:.3f}, {degenerated * 1e3:.3f}, {mirror * 1e3:.3f} mV, "
-          f"mirror gm/ID {gm_id:.2f} /V, drop {point.drop * 1e3:.1f} mV, estimate {found:.3%}")
+          f"mirror gm/ID {gm_id:.2f} /V, drop {point.drop * 1e3:.1f} mV, body {point.body_degenerated:.3f}, "
+          f"resistor {resistor:.3%}, estimate {found:.3%}")
     assert found == pytest.approx(hand, rel=1e-12)
     assert 0.005 < found < 0.05
 

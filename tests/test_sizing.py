@@ -155,7 +155,8 @@ def test_bias_block_follows_the_reference(checked, library):
     assert typical.overhead == pytest.approx(2 * typical.reference + typical.distribution + typical.cascode
                                              + typical.pullup, rel=1e-9)
 
-    # Bound the reference's spread by its two parts: the core offsets and the mirror's ratio error, over the drop
+    # Bound the reference's spread by its parts: the core offsets and the mirror's ratio error over the drop, less
+    # the body effect, and the resistor's own spread
     point = block.point("ss_lowrc", 85, 1.2)
     reference = block.reference
 
@@ -167,9 +168,12 @@ def test_bias_block_follows_the_reference(checked, library):
         "gm_id", reference.mirror_length, point.vsg_mirror, point.vsg_mirror)
     core = math.hypot(spread("reference_unit"), spread("reference_degenerated")) / point.drop
     ratio = mirror_gm_id * spread("reference_mirror") * math.sqrt(2) / point.gm_id_unit / point.drop
+    resistor = kit.resistor_mismatch(checked["reference_resistor"]["model"], checked["reference_resistor"]["l"])
     sigma = block.sigma_reference("ss_lowrc", 85)
-    print(f"reference spread {sigma:.4f}: core {core:.4f}, mirror {ratio:.4f}")
-    assert max(core, ratio) < sigma < core + ratio
+    print(f"reference spread {sigma:.4f}: core {core:.4f}, mirror {ratio:.4f}, resistor {resistor:.4f}, "
+          f"body {point.body_degenerated:.3f}")
+    transistors = max(core, ratio) / (1 + point.body_degenerated)
+    assert max(transistors, resistor) < sigma < (core + ratio) / (1 + point.body_degenerated) + resistor
 
 
 def test_degenerated_device_must_be_whole_units(checked):

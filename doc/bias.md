@@ -23,10 +23,12 @@ Every figure in this note names the run that made it.
 |---|---|---|
 | Z2 | `make sizes` (`misgm size`) | commit "Feed the extracted pair from a bench copy of the bias block, draw the long replica resistor in the layout's pieces, and plant the start-up fault" |
 | B1 | `signoff run signoff/lna.toml`, the pair after RC extraction and the bias block's schematic | the same commit |
+| B2 | `signoff sim signoff/lna.toml BENCH --schematic` for `line`, `startup` and `mirror`, every corner | the same commit |
 | E2 | `make extracted`, the sizing model against run B1 | the same commit |
 | P1 | `make mirror-spread`, the Pelgrom estimate against run B1 | the same commit |
 | H1 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the same commit |
 | C1 | `build/venv/bin/python study/bias_cores.py` | the same commit |
+| M3, M4 | `build/venv/bin/python study/reference_mismatch.py`, with 40 samples and with `--samples 200` | the same commit |
 | Q0 | ngspice `.op` of a first draft of the block feeding the pair, with and without the CG replica's cascode, in a scratch folder | a working tree before commit "Size the bias block with the pair and feed the pair from it in every bench (work in progress)", never committed |
 | L0 | the `line` bench on variants of an earlier sizing's schematic, in a scratch folder | the same working tree, never committed |
 
@@ -55,7 +57,7 @@ These choices follow from the corners:
 - At ss -40 C and 1.08 V the cascode gate must sit within about 75 mV of VDD, so no PMOS fits between it and VDD. XRCAS and XMNCAS hold it at VDD less a PTAT drop, since the copy goes as T/R and XRCAS as R. The pair's old cascode replica is now the cascode of the CG replica, its gate on IBCAS, so that the CG replica's drain sits near X as the CG's does. In run Q0 the CG current over its replica's ranged from 31.25 to 37.67 over the corners without that cascode, and from 37.61 to 40.84 with it.
 - The boost gate sits at 0.126 V at ss -40 C and 1.08 V (run H1). XMNBST runs at the core's density, where VDSAT is 33 mV, so it stays saturated with 93 mV to spare.
 - The CG replica's source resistor is of the input resistor's width (`res_high_po_2p85`) and drops what the input resistor drops at a 40:1 current ratio, so the two track over corners. It is 7 pieces in series, as the layout draws it. The replica has 8 fingers at a fifth of the CG's current density, which cuts its threshold spread to a third of one finger's.
-- The PMOS mirror is 4 um long. In run L0 the line change at ss -40 C was 9.00% with the mirror at L = 2 um and 5.91% at L = 4 um. The tables cover `pfet_01v8_lvt` at 4 um for it.
+- The PMOS mirror is 4 um long. In run L0 the line change at ss -40 C was 9.00% with the mirror at L = 2 um and 5.91% at L = 4 um. The tables cover `pfet_01v8_lvt` at 4 um for it. The core has no cascode, since the longer mirror alone meets the line row with 3.7% to spare at its worst (run B1).
 
 ## Reference and supply current over corners
 
@@ -107,7 +109,7 @@ The cascode gate sits at 1.005 V, 75 mV below VDD, and the CG gate at 0.807 V. T
 
 ## Line, start-up and mirror on the schematic
 
-The sign-off runs the bias block's benches on its schematic (run B1). The `line` bench sweeps the supply from 1.08 to 1.32 V with IREF and ITEST held at 0.6 V and reads the injector's current through ISTART. The `startup` bench ramps the supply from 0 V in 1 us and in 1 ms with `uic` and divides the smaller settled current, 0.5 ms after the slow ramp ends, by the `.op` current.
+The sign-off runs the bias block's benches on its schematic (run B1), and `signoff sim ... --schematic` gives the same figures to the printed digit (run B2). The `line` bench sweeps the supply from 1.08 to 1.32 V with IREF and ITEST held at 0.6 V and reads the injector's current through ISTART. The `startup` bench ramps the supply from 0 V in 1 us and in 1 ms with `uic` and divides the smaller settled current, 0.5 ms after the slow ramp ends, by the `.op` current.
 
 | corner | temp (C) | iref_change_pct (%) | startup_leak_pct (%) | iref_ratio, 1.08 V | iref_ratio, 1.32 V |
 |---|---|---|---|---|---|
@@ -138,13 +140,15 @@ misgm sums the supply current's spread at ss_lowrc 85 C from every device on its
 | source | one sigma (uA, run Z2) |
 |---|---|
 | CG replica threshold | 9.1 |
+| reference | 8.1 |
 | CG replica feed (XMP1 and XMPCG) | 7.7 |
-| reference | 7.3 |
 | CG thresholds | 3.0 |
 | the CG replica's cascode | 1.8 |
 | the boost's and the cascode gate's paths | 0.55 together |
 
-One sigma is 14.4 uA, so three sigma is 43.3 uA, and with the 753.9 uA that the model gives at ss_lowrc 85 C the budget has 2.8 uA left (run Z2). The sign-off's 40 samples there draw 685.2 to 777.7 uA, with a mean of 749.1 uA and a sigma of 17.09 uA (run B1). The model's sigma is 15.6% under it, within the 35% that `make extracted` allows (run E2).
+One sigma is 14.8 uA, so three sigma is 44.5 uA, and with the 753.9 uA that the model gives at ss_lowrc 85 C the budget has 1.6 uA left (run Z2). The sign-off's 40 samples there draw 685.2 to 777.7 uA, with a mean of 749.1 uA and a sigma of 17.09 uA (run B1). The model's sigma is 13.2% under it, within the 35% that `make extracted` allows (run E2).
+
+The reference's own spread takes the core's threshold offsets over the resistor drop, divided by 1 + gmb/gm of the degenerated device, and the resistor's own spread from the cards (0.0206 over the square root of its area in um2). For the chosen core `study/reference_mismatch.py` gives 0.999% over 40 copies and 0.877% over 200 at ss_lowrc 85 C against an estimate of 0.807% (runs M3 and M4).
 
 misgm's Pelgrom estimate of ITEST over IREF adds the distribution mirror's PMOS pair and NMOS pair and IREF's own NMOS pair, each through its diode's gm/ID.
 

@@ -75,7 +75,7 @@ Runs M1 and M2 check the reference's own spread against copies of the reference 
 | M1 | 40 | 2.151% | 2.156% | 0.998 |
 | M2 | 400 | 1.916% | 2.156% | 0.889 |
 
-The estimate is about 11% high. It leaves out the degenerated device's body effect, which divides the spread by 1 + gmb/gm (1.197 there), and the resistor's own mismatch, which adds about 0.6%. Those two, worked out from the cards and not simulated apart, give 1.91%. The estimate is kept as it is, on the high side of the budget.
+The estimate of these runs was about 11% high. It left out the degenerated device's body effect, which divides the spread by 1 + gmb/gm (1.197 there), and the resistor's own mismatch, which adds about 0.6%. Those two, worked out from the cards and not simulated apart, give 1.91%. misgm now takes both in (*Bias block*, Mismatch).
 
 The pair's own part of the spread is checked against the sign-off's 40 current_mismatch samples in Against extraction.
 
