@@ -21,14 +21,14 @@ Every figure in this note names the run that made it.
 
 | run | what was run | on |
 |---|---|---|
-| Z2 | `make sizes` (`misgm size`) | commit "Feed the extracted pair from a bench copy of the bias block, draw the long replica resistor in the layout's pieces, and plant the start-up fault" |
-| B1 | `signoff run signoff/lna.toml`, the pair after RC extraction and the bias block's schematic | the same commit |
-| B2 | `signoff sim signoff/lna.toml BENCH --schematic` for `line`, `startup` and `mirror`, every corner | the same commit |
-| E2 | `make extracted`, the sizing model against run B1 | the same commit |
-| P1 | `make mirror-spread`, the Pelgrom estimate against run B1 | the same commit |
-| H1 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the same commit |
-| C1 | `build/venv/bin/python study/bias_cores.py` | the same commit |
-| M3, M4 | `build/venv/bin/python study/reference_mismatch.py`, with 40 samples and with `--samples 200` | the same commit |
+| Z2 | `make sizes` (`misgm size`) | commit "Take the resistor's spread and the body effect into the reference's mismatch estimate, and share the studies' option sets" |
+| B1 | `signoff run signoff/lna.toml`, the pair after RC extraction and the bias block's schematic | commit "Feed the extracted pair from a bench copy of the bias block, draw the long replica resistor in the layout's pieces, and plant the start-up fault", whose sizes file, netlists and layout script are those of run Z2 |
+| B2 | `signoff sim signoff/lna.toml BENCH --schematic` for `line`, `startup` and `mirror`, every corner | the commit of run B1 |
+| E2 | `make extracted`, the sizing model against run B1 | the commit of run Z2 |
+| P1 | `make mirror-spread`, the Pelgrom estimate against run B1 | the commit of run B1 |
+| H1 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the commit of run B1 |
+| C1 | `build/venv/bin/python study/bias_cores.py` | the commit of run B1 |
+| M3, M4 | `build/venv/bin/python study/reference_mismatch.py`, with 40 samples and with `--samples 200` | the commit of run Z2 |
 | Q0 | ngspice `.op` of a first draft of the block feeding the pair, with and without the CG replica's cascode, in a scratch folder | a working tree before commit "Size the bias block with the pair and feed the pair from it in every bench (work in progress)", never committed |
 | L0 | the `line` bench on variants of an earlier sizing's schematic, in a scratch folder | the same working tree, never committed |
 
