@@ -161,10 +161,10 @@ The estimate is 1.05 times the Monte Carlo. `make mirror-spread` fails when the 
 
 ## The pair fed from it
 
-Every row that the pair met on ideal bench currents is still met after RC extraction with the bias block's schematic feeding it (run B1). S11 is -10.23 dB at its worst, at ff_highrc 85 C, the gain 16.24 dB at its least, the flatness 1.78 dB at its worst, and the supply current 747.3 uA at its most, at ss_lowrc 85 C. NF is 7.08 dB at ff_highrc 85 C and stays open. *LNA pair core* (Fed by the bias block) has the corner table.
+Every row that the pair met on ideal bench currents is still met after RC extraction with the bias block's schematic feeding it (run B1). S11 is -10.23 dB at its worst, at ff_highrc 85 C, the gain 16.24 dB at its least, the flatness 1.78 dB at its worst, and the supply current 747.3 uA at its most, at ss_lowrc 85 C. NF is 7.08 dB at ff_highrc 85 C and stays open. *LNA pair core* (Fed by the bias block) has the corner table. The supply figure counts every current of the block but the two test copies, which `benches/dut.spice` feeds from a source of its own, since ITEST and IREF draw nothing in use.
 
 ## Open
 
 - `lna_bias` has no layout, so its rows (`iref_line`, `startup`, `startup_off`, and the stretch row `mirror_spread`) are met on the schematic only and stay in `signoff/pending`.
 - The guard ring, the whole block `lna` with one `lna_bias` inside, and the faults `mirror_finger_removed` and `guard_ring_open` wait for the layout. `startup_removed` is planted in the schematic alone.
-- The CG replica feed is a large device, 83 fingers of 8 um at L = 4 um, because the feed copies 5.2 times the reference from a 4 um mirror.
+- The CG replica feed is a large device, 83 fingers of 8 um at L = 4 um (2,656 um2 of gate), because it copies 5.2 times the reference at the mirror's density. With the core's 1,632 um2 of gate and the pair's 11,149 um2 (run B1), the area stretch row of 20,000 um2 for the whole block is at risk once the block is laid out.
