@@ -42,14 +42,14 @@ Every figure in this note names the run that made it.
 | XMP1, XMP2 | pfet_01v8_lvt | 16 fingers of 8 um, L = 4 um | the core's PMOS mirror, its diode on the degenerated side |
 | XMPCG | pfet_01v8_lvt | 83 fingers of 8 um, L = 4 um | CG replica feed, 10.37 uA at tt 27 C |
 | XMPD, XMND | pfet_01v8_lvt, nfet_01v8_lvt | as XMP1 and XMN1 | distribution mirror |
-| XRCAS, XMNCAS | res_high_po_0p35, nfet_01v8_lvt | L = 39.24 um; as XMN1 | cascode gate, 80 mV below VDD at tt 27 C |
+| XRCAS, XMNCAS | res_high_po_0p35, nfet_01v8_lvt | L = 39.24 um; as XMN1 | cascode gate, VDD less the copy's drop in XRCAS |
 | XMNBST | nfet_01v8_lvt | 13 fingers of 12.25 um, L = 2 um | boost replica sink, 6.64 uA at tt 27 C |
 | XMNT, XMNR | nfet_01v8_lvt | as XMN1 | ITEST and IREF |
 | XMSP | pfet_01v8 | 1 finger of 0.42 um, L = 2 um | start-up pull-up, gate on VSS |
 | XMSD | nfet_01v8_lvt | 12 fingers of 12 um, L = 2 um | start-up detector, gate on the core's NMOS gate |
 | XMSI | nfet_01v8 | 1 finger of 1 um, L = 1 um | start-up injector, pulls the PMOS gate down |
 
-The plan fixes the core's devices, the mirror's and the start-up's, and misgm sizes the rest from the tables. It sets the core's resistor for 2 uA at tt 27 C, trims each copy's finger width to its current, sets the cascode-gate resistor for an 80 mV drop at tt 27 C, and gives the detector enough units of the core's density to carry four times the pull-up's most current at 1.32 V at every corner.
+The plan fixes the core's devices, the mirror's and the start-up's, and misgm sizes the rest from the tables. It sets the core's resistor for 2 uA at tt 27 C, trims each copy's finger width to its current, sets the cascode-gate resistor for an 80 mV drop at the copy's nominal current at tt 27 C, and gives the detector enough units of the core's density to carry four times the pull-up's most current at 1.32 V at every corner.
 
 These choices follow from the corners:
 
