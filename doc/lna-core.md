@@ -272,7 +272,7 @@ Every bench now feeds the pair from the bias block's schematic instead of ideal 
 | ff_highrc | 27 | -10.73 | 16.49 | 1.62 | 6.23 | 482.9 |
 | ff_highrc | 85 | -10.23 | 16.24 | 1.70 | 7.08 | 553.6 |
 
-Every row that the pair met on bench currents is still met. The current now peaks at ss_lowrc 85 C, where the reference peaks, and the 40 mismatch samples there draw 777.70 uA at most. S11 is worst at ff_highrc 85 C, where the reference gives its least current at 85 C. NF improved from 7.57 to 7.08 dB at its worst, because the reference raises the current with temperature, so the CG's gm no longer falls at 85 C.
+Every row that the pair met on bench currents is still met. The current now peaks at ss_lowrc 85 C, where the reference peaks, and the 40 mismatch samples there draw 777.70 uA at most. S11 is worst at ff_highrc 85 C, where the reference gives its least current at 85 C. NF improved from 7.57 to 7.08 dB at its worst. The reference raises the current with temperature, so the CG's gm holds up at 85 C, and `misgm size` resized the pair with the block (13 cascode fingers, a 2.2 um load).
 
 ## Layout
 
