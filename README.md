@@ -13,7 +13,7 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45
 
 The first time either command runs in a clone, it creates a virtual environment in `build/venv` and installs the `misgm` package and its test tools there with pip. The environment sees the system's site packages, because on this machine numpy and the kit's `klayout.db` module come only through the base interpreter. Every target runs `build/venv/bin/python`, so each clone runs its own misgm. To run a study or check by hand, use the same interpreter, for example `build/venv/bin/python study/noise_rank.py ss 85`. The scripts in `study/` and `checks/` and the tests put their own clone's root first on the import path, so a copied tree (as the sign-off makes for each fault) runs its own code too.
 
-The tables took 129.8 s of wall time on two cores in run T2 of *Design equations*, so allow about two minutes. `make study` repeats the design studies that the design notes quote, and it reads the netlist of the last sign-off, so run it after `make`. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
+The tables took 188.9 s of wall time on two cores in a clean-clone CI run on commit "Test the ITEST spread study and the bias core study, and point the sizing note at the bias block", so allow about three minutes. `make study` repeats the design studies that the design notes quote, and it reads the netlist of the last sign-off, so run it after `make`. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
 
 ## Sign-off
 
