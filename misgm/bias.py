@@ -297,9 +297,11 @@ def size_block(plan, library, cg_ua, boost_ua):
     return sections
 
 
-def resistor_length(library, model, ohms):
-    values = library.coefficients(model, *reference.TYPICAL)
+def resistor_length(library, model, ohms, corner="tt", temp=27):
+    """Length in um, to 0.01 um, of a kit resistor of about this value at a corner, tt 27 C unless given."""
+    values = library.coefficients(model, corner, temp)
     length = round((ohms - values["end"]) / values["per_um"], 2)
     if length < kit.SHORTEST_RESISTOR:
-        raise BiasError(f"{model} cannot make {ohms:.0f} ohm: it needs L = {length:g} um")
+        raise BiasError(f"{model} cannot make {ohms:g} ohm: it needs L = {length:g} um, under its "
+                        f"{kit.SHORTEST_RESISTOR:g} um least")
     return length

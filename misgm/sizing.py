@@ -61,11 +61,10 @@ class X3Plan:
 
 def resistor_length(library, model, ohms, corner, temp):
     """Length in um, to 0.01 um, of a kit resistor of about this value."""
-    values = library.coefficients(model, corner, temp)
-    length = round((ohms - values["end"]) / values["per_um"], 2)
-    if length < 0.5:
-        raise SizingError(f"{model} cannot make {ohms:g} ohm: it needs L = {length:g} um, under its 0.5 um least")
-    return length
+    try:
+        return bias.resistor_length(library, model, ohms, corner, temp)
+    except bias.BiasError as error:
+        raise SizingError(str(error)) from None
 
 
 def pieces_length(library, model, ohms, corner, temp):

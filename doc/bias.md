@@ -53,7 +53,7 @@ The plan fixes the core's devices, the mirror's and the start-up's, and misgm si
 
 These choices follow from the corners:
 
-- The core runs at about 0.04 uA/um, deep in weak inversion, so its current scales as T/R. K = 16 gives a drop of about 90 mV across the resistor, which divides the core's threshold offsets.
+- The core's unit carries 2 uA over 48 um of width at L = 2 um, deep in weak inversion, so its current scales as T/R. K = 16 raises the drop across the resistor, which divides the core's threshold offsets, by ln 16 over ln 8, a third more than K = 8.
 - At ss -40 C and 1.08 V the cascode gate must sit within about 75 mV of VDD, so no PMOS fits between it and VDD. XRCAS and XMNCAS hold it at VDD less a PTAT drop, since the copy goes as T/R and XRCAS as R. The pair's old cascode replica is now the cascode of the CG replica, its gate on IBCAS, so that the CG replica's drain sits near X as the CG's does. In run Q0 the CG current over its replica's ranged from 31.25 to 37.67 over the corners without that cascode, and from 37.61 to 40.84 with it.
 - The boost gate sits at 0.126 V at ss -40 C and 1.08 V (run H1). XMNBST runs at the core's density, where VDSAT is 33 mV, so it stays saturated with 93 mV to spare.
 - The CG replica's source resistor is of the input resistor's width (`res_high_po_2p85`) and drops what the input resistor drops at a 40:1 current ratio, so the two track over corners. It is 7 pieces in series, as the layout draws it. The replica has 8 fingers at a fifth of the CG's current density, which cuts its threshold spread to a third of one finger's.
