@@ -107,7 +107,9 @@ class Half:
     """One half of the pair: CG (M1), cascode (M3), boost (M5), resistors and coupling capacitors.
 
     r_series is the input wiring between the pin and the CG source. l_int and r_int are the inter-cascode inductor
-    of the x = 3 study; without it the cascode source is node X.
+    of the x = 3 study; without it the cascode source is node X. r_gcg and r_gcas are the wiring from each coupling
+    capacitor to its gates, and wiring holds the layout's capacitances as (net, "same" or "opposite", net or
+    "ground", F); the nodal model alone takes these three in.
     """
 
     cg: Mos
@@ -125,13 +127,16 @@ class Half:
     l_int: float = 0.0
     r_int: float = 0.0
     c_x: float = 0.0
+    r_gcg: float = 0.0
+    r_gcas: float = 0.0
+    wiring: tuple = ()
 
     def __post_init__(self):
         for name in ("r_in", "r_load", "r_gate_cg", "r_gate_cascode", "kelvin"):
             if not getattr(self, name) > 0:
                 raise EquationError(f"{name} must be positive, not {getattr(self, name)!r}")
-        if self.r_series < 0 or self.l_int < 0 or self.r_int < 0 or self.c_x < 0:
-            raise EquationError("r_series, l_int, r_int and c_x cannot be negative")
+        if min(self.r_series, self.l_int, self.r_int, self.c_x, self.r_gcg, self.r_gcas) < 0:
+            raise EquationError("r_series, l_int, r_int, c_x, r_gcg and r_gcas cannot be negative")
 
 
 # Settling loops
@@ -326,18 +331,21 @@ class Pair:
 
     def __post_init__(self):
         names = ["g1", "x", "g3", "o"]
-        if self.half.l_int:
-            names.append("y")
-        if self.half.r_series:
-            names.append("s")
+        for name, value in (("y", self.half.l_int), ("s", self.half.r_series), ("gi", self.half.r_gcg),
+                            ("ci", self.half.r_gcas)):
+            if value:
+                names.append(name)
         self.nodes = [f"{name}_{side}" for side in SIDES for name in names]
 
     def node(self, name, side):
-        """Index of a node: 0 and 1 are the pins, None is AC ground; y and s fold into x and the pin when absent."""
-        if name == "y" and not self.half.l_int:
-            name = "x"
-        if name == "s" and not self.half.r_series:
-            name = "pin"
+        """Index of a node: 0 and 1 are the pins, None is AC ground; y, s, gi and ci fold into x, the pin, g1 and g3
+        when absent."""
+        folds = {"y": ("x", self.half.l_int), "s": ("pin", self.half.r_series), "gi": ("g1", self.half.r_gcg),
+                 "ci": ("g3", self.half.r_gcas)}
+        if name in folds and not folds[name][1]:
+            name = folds[name][0]
+        if name == "ground":
+            return None
         if name == "pin":
             return SIDES.index(side)
         return 2 + self.nodes.index(f"{name}_{side}")
@@ -348,7 +356,7 @@ class Pair:
         kt4 = 4 * BOLTZMANN * h.kelvin
         for side, other in (("p", "n"), ("n", "p")):
             pin, s, x, y = (self.node(name, side) for name in ("pin", "s", "x", "y"))
-            g1, g3, o = (self.node(name, side) for name in ("g1", "g3", "o"))
+            g1, g3, o, gi, ci = (self.node(name, side) for name in ("g1", "g3", "o", "gi", "ci"))
             opposite = self.node("pin", other)
 
             # Resistors, load capacitance and coupling capacitors
@@ -368,8 +376,18 @@ class Pair:
             if h.c_x:
                 admittances.append((x, None, 1j * omega * h.c_x))
 
+            # Wiring from the layout: gate feeds and the capacitances between nets
+            for resistance, outer, inner, label in ((h.r_gcg, g1, gi, "CG gate wiring"),
+                                                    (h.r_gcas, g3, ci, "cascode gate wiring")):
+                if resistance:
+                    admittances.append((outer, inner, 1 / resistance))
+                    noises.append((outer, inner, kt4 / resistance, label))
+            for net, relation, target, farads in h.wiring:
+                admittances.append((self.node(net, side), self.node(target, side if relation == "same" else other),
+                                    1j * omega * farads))
+
             # Transistors: CG from X to the source, cascode from the output to its source, boost from X to VDD
-            for device, drain, gate, source, label in ((h.cg, x, g1, s, "CG"), (h.cascode, o, g3, y, "cascode"),
+            for device, drain, gate, source, label in ((h.cg, x, gi, s, "CG"), (h.cascode, o, ci, y, "cascode"),
                                                        (h.boost, x, None, None, "boost")):
                 sources += [(drain, source, gate, source, device.gm), (drain, source, None, source, device.gmb)]
                 admittances += [(drain, source, device.gds), (gate, source, 1j * omega * device.cgs),

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from . import MisgmError, equations, kit, lut, rf
+from . import MisgmError, allowance, equations, kit, lut, rf
 
 # Load on each output and the bands of the benches
 BENCH_LOAD = 100e-15
@@ -71,20 +71,24 @@ class Solver:
     """DC solves of a sizes dict at one corner, one table lookup at a time.
 
     offsets moves a device's threshold by a voltage and its current by a fraction, {role: (volts, fraction)}, and
-    applies to both halves alike.
+    applies to both halves alike. layout adds the wiring from the pin to the input resistor to that resistor, and
+    the CG current's drop across the wiring to the CG sources.
     """
 
-    def __init__(self, sizes, library, corner, temp, offsets=None):
+    def __init__(self, sizes, library, corner, temp, offsets=None, layout=None):
         self.sizes, self.library, self.corner, self.temp = sizes, library, corner, temp
         self.offsets = offsets or {}
+        self.layout = layout or allowance.Layout()
 
     def table(self, role):
         return self.library.table(self.sizes[role]["model"], self.corner, self.temp)
 
     def resistance(self, role):
+        """A resistor's value at the corner, moved by its offset's fraction."""
         section = self.sizes[role]
         pieces = kit.segments(section["l"]) if role in SEGMENTED else 1
-        return self.library.resistance(section["model"], section["l"], self.corner, self.temp, pieces)
+        factor = self.offsets.get(role, (0.0, 0.0))[1]
+        return self.library.resistance(section["model"], section["l"], self.corner, self.temp, pieces) * (1 + factor)
 
     def drain(self, role, vgs, vds, vsb=0.0):
         """Drain current of a device, its voltages held to the table while the solver searches.
@@ -119,7 +123,8 @@ class Solver:
 
     def solve(self, bias, vdd):
         """The operating point with these feeds: the CG and boost replica currents in A and the cascode gate in V."""
-        r_in, r_load = self.resistance("input"), self.resistance("load")
+        r_in, r_load = self.resistance("input") + self.layout.r_input, self.resistance("load")
+        r_source = r_in + self.layout.r_series
 
         # Settle the CG replica under its cascode, whose source is the replica's drain
         current_rep, gate_cas = bias["cg"], bias["gcas"]
@@ -140,7 +145,7 @@ class Solver:
 
         # The CG drain voltage that carries a current, taken at the table's least VDS when in triode
         def cg_drain(current):
-            source = current * r_in
+            source = current * r_source
             low, high = self.table("cg").axes["vds"][0], min(self.table("cg").axes["vds"][-1], vdd - source)
 
             def balance(vds):
@@ -161,16 +166,16 @@ class Solver:
             out = vdd - current_cascode * r_load
             return self.drain("cascode", gate_cas - x_node, out - x_node, x_node) - current_cascode
 
-        highest = min(self.drain("cg", gate_cg, self.table("cg").axes["vds"][-1], 0.0), gate_cg / r_in)
+        highest = min(self.drain("cg", gate_cg, self.table("cg").axes["vds"][-1], 0.0), gate_cg / r_source)
         current_cg = self.root(cascode_balance, 1e-9, highest, "the CG current")
         x_node = cg_drain(current_cg)
         current_boost = boost_current(x_node)
         current_cascode = current_cg - current_boost
         if current_cascode <= 0:
             raise PairError(f"the boost carries all of the CG current at {self.corner} {self.temp:g} C")
-        source = current_cg * r_in
+        source = current_cg * r_source
         out = vdd - current_cascode * r_load
-        nodes = {"vdd": vdd, "rfin": source, "gcg": gate_cg, "x": x_node, "gcas": gate_cas, "out": out,
+        nodes = {"vdd": vdd, "rfin": current_cg * r_in, "gcg": gate_cg, "x": x_node, "gcas": gate_cas, "out": out,
                  "ibcg": gate_cg, "ibbst": vdd - vsg_boost, "scg": source_cg, "xr": x_rep}
 
         # Devices at their terminals
@@ -193,8 +198,14 @@ class Solver:
         return OperatingPoint(self.corner, self.temp, vdd, nodes, devices, supply)
 
 
-def assemble(sizes, library, corner, temp, devices, r_series):
-    """The equation model of a half from its three transistors and the sizes file's passives at a corner."""
+def assemble(sizes, library, corner, temp, devices, layout):
+    """The equation model of a half from its three transistors and the sizes file's passives at a corner.
+
+    layout is a Layout of the wiring, or a number for a series resistance from the pin to the CG sources alone.
+    """
+    if not isinstance(layout, allowance.Layout):
+        layout = allowance.Layout(r_series=layout)
+
     def resistor(role):
         return library.resistance(sizes[role]["model"], sizes[role]["l"], corner, temp)
 
@@ -203,13 +214,16 @@ def assemble(sizes, library, corner, temp, devices, r_series):
         return section["units"] * library.capacitance(section["model"], section["w"], section["l"], corner, temp)
 
     return equations.Half(cg=devices["cg"], cascode=devices["cascode"], boost=devices["boost"],
-                          r_in=resistor("input"), r_load=resistor("load"), c_load=BENCH_LOAD, c_ccc=capacitor("ccc"),
-                          c_cc=capacitor("cc"), r_gate_cg=resistor("gate_bias"), r_gate_cascode=resistor("gate_bias"),
-                          kelvin=temp + equations.KELVIN, r_series=r_series)
+                          r_in=resistor("input") + layout.r_input, r_load=resistor("load"), c_load=BENCH_LOAD,
+                          c_ccc=capacitor("ccc"), c_cc=capacitor("cc"), r_gate_cg=resistor("gate_bias"),
+                          r_gate_cascode=resistor("gate_bias"), kelvin=temp + equations.KELVIN,
+                          r_series=layout.r_series, r_gcg=layout.r_gcg, r_gcas=layout.r_gcas,
+                          wiring=tuple(layout.capacitances))
 
 
-def half(sizes, library, op, r_series):
-    """The equation model of a half at an operating point, with r_series of input wiring."""
+def half(sizes, library, op, layout):
+    """The equation model of a half at an operating point, with its layout wiring or a series resistance of input
+    wiring."""
     kelvin = op.temp + equations.KELVIN
 
     def mos(role):
@@ -220,7 +234,7 @@ def half(sizes, library, op, r_series):
                              cdb=values["cdb"], csb=values["csb"], sid=sid)
 
     return assemble(sizes, library, op.corner, op.temp, {role: mos(role) for role in ("cg", "cascode", "boost")},
-                    r_series)
+                    layout)
 
 
 def figures(model):
