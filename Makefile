@@ -5,6 +5,7 @@ BUILD ?= build
 SIZES ?= design/lna.sizes.toml
 PLAN ?= design/lut.toml
 SIZING ?= design/lna.plan.toml
+ALLOWANCE ?= design/lna.allowance.toml
 SPEC = signoff/lna.limits.toml
 LUT = $(BUILD)/lut
 CELLS = lna
@@ -18,7 +19,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all lut bench-lut sizes netlists view layout signoff input-path extracted mirror-spread test study clean
+.PHONY: all lut bench-lut sizes allowance netlists view layout signoff input-path extracted mirror-spread test study clean
 
 all: $(INSTALLED) lut sizes netlists layout signoff
 
@@ -46,7 +47,11 @@ bench-lut: $(INSTALLED)
 
 # Size the pair from the tables into the committed sizes file
 sizes: $(INSTALLED) lut
-	$(MISGM) size $(SIZING) --lut $(LUT) --spec $(SPEC) --out $(SIZES)
+	$(MISGM) size $(SIZING) --lut $(LUT) --spec $(SPEC) --out $(SIZES) --allowance $(ALLOWANCE)
+
+# Fit the layout allowance again from the last sign-off's extracted netlist, when make extracted misses
+allowance: $(INSTALLED)
+	$(PYTHON) study/fit_allowance.py --netlist $(BUILD)/signoff/lna/netlists/lna.spice --sizes $(SIZES) --out $(ALLOWANCE)
 
 # Render the committed schematic netlists
 netlists: $(INSTALLED)
@@ -75,9 +80,10 @@ signoff: netlists layout
 input-path: $(INSTALLED)
 	$(PYTHON) checks/input_path.py $(BUILD)/signoff/lna/netlists/lna.spice
 
-# Compare the sizing model with the sign-off of the extracted pair at tt 27 C
+# Compare the sizing model, with its layout allowance, with the sign-off of the extracted pair at every point
 extracted: $(INSTALLED)
-	$(PYTHON) study/extracted.py --signoff $(BUILD)/signoff/lna --plan $(SIZING) --lut $(LUT) --sizes $(SIZES)
+	$(PYTHON) study/extracted.py --signoff $(BUILD)/signoff/lna --plan $(SIZING) --lut $(LUT) --sizes $(SIZES) \
+		--allowance $(ALLOWANCE)
 
 # Compare the Pelgrom estimate of ITEST over IREF with the sign-off's Monte Carlo
 mirror-spread: $(INSTALLED)
@@ -93,7 +99,7 @@ study: $(INSTALLED) lut netlists
 	$(PYTHON) study/match.py
 	$(PYTHON) study/noise_rank.py ss 85
 	$(PYTHON) study/faults.py
-	$(PYTHON) study/headroom.py ss -40 --vdd 1.08
+	$(PYTHON) study/headroom.py all -40 --vdd 1.08
 	$(PYTHON) study/cgg_check.py
 	$(PYTHON) study/wiring_caps.py $(BUILD)/signoff/lna/netlists/lna.spice
 	$(PYTHON) study/reference_scaling.py --plan $(SIZING)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import MisgmError, lut, netlist, sizes, sizing
+from . import MisgmError, allowance, lut, netlist, sizes, sizing
 
 
 def render_netlists(arguments):
@@ -43,8 +43,10 @@ def build_tables(arguments):
 
 def size_pair(arguments):
     plan = sizing.read_plan(arguments.plan)
-    print(f"misgm size: searching {arguments.plan} on the tables in {arguments.lut}", flush=True)
-    prediction, results, rows, _ = sizing.size_pair(plan, arguments.lut, arguments.spec, arguments.jobs)
+    wiring = allowance.read(arguments.allowance) if arguments.allowance else None
+    print(f"misgm size: searching {arguments.plan} on the tables in {arguments.lut}, with "
+          + (f"the layout allowance of {arguments.allowance}" if wiring else "the plan's wiring budget"), flush=True)
+    prediction, results, rows, _ = sizing.size_pair(plan, arguments.lut, arguments.spec, arguments.jobs, wiring)
     print("\n".join(sizing.report(prediction, results, rows, plan)))
     sizes.write(arguments.out, prediction.sizes, plan["title"], f"misgm size from {arguments.plan}")
     print(f"misgm size: wrote {arguments.out}")
@@ -82,6 +84,8 @@ def parser():
     command.add_argument("--spec", required=True, help="the specification whose rows and corners to size for")
     command.add_argument("--out", required=True, help="the sizes file to write")
     command.add_argument("--jobs", type=int, help="processes at once (default: the cores this process may use)")
+    command.add_argument("--allowance", help="the layout allowance fitted from a sign-off (default: the plan's "
+                                             "wiring budget)")
     command.set_defaults(run=size_pair)
     return top
 

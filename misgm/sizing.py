@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from . import MisgmError, bias, equations, kit, lut, pair, reference
+from . import MisgmError, allowance, bias, equations, kit, lut, pair, reference
 from .pair import width
 from .sizes import SizesError, check_device
 
@@ -203,8 +203,8 @@ def size_x3(library, corner, temp, plan=X3Plan()):
 
 ROWS = ("s11", "gain", "flatness", "nf", "current", "current_mismatch")
 SEARCHED = {"cg_fingers": ("cg", "nf"), "cascode_fingers": ("cascode", "nf"), "load_lengths": ("load", "l")}
-BUDGET_KEYS = ("wiring_ohm", "sigmas", "headroom_v", "headroom_corner", "headroom_temp", "headroom_vdd", "s11_db",
-               "gain_db", "flatness_db")
+BUDGET_KEYS = ("wiring_ohm", "sigmas", "headroom_v", "headroom_temp", "headroom_vdd", "s11_db", "gain_db",
+               "flatness_db", "current_guard", "sigma_guard")
 FIXED = ("boost", "cg_replica", "cascode_replica", "boost_replica", "input", "gate_bias", "ccc", "cc",
          "startup_pullup", "startup_injector")
 PARTIAL = {"cg": ("model", "w", "l"), "cascode": ("model", "w", "l"), "load": ("model",),
@@ -248,7 +248,7 @@ def read_plan(path):
         plan = kit.read_design(path, "sizing plan")
     except kit.KitError as error:
         raise SizingError(f"{path}: {error}") from None
-    known = {"kit", "title", "search", "budget", "bias", "reference", "block", *FIXED, *PARTIAL}
+    known = {"kit", "title", "search", "budget", "crossings", "bias", "reference", "block", *FIXED, *PARTIAL}
     unknown = sorted(set(plan) - known)
     missing = sorted(known - set(plan))
     if unknown or missing:
@@ -273,11 +273,15 @@ def read_plan(path):
     if set(budget) != set(BUDGET_KEYS):
         raise SizingError(f"{path}: [budget] must hold exactly {', '.join(BUDGET_KEYS)}")
     for key, value in budget.items():
-        if key == "headroom_corner":
-            if not isinstance(value, str):
-                raise SizingError(f"{path}: [budget] headroom_corner must be a corner name")
-        elif not kit.is_number(value) or (value < 0 and key != "headroom_temp"):
+        if not kit.is_number(value) or (value < 0 and key != "headroom_temp"):
             raise SizingError(f"{path}: [budget] {key} must be a number of at least 0, not {value!r}")
+
+    # Check the supply crossings
+    crossings = plan["crossings"]
+    if not isinstance(crossings, list) or not all(
+            isinstance(entry, list) and len(entry) == 3 and isinstance(entry[0], str) and kit.is_number(entry[1])
+            and kit.is_number(entry[2]) and entry[2] > 0 for entry in crossings):
+        raise SizingError(f"{path}: crossings must be a list of [corner, temperature in C, supply in V]")
     if set(plan["bias"]) != {"boost_share"} or not all(
             kit.is_number(value) and value > 0 for value in plan["bias"].values()):
         raise SizingError(f"{path}: [bias] must hold a positive boost_share")
@@ -349,12 +353,22 @@ def candidate_sizes(plan, library, choice, cg_ua):
 
 
 class Context:
-    """The tables and the reference's solved points, shared by every sizes dict of a search."""
+    """The tables, the layout's wiring and the reference's solved points, shared by every sizes dict of a search.
 
-    def __init__(self, library):
+    wiring is an Allowance fitted from a sign-off, or a number of ohms from the pin to the CG sources alone.
+    """
+
+    def __init__(self, library, wiring=0.0):
         self.library = library
+        self.allowance = wiring
         self.points = {}
         self.bases = {}
+
+    def wiring(self, sizes):
+        """The Layout of a half with these sizes."""
+        if isinstance(self.allowance, allowance.Allowance):
+            return self.allowance.for_sizes(sizes)
+        return allowance.budget(self.allowance)
 
     def block(self, sizes):
         found = bias.Block(sizes, self.library)
@@ -377,7 +391,7 @@ class Corner:
 def operating_point(sizes, library, context, corner, offsets=None, factors=None):
     """The pair's operating point at a corner, fed by its bias block, with the block's own current in the supply."""
     block = context.block(sizes)
-    solver = pair.Solver(sizes, library, corner.name, corner.temp, offsets)
+    solver = pair.Solver(sizes, library, corner.name, corner.temp, offsets, context.wiring(sizes))
     nodes = None
     for _ in equations.settle("the pair and its bias block"):
         feeds = block.feeds(corner.name, corner.temp, corner.vdd, nodes, factors)
@@ -409,6 +423,17 @@ def supply_sigma(sizes, library, context, corner):
         change = moved.supply - base.supply
         parts[f"{role} threshold"] = abs(change) / math.sqrt(2) if role in ("cg", "boost") else abs(change)
 
+    # Move the input resistors, which spread apart, and the CG replica's source resistor by their value's spread
+    for role in ("input", "cg_degeneration"):
+        section = sizes[role]
+        try:
+            spread = kit.resistor_mismatch(section["model"], section["l"])
+        except kit.KitError as error:
+            raise SizingError(str(error)) from None
+        moved = operating_point(sizes, library, context, corner, {role: (0.0, spread)})
+        change = moved.supply - base.supply
+        parts[f"{role} resistor"] = abs(change) / math.sqrt(2) if role == "input" else abs(change)
+
     # Move each feed by its mirror's spread, then the reference
     block = context.block(sizes)
     try:
@@ -436,12 +461,15 @@ class Prediction:
     corners: list
     figures: dict = field(default_factory=dict)
     points: dict = field(default_factory=dict)
-    headroom: object = None
+    crossings: list = field(default_factory=list)
+    headroom: list = field(default_factory=list)
     block_headroom: list = field(default_factory=list)
+    sigmas: dict = field(default_factory=dict)
     sigma: float = 0.0
     sigma_parts: dict = field(default_factory=dict)
     current_margin: float = 0.0
     sigma_corner: object = None
+    wiring: object = None
     misses: list = field(default_factory=list)
     budget: list = field(default_factory=list)
 
@@ -462,81 +490,106 @@ def judge(figures, rows, guards):
 
 
 def prediction_corners(library, rows):
-    """Every corner at both temperature ends, and tt 27 C."""
+    """Every corner at every row temperature of the signed-off rows, at its own supply."""
     temps = sorted({temp for name in ("s11", "gain", "flatness", "nf") for temp in rows[name]["temps"]})
-    ends = [temps[0], temps[-1]]
-    corners = [Corner(name, temp, corner["vdd"]) for name, corner in library.corners.items() for temp in ends]
-    if "tt" in library.corners and 27 in temps:
-        corners.append(Corner("tt", 27, library.corners["tt"]["vdd"]))
+    return [Corner(name, temp, corner["vdd"]) for name, corner in library.corners.items() for temp in temps]
+
+
+def crossing_corners(library, plan):
+    """The plan's supply crossings, each a corner at a temperature and supply."""
+    corners = []
+    for name, temp, vdd in plan["crossings"]:
+        if name not in library.corners:
+            raise SizingError(f"the crossing's corner {name!r} is not a corner of the specification")
+        corners.append(Corner(name, temp, vdd))
     return corners
 
 
-def headroom_point(sizes, library, block, plan):
+def headroom_corners(library, plan):
+    """Every corner at the headroom's temperature and supply."""
     budget = plan["budget"]
-    corner = Corner(budget["headroom_corner"], budget["headroom_temp"], budget["headroom_vdd"])
-    return operating_point(sizes, library, block, corner)
+    return [Corner(name, budget["headroom_temp"], budget["headroom_vdd"]) for name in library.corners]
 
 
-def block_headroom(sizes, library, context, plan, op):
-    """[(device, role, VDS, VDSAT)] of the bias block at the headroom point, its test copies at their diode's VDS."""
-    budget = plan["budget"]
+def block_headroom(sizes, context, op):
+    """[(device, role, VDS, VDSAT)] of the bias block at an operating point, its test copies at their diode's VDS."""
     nodes = {"ibcg": op.nodes["ibcg"], "ibbst": op.nodes["ibbst"], "itest": op.feeds.voltages["gd"],
              "iref": op.feeds.voltages["gn"]}
     try:
-        return context.block(sizes).headroom(budget["headroom_corner"], budget["headroom_temp"], budget["headroom_vdd"],
-                                             nodes)
+        return context.block(sizes).headroom(op.corner, op.temp, op.vdd, nodes)
     except bias.BiasError as error:
         raise SizingError(str(error)) from None
 
 
-def headroom_miss(op, plan):
-    tightest = min(op.devices.values(), key=lambda device: device.margin)
+def headroom_miss(ops, plan):
+    """The least VDS - VDSAT of the pair over the operating points, when under the budget's; '' when none."""
+    tightest, op = min(((device, op) for op in ops for device in op.devices.values()),
+                       key=lambda item: item[0].margin)
     if tightest.margin < plan["budget"]["headroom_v"]:
-        return f"headroom {tightest.margin:.3f} V in {tightest.name}"
+        return f"headroom {tightest.margin:.3f} V in {tightest.name} at {op.corner} {op.temp:g} C"
     return ""
 
 
 def signed_misses(sizes, library, block, rows, plan):
-    """The first miss of S11, gain and flatness with their guards, and of the headroom; '' when none."""
-    for corner in prediction_corners(library, rows):
+    """The first miss of S11, gain and flatness with their guards, at the corners and crossings, and of the headroom
+    at every corner; '' when none."""
+    for corner in prediction_corners(library, rows) + crossing_corners(library, plan):
         op = operating_point(sizes, library, block, corner)
-        missed = judge(pair.figures(pair.half(sizes, library, op, plan["budget"]["wiring_ohm"])), rows,
-                       plan["budget"])
+        missed = judge(pair.figures(pair.half(sizes, library, op, block.wiring(sizes))), rows, plan["budget"])
         if missed:
-            return f"{missed[0]} at {corner.name} {corner.temp:g} C"
-    return headroom_miss(headroom_point(sizes, library, block, plan), plan)
+            return f"{missed[0]} at {corner.name} {corner.temp:g} C and {corner.vdd:g} V"
+    ops = [operating_point(sizes, library, block, corner) for corner in headroom_corners(library, plan)]
+    return headroom_miss(ops, plan)
 
 
 def predict(sizes, library, block, rows, plan):
-    """Figures of a sized pair at every corner, its headroom and its mismatch spread, with every miss."""
+    """Figures of a sized pair at every corner and crossing, its headroom and its mismatch spread, with every miss."""
     budget = plan["budget"]
     prediction = Prediction(sizes, prediction_corners(library, rows))
-    for corner in prediction.corners:
+    prediction.crossings = crossing_corners(library, plan)
+    prediction.wiring = block.wiring(sizes)
+    for corner in prediction.corners + prediction.crossings:
         op = operating_point(sizes, library, block, corner)
-        values = pair.figures(pair.half(sizes, library, op, budget["wiring_ohm"]))
+        values = pair.figures(pair.half(sizes, library, op, block.wiring(sizes)))
         values["current"] = op.supply * 1e6
         prediction.points[corner], prediction.figures[corner] = op, values
-        where = f"at {corner.name} {corner.temp:g} C"
+        where = f"at {corner.name} {corner.temp:g} C and {corner.vdd:g} V"
         prediction.misses += [f"{missed} {where}" for missed in judge(values, rows, budget)]
-        if values["current"] > rows["current"]["limit"]:
-            prediction.budget.append(f"current {values['current']:.1f} uA {where}")
 
-    # Check the headroom at the low supply
-    prediction.headroom = headroom_point(sizes, library, block, plan)
-    prediction.block_headroom = block_headroom(sizes, library, block, plan, prediction.headroom)
-    missed = headroom_miss(prediction.headroom, plan)
+    # Check the headroom at the low supply at every corner
+    ops = [operating_point(sizes, library, block, corner) for corner in headroom_corners(library, plan)]
+    prediction.headroom = ops
+    prediction.block_headroom = [(op, block_headroom(sizes, block, op)) for op in ops]
+    missed = headroom_miss(ops, plan)
     prediction.misses += [missed] if missed else []
 
-    # Budget the mismatch spread at the row's corner
-    corner = mismatch_corner(library, rows)
-    prediction.sigma, prediction.sigma_parts = supply_sigma(sizes, library, block, corner)
-    prediction.sigma_corner = corner
-    spread = (operating_point(sizes, library, block, corner).supply + budget["sigmas"] * prediction.sigma) * 1e6
-    if spread > rows["current_mismatch"]["limit"]:
-        prediction.budget.append(f"current with {budget['sigmas']:g} sigma {spread:.1f} uA at {corner.name} "
+    # Budget the current with its guard and its mismatch spread at every corner
+    for corner in prediction.corners:
+        prediction.sigmas[corner] = supply_sigma(sizes, library, block, corner)
+    margins = current_margins(prediction, rows, plan)
+    prediction.current_margin, prediction.sigma_corner = min((margin, corner) for corner, margin in margins.items())
+    prediction.sigma, prediction.sigma_parts = prediction.sigmas[prediction.sigma_corner]
+    if prediction.current_margin < 0:
+        corner = prediction.sigma_corner
+        prediction.budget.append(f"current with its guard and {budget['sigmas']:g} sigma "
+                                 f"{rows['current']['limit'] - prediction.current_margin:.1f} uA at {corner.name} "
                                  f"{corner.temp:g} C")
-    prediction.current_margin = current_margin(sizes, library, block, rows, plan)
     return prediction
+
+
+def current_margins(prediction, rows, plan):
+    """{corner: uA left under the current rows}, from each corner's supply and one sigma in A."""
+    budget = plan["budget"]
+    return {corner: margin_of(prediction.points[corner].supply, prediction.sigmas[corner][0], rows, budget)
+            for corner in prediction.corners}
+
+
+def margin_of(supply, sigma, rows, budget):
+    """uA left under the current row and the mismatch row at one corner, with the guards on the model's current and
+    on its sigma."""
+    guarded = supply * (1 + budget["current_guard"])
+    spread = guarded + budget["sigmas"] * sigma * (1 + budget["sigma_guard"])
+    return min(rows["current"]["limit"] - guarded * 1e6, rows["current_mismatch"]["limit"] - spread * 1e6)
 
 
 def mismatch_corner(library, rows):
@@ -548,24 +601,24 @@ def mismatch_corner(library, rows):
 
 
 def current_margin(sizes, library, block, rows, plan, relative=None):
-    """uA left under the current row at its worst: the most of any reference-biased corner, or the mismatch spread.
+    """uA left under the current rows at the worst corner, with the guards and the mismatch spread at every corner.
 
-    relative, one sigma over the supply current, stands in for the full spread while the budget is solved.
+    relative, {corner: one sigma over the supply current}, stands in for the full spread while the budget is solved.
     """
-    most = max(operating_point(sizes, library, block, corner).supply for corner in prediction_corners(library, rows))
-    corner = mismatch_corner(library, rows)
-    supply = operating_point(sizes, library, block, corner).supply
-    sigma = supply * relative if relative is not None else supply_sigma(sizes, library, block, corner)[0]
-    spread = supply + plan["budget"]["sigmas"] * sigma
-    return min(rows["current"]["limit"] - most * 1e6, rows["current_mismatch"]["limit"] - spread * 1e6)
+    margins = []
+    for corner in prediction_corners(library, rows):
+        supply = operating_point(sizes, library, block, corner).supply
+        sigma = supply * relative[corner] if relative is not None else supply_sigma(sizes, library, block, corner)[0]
+        margins.append(margin_of(supply, sigma, rows, plan["budget"]))
+    return min(margins)
 
 
 def budget_current(plan, library, block, rows, choice, start=START_CURRENT * 1e6):
     """The CG replica current in uA at tt 27 C, to 0.01 uA, that takes the current row to its limit and no further."""
-    # Take the mismatch spread as a fixed share of the supply current while solving
+    # Take the mismatch spread at each corner as a fixed share of its supply current while solving
     sizes = candidate_sizes(plan, library, choice, start)
-    corner = mismatch_corner(library, rows)
-    relative = supply_sigma(sizes, library, block, corner)[0] / operating_point(sizes, library, block, corner).supply
+    relative = {corner: supply_sigma(sizes, library, block, corner)[0]
+                / operating_point(sizes, library, block, corner).supply for corner in prediction_corners(library, rows)}
 
     def margin(cg_ua):
         return current_margin(candidate_sizes(plan, library, choice, cg_ua), library, block, rows, plan, relative)
@@ -641,7 +694,7 @@ def evaluate(plan, library, block, rows, choice, start):
         sizes = candidate_sizes(plan, library, choice, cg_ua)
         over = max(0.0, -current_margin(sizes, library, block, rows, plan))
         worst = max(pair.figures(pair.half(sizes, library, operating_point(sizes, library, block, corner),
-                                           plan["budget"]["wiring_ohm"]))["nf"]
+                                           block.wiring(sizes)))["nf"]
                     for corner in prediction_corners(library, rows))
         return Result(choice, cg_ua, round(over, 1), worst, "", budgeted)
     except (pair.PairError, SizingError, equations.EquationError, lut.LutError, reference.ReferenceModelError,
@@ -651,9 +704,9 @@ def evaluate(plan, library, block, rows, choice, start):
 
 def search_one(arguments):
     """Every choice with one CG finger count."""
-    plan, folder, spec, cg_fingers = arguments
+    plan, folder, spec, cg_fingers, wiring = arguments
     library, rows = lut.Library(folder, spec), specification_rows(spec)
-    block = Context(library)
+    block = Context(library, wiring)
     results = []
     for cascode, load in itertools.product(plan["search"]["cascode_fingers"], plan["search"]["load_lengths"]):
         choice = {"cg_fingers": cg_fingers, "cascode_fingers": cascode, "load_lengths": load}
@@ -670,19 +723,23 @@ def pick(results):
     return min(met, key=lambda result: (result.over, result.nf))
 
 
-def size_pair(plan, folder, spec, workers=None):
-    """Search the plan's choices; the full prediction of the pick and every choice's result."""
+def size_pair(plan, folder, spec, workers=None, wiring=None):
+    """Search the plan's choices; the full prediction of the pick and every choice's result.
+
+    wiring is the layout's Allowance; without one the plan's wiring budget stands in.
+    """
     rows = specification_rows(spec)
     library = lut.Library(folder, spec)
-    for name in ("tt", plan["budget"]["headroom_corner"]):
-        if name not in library.corners:
-            raise SizingError(f"corner {name!r} is not in the specification")
-    block = Context(library)
+    if "tt" not in library.corners:
+        raise SizingError("corner 'tt' is not in the specification")
+    crossing_corners(library, plan)
+    wiring = plan["budget"]["wiring_ohm"] if wiring is None else wiring
+    block = Context(library, wiring)
     try:
         bias.core_and_detector(plan, library)
     except bias.BiasError as error:
         raise SizingError(str(error)) from None
-    jobs = [(plan, folder, spec, fingers) for fingers in plan["search"]["cg_fingers"]]
+    jobs = [(plan, folder, spec, fingers, wiring) for fingers in plan["search"]["cg_fingers"]]
     workers = min(len(jobs), workers or max(1, len(os.sched_getaffinity(0))))
     if workers == 1:
         results = [result for job in jobs for result in search_one(job)]
@@ -702,6 +759,16 @@ def table(header, rows):
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
 
 
+def prediction_wiring(plan, prediction):
+    """What the prediction takes for the layout's wiring."""
+    layout = prediction.wiring
+    if layout is None or not layout.capacitances:
+        return f"{plan['budget']['wiring_ohm']:g} ohm of input wiring a half"
+    return (f"the layout allowance fitted from {layout.source}: {layout.r_series:.2f} ohm to the CG sources, "
+            f"{layout.r_input:.2f} ohm to the input resistor, {layout.r_gcg:.1f} and {layout.r_gcas:.1f} ohm in "
+            f"the CG and cascode gate feeds, and {len(layout.capacitances)} wiring capacitances a half")
+
+
 def report(prediction, results, rows, plan):
     """The sizing report as markdown lines."""
     sizes, budget = prediction.sizes, plan["budget"]
@@ -718,46 +785,62 @@ def report(prediction, results, rows, plan):
                      f"{max(result.cg_ua for result in met):.2f} uA, and {within} of them stay within the budget")
     lines.append("")
 
-    # Tabulate the devices
+    # Tabulate the devices, each with its least margin over the corners at the low supply
     typical = next(corner for corner in prediction.corners if (corner.name, corner.temp) == ("tt", 27))
-    op, cold = prediction.points[typical], prediction.headroom
-    lines.append(f"Devices at tt 27 C, and VDS - VDSAT at {budget['headroom_corner']} {budget['headroom_temp']:g} C "
-                 f"and {budget['headroom_vdd']:g} V (magnitudes for a PMOS)")
+    op = prediction.points[typical]
+    where = f"{budget['headroom_temp']:g} C and {budget['headroom_vdd']:g} V"
+    lines.append(f"Devices at tt 27 C, and their least VDS - VDSAT over the corners at {where} (magnitudes for a PMOS)")
     body = []
     for role, device in op.devices.items():
         section = sizes[role]
+        least, cold = min((cold.devices[role].margin, cold.corner) for cold in prediction.headroom)
         body.append([device.name, role, section["model"], f"{section['nf']} x {section['w']:g}", f"{section['l']:g}",
-                     f"{device.current * 1e6:.1f}", f"{device.gm_id:.1f}", f"{cold.devices[role].margin:.3f}"])
+                     f"{device.current * 1e6:.1f}", f"{device.gm_id:.1f}", f"{least:.3f}", cold])
     lines += table(["device", "role", "model", "fingers x W (um)", "L (um)", "ID (uA)", "gm/ID (1/V)",
-                    "VDS - VDSAT (V)"], body) + [""]
+                    "VDS - VDSAT (V)", "at"], body) + [""]
 
-    # Tabulate the bias block at the headroom point
-    block = prediction.block_headroom
-    lines.append(f"Bias block at {budget['headroom_corner']} {budget['headroom_temp']:g} C and "
-                 f"{budget['headroom_vdd']:g} V (magnitudes for a PMOS)")
-    body = [[name, role, f"{vds:.3f}", f"{vdsat:.3f}", f"{vds - vdsat:.3f}"] for name, role, vds, vdsat in block]
-    lines += table(["device", "role", "VDS (V)", "VDSAT (V)", "VDS - VDSAT (V)"], body) + [""]
+    # Tabulate the bias block at its least margin a device
+    lines.append(f"Bias block, each device at its least VDS - VDSAT over the corners at {where} (magnitudes for a PMOS)")
+    tightest = {}
+    for cold, devices in prediction.block_headroom:
+        for name, role, vds, vdsat in devices:
+            if name not in tightest or vds - vdsat < tightest[name][2] - tightest[name][3]:
+                tightest[name] = (name, role, vds, vdsat, cold.corner)
+    body = [[name, role, f"{vds:.3f}", f"{vdsat:.3f}", f"{vds - vdsat:.3f}", corner]
+            for name, role, vds, vdsat, corner in tightest.values()]
+    lines += table(["device", "role", "VDS (V)", "VDSAT (V)", "VDS - VDSAT (V)", "at"], body) + [""]
 
-    # Tabulate the rows and the bias at every corner
-    lines.append(f"Predicted rows, with {budget['wiring_ohm']:g} ohm of input wiring a half")
-    body = [[corner.name, f"{corner.temp:g}", f"{prediction.points[corner].feeds.reference * 1e6:.3f}",
+    # Tabulate the rows and the bias at every corner and crossing
+    wiring = prediction_wiring(plan, prediction)
+    lines.append(f"Predicted rows, with {wiring}")
+    body = [[corner.name, f"{corner.temp:g}", f"{corner.vdd:g}", f"{prediction.points[corner].feeds.reference * 1e6:.3f}",
              f"{values['current']:.1f}", f"{values['s11']:.2f}", f"{values['gain']:.2f}", f"{values['flatness']:.2f}",
              f"{values['nf']:.2f}"] for corner, values in prediction.figures.items()]
-    lines += table(["corner", "temp (C)", "reference (uA)", "current (uA)", "S11 (dB)", "gain (dB)", "flatness (dB)",
-                    "NF (dB)"], body) + [""]
+    lines += table(["corner", "temp (C)", "VDD (V)", "reference (uA)", "current (uA)", "S11 (dB)", "gain (dB)",
+                    "flatness (dB)", "NF (dB)"], body) + [""]
     limits = {name: f"{rows[name]['sense']} {rows[name]['limit']:g}" for name in ("s11", "gain", "flatness", "nf")}
     lines += [f"Limits: S11 {limits['s11']} dB, gain {limits['gain']} dB, flatness {limits['flatness']} dB, NF "
               f"{limits['nf']} dB; the sizing keeps {budget['s11_db']:g}, {budget['gain_db']:g} and "
-              f"{budget['flatness_db']:g} dB of them for the layout.", ""]
+              f"{budget['flatness_db']:g} dB of them for the model's error, at the corners and at the "
+              f"{len(prediction.crossings)} supply crossings.", ""]
 
-    # Tabulate the current budget
+    # Tabulate the current budget at every corner
+    guard = (f"the supply times {1 + budget['current_guard']:g} plus {budget['sigmas']:g} sigma times "
+             f"{1 + budget['sigma_guard']:g}")
+    lines.append(f"Supply current at every corner at 1.2 V, with {guard}")
+    body = []
+    for corner in prediction.corners:
+        supply, sigma = prediction.points[corner].supply * 1e6, prediction.sigmas[corner][0] * 1e6
+        guarded = supply * (1 + budget["current_guard"]) + budget["sigmas"] * sigma * (1 + budget["sigma_guard"])
+        body.append([corner.name, f"{corner.temp:g}", f"{supply:.1f}", f"{sigma:.2f}", f"{guarded:.1f}"])
+    lines += table(["corner", "temp (C)", "current (uA)", "one sigma (uA)", "guarded (uA)"], body) + [""]
     spread = prediction.sigma_corner
-    lines.append(f"Supply current spread at {spread.name} {spread.temp:g} C, one sigma by source")
+    lines.append(f"Supply current spread at {spread.name} {spread.temp:g} C, the corner of least margin, one sigma by "
+                 f"source")
     body = [[name, f"{part * 1e6:.2f}"] for name, part in sorted(prediction.sigma_parts.items(),
                                                                  key=lambda item: -item[1])]
     lines += table(["source", "one sigma (uA)"], body)
-    lines += [f"One sigma is {prediction.sigma * 1e6:.1f} uA, so {budget['sigmas']:g} sigma is "
-              f"{budget['sigmas'] * prediction.sigma * 1e6:.1f} uA; the current row has "
+    lines += [f"One sigma is {prediction.sigma * 1e6:.1f} uA there; the current row has "
               f"{prediction.current_margin:.1f} uA left at its worst.", ""]
 
     # Rank the noise at the hottest end

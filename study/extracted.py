@@ -7,134 +7,210 @@ import statistics
 import sys
 
 import project
-from misgm import lut, pair, sizes, sizing
+from misgm import allowance, lut, pair, sizes, sizing
 
 SIGNOFF = project.ROOT / "build" / "signoff" / "lna"
 PLAN = project.ROOT / "design" / "lna.plan.toml"
-CORNER, TEMP = "tt", 27
+PENDING = project.ROOT / "signoff" / "pending"
+ALLOWANCE = project.ROOT / "design" / "lna.allowance.toml"
 
-# Largest error each comparison may show: a factor of 2 in Re(Zin) or the current is 100% and in the voltage gain
-# 6 dB, doubling F - 1 near 6 dB of NF moves it by about 2.4 dB, and doubling 1.5 dB of flatness adds 1.5 dB.
-# The spread of 40 samples is itself uncertain by about 11%, so its error may reach 35%, which still catches half
-# or twice the spread.
-TOLERANCES = {"Re(Zin) at 0.9 GHz": ("ohm", 0.15), "gain at 0.9 GHz": ("dB", 1.5), "NF at 0.9 GHz": ("dB", 1.0),
-              "flatness": ("dB", 0.5), "supply current": ("uA", 0.05), "current spread at the mismatch corner": ("uA", 0.35)}
+# Largest model error at each point, relative for Re(Zin), the current and the spread, else in dB
+# A factor of 2 moves Re(Zin) and the current by 100%, the voltage gain by 6 dB, NF near 6 dB by about 2.4 dB and
+# 1.5 dB of flatness by 1.5 dB, so every tolerance catches it many times over.
+TOLERANCES = {"s11": ("dB", 0.3), "gain": ("dB", 0.2), "flatness": ("dB", 0.2), "nf": ("dB", 0.15),
+              "current": ("uA", 0.02), "zin": ("ohm", 0.03)}
+SPREAD_TOLERANCE = 0.10
+NAMES = {"s11": "S11", "gain": "gain at 0.9 GHz", "flatness": "flatness", "nf": "NF at 0.9 GHz",
+         "current": "supply current", "zin": "Re(Zin) at 0.9 GHz", "spread": "supply spread"}
+ROWS = ("s11", "gain", "flatness", "nf", "current")
 MINIMUM_SAMPLES = 10
-ROWS = {"gain": "gain at 0.9 GHz", "nf": "NF at 0.9 GHz", "flatness": "flatness", "current": "supply current"}
 
 
-def signed_figures(folder):
-    """{figure: value} of the sign-off at tt 27 C: its rows from values.csv, Re(Zin) from its ac run's log."""
-    values, where, samples = {}, f"{CORNER} temp={TEMP}", []
+def points(library):
+    """Every corner of the specification at every row temperature."""
+    return [(name, temp) for name in library.corners for temp in library.temps]
+
+
+def zin_of(log):
+    found = re.findall(r"^zin_re_ohm\s*=\s*(\S+)", log.read_text(), re.M) if log.is_file() else []
+    try:
+        return float(found[0]) if len(found) == 1 else None
+    except ValueError:
+        return None
+
+
+def signed_figures(folder, wanted):
+    """({(corner, temp): {figure: value}} of the extracted sign-off at the wanted points, its mismatch samples)."""
+    found, samples = {}, []
     path = folder / "spec" / "values.csv"
     try:
         with open(path, newline="") as file:
             for record in csv.DictReader(file):
                 if record.get("row") == "current_mismatch":
                     samples.append(float(record["value"]))
-                if record.get("where") == where and record.get("row") in ROWS:
-                    if record.get("netlist") != "layout":
-                        raise project.StudyError(f"{path}: the {record['row']} row at {where} is not of the layout")
-                    values[record["row"]] = float(record["value"])
+                    continue
+                match = re.fullmatch(r"(\w+) temp=(-?[\d.]+)", record.get("where") or "")
+                if not match or record.get("row") not in ROWS:
+                    continue
+                if record.get("netlist") != "layout":
+                    raise project.StudyError(f"{path}: the {record['row']} row at {record['where']} is not of the layout")
+                found.setdefault((match[1], float(match[2])), {})[record["row"]] = float(record["value"])
     except FileNotFoundError:
         raise project.StudyError(f"no sign-off values {path}; run make signoff first") from None
     except (ValueError, TypeError) as error:
         raise project.StudyError(f"{path}: cannot read a value: {error}") from None
-    log = folder / "spec" / "ac" / f"{CORNER}_temp_{TEMP}" / "run.log"
-    found = re.findall(r"^zin_re_ohm\s*=\s*(\S+)", log.read_text(), re.M) if log.is_file() else []
-    try:
-        zin = float(found[0]) if len(found) == 1 else None
-    except ValueError:
-        zin = None
-    missing = [name for name in ROWS if name not in values] + (["Re(Zin)"] if zin is None else [])
-    missing += [] if len(samples) >= MINIMUM_SAMPLES else ["current_mismatch samples"]
+
+    # Take Re(Zin) from each ac run's log
+    missing = []
+    for name, temp in wanted:
+        values = found.setdefault((name, temp), {})
+        zin = zin_of(folder / "spec" / "ac" / f"{name}_temp_{temp:g}" / "run.log")
+        if zin is not None:
+            values["zin"] = zin
+        missing += [f"{row} at {name} {temp:g} C" for row in (*ROWS, "zin") if row not in values]
+    if len(samples) < MINIMUM_SAMPLES:
+        missing.append("current_mismatch samples")
     if missing:
-        raise project.StudyError(f"the sign-off in {folder} gives no {', '.join(missing)} at {where}")
-    return {"Re(Zin) at 0.9 GHz": zin, **{ROWS[name]: value for name, value in values.items()},
-            "current spread at the mismatch corner": statistics.stdev(samples)}
+        raise project.StudyError(f"the sign-off in {folder} gives no {', '.join(missing[:4])}"
+                                 + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return {point: found[point] for point in wanted}, samples
 
 
-def modelled_figures(checked, plan, library, rows):
-    """The same figures from the sizing's model of the pair fed by its bias block, with its wiring budget.
-
-    The spread is the model's one sigma of the supply current at the mismatch row's corner, from the pair, its
-    replicas and the bias block.
-    """
-    context = sizing.Context(library)
-    corner = sizing.Corner(CORNER, TEMP, library.corners[CORNER]["vdd"])
-    op = sizing.operating_point(checked, library, context, corner)
-    figures = pair.figures(pair.half(checked, library, op, plan["budget"]["wiring_ohm"]))
-    spread = sizing.mismatch_corner(library, rows)
-    sigma, _ = sizing.supply_sigma(checked, library, context, spread)
-    return {"Re(Zin) at 0.9 GHz": figures["zin"].real, "gain at 0.9 GHz": figures["gain"],
-            "NF at 0.9 GHz": figures["nf"], "flatness": figures["flatness"], "supply current": op.supply * 1e6,
-            "current spread at the mismatch corner": sigma * 1e6}
+def modelled_figures(checked, library, wanted, wiring):
+    """{(corner, temp): {figure: value}} of the sizing's model of the pair fed by its bias block, with the allowance."""
+    context, modelled = sizing.Context(library, wiring), {}
+    for name, temp in wanted:
+        corner = sizing.Corner(name, temp, library.corners[name]["vdd"])
+        op = sizing.operating_point(checked, library, context, corner)
+        figures = pair.figures(pair.half(checked, library, op, context.wiring(checked)))
+        modelled[name, temp] = {"s11": figures["s11"], "gain": figures["gain"], "flatness": figures["flatness"],
+                                "nf": figures["nf"], "current": op.supply * 1e6, "zin": figures["zin"].real}
+    return modelled
 
 
-def corner_rows(folder, checked, plan, library):
-    """(corner, temp, [(sign-off, model) of S11, gain, flatness, NF]) at every corner the sign-off ran, for information."""
-    path, found = folder / "spec" / "values.csv", {}
-    with open(path, newline="") as file:
-        for record in csv.DictReader(file):
-            match = re.fullmatch(r"(\w+) temp=(-?[\d.]+)", record.get("where") or "")
-            if match and record.get("row") in ("s11", "gain", "flatness", "nf") and match[1] in library.corners:
-                found[match[1], float(match[2]), record["row"]] = float(record["value"])
-    rows, context = [], sizing.Context(library)
-    for name, corner in library.corners.items():
-        for temp in library.temps:
-            if not all((name, temp, row) in found for row in ("s11", "gain", "flatness", "nf")):
-                continue
-            op = sizing.operating_point(checked, library, context, sizing.Corner(name, temp, corner["vdd"]))
-            figures = pair.figures(pair.half(checked, library, op, plan["budget"]["wiring_ohm"]))
-            rows.append((name, temp, [(found[name, temp, row], figures[row]) for row in ("s11", "gain", "flatness", "nf")]))
-    return rows
+def modelled_spread(checked, library, rows, wiring):
+    corner = sizing.mismatch_corner(library, rows)
+    sigma, _ = sizing.supply_sigma(checked, library, sizing.Context(library, wiring), corner)
+    return sigma * 1e6
+
+
+def error_of(figure, signed, modelled):
+    """Model less sign-off: relative for a positive figure in ohm or uA, else in dB."""
+    unit = TOLERANCES[figure][0] if figure in TOLERANCES else "uA"
+    if unit == "dB":
+        return modelled - signed
+    if not signed > 0:
+        raise project.StudyError(f"the sign-off's {NAMES[figure]} is {signed:g} {unit}, not positive")
+    return (modelled - signed) / signed
 
 
 def compare(signed, modelled):
-    """Rows of (figure, sign-off, model, error, tolerance, met): relative for Re(Zin) and the current, else in dB."""
+    """Rows of (point, figure, sign-off, model, error, tolerance, met) at every point, in the order of the points."""
     rows = []
-    for name, (unit, tolerance) in TOLERANCES.items():
-        if name not in signed or name not in modelled:
-            raise project.StudyError(f"no {name} to compare")
-        error = modelled[name] - signed[name]
-        if unit != "dB":
-            if not signed[name] > 0:
-                raise project.StudyError(f"the sign-off's {name} is {signed[name]:g} {unit}, not positive")
-            error /= signed[name]
-        rows.append((name, signed[name], modelled[name], error, tolerance, abs(error) <= tolerance))
+    for point, values in signed.items():
+        if point not in modelled:
+            raise project.StudyError(f"no model figures at {point[0]} {point[1]:g} C")
+        for figure, (_, tolerance) in TOLERANCES.items():
+            if figure not in values or figure not in modelled[point]:
+                raise project.StudyError(f"no {NAMES[figure]} to compare at {point[0]} {point[1]:g} C")
+            error = error_of(figure, values[figure], modelled[point][figure])
+            rows.append((point, figure, values[figure], modelled[point][figure], error, tolerance,
+                         abs(error) <= tolerance))
     return rows
 
 
+def compare_spread(samples, modelled):
+    """(sign-off sigma, model sigma, relative error, met) of the supply's mismatch spread."""
+    if len(samples) < MINIMUM_SAMPLES:
+        raise project.StudyError(f"{len(samples)} mismatch samples, under the {MINIMUM_SAMPLES} needed")
+    signed = statistics.stdev(samples)
+    error = error_of("spread", signed, modelled)
+    return signed, modelled, error, abs(error) <= SPREAD_TOLERANCE
+
+
+def listed(path):
+    """The figures whose misses signoff/pending lists, from its misgm:extracted:FIGURE rows."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise project.StudyError(f"no pending list {path}") from None
+    found = set(re.findall(r"^misgm:extracted:(\w+)\s", text, re.M))
+    unknown = sorted(found - set(NAMES))
+    if unknown:
+        raise project.StudyError(f"{path}: misgm:extracted: names no figure {', '.join(unknown)}")
+    return found
+
+
+def verdict(rows, spread, pending):
+    """(unlisted misses, listed figures that no longer miss), each by figure."""
+    missed = {figure for _, figure, *_, met in rows if not met} | (set() if spread[3] else {"spread"})
+    return sorted(missed - pending), sorted(pending - missed)
+
+
+def shown(figure, value):
+    return f"{value:+.1%}" if TOLERANCES.get(figure, ("uA",))[0] != "dB" else f"{value:+.2f}"
+
+
 def study(argv):
-    parser = argparse.ArgumentParser(description="compare the sizing model with the extracted pair's sign-off at tt 27 C")
+    parser = argparse.ArgumentParser(description="compare the sizing model with the extracted pair's sign-off at "
+                                                 "every corner and temperature")
     project.add_signoff_arguments(parser, SIGNOFF)
     parser.add_argument("--plan", type=project.Path, default=PLAN, help="sizing plan (default: %(default)s)")
+    parser.add_argument("--allowance", type=project.Path, default=ALLOWANCE,
+                        help="layout allowance (default: %(default)s)")
+    parser.add_argument("--pending", type=project.Path, default=PENDING, help="pending list (default: %(default)s)")
     arguments = parser.parse_args(argv)
     checked = sizes.read(arguments.sizes, project.TEMPLATES.values())
-    plan = sizing.read_plan(arguments.plan)
+    sizing.read_plan(arguments.plan)
     library = lut.Library(arguments.lut, arguments.spec)
+    wiring = allowance.read(arguments.allowance)
+    pending = listed(arguments.pending)
 
-    # Compare and tabulate
-    print(f"extracted: sizing model against the sign-off in {arguments.signoff} at {CORNER} {TEMP} C", flush=True)
-    modelled = modelled_figures(checked, plan, library, sizing.specification_rows(arguments.spec))
-    rows = compare(signed_figures(arguments.signoff), modelled)
-    print("| figure | sign-off | model | error | largest error | verdict |")
-    print("|---|---|---|---|---|---|")
-    for name, signed, modelled, error, tolerance, met in rows:
-        unit = TOLERANCES[name][0]
-        shown = (f"{error:+.1%}", f"{tolerance:.0%}") if unit != "dB" else (f"{error:+.2f} dB", f"{tolerance:g} dB")
-        print(f"| {name} | {signed:.2f} {unit} | {modelled:.2f} {unit} | {shown[0]} | {shown[1]} | "
-              f"{'met' if met else 'MISS'} |")
+    # Read both sides
+    wanted = points(library)
+    print(f"extracted: sizing model against the sign-off in {arguments.signoff} at {len(wanted)} points", flush=True)
+    signed, samples = signed_figures(arguments.signoff, wanted)
+    rows = compare(signed, modelled_figures(checked, library, wanted, wiring))
+    spread = compare_spread(samples, modelled_spread(checked, library, sizing.specification_rows(arguments.spec),
+                                                     wiring))
+    print(f"extracted: layout allowance of {arguments.allowance.name}, fitted from {wiring.source}")
 
-    # Tabulate every corner, unjudged
-    print("\nAt every corner, sign-off / model, in dB:")
-    print("| corner | temp (C) | S11 | gain | flatness | NF |")
-    print("|---|---|---|---|---|---|")
-    for name, temp, pairs in corner_rows(arguments.signoff, checked, plan, library):
-        print(f"| {name} | {temp:g} | " + " | ".join(f"{signed:.2f} / {modelled:.2f}" for signed, modelled in pairs) + " |")
-    missed = [name for name, *_, met in rows if not met]
-    if missed:
-        raise project.StudyError(f"the model misses the sign-off by more than its tolerance in {', '.join(missed)}")
+    # Tabulate every point
+    print("Sign-off / model, with the model's error; a star marks an error past its tolerance")
+    print("| corner | temp (C) | " + " | ".join(NAMES[figure] for figure in TOLERANCES) + " |")
+    print("|---|---|" + "---|" * len(TOLERANCES))
+    by_point = {}
+    for point, figure, value, model, error, _, met in rows:
+        by_point.setdefault(point, []).append(f"{value:.2f} / {model:.2f} ({shown(figure, error)}{'' if met else '*'})")
+    for (name, temp), cells in by_point.items():
+        print(f"| {name} | {temp:g} | " + " | ".join(cells) + " |")
+    print("Tolerances: " + ", ".join(f"{NAMES[figure]} {tolerance:g} dB" if unit == "dB" else
+                                     f"{NAMES[figure]} {tolerance:.0%}" for figure, (unit, tolerance) in
+                                     TOLERANCES.items()))
+    worst = {}
+    for point, figure, _, _, error, _, _ in rows:
+        if abs(error) > abs(worst.get(figure, (0.0, None))[0]):
+            worst[figure] = (error, point)
+    for figure, (error, point) in worst.items():
+        count = sum(1 for _, name, *_, met in rows if name == figure and not met)
+        print(f"extracted: {NAMES[figure]}: worst error {shown(figure, error)} at {point[0]} {point[1]:g} C, "
+              f"{count} of {len(by_point)} points past {TOLERANCES[figure][1]:g}")
+    signed_sigma, model_sigma, error, met = spread
+    print(f"extracted: supply spread at the mismatch corner: sign-off {signed_sigma:.2f} uA over {len(samples)} "
+          f"samples, model {model_sigma:.2f} uA, error {error:+.1%} against {SPREAD_TOLERANCE:.0%}: "
+          f"{'met' if met else 'MISS'}")
+
+    # Judge against the pending list
+    unlisted, stale = verdict(rows, spread, pending)
+    for figure in sorted(pending - set(unlisted) - set(stale)):
+        print(f"extracted: {NAMES[figure]} misses at some points and is listed open in {arguments.pending.name}")
+    if stale:
+        raise project.StudyError(f"{arguments.pending.name} lists misgm:extracted:{', '.join(stale)}, which no "
+                                 f"longer misses; remove the row")
+    if unlisted:
+        raise project.StudyError(f"the model misses the sign-off past its tolerance in "
+                                 f"{', '.join(NAMES[figure] for figure in unlisted)}")
+    print("extracted: every comparison is met or listed open")
 
 
 if __name__ == "__main__":

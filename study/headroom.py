@@ -57,10 +57,36 @@ def rows(figures):
     return devices, nodes
 
 
+def run_one(checked, arguments, corner_name, corner):
+    """(devices, nodes) of one .op at a corner, the supply forced to the study's."""
+    # Force the supply through the corner's vdd, which the deck header writes as a parameter
+    forced = dict(corner, vdd=arguments.vdd)
+    folder = arguments.out / f"{corner_name}_{arguments.temp:g}_{arguments.vdd:g}"
+    shutil.rmtree(folder, ignore_errors=True)
+    cells, includes = project.write(project.render(checked, arguments.sizes), folder)
+    lines, names = control(checked)
+    deck = spice.deck(project.BENCHES / "op.sp", forced, arguments.temp, cells, includes, lines)
+    figures = spice.run(deck, folder, names)
+    if abs(figures["v_supply"] - arguments.vdd) > 1e-6:
+        raise spice.SpiceError(f"the supply read {figures['v_supply']:g} V, not the forced {arguments.vdd:g} V")
+    return rows(figures)
+
+
+def least(results):
+    """(device, role, margin, corner) of each device at its least VDS - VDSAT over the corners."""
+    found = {}
+    for corner_name, (devices, _) in results.items():
+        for name, role, _, _, margin in devices:
+            if name not in found or margin < found[name][2]:
+                found[name] = (name, role, margin, corner_name)
+    return list(found.values())
+
+
 def study(argv):
     parser = argparse.ArgumentParser(description="VDS, VDSAT and bias-node headroom of the pair and its bias block "
-                                                 "from one .op")
-    parser.add_argument("corner", nargs="?", default="ss", help="a corner name of the specification")
+                                                 "from one .op a corner")
+    parser.add_argument("corner", nargs="?", default="all",
+                        help="a corner name of the specification, or all (default: %(default)s)")
     parser.add_argument("temp", nargs="?", type=float, default=-40, help="a row temperature of the specification, in C")
     parser.add_argument("--vdd", type=float, default=1.08, help="supply forced on the bench in V (default: %(default)s)")
     project.add_arguments(parser, project.ROOT / "build" / "study" / "headroom")
@@ -68,33 +94,36 @@ def study(argv):
     if not 0 < arguments.vdd <= 2.0:
         parser.error(f"--vdd must be above 0 and at most 2 V, not {arguments.vdd:g}")
     checked, corners, temps = project.load(arguments)
-    corner = project.pick(corners, temps, arguments.corner, arguments.temp, parser)
+    names = list(corners) if arguments.corner == "all" else [arguments.corner]
+    picked = {name: project.pick(corners, temps, name, arguments.temp, parser) for name in names}
 
-    # Force the supply through the corner's vdd, which the deck header writes as a parameter
-    forced = dict(corner, vdd=arguments.vdd)
-    folder = arguments.out / f"{arguments.corner}_{arguments.temp:g}_{arguments.vdd:g}"
-    shutil.rmtree(folder, ignore_errors=True)
-    cells, includes = project.write(project.render(checked, arguments.sizes), folder)
-    lines, names = control(checked)
-    deck = spice.deck(project.BENCHES / "op.sp", forced, arguments.temp, cells, includes, lines)
-    print(f"headroom: .op at {arguments.corner} {arguments.temp:g} C, {arguments.vdd:g} V in {folder}", flush=True)
-    figures = spice.run(deck, folder, names)
-    if abs(figures["v_supply"] - arguments.vdd) > 1e-6:
-        raise spice.SpiceError(f"the supply read {figures['v_supply']:g} V, not the forced {arguments.vdd:g} V")
-    devices, nodes = rows(figures)
+    # Run one .op a corner
+    print(f"headroom: .op at {', '.join(names)}, {arguments.temp:g} C and {arguments.vdd:g} V in {arguments.out}",
+          flush=True)
+    results = project.run_all(lambda name: run_one(checked, arguments, name, picked[name]), names, "headroom")
 
-    # Tabulate the devices and the bias nodes
-    print(f"headroom: {arguments.corner} {arguments.temp:g} C, VDD {figures['v_supply']:g} V, magnitudes for a PMOS")
-    print("| device | role | VDS (V) | VDSAT (V) | VDS - VDSAT (V) |")
-    print("|---|---|---|---|---|")
-    for name, role, vds, vdsat, margin in devices:
-        print(f"| {name} | {role} | {vds:.3f} | {vdsat:.3f} | {margin:.3f} |")
-    tightest = min(devices, key=lambda row: row[4])
-    print(f"headroom: least VDS - VDSAT is {tightest[4]:.3f} V, in {tightest[0]}")
-    print("| node | net | V (V) | above VSS (V) | below VDD (V) |")
-    print("|---|---|---|---|---|")
-    for group, net, volts, above, below in nodes:
-        print(f"| {group} | {net} | {volts:.3f} | {above:.3f} | {below:.3f} |")
+    # Tabulate the devices and the bias nodes at each corner
+    for name, (devices, nodes) in results.items():
+        print(f"headroom: {name} {arguments.temp:g} C, VDD {arguments.vdd:g} V, magnitudes for a PMOS")
+        print("| device | role | VDS (V) | VDSAT (V) | VDS - VDSAT (V) |")
+        print("|---|---|---|---|---|")
+        for device, role, vds, vdsat, margin in devices:
+            print(f"| {device} | {role} | {vds:.3f} | {vdsat:.3f} | {margin:.3f} |")
+        print("| node | net | V (V) | above VSS (V) | below VDD (V) |")
+        print("|---|---|---|---|---|")
+        for group, net, volts, above, below in nodes:
+            print(f"| {group} | {net} | {volts:.3f} | {above:.3f} | {below:.3f} |")
+
+    # Tabulate each device's least margin over the corners
+    found = least(results)
+    print(f"headroom: least VDS - VDSAT a device over {len(names)} corner(s) at {arguments.temp:g} C and "
+          f"{arguments.vdd:g} V")
+    print("| device | role | VDS - VDSAT (V) | corner |")
+    print("|---|---|---|---|")
+    for device, role, margin, corner_name in found:
+        print(f"| {device} | {role} | {margin:.3f} | {corner_name} |")
+    tightest = min(found, key=lambda row: row[2])
+    print(f"headroom: least VDS - VDSAT is {tightest[2]:.3f} V, in {tightest[0]} at {tightest[3]}")
 
 
 if __name__ == "__main__":

@@ -28,3 +28,13 @@ def test_headroom_fails_on_a_device_ngspice_lacks(tmp_path, monkeypatch):
     monkeypatch.setitem(headroom.DEVICES, "xdut.xm9p", "cg")
     with pytest.raises(spice.SpiceError, match="xm9p"):
         headroom.study(["tt", "27", "--out", str(tmp_path)])
+
+
+# The least margin a device over the corners
+@pytest.mark.parametrize("first, second", [(0.07, 0.09), (0.09, 0.07)])
+def test_headroom_least_picks_the_smaller_margin_in_both_orders(first, second):
+    results = {"ss": ([("XMNBST", "boost_sink", 0.2, 0.2 - first, first)], []),
+               "ss_lowrc": ([("XMNBST", "boost_sink", 0.2, 0.2 - second, second)], [])}
+    ((name, role, margin, corner),) = headroom.least(results)
+    assert margin == min(first, second)
+    assert corner == ("ss" if first < second else "ss_lowrc")

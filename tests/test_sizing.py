@@ -3,6 +3,7 @@
 import copy
 import math
 import shutil
+import statistics
 from pathlib import Path
 
 import pytest
@@ -11,7 +12,7 @@ from conftest import ROOT, SPEC, TABLES, edited_copy, load_study
 from misgm import MisgmError, bias, cli, kit, pair, sizes, sizing
 
 PLAN = ROOT / "design" / "lna.plan.toml"
-GUARDS = {"s11_db": 0.3, "gain_db": 0.5, "flatness_db": 0.4}
+GUARDS = {"s11_db": 0.3, "gain_db": 0.2, "flatness_db": 0.2}
 
 
 @pytest.fixture(scope="module")
@@ -37,7 +38,9 @@ def plan_with(tmp_path, old, new):
     ("\n[search]\n", "\n[search]\nwidths = [1]\n", "exactly"),
     ("wiring_ohm = 2.0", "wiring_ohm = -2.0", "at least 0"),
     ("wiring_ohm = 2.0", "", "exactly"),
-    ("headroom_corner = \"ss\"", "headroom_corner = 1", "corner name"),
+    ("current_guard = 0.02", "current_guard = \"some\"", "at least 0"),
+    ("crossings = [[\"ss_lowrc\", -40, 1.08]", "crossings = [[\"ss_lowrc\", -40, 0]", "crossings must"),
+    ("crossings = [[\"ss_lowrc\", -40, 1.08]", "crossings = [[\"ss_lowrc\", -40]", "crossings must"),
     ("boost_share = 0.08", "boost_share = 0.0", "positive"),
     ("cascode_copies = 1", "cascode_copies = 1.5", "whole number"),
     ("cascode_drop_v = 0.08", "cascode_drop_v = 0.0", "positive"),
@@ -79,7 +82,7 @@ def test_specification_rows(rows, tmp_path):
 FIGURES = {"s11": -11.0, "gain": 15.0, "flatness": 1.0}
 
 
-@pytest.mark.parametrize("name, limit, sense", [("s11", -10.3, "max"), ("gain", 14.5, "min"), ("flatness", 1.6, "max")])
+@pytest.mark.parametrize("name, limit, sense", [("s11", -10.3, "max"), ("gain", 14.2, "min"), ("flatness", 1.8, "max")])
 def test_judge_just_past_each_limit(rows, name, limit, sense):
     inside = limit - 0.001 if sense == "max" else limit + 0.001
     outside = limit + 0.001 if sense == "max" else limit - 0.001
@@ -94,9 +97,12 @@ def test_headroom_just_past_its_limit(plan):
                    for (role, name), margin in zip((("cg", "XM1P"), ("cascode", "XM3P")), margins)}
         return pair.OperatingPoint("ss", -40, 1.08, {}, devices, 0.0)
     least = plan["budget"]["headroom_v"]
-    assert sizing.headroom_miss(op([least + 0.001, 0.5]), plan) == ""
-    assert "XM1P" in sizing.headroom_miss(op([least - 0.001, 0.5]), plan)
-    assert "XM3P" in sizing.headroom_miss(op([0.5, least - 0.001]), plan)
+    assert sizing.headroom_miss([op([least + 0.001, 0.5])], plan) == ""
+    assert "XM1P" in sizing.headroom_miss([op([least - 0.001, 0.5])], plan)
+    assert "XM3P" in sizing.headroom_miss([op([0.5, least - 0.001])], plan)
+    # The least over the corners, in both orders
+    assert "XM1P" in sizing.headroom_miss([op([0.5, 0.5]), op([least - 0.001, 0.5])], plan)
+    assert "XM1P" in sizing.headroom_miss([op([least - 0.001, 0.5]), op([0.5, 0.5])], plan)
 
 
 def result(over, nf, miss="", fingers=40):
@@ -225,10 +231,10 @@ def test_budget_current_stops_just_under_the_row(plan, library, rows):
     block = sizing.Context(library)
     choice = {"cg_fingers": 40, "cascode_fingers": 10, "load_lengths": 2.4}
     cg_ua = sizing.budget_current(plan, library, block, rows, choice)
-    corner = sizing.mismatch_corner(library, rows)
     start = sizing.candidate_sizes(plan, library, choice, sizing.START_CURRENT * 1e6)
-    relative = (sizing.supply_sigma(start, library, block, corner)[0]
-                / sizing.operating_point(start, library, block, corner).supply)
+    relative = {corner: sizing.supply_sigma(start, library, block, corner)[0]
+                / sizing.operating_point(start, library, block, corner).supply
+                for corner in sizing.prediction_corners(library, rows)}
     here = sizing.candidate_sizes(plan, library, choice, cg_ua)
     print(f"budget: {cg_ua} uA")
     assert sizing.current_margin(here, library, block, rows, plan, relative) >= 0
@@ -259,11 +265,12 @@ def test_size_writes_a_generated_file(tmp_path, capsys, library):
     text = small.read_text().replace("cascode_fingers = [10, 13]", f"cascode_fingers = [{picked['cascode']['nf']}]")
     small.write_text(text.replace("load_lengths = [2.0, 2.2, 2.4, 2.6]", f"load_lengths = [{picked['load']['l']}]"))
     out = tmp_path / "sized.toml"
-    assert cli.main(["size", str(small), "--lut", str(TABLES), "--spec", str(SPEC), "--out", str(out), "--jobs", "1"]) == 0
+    assert cli.main(["size", str(small), "--lut", str(TABLES), "--spec", str(SPEC), "--out", str(out), "--jobs", "1",
+                     "--allowance", str(ROOT / "design" / "lna.allowance.toml")]) == 0
     printed = capsys.readouterr().out
-    for heading in ("Devices at tt 27 C", "Bias block at ss -40 C", "Predicted rows, with",
-                    "Supply current spread at ss_lowrc 85 C", "Noise contributors at", "Rows missed",
-                    "Current budget missed"):
+    for heading in ("Devices at tt 27 C", "Bias block, each device at its least", "Predicted rows, with the layout",
+                    "Supply current at every corner", "Supply current spread at", "Noise contributors at",
+                    "Rows missed", "Current budget missed", "| ff_highrc | 85 | 1.08 |"):
         assert heading in printed
     lines = out.read_text().splitlines()
     assert lines[1] == f"# generated by misgm size from {small}; do not edit"
@@ -274,87 +281,140 @@ def test_size_writes_a_generated_file(tmp_path, capsys, library):
 
 # Comparison with the extracted pair
 
-def signoff_folder(tmp_path, values, log="zin_re_ohm          =  6.869434e+01\n"):
-    folder = tmp_path / "signoff"
-    (folder / "spec" / "ac" / "tt_temp_27").mkdir(parents=True)
-    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
-    if log is not None:
-        (folder / "spec" / "ac" / "tt_temp_27" / "run.log").write_text(log)
-    return folder
-
-
+WANTED = [("tt", 27.0), ("ff", 85.0)]
 SAMPLES = [500.0 + 10.0 * (index % 5) for index in range(40)]
-VALUES = ("gain,tt temp=27,17.4,dB,layout\nnf,tt temp=27,5.8,dB,layout\ngain,ff temp=85,14.6,dB,layout\n"
-          "flatness,tt temp=27,1.5,dB,layout\ncurrent,tt temp=27,532.5,uA,layout\n"
-          + "".join(f"current_mismatch,ss_lowrc temp=85 sample {index + 1},{value},uA,layout\n"
-                    for index, value in enumerate(SAMPLES)))
+SIGNED_FIGURES = {"s11": -12.0, "gain": 17.4, "flatness": 1.5, "nf": 5.8, "current": 532.5}
+
+
+def signoff_folder(tmp_path, values=None, logs=None):
+    folder = tmp_path / "signoff"
+    if values is None:
+        values = "".join(f"{row},{name} temp={temp:g},{value},dB,layout\n" for name, temp in WANTED
+                         for row, value in SIGNED_FIGURES.items())
+        values += "".join(f"current_mismatch,ss_lowrc temp=85 sample {index + 1},{value},uA,layout\n"
+                          for index, value in enumerate(SAMPLES))
+    if logs is None:
+        logs = {point: "zin_re_ohm          =  6.869434e+01\n" for point in WANTED}
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    for (name, temp), log in logs.items():
+        run = folder / "spec" / "ac" / f"{name}_temp_{temp:g}"
+        run.mkdir(parents=True)
+        if log is not None:
+            (run / "run.log").write_text(log)
+    return folder
 
 
 def test_extracted_reads_the_signoff(tmp_path):
     extracted = load_study("extracted")
-    figures = extracted.signed_figures(signoff_folder(tmp_path, VALUES))
-    assert figures == {"Re(Zin) at 0.9 GHz": 68.69434, "gain at 0.9 GHz": 17.4, "NF at 0.9 GHz": 5.8, "flatness": 1.5,
-                       "supply current": 532.5, "current spread at the mismatch corner": pytest.approx(14.32, abs=0.01)}
+    signed, samples = extracted.signed_figures(signoff_folder(tmp_path), WANTED)
+    assert signed == {point: dict(SIGNED_FIGURES, zin=68.69434) for point in WANTED}
+    assert samples == SAMPLES
 
 
-@pytest.mark.parametrize("values, log, message", [
-    (VALUES.replace("nf,tt", "nf,ff"), "zin_re_ohm = 68\n", "no nf"),
-    (VALUES, None, "no Re"),
-    (VALUES, "zin_re_ohm = 68\nzin_re_ohm = 70\n", "no Re"),
-    (VALUES, "zin_re_ohm = garbled\n", "no Re"),
-    (VALUES.replace("17.4", "high"), "zin_re_ohm = 68\n", "cannot read"),
-    (VALUES.replace("17.4,dB,layout", "17.4,dB,schematic"), "zin_re_ohm = 68\n", "not of the layout"),
-    ("".join(line + "\n" for line in VALUES.splitlines() if "sample" not in line or "sample 1," in line),
-     "zin_re_ohm = 68\n", "no current_mismatch samples"),
+def default_values():
+    return "".join(f"{row},{name} temp={temp:g},{value},dB,layout\n" for name, temp in WANTED
+                   for row, value in SIGNED_FIGURES.items()) + "".join(
+        f"current_mismatch,ss_lowrc temp=85 sample {index + 1},{value},uA,layout\n" for index, value in enumerate(SAMPLES))
+
+
+@pytest.mark.parametrize("edit, logs, message", [
+    (lambda text: text.replace("nf,ff temp=85", "nf,ss temp=85"), None, "no nf at ff 85"),
+    (lambda text: text, {("tt", 27.0): None, ("ff", 85.0): "zin_re_ohm = 68\n"}, "no zin at tt 27"),
+    (lambda text: text, {("tt", 27.0): "zin_re_ohm = 68\nzin_re_ohm = 70\n", ("ff", 85.0): "zin_re_ohm = 68\n"},
+     "no zin at tt 27"),
+    (lambda text: text, {("tt", 27.0): "zin_re_ohm = garbled\n", ("ff", 85.0): "zin_re_ohm = 68\n"}, "no zin"),
+    (lambda text: text.replace("17.4", "high", 1), None, "cannot read"),
+    (lambda text: text.replace("17.4,dB,layout", "17.4,dB,schematic", 1), None, "not of the layout"),
+    (lambda text: "".join(line + "\n" for line in text.splitlines() if "sample" not in line or "sample 1," in line),
+     None, "no current_mismatch samples"),
 ])
-def test_extracted_refuses_missing_or_garbled_figures(tmp_path, values, log, message):
+def test_extracted_refuses_missing_or_garbled_figures(tmp_path, edit, logs, message):
     extracted = load_study("extracted")
     with pytest.raises(MisgmError, match=message):
-        extracted.signed_figures(signoff_folder(tmp_path, values, log))
+        extracted.signed_figures(signoff_folder(tmp_path, edit(default_values()), logs), WANTED)
 
 
 def test_extracted_refuses_garbled_sizes(tmp_path, capsys):
     extracted = load_study("extracted")
     bad = tmp_path / "bad.sizes.toml"
-    bad.write_text((ROOT / "design" / "lna.sizes.toml").read_text().replace("nf = 40", "nf = [", 1))
+    bad.write_text((ROOT / "design" / "lna.sizes.toml").read_text().replace("nf = ", "nf = [", 1))
     assert extracted.project.main(extracted.study, ["--sizes", str(bad), "--signoff", str(tmp_path)]) == 2
     assert "Traceback" not in capsys.readouterr().err
 
 
 def test_extracted_refuses_a_missing_signoff(tmp_path):
     with pytest.raises(MisgmError, match="no sign-off values"):
-        load_study("extracted").signed_figures(tmp_path)
+        load_study("extracted").signed_figures(tmp_path, WANTED)
 
 
-SPREAD = "current spread at the mismatch corner"
-SIGNED = {"Re(Zin) at 0.9 GHz": 60.0, "gain at 0.9 GHz": 15.0, "NF at 0.9 GHz": 6.0, "flatness": 1.5,
-          "supply current": 500.0, SPREAD: 20.0}
+SIGNED = {("tt", 27.0): {"s11": -12.0, "gain": 15.0, "flatness": 1.5, "nf": 6.0, "current": 500.0, "zin": 60.0}}
 
 
-@pytest.mark.parametrize("name, inside, outside", [
-    ("Re(Zin) at 0.9 GHz", 60.0 * 1.149, 60.0 * 1.151), ("Re(Zin) at 0.9 GHz", 60.0 * 0.851, 60.0 * 0.849),
-    ("gain at 0.9 GHz", 16.49, 16.51), ("gain at 0.9 GHz", 13.51, 13.49),
-    ("NF at 0.9 GHz", 6.99, 7.01), ("NF at 0.9 GHz", 5.01, 4.99),
-    ("flatness", 1.99, 2.01), ("flatness", 1.01, 0.99),
-    ("supply current", 524.9, 525.1), ("supply current", 475.1, 474.9),
-    (SPREAD, 26.9, 27.1), (SPREAD, 13.1, 12.9),
+@pytest.mark.parametrize("figure, inside, outside", [
+    ("s11", -12.29, -12.31), ("s11", -11.71, -11.69),
+    ("gain", 15.19, 15.21), ("gain", 14.81, 14.79),
+    ("flatness", 1.69, 1.71), ("flatness", 1.31, 1.29),
+    ("nf", 6.14, 6.16), ("nf", 5.86, 5.84),
+    ("current", 509.9, 510.1), ("current", 490.1, 489.9),
+    ("zin", 60.0 * 1.029, 60.0 * 1.031), ("zin", 60.0 * 0.971, 60.0 * 0.969),
 ])
-def test_extracted_comparison_just_past_each_tolerance(name, inside, outside):
+def test_extracted_comparison_just_past_each_tolerance(figure, inside, outside):
     compare = load_study("extracted").compare
-    assert all(row[5] for row in compare(SIGNED, dict(SIGNED, **{name: inside})))
-    missed = [row[0] for row in compare(SIGNED, dict(SIGNED, **{name: outside})) if not row[5]]
-    assert missed == [name]
+    point = ("tt", 27.0)
+    assert all(row[6] for row in compare(SIGNED, {point: dict(SIGNED[point], **{figure: inside})}))
+    missed = [row[1] for row in compare(SIGNED, {point: dict(SIGNED[point], **{figure: outside})}) if not row[6]]
+    assert missed == [figure]
 
 
 def test_extracted_comparison_catches_a_factor_of_two():
     compare = load_study("extracted").compare
-    excess = 10 ** (SIGNED["NF at 0.9 GHz"] / 10) - 1
-    doubled = {"Re(Zin) at 0.9 GHz": 120.0, "gain at 0.9 GHz": 15.0 + 20 * math.log10(2),
-               "NF at 0.9 GHz": 10 * math.log10(1 + 2 * excess), "flatness": 3.0, "supply current": 1000.0,
-               SPREAD: 40.0}
-    assert not any(row[5] for row in compare(SIGNED, doubled))
+    values = SIGNED["tt", 27.0]
+    excess = 10 ** (values["nf"] / 10) - 1
+    reflection = 10 ** (values["s11"] / 20)
+    doubled = {"s11": 20 * math.log10(2 * reflection), "gain": values["gain"] + 20 * math.log10(2),
+               "flatness": 2 * values["flatness"], "nf": 10 * math.log10(1 + 2 * excess),
+               "current": 2 * values["current"], "zin": 2 * values["zin"]}
+    for figure, value in doubled.items():
+        rows = compare(SIGNED, {("tt", 27.0): dict(values, **{figure: value})})
+        assert [row[1] for row in rows if not row[6]] == [figure]
     with pytest.raises(MisgmError, match="not positive"):
-        compare(dict(SIGNED, **{"Re(Zin) at 0.9 GHz": -60.0}), SIGNED)
+        compare({("tt", 27.0): dict(values, zin=-60.0)}, SIGNED)
+    with pytest.raises(MisgmError, match="no model figures"):
+        compare(SIGNED, {})
+
+
+@pytest.mark.parametrize("ratio, met", [(0.901, True), (0.899, False), (1.099, True), (1.101, False), (0.5, False),
+                                        (2.0, False)])
+def test_extracted_spread_just_past_its_tolerance(ratio, met):
+    compare_spread = load_study("extracted").compare_spread
+    samples = [750.0 + 17.0 * ((-1) ** index) for index in range(40)]
+    sigma = statistics.stdev(samples)
+    signed, _, _, found = compare_spread(samples, sigma * ratio)
+    assert signed == pytest.approx(sigma)
+    assert found is met
+
+
+def test_extracted_spread_refuses_few_samples():
+    with pytest.raises(MisgmError, match="samples"):
+        load_study("extracted").compare_spread([700.0, 710.0], 5.0)
+
+
+def test_extracted_verdict_against_the_pending_list(tmp_path):
+    extracted = load_study("extracted")
+    rows = [(("tt", 27.0), "nf", 6.0, 5.7, -0.3, 0.15, False), (("tt", 27.0), "gain", 15.0, 15.1, 0.1, 0.2, True)]
+    met_spread = (17.0, 16.0, -0.06, True)
+    assert extracted.verdict(rows, met_spread, set()) == (["nf"], [])
+    assert extracted.verdict(rows, met_spread, {"nf"}) == ([], [])
+    assert extracted.verdict(rows, (17.0, 12.0, -0.3, False), {"nf", "gain"}) == (["spread"], ["gain"])
+    pending = tmp_path / "pending"
+    pending.write_text("misgm:extracted:nf   reason\nlna:spec:nf  reason\n")
+    assert extracted.listed(pending) == {"nf"}
+    pending.write_text("misgm:extracted:noise   reason\n")
+    with pytest.raises(MisgmError, match="names no figure"):
+        extracted.listed(pending)
+    with pytest.raises(MisgmError, match="no pending list"):
+        extracted.listed(tmp_path / "none")
 
 
 def test_plan_copy_is_not_changed(plan, library):
@@ -362,3 +422,34 @@ def test_plan_copy_is_not_changed(plan, library):
     sizing.candidate_sizes(plan, library, {"cg_fingers": 36, "cascode_fingers": 13, "load_lengths": 2.6}, 8.0)
     assert plan == before
     assert Path(PLAN).read_text().startswith("# LNA pair sizing plan")
+
+
+# The current budget with its guards
+
+LIMITS = {"current": {"limit": 800.0}, "current_mismatch": {"limit": 800.0}}
+BUDGET = {"current_guard": 0.02, "sigmas": 3.0, "sigma_guard": 0.10}
+
+
+def test_current_margin_takes_both_guards():
+    # 700 uA times 1.02 plus 3 times 10 uA times 1.1 is 747 uA
+    assert sizing.margin_of(700e-6, 10e-6, LIMITS, BUDGET) == pytest.approx(53.0)
+    assert sizing.margin_of(700e-6, 0.0, dict(LIMITS, current={"limit": 710.0}), BUDGET) == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("supply, met", [(751.9e-6, True), (752.1e-6, False)])
+def test_current_margin_just_past_the_row(supply, met):
+    # 752 uA times 1.02 plus 3 times 1 uA times 1.1 is 770.34 uA, against a row of 770.34 uA
+    limits = {"current": {"limit": 800.0}, "current_mismatch": {"limit": 752e-6 * 1.02e6 + 3.3}}
+    assert (sizing.margin_of(supply, 1e-6, limits, BUDGET) >= 0) is met
+
+
+@pytest.mark.parametrize("first, second", [(12e-6, 18e-6), (18e-6, 12e-6)])
+def test_current_margins_take_the_least_corner_in_both_orders(first, second):
+    corners = [sizing.Corner("ss_lowrc", 85, 1.2), sizing.Corner("ff", 85, 1.2)]
+    prediction = sizing.Prediction({}, corners)
+    prediction.points = {corner: type("Op", (), {"supply": 700e-6})() for corner in corners}
+    prediction.sigmas = {corners[0]: (first, {}), corners[1]: (second, {})}
+    margins = sizing.current_margins(prediction, LIMITS, {"budget": BUDGET})
+    worst = min(margins, key=margins.get)
+    assert worst == (corners[0] if first > second else corners[1])
+    assert margins[worst] == pytest.approx(800 - 714 - 3.3 * 18)
