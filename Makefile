@@ -18,7 +18,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all lut bench-lut sizes netlists view layout signoff input-path extracted mirror-spread test study clean
+.PHONY: all lut bench-lut sizes netlists view layout signoff input-path extracted mirror-spread boost-sweep test study clean
 
 all: $(INSTALLED) lut sizes netlists layout signoff
 
@@ -82,6 +82,11 @@ extracted: $(INSTALLED)
 # Compare the Pelgrom estimate of ITEST over IREF with the sign-off's Monte Carlo
 mirror-spread: $(INSTALLED)
 	$(PYTHON) study/mirror_spread.py --signoff $(BUILD)/signoff/lna --lut $(LUT) --sizes $(SIZES)
+
+# Find the least boost finger count that takes the extracted supply current 2% over its row, and write both
+# boost patches of the sizes file for it; every resize of the pair must run it again
+boost-sweep: $(INSTALLED)
+	$(PYTHON) study/boost_sweep.py --sizes $(SIZES) --out $(BUILD)/boost_sweep --patches tests/faults
 
 test: $(INSTALLED) lut
 	$(PYTHON) -m pytest -v tests

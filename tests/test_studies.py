@@ -105,9 +105,9 @@ def test_noise_shares_without_a_figure_fail():
 
 
 # Arguments and inputs
-STUDIES = ["bias_cores", "cgg_check", "corner_table", "coupling", "equations_lna", "extracted", "faults", "headroom",
-           "lna_x3", "match", "mirror_spread", "mismatch_check", "noise_rank", "reference_mismatch", "reference_scaling",
-           "wiring_caps"]
+STUDIES = ["bias_cores", "boost_sweep", "cgg_check", "corner_table", "coupling", "equations_lna", "extracted", "faults",
+           "headroom", "lna_x3", "match", "mirror_spread", "mismatch_check", "noise_rank", "reference_mismatch",
+           "reference_scaling", "wiring_caps"]
 BAD_ARGUMENTS = {"equations_lna": [["xx", "27"], ["tt", "50"], ["tt", "hot"]], "noise_rank": [["xx", "85"], ["ss", "50"]],
                  "headroom": [["xx", "-40"], ["ss", "50"], ["ss", "cold"], ["--vdd", "0"], ["--vdd", "low"]],
                  "cgg_check": [["--corner", "sf"], ["--temp", "30"], ["--l", "0.1"], ["--w", "0"], ["--nf", "0"]],
