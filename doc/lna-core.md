@@ -4,7 +4,7 @@ The block `lna` is a pseudo-differential common-gate LNA. Each half has a common
 
 All sizes are in `design/lna.sizes.toml`, which `misgm size` writes from the gm/ID tables and the plan `design/lna.plan.toml` (*Sizing*). `make netlists` renders `cells/lna.spice` from it with `misgm netlist`, and `make layout` draws from the same sizes after `misgm view` has checked them.
 
-The ports and devices below are those of the sized pair. The runs of this note, S0 to W1, were made on the first cut, which was sized by the closed forms of First-cut sizing. Its sizes are in `design/lna.sizes.toml` of commit "Match each refused bound on its own value, and test the split of a capacitance into MIM units", and *Sizing* compares the two.
+The ports and devices below are those of the sized pair. The runs of this note from M1 to W1 were made on the first cut, which was sized by the closed forms of First-cut sizing. Its sizes are in `design/lna.sizes.toml` of commit "Match each refused bound on its own value, and test the split of a capacitance into MIM units", and *Sizing* compares the two. Runs P1 and S4 were made on the pair that `misgm size` picked, fed by the bias block.
 
 ## Runs
 
@@ -22,6 +22,8 @@ Every figure in this note names the run that made it. You can repeat each run fr
 | N1 | `build/venv/bin/python study/noise_rank.py ss 85` and the same at tt 85 C | the schematic of commit "Add the headroom, wiring-capacitance and gate-capacitance studies, test each noise share against ngspice, and test the worst S11 on a reactive point" |
 | H1 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the schematic of commit "Add the headroom, wiring-capacitance and gate-capacitance studies, test each noise share against ngspice, and test the worst S11 on a reactive point" |
 | W1 | `build/venv/bin/python study/wiring_caps.py build/signoff/lna/netlists/lna.spice` | the netlist that run S3 extracted |
+| P1 | `make boost-sweep` | the sizes of commit "Keep one resistor-length rule, and derive the core's drop from K in the bias note", with the script of commit "Find the least boost finger count that takes the extracted supply current 2% over its row, with make boost-sweep" |
+| S4 | `signoff run signoff/lna.toml` (RC extraction) | commit "Plant the boost resized 2% past the current row as a sign-off fault, and write both boost patches from the sweep" |
 
 Runs C1, F1 and N1 were first made on the schematic of commit "Draw the pair in Magic, add the sign-off faults, pending list, studies and core notes", with the CCC as one 30 x 33 um MIM. Repeated on two units of the same capacitance, C1 and N1 gave the same figures to the printed digit, and F1 moved only the S11 of `boost_oversized`, from -7.49 to -7.48 dB.
 
@@ -249,6 +251,35 @@ In sign-off, on the layout extracted with wire resistance (run S1):
 The worst-corner S11 margin of the clean pair after RC extraction is 0.68 dB (-10.68 dB at ff 85 C, run S1). `cg_width_halved` halves the CG width and with it the mirror ratio, so it moves the worst S11 by 2.06 dB on the schematic (-10.70 to -8.64 dB at ff 85 C, run F1) and by 2.12 dB to -8.56 dB (at ss_lowrc 85 C) after RC extraction (run S1).
 
 `boost_oversized` is not caught by the current row, for the KCL reason of the design review. Every CG microamp flows through the input resistor, which sets the total, so eight times the boost width only moves current from the cascode into the boost sources. The cascode starves and the gain collapses, which the gain entry catches.
+
+### Boost resized past the current row
+
+The specification's fault is the gm-boost PMOS resized until the supply current exceeds 800 uA. Eight times the boost count stays under the row, so the entry `boost_resized` plants the least whole count at which the extracted supply current is at least 2% over the row (816 uA) at its corner of most current. You find that count with `make boost-sweep`, which runs `study/boost_sweep.py` on the sizes file as it is.
+
+The script changes nf of `[boost]` alone and leaves `[boost_replica]` as it is. For each count it copies the tree into its own folder under `build/boost_sweep/`, runs `make netlists`, and runs the op bench with `signoff sim signoff/lna.toml op --samples 0` at every corner and at the current row's temperatures. On the extracted netlist it runs `make layout` first, and `signoff sim` extracts the layout as the sign-off does. The count is doubled on the schematic until the current reaches 816 uA, and bisected there. The extracted netlist is then searched outward from the schematic's count, by steps of 1, 2, 4 and on fingers, and bisected. Every point goes to `build/boost_sweep/sweep.csv`. The script then writes `tests/faults/boost_oversized.patch` (eight times the sizes file's count) and `tests/faults/boost_resized.patch`, and checks that each applies. A missing tool, a failed build or simulation, a point missing from the values of `signoff sim` or a current that falls as the count rises stops it with an error.
+
+In run P1 the sizes file holds 5 fingers. The table gives the supply current at its corner of most current for every count that was run.
+
+| boost fingers | schematic (uA) | extracted (uA) |
+|---|---|---|
+| 5 | 767.86 (ss_lowrc 85 C) | 747.25 (ss_lowrc 85 C) |
+| 10 | 770.60 (ss_lowrc 85 C) | not run |
+| 20 | 776.83 (ss_lowrc 85 C) | not run |
+| 40 | 799.88 (ss_lowrc 85 C) | not run |
+| 45 | 813.42 (ss_lowrc 85 C) | not run |
+| 46 | 816.65 (ss_lowrc 85 C) | 796.83 (ff 85 C) |
+| 47 | 819.95 (ss_lowrc 85 C) | 799.88 (ff 85 C) |
+| 49 | not run | 806.12 (ff 85 C) |
+| 50 | 829.89 (ss_lowrc 85 C) | not run |
+| 51 | not run | 812.38 (ff 85 C) |
+| 52 | not run | 815.53 (ff 85 C) |
+| 53 | not run | 818.59 (ff 85 C) |
+| 60 | 859.00 (ss_lowrc 85 C) | not run |
+| 80 | 904.67 (ff 85 C) | not run |
+
+The least count is 53 fingers on the extracted netlist, against 46 on the schematic. The extracted pair draws about 20 uA less than the schematic at the same count. Its most current is at ss_lowrc 85 C at 5 fingers and at ff 85 C from 46 fingers up. In run S4 the current row caught the entry `boost_resized` (53 fingers) at 818.59 uA at ff 85 C, with 2 of its 15 points over 800 uA. The other seven entries were caught, or missed with their pending rows, as before.
+
+Every change that resizes the pair must run `make boost-sweep` again and commit the two patches that it writes, because both the count and the patches' context lines follow the sizes file (design review R28). Update the table above from the run.
 
 ## Fed by the bias block
 
