@@ -212,3 +212,38 @@ Severity is high where the finding can let a limit of the specification be misse
      - ``make lut`` takes ``PLAN``, builds into ``build/lut.new`` and replaces the tables only when the build succeeds. A plan with two faults names both.
      - ``tests/test_lut.py::test_make_lut_keeps_the_tables_on_a_refused_plan``, which failed on the old Makefile (it rebuilt the tables and exited 0), and ``test_plan_with_two_faults_names_both``.
      - Fixed, covered
+   * - R27
+     - The layout allowance, the sizes and the layout form a loop
+     - An allowance taken from one sign-off moves the bias currents, so the layout, the extraction and the allowance would move again on every refresh, and two generated files compared for equality would never agree.
+     - Medium
+     - The allowance in ``design/lna.allowance.toml`` holds geometry coefficients (ohm times CG or cascode fingers, fF a CG finger) that ``study/fit_allowance.py`` fits from an extracted netlist and that do not depend on the bias currents. It names the sign-off it came from. CI never compares it for equality. It is judged only through ``make extracted`` at the 15 points, and ``make allowance`` fits it again when that check misses.
+     - ``tests/test_allowance.py`` (the fit of a hand-written netlist against hand figures, the file's refusals, and the wiring against the node capacitance and the CCC in the nodal model), and ``make extracted`` in CI. Runs A1 and X1 of *Sizing*.
+     - Fixed, covered
+   * - R28
+     - A resize breaks the sizes-file fault patches
+     - A new pair in the plan leaves the boost patch, which edits the line ``nf = 5``, unable to apply, and a boost resize picked just over 800 uA may fall under it again once the pair moves.
+     - High
+     - ``make boost-sweep`` (``study/boost_sweep.py``) finds the least whole boost finger count that takes the extracted supply at least 2% over 800 uA at its corner of most current, and writes both boost patches from the sizes file as it is. The fault ``boost_resized`` fails ``spec:current``.
+     - ``tests/test_boost_sweep.py``, ``tests/test_faults.py`` (every patch applies and says it is a deliberate test bug), and run W2 of *LNA pair core*.
+     - Fixed, covered. Every change that resizes the pair reruns ``make boost-sweep``.
+   * - R29
+     - The supply budget with mismatch is held by the model's sigma, 13% low
+     - The sign-off's 40 samples at ss_lowrc 85 C gave a sigma of 17.09 uA, so mean plus three sigma was 800.4 uA, while misgm reported 1.6 uA left from its own 14.8 uA.
+     - High
+     - The current budget keeps a guard of 2% on the model's supply and 10% on its sigma, the tolerances that ``make extracted`` holds the model to, and applies three sigma at every corner. The sigma now counts the spread of the input resistors and of the CG replica's source resistor. ``make extracted`` compares the model's sigma with the sign-off's 40 samples within 10%.
+     - ``tests/test_sizing.py`` (the guards just past the row, the least corner in both orders), ``make extracted`` in CI, and runs X1 and V1 of *Sizing*.
+     - Fixed. The sigma comparison is listed open while it misses (signoff/pending).
+   * - R30
+     - A datasheet that names its commit cannot be compared in CI
+     - Every table names the sign-off run by commit, and a file cannot hold the hash of the commit that contains it, so CI would fail on every landing.
+     - Low
+     - Not built yet: the datasheet is planned for the IIP3 and datasheet issue, which names its run by a digest of what the run was built from.
+     - None yet. ``misgm:views:handover`` in signoff/pending.
+     - Open
+   * - R31
+     - The Verilog-A comparison cannot run in pytest
+     - ``.ci/run`` runs the tests before the sign-off, so a test that compares the model with the extracted block has no extracted netlist on a clean clone.
+     - Medium
+     - Not built yet: the fit and the comparison will be a make target that runs after ``signoff run``, as ``make extracted`` is.
+     - None yet. ``misgm:views:handover`` in signoff/pending.
+     - Open
