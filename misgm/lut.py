@@ -98,6 +98,17 @@ def read_config(path):
             except (kit.KitError, TypeError) as error:
                 problems.append(str(error))
 
+    # Take the first entry of a model as its base table, and later ones as tables of other finger widths
+    seen = {}
+    for device in devices:
+        if not isinstance(device, dict) or "model" not in device or "w" not in device:
+            continue
+        widths = seen.setdefault(device["model"], [])
+        if device["w"] in widths:
+            problems.append(f"{device['model']} has two [[device]] entries of {device['w']:g} um fingers")
+        device["finger"] = device["w"] if widths else None
+        widths.append(device["w"])
+
     if problems:
         raise LutError(f"{path}: " + "; ".join(problems))
     return {"kit": config["kit"], "axes": axes, "noise": noise, "frequency": frequency, "devices": devices,
@@ -272,14 +283,19 @@ def build_passives(config, corner, temp, out):
     return 0
 
 
-def table_path(folder, model, process, temp):
-    return Path(folder) / model / f"{process}_{temp:g}.npz"
+def table_path(folder, model, process, temp, finger=None):
+    """The file of a model's base table, or of its table at another finger width in um."""
+    folder = Path(folder) / model
+    if finger is not None:
+        folder = folder / f"w{finger:g}"
+    return folder / f"{process}_{temp:g}.npz"
 
 
 def build_one(config, device, corner, temp, out):
     """Run one table's deck in its own folder and store the table; the number of DC points."""
-    model, process = device["model"], corner["process"]
-    folder = Path(out) / "runs" / f"{model}_{process}_{temp:g}"
+    model, process, finger = device["model"], corner["process"], device.get("finger")
+    tag = "" if finger is None else f"_w{finger:g}"
+    folder = Path(out) / "runs" / f"{model}{tag}_{process}_{temp:g}"
     shutil.rmtree(folder, ignore_errors=True)
     figures = spice.run(deck(config, device, corner, temp), folder, names=("point",))
     count = len(config["noise"]["vgs"]) * len(config["noise"]["vds"])
@@ -289,7 +305,7 @@ def build_one(config, device, corner, temp, out):
     (folder / "dc.raw").unlink()
 
     # Store the table with what it was built from
-    path = table_path(out, model, process, temp)
+    path = table_path(out, model, process, temp, finger)
     path.parent.mkdir(parents=True, exist_ok=True)
     meta = {"kit": config["kit"], "model": model, "process": process, "temp": temp, "w": device["w"],
             "nf": device["nf"], "frequency": config["frequency"]}
@@ -491,18 +507,44 @@ class Library:
         self.corners = {corner["name"]: corner for corner in corners}
         self.kit_name, self.cache = kit_name, {}
 
-    def table(self, model, corner, temp):
+    def table(self, model, corner, temp, finger=None):
+        """A model's table at a corner, of the built finger width nearest finger in um, else its base table."""
         if corner not in self.corners:
             raise LutError(f"corner {corner!r} is not in the specification ({', '.join(self.corners)})")
         if temp not in self.temps:
             raise LutError(f"{temp:g} C is not a row temperature of the specification")
-        key = (model, self.corners[corner]["process"], temp)
+        process = self.corners[corner]["process"]
+        if finger is not None:
+            finger = self.nearest(model, process, temp, finger)
+        key = (model, process, temp, finger)
         if key not in self.cache:
             table = Table(table_path(self.folder, *key))
             if table.meta["kit"] != self.kit_name:
                 raise LutError(f"{table.path} was built for kit {table.meta['kit']!r}, not {self.kit_name!r}")
             self.cache[key] = table
         return self.cache[key]
+
+    def nearest(self, model, process, temp, finger):
+        """The finger width of the other-width table nearest finger, or None when the base table is nearest.
+
+        The kit's models move with the finger width, so a device is read from the table drawn most like it.
+        """
+        key = ("widths", model, process, temp)
+        if key not in self.cache:
+            base = table_path(self.folder, model, process, temp)
+            try:
+                with np.load(base) as stored:
+                    width = json.loads(str(stored["meta"]))["w"]
+            except FileNotFoundError:
+                raise LutError(f"no table {base}; build it with misgm lut") from None
+            except Exception as error:
+                raise LutError(f"cannot read table {base}: {error}") from None
+            others = [float(folder.name[1:]) for folder in base.parent.glob("w*")
+                      if (folder / base.name).is_file()]
+            self.cache[key] = [(width, None)] + [(value, value) for value in sorted(others)]
+        if not finger > 0:
+            raise LutError(f"{model}: a finger width must be positive, not {finger!r}")
+        return min(self.cache[key], key=lambda item: abs(math.log(finger / item[0])))[1]
 
     def passives(self, corner, temp):
         if corner not in self.corners or temp not in self.temps:

@@ -161,6 +161,52 @@ def test_make_lut_keeps_the_tables_on_a_refused_plan(tmp_path):
     assert not (tmp_path / "lut.new").exists()
 
 
+# Tables of other finger widths
+def test_table_at_the_design_finger_width_matches_its_device(library, tmp_path):
+    table = library.table("nfet_01v8_lvt", CORNER, TEMP, 12.0)
+    base = library.table("nfet_01v8_lvt", CORNER, TEMP)
+    print(f"fingers of {table.meta['w']:g} um against the base table's {base.meta['w']:g} um")
+    assert table.meta["w"] == 12.0 and base.meta["w"] == 3.0
+    figures = one_device("nfet_01v8_lvt", 2.0, 12.0, 4, 0.4, 0.4, 0.0, tmp_path,
+                         {"elements": lambda vds: [f"Vd d 0 dc {vds:g}"],
+                          "lines": ["op", f"let id = @m.x1.m{kit.PREFIX}nfet_01v8_lvt[id]", "print id"],
+                          "names": ["id"]})
+    wide, narrow = table.current(2.0, 0.4, 0.4) * 48, base.current(2.0, 0.4, 0.4) * 48
+    print(f"ID at 0.4 V: ngspice {figures['id']:.4e}, 12 um table {wide:.4e}, 3 um table {narrow:.4e}")
+    assert wide == pytest.approx(figures["id"], rel=0.01)
+    assert abs(narrow / figures["id"] - 1) > 0.1
+
+
+@pytest.mark.parametrize("finger, expected", [(3.0, 3.0), (5.9, 3.0), (6.1, 12.0), (12.25, 12.0), (40.0, 12.0)])
+def test_nearest_finger_width_is_read(tmp_path, finger, expected):
+    # Copy the base and the 12 um tables; the two widths meet at 6 um, their geometric mean
+    for name in ("tt_27.npz", "w12/tt_27.npz"):
+        target = tmp_path / "nfet_01v8_lvt" / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes((TABLES / "nfet_01v8_lvt" / name).read_bytes())
+    table = lut.Library(tmp_path, SPEC).table("nfet_01v8_lvt", CORNER, TEMP, finger)
+    print(f"{finger} um fingers read the {table.meta['w']:g} um table")
+    assert table.meta["w"] == expected
+
+
+def test_other_finger_width_without_its_base_table_fails(tmp_path):
+    target = tmp_path / "nfet_01v8_lvt" / "w12" / "tt_27.npz"
+    target.parent.mkdir(parents=True)
+    target.write_bytes((TABLES / "nfet_01v8_lvt" / "w12" / "tt_27.npz").read_bytes())
+    with pytest.raises(lut.LutError, match="no table"):
+        lut.Library(tmp_path, SPEC).table("nfet_01v8_lvt", CORNER, TEMP, 12.0)
+
+
+def test_plan_refuses_one_finger_width_twice(tmp_path):
+    text = (ROOT / "design" / "lut.toml").read_text()
+    path = tmp_path / "lut.toml"
+    path.write_text(text + '\n[[device]]\nmodel = "nfet_01v8_lvt"\nlengths = [2.0]\nw = 12.0\nnf = 2\n')
+    with pytest.raises(lut.LutError, match="two .* entries of 12 um fingers"):
+        lut.read_config(path)
+    fingers = [device["finger"] for device in lut.read_config(ROOT / "design" / "lut.toml")["devices"]]
+    assert fingers[:3] == [None, None, None] and fingers[3:] == [12.0, 8.0, 0.42]
+
+
 # Missing and garbled tables
 def test_missing_and_garbled_tables_fail(tmp_path):
     with pytest.raises(lut.LutError, match="no table"):
