@@ -16,6 +16,10 @@ STEPS = 8
 # Least VDS of the degenerated device, V, below which it is no longer saturated in weak inversion
 LEAST_VDS = 0.1
 
+# Passes and tolerance in V of the unit branch, whose mirror copy moves with the unit's own VGS
+PASSES = 20
+TOLERANCE = 1e-7
+
 
 class ReferenceModelError(MisgmError):
     """A reference that the kit cannot build or the tables cannot solve."""
@@ -56,9 +60,14 @@ class Reference:
 
 @dataclass(frozen=True)
 class OperatingPoint:
-    """The solved reference at one corner: current in A, resistance in ohm, voltages in V (PMOS in magnitude)."""
+    """The solved reference at one corner: currents in A, resistance in ohm, voltages in V (PMOS in magnitude).
+
+    current is the resistor's, which the mirror's diode carries too; unit is the unit diode's, which the mirror's
+    copy sets at its own VSD.
+    """
 
     current: float
+    unit: float
     resistance: float
     vgs_unit: float
     vgs_degenerated: float
@@ -117,6 +126,14 @@ def check_point(library, corner, temp):
                                   f"({', '.join(f'{value:g}' for value in library.temps)})")
 
 
+def core_table(library, reference, corner, temp):
+    return library.table(reference.core_model, corner, temp, reference.core_finger)
+
+
+def mirror_table(library, reference, corner, temp):
+    return library.table(reference.mirror_model, corner, temp, reference.mirror_finger)
+
+
 def gate_voltage(table, length, density, vds=None, vsb=0.0):
     """VGS at which the drain current per um of width takes a value; without vds the device is a diode."""
     def error(vgs):
@@ -135,26 +152,40 @@ def gate_voltage(table, length, density, vds=None, vsb=0.0):
                                   f"VSB = {vsb:.3f} V") from None
 
 
+def unit_branch(core, mirror, reference, current, vsg, vdd):
+    """(VGS, current) of the unit diode, fed by the mirror's copy at VSD = VDD - VGS from a diode carrying current."""
+    length, diode = reference.mirror_length, mirror.current(reference.mirror_length, vsg, vsg)
+    top = mirror.axes["vds"][-1]
+    vgs = gate_voltage(core, reference.core_length, current / reference.unit_width)
+    for _ in range(PASSES):
+        unit = current * mirror.current(length, vsg, min(vdd - vgs, top)) / diode
+        before, vgs = vgs, gate_voltage(core, reference.core_length, unit / reference.unit_width)
+        if abs(vgs - before) < TOLERANCE:
+            break
+    return vgs, unit
+
+
 def solve_point(library, reference, resistance, current, corner, temp, vdd):
-    """The branch voltages at a current: (VGS of the unit, VGS and VDS of the degenerated device, VSG of the diode)."""
-    core = library.table(reference.core_model, corner, temp)
-    mirror = library.table(reference.mirror_model, corner, temp)
+    """The branch voltages at a resistor current: (VGS of the unit, VGS and VDS of the degenerated device, VSG of the
+    diode, the unit's current)."""
+    core = core_table(library, reference, corner, temp)
+    mirror = mirror_table(library, reference, corner, temp)
     length, drop = reference.core_length, current * resistance
 
     vsg = gate_voltage(mirror, reference.mirror_length, current / reference.mirror_width)
-    vgs_unit = gate_voltage(core, length, current / reference.unit_width)
+    vgs_unit, unit = unit_branch(core, mirror, reference, current, vsg, vdd)
     vds = vdd - vsg - drop
     if vds < LEAST_VDS:
         raise ReferenceModelError(f"at {corner} {temp} C and {current * 1e6:.3g} uA the degenerated device has "
                                   f"{vds:.3f} V across it, below {LEAST_VDS} V")
     density = current / (reference.unit_width * reference.ratio)
     vgs_degenerated = gate_voltage(core, length, density, vds=vds, vsb=drop)
-    return vgs_unit, vgs_degenerated, vds, vsg
+    return vgs_unit, vgs_degenerated, vds, vsg, unit
 
 
 def balance(library, reference, resistance, current, corner, temp, vdd):
     """VGS of the unit less VGS of the degenerated device and the resistor drop; zero at the on state."""
-    vgs_unit, vgs_degenerated, _, _ = solve_point(library, reference, resistance, current, corner, temp, vdd)
+    vgs_unit, vgs_degenerated, _, _, _ = solve_point(library, reference, resistance, current, corner, temp, vdd)
     return vgs_unit - vgs_degenerated - current * resistance
 
 
@@ -189,16 +220,18 @@ def solve(library, reference, length, corner, temp, vdd=None):
 
         low, high = bracket(function, reference.target)
         current = low if low == high else brentq(function, low, high, xtol=reference.target * 1e-9, rtol=1e-9)
-        vgs_unit, vgs_degenerated, vds, vsg = solve_point(library, reference, resistance, current, corner, temp, vdd)
+        vgs_unit, vgs_degenerated, vds, vsg, unit = solve_point(library, reference, resistance, current, corner, temp,
+                                                                vdd)
 
         # Read the unit's gm/ID and the degenerated device's gmb/gm at the solution
-        core, l, drop = library.table(reference.core_model, corner, temp), reference.core_length, current * resistance
+        core, l, drop = core_table(library, reference, corner, temp), reference.core_length, current * resistance
         gm_id = core.at("gm_id", l, vgs_unit, vgs_unit)
         body = core.at("gmb", l, vgs_degenerated, vds, drop) / core.at("gm", l, vgs_degenerated, vds, drop)
     except lut.LutError as error:
         raise ReferenceModelError(f"{corner} {temp} C: {error}") from None
-    return OperatingPoint(current=current, resistance=resistance, vgs_unit=vgs_unit, vgs_degenerated=vgs_degenerated,
-                          vds_degenerated=vds, vsg_mirror=vsg, gm_id_unit=gm_id, body_degenerated=body)
+    return OperatingPoint(current=current, unit=unit, resistance=resistance, vgs_unit=vgs_unit,
+                          vgs_degenerated=vgs_degenerated, vds_degenerated=vds, vsg_mirror=vsg, gm_id_unit=gm_id,
+                          body_degenerated=body)
 
 
 def current(library, reference, length, corner, temp, vdd=None):
@@ -213,10 +246,10 @@ def resistor_length(library, reference):
     check_point(library, corner, temp)
     vdd, target = library.corners[corner]["vdd"], reference.target
     try:
-        core = library.table(reference.core_model, corner, temp)
-        mirror = library.table(reference.mirror_model, corner, temp)
+        core = core_table(library, reference, corner, temp)
+        mirror = mirror_table(library, reference, corner, temp)
         vsg = gate_voltage(mirror, reference.mirror_length, target / reference.mirror_width)
-        vgs_unit = gate_voltage(core, reference.core_length, target / reference.unit_width)
+        vgs_unit, _ = unit_branch(core, mirror, reference, target, vsg, vdd)
         density = target / (reference.unit_width * reference.ratio)
 
         # Solve for the drop across the resistor, which is also the VSB of the degenerated device
@@ -270,7 +303,7 @@ def current_sigma(library, reference, length, corner, temp):
         mirror = threshold(reference.mirror_model, reference.mirror_length, reference.mirror_finger,
                            reference.mirror_fingers)
         vsg = point.vsg_mirror
-        gm_id_mirror = library.table(reference.mirror_model, corner, temp).at("gm_id", reference.mirror_length, vsg,
+        gm_id_mirror = mirror_table(library, reference, corner, temp).at("gm_id", reference.mirror_length, vsg,
                                                                               vsg)
     except (kit.KitError, lut.LutError) as error:
         raise ReferenceModelError(f"{corner} {temp} C: {error}") from None

@@ -6,7 +6,7 @@ import math
 import pytest
 from conftest import SPEC, load_study
 
-from misgm import MisgmError, kit, lut, reference
+from misgm import MisgmError, kit, lut, reference, sizing, spice
 
 ELECTRON = 1.602176634e-19
 
@@ -36,7 +36,7 @@ def replace(**changes):
 def test_typical_current_matches_the_hand_figure(library, length):
     choice = reference.Reference()
     point = reference.solve(library, choice, length, "tt", 27)
-    table = library.table(choice.core_model, "tt", 27)
+    table = library.table(choice.core_model, "tt", 27, choice.core_finger)
     vgs, l = point.vgs_unit, choice.core_length
     thermal = lut.BOLTZMANN * (27 + lut.KELVIN) / ELECTRON
 
@@ -71,6 +71,31 @@ def test_ratios_match_ngspice(library, length, tmp_path):
         print(f"reference: {row[0]} {row[1]} C ngspice {row[4]:.4f}, model {row[5]:.4f}, error {row[6]:+.2f} %")
     assert simulated[reference.TYPICAL] == pytest.approx(choice.target, rel=0.05)
     assert abs(worst[6]) < 3
+
+
+# Currents of the design's core against ngspice at both temperature ends of every corner
+@pytest.fixture(scope="module")
+def design_core(library):
+    plan = sizing.read_plan(project.ROOT / "design" / "lna.plan.toml")
+    return reference.Reference(**plan["reference"])
+
+
+def test_design_core_matches_ngspice_cold_and_hot(library, design_core, tmp_path):
+    corners, temps = project.specification(SPEC)
+    length, _, start = reference_scaling.design(library, design_core)
+    path = tmp_path / "reference.spice"
+    path.write_text(reference_scaling.netlist_text(design_core, length, start))
+    worst = 0.0
+    for name in corners:
+        for temp in (min(temps), max(temps)):
+            figures = spice.run(spice.deck(path, corners[name], temp), tmp_path / f"{name}_{temp:g}",
+                                reference_scaling.NAMES)
+            point = reference.solve(library, design_core, length, name, temp)
+            errors = point.current / figures["iref"] - 1, point.unit / figures["iunit"] - 1
+            print(f"reference: {name} {temp:g} C resistor {figures['iref'] * 1e6:.4f} uA, model {errors[0]:+.2%}; "
+                  f"unit {figures['iunit'] * 1e6:.4f} uA, model {errors[1]:+.2%}")
+            worst = max(worst, *map(abs, errors))
+    assert worst < 0.01
 
 
 # Senses of temperature and resistor corner
@@ -109,7 +134,7 @@ def test_the_least_ratio_is_accepted(library):
     assert found > kit.SHORTEST_RESISTOR
 
 
-@pytest.mark.parametrize("target, accepted", [(74e-6, True), (75e-6, False)])
+@pytest.mark.parametrize("target, accepted", [(73.6e-6, True), (73.8e-6, False)])
 def test_a_resistor_below_the_least_length_is_refused(library, target, accepted):
     choice = replace(target=target, unit_fingers=16, mirror_fingers=16)
     if accepted:

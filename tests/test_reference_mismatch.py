@@ -40,7 +40,7 @@ def test_the_estimate_follows_its_formula(library, length):
     degenerated = kit.mismatch(choice.core_model, choice.core_length, 192.0, 64, "tt").vth0
     mirror = kit.mismatch(choice.mirror_model, choice.mirror_length, 16.0, 4, "tt").vth0
     vsg = point.vsg_mirror
-    gm_id = library.table(choice.mirror_model, "tt", 27).at("gm_id", choice.mirror_length, vsg, vsg)
+    gm_id = library.table(choice.mirror_model, "tt", 27, choice.mirror_finger).at("gm_id", choice.mirror_length, vsg, vsg)
     core = math.sqrt(unit ** 2 + degenerated ** 2 + (gm_id * math.sqrt(2) * mirror / point.gm_id_unit) ** 2)
     core /= point.drop * (1 + point.body_degenerated)
     resistor = 2.060e-02 / math.sqrt(0.35 * length)
