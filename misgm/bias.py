@@ -15,9 +15,6 @@ SECTIONS = ("reference_unit", "reference_degenerated", "reference_resistor", "re
 # Sections that the feeds' fixed parts depend on, besides the reference's
 BASE_SECTIONS = ("reference_unit", "reference_mirror", "cascode_sink", "cascode_bias", "startup_pullup")
 
-# Copies that the supply pays for besides the feeds: the core's two branches and the distribution diode's
-CORE_BRANCHES = 2
-
 # Solved cores of a plan and library
 CORES = {}
 
@@ -80,7 +77,8 @@ class Block:
         return self.points[key]
 
     def table(self, role, corner, temp):
-        return self.library.table(self.sizes[role]["model"], corner, temp)
+        device = self.sizes[role]
+        return self.library.table(device["model"], corner, temp, device["w"])
 
     def copy(self, role, master, vgs, vds, corner, temp):
         """Drain current of a copy device at its own VDS, from a diode of the same kind at the same VGS."""
@@ -102,6 +100,30 @@ class Block:
         except ValueError:
             raise BiasError(f"the {role} diode cannot carry {current * 1e6:.3g} uA at {corner} {temp:g} C") from None
 
+    def distribution(self, point, current, corner, temp, vdd):
+        """(current, VGS) of the distribution diode, whose VGS sets the VSD of its PMOS copy."""
+        vsg, vgs_d = point.vsg_mirror, point.vgs_unit
+        for _ in range(PASSES):
+            found = current * self.copy("reference_mirror", "reference_mirror", vsg, vdd - vgs_d, corner, temp)
+            before, vgs_d = vgs_d, self.diode("reference_unit", found, corner, temp)
+            if abs(vgs_d - before) < TOLERANCE:
+                break
+        return found, vgs_d
+
+    def sink(self, distribution, vgs_d, gate, corner, temp):
+        """Current of the cascode-gate copy with its drain on the cascode gate."""
+        return distribution * self.copy("cascode_sink", "reference_unit", vgs_d, gate, corner, temp)
+
+    def test_copies(self, corner, temp, vdd, itest, iref):
+        """(ITEST, IREF) in A with their drains at these voltages."""
+        point = self.point(corner, temp, vdd)
+        distribution, vgs_d = self.distribution(point, point.current, corner, temp, vdd)
+        try:
+            return (distribution * self.copy("reference_unit", "reference_unit", vgs_d, itest, corner, temp),
+                    point.unit * self.copy("reference_unit", "reference_unit", point.vgs_unit, iref, corner, temp))
+        except lut.LutError as error:
+            raise BiasError(f"the test copies at {corner} {temp:g} C: {error}") from None
+
     def base(self, corner, temp, vdd, factors):
         """The parts of the feeds that the pair's node voltages leave alone: reference, distribution, cascode gate."""
         key = (corner, temp, vdd, tuple(sorted(factors.items())))
@@ -109,23 +131,14 @@ class Block:
             return self.bases[key]
         point = self.point(corner, temp, vdd)
         current = point.current * (1 + factors.get("reference", 0.0))
-        vsg = point.vsg_mirror
-
-        # Copy the reference into the distribution diode, whose VGS sets the copy's VSD
-        vgs_d = point.vgs_unit
-        for _ in range(PASSES):
-            distribution = current * self.copy("reference_mirror", "reference_mirror", vsg, vdd - vgs_d, corner, temp)
-            before, vgs_d = vgs_d, self.diode("reference_unit", distribution, corner, temp)
-            if abs(vgs_d - before) < TOLERANCE:
-                break
+        distribution, vgs_d = self.distribution(point, current, corner, temp, vdd)
 
         # Drop a copy across the cascode-gate resistor
         r_cas = self.library.resistance(self.sizes["cascode_bias"]["model"], self.sizes["cascode_bias"]["l"],
                                         corner, temp)
         gcas = vdd
         for _ in range(PASSES):
-            cascode = distribution * self.copy("cascode_sink", "reference_unit", vgs_d, gcas, corner, temp)
-            cascode *= 1 + factors.get("cascode", 0.0)
+            cascode = self.sink(distribution, vgs_d, gcas, corner, temp) * (1 + factors.get("cascode", 0.0))
             before, gcas = gcas, vdd - cascode * r_cas
             if abs(gcas - before) < TOLERANCE:
                 break
@@ -152,7 +165,7 @@ class Block:
                                              corner, temp) * (1 + factors.get("boost", 0.0))
         except lut.LutError as error:
             raise BiasError(f"the bias block at {corner} {temp:g} C: {error}") from None
-        overhead = CORE_BRANCHES * current + distribution + cascode + pullup
+        overhead = current * (1 + point.unit / point.current) + distribution + cascode + pullup
         voltages = {"gn": point.vgs_unit, "gp": vdd - vsg, "src": point.drop, "gd": vgs_d, "ibcas": gcas}
         return Feeds(cg, boost, cascode, gcas, overhead, current, distribution, pullup, voltages)
 
@@ -260,7 +273,7 @@ def core_and_detector(plan, library):
         most = 0.0
         for corner in library.corners:
             for temp in library.temps:
-                table = library.table(pull["model"], corner, temp)
+                table = library.table(pull["model"], corner, temp, pull["w"])
                 pulled = table.current(pull["l"], block["highest_supply"], block["highest_supply"]) * width(pull)
                 carried = reference.current(library, choice, length, corner, temp, block["highest_supply"])
                 most = max(most, pulled / carried)
@@ -288,13 +301,28 @@ def size_block(plan, library, cg_ua, boost_ua):
     # Size the feeds from the mirror's and the unit's fingers
     sections["cg_feed"] = copy_section(mirror["model"], mirror["l"], mirror["w"], mirror["nf"] / target,
                                        cg_ua * 1e-6)
-    cascode = block["cascode_copies"] * target
-    sections["cascode_bias"] = {"model": block["cascode_resistor"],
-                                "l": resistor_length(library, block["cascode_resistor"],
-                                                     block["cascode_drop_v"] / cascode)}
     sections["cascode_sink"] = dict(unit, nf=unit["nf"] * block["cascode_copies"])
+    sections["cascode_bias"] = {"model": block["cascode_resistor"],
+                                "l": cascode_length(sections, library, target, block)}
     sections["boost_sink"] = copy_section(unit["model"], unit["l"], unit["w"], unit["nf"] / target, boost_ua * 1e-6)
     return sections
+
+
+def cascode_length(sections, library, target, block):
+    """Length of the cascode-gate resistor that drops the plan's voltage at tt 27 C with the copy's own current.
+
+    The copy's drain sits near VDD while its diode's sits at one VGS, so it carries more than its units' share.
+    """
+    corner, temp = reference.TYPICAL
+    vdd = library.corners[corner]["vdd"]
+    found = Block(dict(sections, bias={"reference_ua": target * 1e6}), library)
+    try:
+        point = found.point(corner, temp, vdd)
+        distribution, vgs_d = found.distribution(point, point.current, corner, temp, vdd)
+        current = found.sink(distribution, vgs_d, vdd - block["cascode_drop_v"], corner, temp)
+    except (reference.ReferenceModelError, lut.LutError) as error:
+        raise BiasError(f"the cascode-gate copy at tt 27 C: {error}") from None
+    return resistor_length(library, block["cascode_resistor"], block["cascode_drop_v"] / current)
 
 
 def resistor_length(library, model, ohms, corner="tt", temp=27):

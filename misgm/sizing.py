@@ -341,8 +341,12 @@ def candidate_sizes(plan, library, choice, cg_ua):
         raise SizingError(str(error)) from None
     target = plan["reference"]["target"]
     sizes.update(block)
+
+    # Hold the targets until predict() states the model's figures
     sizes["bias"] = {"reference_ua": round(target * 1e6, 3), "cg_ua": round(cg_ua, 2), "boost_ua": round(boost, 2),
                      "cascode_ua": round(plan["block"]["cascode_copies"] * target * 1e6, 3)}
+    sizes["bias"] |= {"unit_ua": sizes["bias"]["reference_ua"], "supply_v": library.corners["tt"]["vdd"],
+                      "cascode_drop_mv": plan["block"]["cascode_drop_v"] * 1e3}
     order = ("cg", "cg_replica", "cascode", "cascode_replica", "boost", "boost_replica", "load", "input",
              "cg_degeneration", "gate_bias", "ccc", "cc", *bias.SECTIONS, "bias")
     return {"kit": sizes["kit"], **{name: sizes[name] for name in order}}
@@ -442,6 +446,7 @@ class Prediction:
     sigma_parts: dict = field(default_factory=dict)
     current_margin: float = 0.0
     sigma_corner: object = None
+    replica_ua: float = 0.0
     misses: list = field(default_factory=list)
     budget: list = field(default_factory=list)
 
@@ -521,6 +526,16 @@ def predict(sizes, library, block, rows, plan):
         if values["current"] > rows["current"]["limit"]:
             prediction.budget.append(f"current {values['current']:.1f} uA {where}")
 
+    # State the block's own figures at tt 27 C in place of the sizing's targets
+    prediction.replica_ua = sizes["bias"]["cg_ua"]
+    typical = next(corner for corner in prediction.corners if (corner.name, corner.temp) == ("tt", 27))
+    feeds = prediction.points[typical].feeds
+    unit = context_point(block, sizes, typical).unit
+    sizes["bias"] = {"reference_ua": round(feeds.reference * 1e6, 3), "unit_ua": round(unit * 1e6, 3),
+                     "cg_ua": round(feeds.cg * 1e6, 2), "boost_ua": round(feeds.boost * 1e6, 2),
+                     "cascode_ua": round(feeds.cascode * 1e6, 3),
+                     "cascode_drop_mv": round((typical.vdd - feeds.gcas) * 1e3, 1), "supply_v": typical.vdd}
+
     # Check the headroom at the low supply
     prediction.headroom = headroom_point(sizes, library, block, plan)
     prediction.block_headroom = block_headroom(sizes, library, block, plan, prediction.headroom)
@@ -537,6 +552,13 @@ def predict(sizes, library, block, rows, plan):
                                  f"{corner.temp:g} C")
     prediction.current_margin = current_margin(sizes, library, block, rows, plan)
     return prediction
+
+
+def context_point(context, sizes, corner):
+    try:
+        return context.block(sizes).point(corner.name, corner.temp, corner.vdd)
+    except reference.ReferenceModelError as error:
+        raise SizingError(str(error)) from None
 
 
 def mismatch_corner(library, rows):
@@ -709,7 +731,7 @@ def report(prediction, results, rows, plan):
     choice = {key: sizes[section][field] for key, (section, field) in SEARCHED.items()}
     lines = [f"misgm size: {len(results)} choices tried, {len(met)} meet the match, gain and flatness rows; picked CG "
              f"{choice['cg_fingers']} fingers, cascode {choice['cascode_fingers']} fingers, load L = "
-             f"{choice['load_lengths']:g} um, CG replica {sizes['bias']['cg_ua']:g} uA at tt 27 C"]
+             f"{choice['load_lengths']:g} um, CG replica sized for {prediction.replica_ua:g} uA at tt 27 C"]
     budgeted = [result.budgeted for result in results if result.budgeted > 0]
     if met and budgeted:
         within = sum(1 for result in met if result.over == 0)
@@ -730,6 +752,16 @@ def report(prediction, results, rows, plan):
                      f"{device.current * 1e6:.1f}", f"{device.gm_id:.1f}", f"{cold.devices[role].margin:.3f}"])
     lines += table(["device", "role", "model", "fingers x W (um)", "L (um)", "ID (uA)", "gm/ID (1/V)",
                     "VDS - VDSAT (V)"], body) + [""]
+
+    # Tabulate the bias block's figures at tt 27 C
+    figures = sizes["bias"]
+    lines.append(f"Bias block at tt 27 C and {figures['supply_v']:g} V, fed into the pair")
+    body = [["reference, resistor branch", f"{figures['reference_ua']:.3f} uA"],
+            ["reference, unit branch", f"{figures['unit_ua']:.3f} uA"],
+            ["CG replica feed", f"{figures['cg_ua']:.2f} uA"], ["boost replica sink", f"{figures['boost_ua']:.2f} uA"],
+            ["cascode-gate copy", f"{figures['cascode_ua']:.3f} uA"],
+            ["cascode gate below VDD", f"{figures['cascode_drop_mv']:.1f} mV"]]
+    lines += table(["figure", "model"], body) + [""]
 
     # Tabulate the bias block at the headroom point
     block = prediction.block_headroom

@@ -1,7 +1,8 @@
 * lna_bias: weak-inversion beta-multiplier reference, start-up and the pair's bias
 * {{ generated }}
-* At tt 27 C the reference carries {{ bias.reference_ua }} uA, and it feeds {{ bias.cg_ua }} uA into the CG replica,
-* {{ bias.boost_ua }} uA out of the boost replica and {{ bias.cascode_ua }} uA through the cascode-gate resistor.
+* At tt 27 C and {{ bias.supply_v }} V misgm's model has the core carry {{ bias.reference_ua }} uA in its resistor and
+* {{ bias.unit_ua }} uA in its unit diode. The block feeds {{ bias.cg_ua }} uA into the CG replica and sinks {{ bias.boost_ua }} uA from
+* the boost replica, and its {{ bias.cascode_ua }} uA cascode-gate copy holds the cascode gates {{ bias.cascode_drop_mv }} mV below VDD.
 .subckt lna_bias VDD VSS IBCG IBCAS IBBST ITEST IREF ISTART
 
 * core: unit diode, degenerated device on its resistor, PMOS mirror with its diode on the degenerated side

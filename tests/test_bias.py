@@ -57,7 +57,7 @@ def test_detector_carries_its_margin(plan, library, margin):
     choice, length, copies = bias.core_and_detector(changed, library)
     supply = changed["block"]["highest_supply"]
     pull = changed["startup_pullup"]
-    worst = max(library.table(pull["model"], corner, temp).current(pull["l"], supply, supply) * pull["w"]
+    worst = max(library.table(pull["model"], corner, temp, pull["w"]).current(pull["l"], supply, supply) * pull["w"]
                 / reference.current(library, choice, length, corner, temp, supply)
                 for corner in library.corners for temp in library.temps)
     print(f"margin {margin}: {copies} unit copies, worst pull-up over reference {worst:.3f}")

@@ -23,7 +23,8 @@ def test_templates_name_devices_and_values():
     needs = sizes.template_needs(TEMPLATES)
     print(f"sections the templates use: {sorted(needs)}")
     assert needs["cg"] == set() and needs["load"] == set()
-    assert needs["bias"] == {"reference_ua", "cg_ua", "cascode_ua", "boost_ua"}
+    assert needs["bias"] == {"reference_ua", "unit_ua", "cg_ua", "cascode_ua", "boost_ua", "cascode_drop_mv",
+                             "supply_v"}
     assert not {"fet", "res", "cap", "generated", "side", "other"} & set(needs)
 
 
@@ -42,7 +43,7 @@ EDITS = {
     "multiplier in a device": ("[cg]\n", "[cg]\nm = 2\n", r"\[cg\] has unknown key m"),
     "misspelt section": ("[cascode]\n", "[cascod]\n", r"unknown section \[cascod\]"),
     "misspelt bias current": ("cg_ua", "cg_uA", r"\[bias\] has unknown key cg_uA"),
-    "missing bias current": ("cascode_ua = 2.0\n", "", r"\[bias\] needs cascode_ua"),
+    "missing bias current": ("cascode_ua = 2.436\n", "", r"\[bias\] needs cascode_ua"),
     "zero bias current": ("reference_ua = 2.0", "reference_ua = 0", r"\[bias\] needs a positive reference_ua"),
     "multiplier in a bias device": ("[cg_feed]\n", "[cg_feed]\nm = 2\n", r"\[cg_feed\] has unknown key m"),
     "key outside a section": ('kit = "sky130"\n', 'kit = "sky130"\nscale = 1\n', "unknown key scale outside a section"),

@@ -152,7 +152,9 @@ def test_bias_block_follows_the_reference(checked, library):
     assert typical.boost == pytest.approx(ratio * typical.distribution, rel=0.1)
     drop = typical.cascode * library.resistance(checked["cascode_bias"]["model"], checked["cascode_bias"]["l"], "tt", 27)
     assert 1.2 - typical.gcas == pytest.approx(drop, rel=1e-6)
-    assert typical.overhead == pytest.approx(2 * typical.reference + typical.distribution + typical.cascode
+    unit = block.point("tt", 27, 1.2).unit
+    assert typical.reference < unit < 1.05 * typical.reference
+    assert typical.overhead == pytest.approx(typical.reference + unit + typical.distribution + typical.cascode
                                              + typical.pullup, rel=1e-9)
 
     # Bound the reference's spread by its parts: the core offsets and the mirror's ratio error over the drop, less
@@ -164,7 +166,7 @@ def test_bias_block_follows_the_reference(checked, library):
         device = checked[section]
         return kit.mismatch(device["model"], device["l"], device["w"] * device["nf"], device["nf"], "ss").vth0
 
-    mirror_gm_id = library.table(reference.mirror_model, "ss_lowrc", 85).at(
+    mirror_gm_id = library.table(reference.mirror_model, "ss_lowrc", 85, reference.mirror_finger).at(
         "gm_id", reference.mirror_length, point.vsg_mirror, point.vsg_mirror)
     core = math.hypot(spread("reference_unit"), spread("reference_degenerated")) / point.drop
     ratio = mirror_gm_id * spread("reference_mirror") * math.sqrt(2) / point.gm_id_unit / point.drop
