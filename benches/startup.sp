@@ -20,13 +20,17 @@ Rbst0 vdc bst0 100k
 Rbst1 vfast bst1 100k
 Rbst2 vslow bst2 100k
 
+* Integrate by Gear and average the last 50 us, since a source current read at one trapezoidal step can ring from
+* step to step after the nodes have settled
+.option method=gear
+
 .control
 op
 let iref_dc = -i(vref0)
 print iref_dc
 tran 0.1u 1.5m uic
-meas tran iref_fast find i(vref1) at=1.5m
-meas tran iref_slow find i(vref2) at=1.5m
+meas tran iref_fast avg i(vref1) from=1.45m to=1.5m
+meas tran iref_slow avg i(vref2) from=1.45m to=1.5m
 let fast_ratio = -iref_fast / op1.iref_dc
 let slow_ratio = -iref_slow / op1.iref_dc
 let iref_ratio = (fast_ratio + slow_ratio - abs(fast_ratio - slow_ratio)) / 2

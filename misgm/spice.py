@@ -93,12 +93,12 @@ def parse(text, names=()):
             continue
         name, rest = match[1], match[2].split()
 
-        # Measures that find an extreme append "at= X", which is dropped
+        # Measures that find an extreme append "at= X", and averages "from= X to= Y", which are dropped
         try:
             value = float(rest[0])
         except (IndexError, ValueError):
             raise SpiceError(f"cannot read the value of {line.strip()!r}") from None
-        if not math.isfinite(value) or (len(rest) > 1 and rest[1] != "at="):
+        if not math.isfinite(value) or (len(rest) > 1 and rest[1] not in ("at=", "from=")):
             raise SpiceError(f"cannot read the value of {line.strip()!r}")
         figures[name] = value
 

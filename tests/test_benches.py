@@ -236,6 +236,13 @@ def test_extreme_measure_is_read():
     assert spice.parse("gain_top            =  1.561107e+01 at=  4.000000e+08\n") == {"gain_top": 15.61107}
 
 
+def test_average_measure_is_read():
+    line = "iref_fast           =  -1.985353e-06 from=  1.450000e-03 to=  1.500000e-03\n"
+    assert spice.parse(line) == {"iref_fast": -1.985353e-06}
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        spice.parse("iref_fast = -1.985353e-06 until=  1.5e-03\n")
+
+
 def test_error_line_raises(tmp_path):
     with pytest.raises(spice.SpiceError, match="unknown subckt"):
         spice.run((CASES / "broken.sp").read_text(), tmp_path)

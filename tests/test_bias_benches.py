@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases" / "bias"
 IREF, SLOPE = 2e-6, 1e-6
 LEAK, LEAK_SLOPE = 10e-9, 100e-9
 LOW, HIGH, NOMINAL = 1.08, 1.32, 1.2
-LAG, SETTLE, SLOW_RAMP, FAST_RAMP = 0.3e-3, 1.5e-3, 1e-3, 1e-6
+LAG, SETTLE, WINDOW, SLOW_RAMP, FAST_RAMP = 0.3e-3, 1.5e-3, 50e-6, 1e-3, 1e-6
 TOLERANCE = 1e-4
 
 
@@ -37,9 +37,11 @@ def simulate(tmp_path_factory):
     return run
 
 
-def ramp_response(ramp, time):
-    """A first-order lag's response at a time after a ramp to 1 that lasts ramp seconds."""
-    return 1 - LAG / ramp * (math.exp(ramp / LAG) - 1) * math.exp(-time / LAG)
+def settled_response(ramp):
+    """A first-order lag's mean response, after a ramp to 1 that lasts ramp seconds, over the window ending at SETTLE."""
+    start = SETTLE - WINDOW
+    decay = LAG / WINDOW * (math.exp(-start / LAG) - math.exp(-SETTLE / LAG))
+    return 1 - LAG / ramp * (math.exp(ramp / LAG) - 1) * decay
 
 
 def expected_line():
@@ -59,9 +61,9 @@ def test_line_change_and_leak(simulate):
 
 def test_startup_takes_the_slower_ramp(simulate):
     value = simulate("startup")["iref_ratio"]
-    expected = min(ramp_response(FAST_RAMP, SETTLE), ramp_response(SLOW_RAMP, SETTLE))
+    expected = min(settled_response(FAST_RAMP), settled_response(SLOW_RAMP))
     print(f"iref_ratio {value:.5f}, closed form {expected:.5f}")
-    assert expected == pytest.approx(ramp_response(SLOW_RAMP, SETTLE))
+    assert expected == pytest.approx(settled_response(SLOW_RAMP))
     assert value == pytest.approx(expected, rel=1e-3)
 
 
@@ -70,7 +72,7 @@ def test_startup_takes_the_smaller_in_either_order(simulate):
                "Vfast vfast 0 pwl(0 0 1m {vdd})\nVslow vslow 0 pwl(0 0 1u {vdd})")
     value = simulate("startup", swapped)["iref_ratio"]
     print(f"iref_ratio with the ramps swapped {value:.5f}")
-    assert value == pytest.approx(ramp_response(SLOW_RAMP, SETTLE), rel=1e-3)
+    assert value == pytest.approx(settled_response(SLOW_RAMP), rel=1e-3)
 
 
 def test_mirror_ratio(simulate):
@@ -90,14 +92,15 @@ FAULTS = {
                                          "let startup_leak_pct = 100 * leak[12]")),
     "leak as the smallest": ("line", "startup_leak_pct", ("vecmax(leak)", "vecmin(leak)")),
     "start-up as the larger": ("startup", "iref_ratio", ("- abs(fast_ratio - slow_ratio)", "+ abs(fast_ratio - slow_ratio)")),
-    "start-up settled early": ("startup", "iref_ratio", ("find i(vref2) at=1.5m", "find i(vref2) at=0.2m")),
+    "start-up settled early": ("startup", "iref_ratio", ("avg i(vref2) from=1.45m to=1.5m", "avg i(vref2) from=0.15m to=0.2m")),
+    "start-up read at one step": ("startup", "iref_ratio", ("avg i(vref2) from=1.45m to=1.5m", "find i(vref2) at=1.45m")),
     "mirror inverted": ("mirror", "ratio", ("i(vtest) / i(vref)", "i(vref) / i(vtest)")),
 }
 
 
 def expected_figure(bench, figure):
     change, leak = expected_line()
-    return {"iref_change_pct": change, "startup_leak_pct": leak, "iref_ratio": ramp_response(SLOW_RAMP, SETTLE),
+    return {"iref_change_pct": change, "startup_leak_pct": leak, "iref_ratio": settled_response(SLOW_RAMP),
             "ratio": 2.1 / 2.0}[figure]
 
 
