@@ -26,38 +26,107 @@ Every figure in this note names the run that made it.
 | B2 | `signoff sim signoff/lna.toml BENCH --schematic` for `line`, `startup` and `mirror`, every corner | the commit of run B1 |
 | E2 | `make extracted`, the sizing model against run B1 | the commit of run Z2 |
 | P1 | `make mirror-spread`, the Pelgrom estimate against run B1 | the commit of run B1 |
-| H1 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the commit of run B1 |
 | C1 | `build/venv/bin/python study/bias_cores.py` | the commit of run B1 |
 | M3, M4 | `build/venv/bin/python study/reference_mismatch.py`, with 40 samples and with `--samples 200` | the commit of run Z2 |
 | Q0 | ngspice `.op` of a first draft of the block feeding the pair, with and without the CG replica's cascode, in a scratch folder | a working tree before commit "Size the bias block with the pair and feed the pair from it in every bench (work in progress)", never committed |
 | L0 | the `line` bench on variants of an earlier sizing's schematic, in a scratch folder | the same working tree, never committed |
+| Z3 | `misgm size` as `make sizes` runs it, then `make netlists`, with the tables at the block's finger widths added to run Z2's | commit "Set the cascode-gate resistor for the copy's own current, state the model's figures in the bias block's header, and check them against .op" |
+| O1 | ngspice `.op` of `lna_bias` on the ports of the `mirror` bench, tt 27 C, 1.2 V, in a scratch folder | the sizes and netlists of run Z2, at commit "Keep one resistor-length rule, and derive the core's drop from K in the bias note" |
+| O2 | `build/venv/bin/python -m pytest -q -s tests/test_bias_op.py` | the commit of run Z3 |
+| T1 | `build/venv/bin/python study/reference_scaling.py` | the commit of run O1 |
+| T2, T3 | run T1's comparison in a scratch script with the tables at the block's finger widths (T2) or with the mirror's copy at its own VSD (T3), one change alone | working trees between the commits of runs O1 and Z3, never committed |
+| T4 | the same scratch script with both changes, and `tests/test_reference.py` (cold and hot ends) | the commit of run Z3 |
+| S1 | `signoff sim signoff/lna.toml startup --schematic --corner ss_lowrc`, and copies of its decks with `.option method=gear` and with the source current's least and most over the last 100 us printed | the commit of run O1 |
+| S2 | `signoff sim signoff/lna.toml startup --schematic --corner ss_lowrc` | commit "Read the start-up bench's currents as Gear-integrated means over its last 50 us", with run Z3's netlists |
+| H2 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the commit of run Z3 |
+| W1 | ngspice `.op` of single devices at the tables' finger widths and at the block's, tt, ss and ff at -40, 27 and 85 C, in a scratch folder | the commit of run O1 |
 
 ## Circuit
 
-| devices | kit device | size (run Z2) | role |
+| devices | kit device | size (run Z3) | role |
 |---|---|---|---|
 | XMN1 | nfet_01v8_lvt | 4 fingers of 12 um, L = 2 um | unit diode of the core |
 | XMN2 | nfet_01v8_lvt | 64 fingers of 12 um, L = 2 um | degenerated device, K = 16 |
-| XRREF | res_high_po_0p35 | L = 43.35 um | the core's resistor, 2.0 uA at tt 27 C |
+| XRREF | res_high_po_0p35 | L = 43.68 um | the core's resistor, 2.0 uA at tt 27 C |
 | XMP1, XMP2 | pfet_01v8_lvt | 16 fingers of 8 um, L = 4 um | the core's PMOS mirror, its diode on the degenerated side |
-| XMPCG | pfet_01v8_lvt | 83 fingers of 8 um, L = 4 um | CG replica feed, 10.37 uA at tt 27 C |
+| XMPCG | pfet_01v8_lvt | 83 fingers of 8.01 um, L = 4 um | CG replica feed, 10.39 uA at tt 27 C |
 | XMPD, XMND | pfet_01v8_lvt, nfet_01v8_lvt | as XMP1 and XMN1 | distribution mirror |
-| XRCAS, XMNCAS | res_high_po_0p35, nfet_01v8_lvt | L = 39.24 um; as XMN1 | cascode gate, VDD less the copy's drop in XRCAS |
-| XMNBST | nfet_01v8_lvt | 13 fingers of 12.25 um, L = 2 um | boost replica sink, 6.64 uA at tt 27 C |
+| XRCAS, XMNCAS | res_high_po_0p35, nfet_01v8_lvt | L = 32.05 um; as XMN1 | cascode gate, VDD less the copy's drop in XRCAS |
+| XMNBST | nfet_01v8_lvt | 13 fingers of 12.28 um, L = 2 um | boost replica sink, 6.85 uA at tt 27 C |
 | XMNT, XMNR | nfet_01v8_lvt | as XMN1 | ITEST and IREF |
 | XMSP | pfet_01v8 | 1 finger of 0.42 um, L = 2 um | start-up pull-up, gate on VSS |
-| XMSD | nfet_01v8_lvt | 12 fingers of 12 um, L = 2 um | start-up detector, gate on the core's NMOS gate |
+| XMSD | nfet_01v8_lvt | 16 fingers of 12 um, L = 2 um | start-up detector, gate on the core's NMOS gate |
 | XMSI | nfet_01v8 | 1 finger of 1 um, L = 1 um | start-up injector, pulls the PMOS gate down |
 
-The plan fixes the core's devices, the mirror's and the start-up's, and misgm sizes the rest from the tables. It sets the core's resistor for 2 uA at tt 27 C, trims each copy's finger width to its current, sets the cascode-gate resistor for an 80 mV drop at the copy's nominal current at tt 27 C, and gives the detector enough units of the core's density to carry four times the pull-up's most current at 1.32 V at every corner.
+The plan fixes the core's devices, the mirror's and the start-up's, and misgm sizes the rest from the tables. It sets the core's resistor for 2 uA at tt 27 C, trims each copy's finger width to its current, sets the cascode-gate resistor for an 80 mV drop at the current that the copy carries at tt 27 C with its drain 80 mV below VDD, and gives the detector enough units of the core's density to carry four times the pull-up's most current at 1.32 V at every corner.
 
 These choices follow from the corners:
 
 - The core's unit carries 2 uA over 48 um of width at L = 2 um, deep in weak inversion, so its current scales as T/R. K = 16 raises the drop across the resistor, which divides the core's threshold offsets, by ln 16 over ln 8, a third more than K = 8.
 - At ss -40 C and 1.08 V the cascode gate must sit within about 75 mV of VDD, so no PMOS fits between it and VDD. XRCAS and XMNCAS hold it at VDD less a PTAT drop, since the copy goes as T/R and XRCAS as R. The pair's old cascode replica is now the cascode of the CG replica, its gate on IBCAS, so that the CG replica's drain sits near X as the CG's does. In run Q0 the CG current over its replica's ranged from 31.25 to 37.67 over the corners without that cascode, and from 37.61 to 40.84 with it.
-- The boost gate sits at 0.126 V at ss -40 C and 1.08 V (run H1). XMNBST runs at the core's density, where VDSAT is 33 mV, so it stays saturated with 93 mV to spare.
+- The boost gate sits at 0.126 V at ss -40 C and 1.08 V (run H2). XMNBST runs at the core's density, where VDSAT is 33 mV, so it stays saturated with 93 mV to spare.
 - The CG replica's source resistor is of the input resistor's width (`res_high_po_2p85`) and drops what the input resistor drops at a 40:1 current ratio, so the two track over corners. It is 7 pieces in series, as the layout draws it. The replica has 8 fingers at a fifth of the CG's current density, which cuts its threshold spread to a third of one finger's.
 - The PMOS mirror is 4 um long. In run L0 the line change at ss -40 C was 9.00% with the mirror at L = 2 um and 5.91% at L = 4 um. The tables cover `pfet_01v8_lvt` at 4 um for it. The core has no cascode, since the longer mirror alone meets the line row with 3.7% to spare at its worst (run B1).
+
+## The block's figures against .op
+
+The header of `cells/lna_bias.spice` and the sizing report state misgm's figures for the block at tt 27 C and 1.2 V, with the pair's model on its feeds. `tests/test_bias_op.py` holds each of them, and every branch current and node voltage of the model, against `.op` of the `op` bench, which feeds the pair from the block. It allows 2% on a current and 5 mV on a voltage, so a copy 20% off fails, as does the 98 mV drop of run O1.
+
+| figure | model (run Z3) | .op (run O2) | error |
+|---|---|---|---|
+| resistor branch (XMN2) | 2.000 uA | 1.9996 uA | +0.02% |
+| unit branch (XMN1) and distribution diode (XMND) | 2.055 uA | 2.0546 uA | +0.02% |
+| CG replica feed (XMPCG) | 10.39 uA | 10.393 uA | +0.02% |
+| boost replica sink (XMNBST) | 6.85 uA | 6.850 uA | -0.02% |
+| cascode-gate copy (XMNCAS) | 2.436 uA | 2.4352 uA | +0.01% |
+| ITEST and IREF (XMNT, XMNR) at 1.2 V | 2.477 uA | 2.4771 uA | +0.01% |
+| start-up pull-up (XMSP) | 0.663 uA | 0.6633 uA | 0.00% |
+| cascode gate below VDD | 80.0 mV | 80.00 mV | 0.0 mV |
+| GN, GP, SRC, GD | 0.4024, 0.7503, 0.0888, 0.4024 V | the same | under 0.1 mV |
+| IBCG, IBBST | 0.7429, 0.4105 V | the same | under 0.1 mV |
+
+Before these mends the header stated the plan's targets (run Z2), and the model read the copies from tables of other finger widths. Run O1 gave the old block on the `mirror` bench's ports (IBCG at 0.75 V, IBBST at 0.3 V, IREF and ITEST at 0.6 V).
+
+| figure | header (run Z2) | old model | .op (run O1) |
+|---|---|---|---|
+| resistor branch | 2.0 uA | 2.000 uA | 2.015 uA |
+| unit branch | 2.0 uA | 2.000 uA | 2.070 uA |
+| CG replica feed | 10.37 uA | 10.38 uA | 10.45 uA |
+| boost replica sink | 6.64 uA | 6.62 uA | 6.68 uA |
+| cascode-gate copy | 2.0 uA | 2.385 uA | 2.444 uA |
+| cascode gate below VDD | 80 mV (plan) | 95.4 mV | 97.8 mV |
+| IREF at 0.6 V | | 2.092 uA | 2.177 uA |
+| start-up pull-up | | 0.331 uA | 0.663 uA |
+
+Three errors were at work. The cascode-gate copy has its drain near VDD and its diode at one VGS, so channel-length modulation raises its current by about a fifth over the diode's (2.444 over 2.070 uA in run O1). The sizing now sets XRCAS for the copy's own current at tt 27 C with its drain at the plan's 80 mV below VDD, which took it from 39.24 to 32.05 um. The PMOS mirror's copy into the unit diode sits at 0.80 V against its diode's 0.45 V, so the unit branch carries 2.7% more than the resistor branch, which the reference model now solves for. And the tables were drawn at other finger widths than the block's devices, which the next section covers. IREF at 0.6 V reads 5.2% above the core's resistor current for the same reason as the cascode-gate copy, and the model now reads it at its own VDS too.
+
+## The reference model over corners
+
+The kit's models move with the finger width. In run W1, at VGS = VDS = 0.4 V and L = 2 um, a `nfet_01v8_lvt` of 12 um fingers carries 1.29, 1.19 and 1.13 times the current per um of one of 3 um fingers at tt -40, 27 and 85 C. A `pfet_01v8_lvt` of 8 um fingers at L = 4 um carries 0.76, 0.82 and 0.89 times that of 4 um fingers, and the start-up pull-up (`pfet_01v8`, 0.42 um) 3.3, 2.0 and 1.6 times that of 2 um fingers. The tables had been built at 3, 4 and 2 um fingers only. In the beta multiplier a shift of the threshold with width cancels between the two core devices, but the slope factor and the body effect do not, and their change with temperature tilted the model's current against temperature.
+
+`design/lut.toml` now adds tables at 12 um for `nfet_01v8_lvt`, 8 um for `pfet_01v8_lvt` and 0.42 um for `pfet_01v8`, over the lengths that the block uses, and misgm reads each device from the table whose finger width is nearest its own in ratio. The pair's devices keep the base tables, which match their fingers. The second cause was the mirror's VSD, which the model had taken as equal in both branches.
+
+The table gives the model's resistor current against `.op` of the core alone (the circuit of `study/reference_scaling.py`, XRREF at 43.35 um), before the mends (run T1), with one mend each (runs T2 and T3) and with both (run T4).
+
+| corner | temp (C) | .op (uA, run T1) | error, run T1 | tables at the block's widths (run T2) | mirror VSD (run T3) | both (run T4) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.709 | +0.79% | -0.71% | +1.43% | 0.00% |
+| tt | 27 | 2.015 | -0.76% | -1.08% | +0.20% | +0.02% |
+| tt | 85 | 2.280 | -1.54% | -1.28% | -0.31% | +0.01% |
+| ss | -40 | 1.516 | +1.38% | -0.32% | +1.71% | +0.03% |
+| ss | 27 | 1.799 | -0.45% | -0.84% | +0.31% | -0.02% |
+| ss | 85 | 2.041 | -1.27% | -1.11% | -0.27% | -0.03% |
+| ff | -40 | 1.984 | +0.32% | -0.88% | +1.22% | +0.11% |
+| ff | 27 | 2.326 | -1.04% | -1.19% | +0.14% | +0.07% |
+| ff | 85 | 2.626 | -1.79% | -1.49% | -0.27% | +0.08% |
+| ss_lowrc | -40 | 2.068 | +1.60% | -0.26% | +1.84% | -0.02% |
+| ss_lowrc | 27 | 2.436 | -0.20% | -0.72% | +0.43% | -0.04% |
+| ss_lowrc | 85 | 2.755 | -1.08% | -0.95% | -0.21% | -0.03% |
+| ff_highrc | -40 | 1.456 | +0.09% | -1.05% | +1.16% | +0.12% |
+| ff_highrc | 27 | 1.719 | -1.30% | -1.36% | +0.06% | +0.09% |
+| ff_highrc | 85 | 1.947 | -2.02% | -1.68% | -0.28% | +0.07% |
+
+The finger width took most of the slope out, and the mirror's VSD the offset of about 1% that remained. The resistor's temperature coefficient was not at fault, since the tables measure it at every corner and temperature and the model's resistance matched `.op` to the ohm at tt 27 C. With both mends the unit branch is within 0.15% as well. `tests/test_reference.py` holds both branches of the sized core (XRREF at 43.68 um) within 1% of `.op` at -40 and 85 C at every corner, where the old model was 1.6% high at ss_lowrc -40 C and 2.0% low at ff_highrc 85 C. The pull-up's current, now read at its own width, is twice what the model had, so the detector has 16 fingers in place of 12 to keep its margin of four (run Z3).
 
 ## Reference and supply current over corners
 
@@ -87,29 +156,29 @@ The supply figures are of the schematic pair. After RC extraction the pair draws
 
 ## Headroom
 
-At ss -40 C and 1.08 V, every device of the block and of the pair stays saturated (run H1, ngspice `.op` of the schematic). misgm's own figures at that point (run Z2) are within 12 mV of these, and `tests/test_sizing.py` holds them within 20 mV.
+At ss -40 C and 1.08 V, every device of the block and of the pair stays saturated (run H2, ngspice `.op` of the schematic). misgm's own figures at that point (run Z3) are within 4 mV of these, and `tests/test_sizing.py` holds them within 20 mV.
 
 | device | role | VDS (V) | VDSAT (V) | VDS - VDSAT (V) |
 |---|---|---|---|---|
 | XMN1 | reference_unit | 0.463 | 0.033 | 0.430 |
-| XMN2 | reference_degenerated | 0.361 | 0.030 | 0.332 |
-| XMP1 | reference_mirror | 0.648 | 0.046 | 0.603 |
+| XMN2 | reference_degenerated | 0.362 | 0.030 | 0.332 |
+| XMP1 | reference_mirror | 0.648 | 0.046 | 0.602 |
 | XMP2 | reference_mirror | 0.617 | 0.046 | 0.571 |
-| XMPCG | cg_feed | 0.273 | 0.046 | 0.227 |
+| XMPCG | cg_feed | 0.275 | 0.046 | 0.230 |
 | XMPD | reference_mirror | 0.617 | 0.046 | 0.571 |
 | XMND | reference_unit | 0.463 | 0.033 | 0.430 |
-| XMNCAS | cascode_sink | 1.005 | 0.033 | 0.972 |
+| XMNCAS | cascode_sink | 1.019 | 0.033 | 0.986 |
 | XMNBST | boost_sink | 0.126 | 0.033 | 0.093 |
-| XMR1 (pair) | cg_replica | 0.129 | 0.042 | 0.088 |
-| XMR3 (pair) | cascode_replica | 0.542 | 0.057 | 0.484 |
+| XMR1 (pair) | cg_replica | 0.142 | 0.041 | 0.100 |
+| XMR3 (pair) | cascode_replica | 0.528 | 0.057 | 0.470 |
 | XMR5 (pair) | boost_replica | 0.953 | 0.104 | 0.849 |
-| XM1P (pair) | cg | 0.167 | 0.053 | 0.114 |
+| XM1P (pair) | cg | 0.170 | 0.053 | 0.117 |
 
-The cascode gate sits at 1.005 V, 75 mV below VDD, and the CG gate at 0.807 V. The least margin is the CG replica's 88 mV. The test copies XMNT and XMNR run at their bench's port voltage, and the start-up devices are off.
+The cascode gate sits at 1.019 V, 61 mV below VDD, and the CG gate at 0.804 V. The least margin is the boost sink's 93 mV. The test copies XMNT and XMNR run at their bench's port voltage, and the start-up devices are off.
 
 ## Line, start-up and mirror on the schematic
 
-The sign-off runs the bias block's benches on its schematic (run B1), and `signoff sim ... --schematic` gives the same figures to the printed digit (run B2). The `line` bench sweeps the supply from 1.08 to 1.32 V with IREF and ITEST held at 0.6 V and reads the injector's current through ISTART. The `startup` bench ramps the supply from 0 V in 1 us and in 1 ms with `uic` and divides the smaller settled current, 0.5 ms after the slow ramp ends, by the `.op` current.
+The sign-off runs the bias block's benches on its schematic (run B1), and `signoff sim ... --schematic` gives the same figures to the printed digit (run B2). The `line` bench sweeps the supply from 1.08 to 1.32 V with IREF and ITEST held at 0.6 V and reads the injector's current through ISTART. The `startup` bench ramps the supply from 0 V in 1 us and in 1 ms with `uic`, integrates by Gear, and divides the smaller settled current, the mean over the 50 us that end 0.5 ms after the slow ramp ends, by the `.op` current. The table gives the bench as it was before that change, which read each current at the one time point by the trapezoidal rule.
 
 | corner | temp (C) | iref_change_pct (%) | startup_leak_pct (%) | iref_ratio, 1.08 V | iref_ratio, 1.32 V |
 |---|---|---|---|---|---|
@@ -130,6 +199,8 @@ The sign-off runs the bias block's benches on its schematic (run B1), and `signo
 | ff_highrc | 85 | 3.75 | 1.0e-04 | 1.00000 | 1.00000 |
 
 The rows allow 10%, 1% and 0.9. The line change is largest cold, at 6.33% at ss -40 C. The injector carries at most 1.0e-4% of the reference current, because the detector holds its gate within a few millivolts of VSS. With the injector taken out (the fault `startup_removed`), the core stays off after the slow ramp and the ratio falls to 4.8e-7 at ss_lowrc -40 C and 1.08 V (run B1).
+
+A trial had seen the current of IREF's source ring from step to step after `uic` with the trapezoidal rule, from 0.76 to 1.18 times its `.op` value while the node voltages had settled, and read 1.00000 with Gear integration. Run S1 did not reproduce the ringing at ss_lowrc. At all six points (-40, 27 and 85 C at 1.08 and 1.32 V) the trapezoidal rule read iref_ratio 0.99999 to 1.00000, and the source current stayed within 1.4e-5 of its `.op` value over the last 100 us, against 1e-7 with Gear. Since a current read at one trapezoidal step can still ring in another deck, the bench now integrates by Gear and averages the last 50 us, and keeps the names iref_fast, iref_slow and iref_ratio that the sign-off reads. After the change the six ratios at ss_lowrc are 0.9999998 to 1 (run S2). The bench's stand-in test checks the mean against the closed form of a first-order lag, and sees a read at one time point as a fault.
 
 The `mirror` bench divides ITEST by IREF over 40 fixed-seed mismatch samples at tt. Its spread is 0.0282 (sigma over mean, run B1).
 
@@ -167,4 +238,4 @@ Every row that the pair met on ideal bench currents is still met after RC extrac
 
 - `lna_bias` has no layout, so its rows (`iref_line`, `startup`, `startup_off`, and the stretch row `mirror_spread`) are met on the schematic only and stay in `signoff/pending`.
 - The guard ring, the whole block `lna` with one `lna_bias` inside, and the faults `mirror_finger_removed` and `guard_ring_open` wait for the layout. `startup_removed` is planted in the schematic alone.
-- The CG replica feed is a large device, 83 fingers of 8 um at L = 4 um (2,656 um2 of gate), because it copies 5.2 times the reference at the mirror's density. With the core's 1,632 um2 of gate and the pair's 11,149 um2 (run B1), the area stretch row of 20,000 um2 for the whole block is at risk once the block is laid out.
+- The CG replica feed is a large device, 83 fingers of 8.01 um at L = 4 um (2,659 um2 of gate), because it copies 5.2 times the reference at the mirror's density. With the core's 1,632 um2 of gate and the pair's 11,149 um2 (run B1), the area stretch row of 20,000 um2 for the whole block is at risk once the block is laid out.
