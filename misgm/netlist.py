@@ -10,12 +10,17 @@ from . import kit
 DIFFUSION = 0.29
 
 
+def diffusion(finger, fingers):
+    """{ad, as, pd, ps} in um^2 and um of a row of fingers that share their drains and sources."""
+    drains, sources = (fingers + 1) // 2, fingers // 2 + 1
+    return {"ad": drains * finger * DIFFUSION, "as": sources * finger * DIFFUSION,
+            "pd": 2 * drains * (finger + DIFFUSION), "ps": 2 * sources * (finger + DIFFUSION)}
+
+
 def fet(device):
     """A transistor line with the diffusion areas of a row of fingers that share their drains and sources."""
     finger, fingers = device["w"], device["nf"]
-    drains, sources = (fingers + 1) // 2, fingers // 2 + 1
-    geometry = (f"ad={drains * finger * DIFFUSION:.4g} as={sources * finger * DIFFUSION:.4g} "
-                f"pd={2 * drains * (finger + DIFFUSION):.4g} ps={2 * sources * (finger + DIFFUSION):.4g}")
+    geometry = " ".join(f"{name}={value:.4g}" for name, value in diffusion(finger, fingers).items())
     return f"{kit.PREFIX}{device['model']} L={device['l']:g} W={finger * fingers:g} nf={fingers} {geometry}"
 
 
