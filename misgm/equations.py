@@ -81,7 +81,12 @@ def zeq_network(omega, y_x, inductance, resistance, y_cascode, c_y=0.0):
 
 @dataclass
 class Mos:
-    """Small-signal values of one device at its operating point, in S, F and A^2/Hz."""
+    """Small-signal values of one device at its operating point, in S, F and A^2/Hz.
+
+    cgs and cgd are the gate's own capacitances. The source and drain take their charge from the gate and from each
+    other through csg, csd, cdg and cds, which differ from cgs and cgd once the channel is pinched off; without them
+    the device is taken as reciprocal.
+    """
 
     gm: float
     gmb: float
@@ -92,14 +97,29 @@ class Mos:
     cdb: float
     csb: float
     sid: float = 0.0
+    csg: float = None
+    csd: float = 0.0
+    cdg: float = None
+    cds: float = 0.0
+
+    def __post_init__(self):
+        if self.csg is None:
+            self.csg = self.cgs
+        if self.cdg is None:
+            self.cdg = self.cgd
 
     @classmethod
-    def from_table(cls, table, l, width, vgs, vds, vsb=0.0):
-        """A device of this total width from a table, at its terminal voltages in magnitude."""
-        point = (l, vgs, vds, vsb)
-        values = {name: table.at(name, *point) * width for name in ("gm", "gmb", "gds", "cgs", "cgd", "cdb", "csb", "sid")}
-        values["cgb"] = max(0.0, table.at("cgg", *point) * width - values["cgs"] - values["cgd"])
-        return cls(**values)
+    def from_values(cls, values, kelvin):
+        """A device from a table's values at its size: gamma gives the drain noise."""
+        sid = values["gamma"] * 4 * BOLTZMANN * kelvin * values["gm"]
+        return cls(gm=values["gm"], gmb=values["gmb"], gds=values["gds"], cgs=values["cgs"], cgd=values["cgd"],
+                   cgb=max(0.0, values["cgg"] - values["cgs"] - values["cgd"]), cdb=values["cdb"], csb=values["csb"],
+                   sid=sid, csg=values["csg"], csd=values["csd"], cdg=values["cdg"], cds=values["cds"])
+
+    @classmethod
+    def from_table(cls, table, l, finger, fingers, vgs, vds, vsb=0.0):
+        """A device of these fingers from a table, at its terminal voltages in magnitude."""
+        return cls.from_values(table.device(l, vgs, vds, vsb, finger, fingers), table.kelvin)
 
 
 @dataclass
@@ -372,6 +392,13 @@ class Pair:
             for device, drain, gate, source, label in ((h.cg, x, g1, s, "CG"), (h.cascode, o, g3, y, "cascode"),
                                                        (h.boost, x, None, None, "boost")):
                 sources += [(drain, source, gate, source, device.gm), (drain, source, None, source, device.gmb)]
+
+                # Take the source and drain rows of the charge model past the gate's own cgs and cgd
+                # The body is AC ground, so each row's remainder returns through it.
+                sources += [(source, None, source, gate, 1j * omega * (device.csg - device.cgs)),
+                            (source, None, source, drain, 1j * omega * device.csd),
+                            (drain, None, drain, gate, 1j * omega * (device.cdg - device.cgd)),
+                            (drain, None, drain, source, 1j * omega * device.cds)]
                 admittances += [(drain, source, device.gds), (gate, source, 1j * omega * device.cgs),
                                 (gate, drain, 1j * omega * device.cgd), (gate, None, 1j * omega * device.cgb),
                                 (source, None, 1j * omega * device.csb), (drain, None, 1j * omega * device.cdb)]

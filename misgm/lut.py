@@ -21,10 +21,16 @@ KELVIN = 273.15
 
 # Operating-point parameters saved from the DC sweep
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdb", "csb",
-         "capbd", "capbs", "cgso", "cgdo", "cgbo")
+         "capbd", "capbs", "cgso", "cgdo", "cgbo", "csg", "csd", "cdg", "cds")
+JUNCTIONS = ("capbs", "capbd")
 
-# Quantities a table holds, each per um of total width but the voltages
-STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "csb")
+# Quantities a table holds, each per um of total width but the voltages and the junction capacitances
+# The source and drain rows of the charge model (csg, csd, cdg, cds) differ from the gate row's cgs and cgd, so both
+# are kept. Junction capacitances are held per um^2 of diffusion area and per um of its perimeter as well, so that a
+# device of another finger count can be given its own diffusions.
+STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "csb", "csg", "csd", "cdg", "cds",
+          "cj_source_area", "cj_source_perimeter", "cj_drain_area", "cj_drain_perimeter")
+PER_UM = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "csb", "csg", "csd", "cdg", "cds", "sid")
 DERIVED = ("gm_id", "ft", "gm_gds", "sid", "gamma")
 SWEEPS = ("vgs", "vds", "vsb")
 
@@ -112,6 +118,19 @@ def device_name(index, body):
     return f"x{index}_{body}"
 
 
+# Diffusions of the junction probes: the table's own with its areas or with its perimeters doubled
+PROBES = {"area": ("ad", "as"), "perimeter": ("pd", "ps")}
+
+
+def probe_name(kind, body):
+    return f"x{kind}_{body}"
+
+
+def probe_geometry(finger, fingers, kind):
+    geometry = netlist.diffusion(finger, fingers)
+    return {name: value * (2 if name in PROBES[kind] else 1) for name, value in geometry.items()}
+
+
 def deck(config, device, corner, temp):
     """One deck: every length at every body bias, a DC sweep of VGS and VDS, then the noise subgrid."""
     model, lengths, axes = device["model"], device["lengths"], config["axes"]
@@ -136,6 +155,16 @@ def deck(config, device, corner, temp):
             names.append(name)
             output = f"o{name}"
 
+    # Junction probes at the first length, their drains on the swept drain without a sense source
+    probes = []
+    for body in range(len(axes["vsb"])):
+        for kind in PROBES:
+            name = probe_name(kind, body)
+            geometry = " ".join(f"{key}={value:.6g}" for key, value in probe_geometry(finger, fingers, kind).items())
+            lines.append(f"{name} d g 0 b{body} {kit.PREFIX}{model} L={lengths[0]:g} W={finger * fingers:g} "
+                         f"nf={fingers} {geometry}")
+            probes.append(name)
+
     # Noise at each point of the subgrid, copied into one plot; ngspice names the first new plot unknown1
     noise_vgs, noise_vds = config["noise"]["vgs"], config["noise"]["vds"]
     count = len(noise_vgs) * len(noise_vds)
@@ -150,6 +179,7 @@ def deck(config, device, corner, temp):
 
     # DC sweep with every operating-point parameter saved
     saves = [f"@m.{name}.m{kit.PREFIX}{model}[{parameter}]" for name in names for parameter in SAVED]
+    saves += [f"@m.{name}.m{kit.PREFIX}{model}[{parameter}]" for name in probes for parameter in JUNCTIONS]
     control += [f"save {' '.join(saves[start:start + 20])}" for start in range(0, len(saves), 20)]
     vgs, vds = axes["vgs"], axes["vds"]
     step = lambda values: values[1] - values[0] if len(values) > 1 else 1
@@ -185,17 +215,28 @@ def collect(config, device, folder):
     full = (len(device["lengths"]), *shape, len(axes["vsb"]))
     data = {name: np.empty(full) for name in STORED}
     sid = np.empty((len(device["lengths"]), len(noise["vgs"]), len(noise["vds"]), len(axes["vsb"])))
+
+    def sweep(name, parameter):
+        samples = trace(dc, f"@m.{name}.m{kit.PREFIX}{model}[{parameter}]", folder / "dc.raw")
+        if samples.size != shape[0] * shape[1] or not np.all(np.isfinite(samples)):
+            raise LutError(f"{folder / 'dc.raw'}: {name} {parameter} has {samples.size} finite points, "
+                           f"not {shape[0] * shape[1]}")
+        # The DC sweep steps VGS fastest
+        return samples.reshape(shape[1], shape[0]).T
+
+    # Split the junction capacitances into area and perimeter parts by the probes, at every length alike
+    geometry = netlist.diffusion(device["w"], device["nf"])
+    for body in range(len(axes["vsb"])):
+        reference = {parameter: sweep(device_name(0, body), parameter) for parameter in JUNCTIONS}
+        for kind, (drain_key, source_key) in PROBES.items():
+            for parameter, key, side in (("capbs", source_key, "source"), ("capbd", drain_key, "drain")):
+                part = (sweep(probe_name(kind, body), parameter) - reference[parameter]) / geometry[key]
+                data[f"cj_{side}_{kind}"][..., body] = part
+
     for index in range(len(device["lengths"])):
         for body in range(len(axes["vsb"])):
             name = device_name(index, body)
-            values = {}
-            for parameter in SAVED:
-                samples = trace(dc, f"@m.{name}.m{kit.PREFIX}{model}[{parameter}]", folder / "dc.raw")
-                if samples.size != shape[0] * shape[1] or not np.all(np.isfinite(samples)):
-                    raise LutError(f"{folder / 'dc.raw'}: {name} {parameter} has {samples.size} finite points, "
-                                   f"not {shape[0] * shape[1]}")
-                # The DC sweep steps VGS fastest
-                values[parameter] = samples.reshape(shape[1], shape[0]).T
+            values = {parameter: sweep(name, parameter) for parameter in SAVED}
 
             # Physical capacitances: intrinsic parts from the charge derivatives, plus overlap and junction
             point = {
@@ -203,8 +244,10 @@ def collect(config, device, folder):
                 "gmb": values["gmbs"] / width, "vth": np.abs(values["vth"]), "vdsat": np.abs(values["vdsat"]),
                 "cgg": (values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]) / width,
                 "cgs": (values["cgso"] - values["cgs"]) / width, "cgd": (values["cgdo"] - values["cgd"]) / width,
-                "cdb": (values["capbd"] - values["cdb"]) / width, "csb": (values["capbs"] - values["csb"]) / width}
-            for quantity in STORED:
+                "cdb": (values["capbd"] - values["cdb"]) / width, "csb": (values["capbs"] - values["csb"]) / width,
+                "csg": (values["cgso"] - values["csg"]) / width, "csd": -values["csd"] / width,
+                "cdg": (values["cgdo"] - values["cdg"]) / width, "cds": -values["cds"] / width}
+            for quantity in point:
                 data[quantity][index, :, :, body] = point[quantity]
 
             density = trace(spectra, f"s_{name}", folder / "noise.raw")
@@ -368,8 +411,13 @@ class Table:
                 self.meta = json.loads(str(stored["meta"]))
                 self.axes = {name: stored[f"axis_{name}"] for name in ("l", *SWEEPS)}
                 self.noise_axes = (stored["axis_l"], stored["noise_vgs"], stored["noise_vds"], stored["axis_vsb"])
+                missing = [name for name in STORED if name not in stored.files]
+                if missing:
+                    raise LutError(f"table {path} holds no {', '.join(missing)}; rebuild it with misgm lut")
                 self.data = {name: stored[name].astype(float) for name in STORED}
                 self.sid = stored["sid"].astype(float)
+        except LutError:
+            raise
         except Exception as error:
             raise LutError(f"cannot read table {path}: {error}") from None
         grid = tuple(self.axes[name] for name in ("l", *SWEEPS))
@@ -436,6 +484,23 @@ class Table:
         values = {name: math.exp(value) if self.logged[name] else value for name, value in values.items()}
         values["gamma"] = float(multilinear(self.gamma_grid[np.newaxis], self.noise_grid, (l, vgs, vds, vsb))[0])
         return values
+
+    def device(self, l, vgs, vds, vsb, finger, fingers):
+        """Every quantity of a device of these fingers at one point, with the junctions of its own diffusions.
+
+        The table's junction capacitances carry the diffusions of its own finger count, so the area and perimeter
+        parts are moved from those to the device's.
+        """
+        values = self.point(l, vgs, vds, vsb)
+        width = finger * fingers
+        scaled = {name: value * width if name in PER_UM else value for name, value in values.items()}
+        own = netlist.diffusion(finger, fingers)
+        table_width = self.meta["w"] * self.meta["nf"]
+        table = {name: value / table_width for name, value in netlist.diffusion(self.meta["w"], self.meta["nf"]).items()}
+        for name, side, area, perimeter in (("csb", "source", "as", "ps"), ("cdb", "drain", "ad", "pd")):
+            scaled[name] += (values[f"cj_{side}_area"] * (own[area] - table[area] * width)
+                             + values[f"cj_{side}_perimeter"] * (own[perimeter] - table[perimeter] * width))
+        return scaled
 
     def current(self, l, vgs, vds, vsb=0.0):
         """Drain current per um at one point, the same value as at("id", ...), for the sizing's DC solves.

@@ -184,10 +184,8 @@ class Solver:
                  "boost_replica": "XMR5"}
         devices = {}
         for role, (current, vgs, vds, vsb) in terminals.items():
-            table = self.table(role)
-            point = table.point(self.sizes[role]["l"], vgs, max(vds, table.axes["vds"][0]), vsb)
-            values = {name: value * width(self.sizes[role]) if name not in ("vth", "vdsat", "gamma") else value
-                      for name, value in point.items()}
+            table, section = self.table(role), self.sizes[role]
+            values = table.device(section["l"], vgs, max(vds, table.axes["vds"][0]), vsb, section["w"], section["nf"])
             devices[role] = Device(names[role], role, current, vgs, vds, vsb, values)
         supply = 2 * current_cg + current_rep + bias["boost"]
         return OperatingPoint(self.corner, self.temp, vdd, nodes, devices, supply)
@@ -211,16 +209,8 @@ def assemble(sizes, library, corner, temp, devices, r_series):
 def half(sizes, library, op, r_series):
     """The equation model of a half at an operating point, with r_series of input wiring."""
     kelvin = op.temp + equations.KELVIN
-
-    def mos(role):
-        values = op.devices[role].values
-        sid = values["gamma"] * 4 * equations.BOLTZMANN * kelvin * values["gm"]
-        return equations.Mos(gm=values["gm"], gmb=values["gmb"], gds=values["gds"], cgs=values["cgs"],
-                             cgd=values["cgd"], cgb=max(0.0, values["cgg"] - values["cgs"] - values["cgd"]),
-                             cdb=values["cdb"], csb=values["csb"], sid=sid)
-
-    return assemble(sizes, library, op.corner, op.temp, {role: mos(role) for role in ("cg", "cascode", "boost")},
-                    r_series)
+    devices = {role: equations.Mos.from_values(op.devices[role].values, kelvin) for role in ("cg", "cascode", "boost")}
+    return assemble(sizes, library, op.corner, op.temp, devices, r_series)
 
 
 def figures(model):

@@ -30,7 +30,7 @@ def half_from_op(sizes, library, corner, temp, op, r_series=0.0):
     def device(role, vgs, vds, vsb):
         section = sizes[role]
         table = library.table(section["model"], corner, temp)
-        return equations.Mos.from_table(table, section["l"], width(section), vgs, vds, vsb)
+        return equations.Mos.from_table(table, section["l"], section["w"], section["nf"], vgs, vds, vsb)
 
     cg = device("cg", op["gcg"] - op["rfin"], op["x"] - op["rfin"], op["rfin"])
     cascode = device("cascode", op["gcas"] - op["x"], op["out"] - op["x"], op["x"])
@@ -176,7 +176,7 @@ def size_x3(library, corner, temp, plan=X3Plan()):
               "gcas": y_node + vgs3, "out": out, "ibbst": plan.vdd - vsg5}
         half = half_from_op(sizes, library, corner, temp, op)
         # The cascode sits at its own source voltage y, above X by the inductor's drop
-        half.cascode = equations.Mos.from_table(tables["cascode"], l3, width(sizes["cascode"]), vgs3, out - y_node, y_node)
+        half.cascode = equations.Mos.from_table(tables["cascode"], l3, finger3, nf3, vgs3, out - y_node, y_node)
         half.l_int, half.r_int, half.c_x = inductance, resistance, c_x
         return half, op
 
