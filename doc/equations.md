@@ -22,6 +22,14 @@ Runs T2, G1 and N2 were made later, with the CCC drawn as two units of the same 
 | G1 | `build/venv/bin/python study/cgg_check.py` | commit "Add the headroom, wiring-capacitance and gate-capacitance studies, test each noise share against ngspice, and test the worst S11 on a reactive point" |
 | N2 | `build/venv/bin/python -m pytest -s tests/test_noise_shares.py` | the same commit |
 
+Runs T3 and C1 were made with the charge rows and junction parts in the tables, on the sizes of the pair fed by its bias block.
+
+| run | what was run |
+|---|---|
+| T3 | `misgm lut design/lut.toml` on one core: 27 tables, 4,494,528 DC points in 368.0 s of wall time |
+| C1 | `build/venv/bin/python -m pytest -s tests/test_device_charges.py` on the tables of run T3 |
+| C0 | the same test on the code and tables before the charge rows were added, where it fails |
+
 ## Tables
 
 `misgm lut design/lut.toml --spec signoff/lna.limits.toml --out build/lut` builds one table for each device, process and row temperature of the specification. The passive corners change no transistor, so each process is built once (tt, ss and ff at -40, 27 and 85 C). Each table is one ngspice run that loads the models once. It holds every length of the plan at every body bias as separate instances, so one DC sweep of VGS and VDS covers the whole grid. The runs share the cores, one thread each, with a progress bar, and the raw files are read with spicelib.
@@ -32,7 +40,7 @@ Runs T2, G1 and N2 were made later, with the CCC drawn as two units of the same 
 | `pfet_01v8` | 0.15, 0.25, 0.5, 1, 2 | 4 of 2 um |
 | `pfet_01v8_lvt` | 0.35, 0.5, 1, 2 | 4 of 4 um |
 
-The grid is VGS 0 to 1.35 V in 10 mV steps, VDS 0.05 to 1.35 V in 50 mV steps and VSB 0 to 0.7 V in 0.1 V steps, in magnitude for a PMOS. A table holds, per um of total width, ID, gm, gds, gmb, Cgg, Cgs, Cgd, Cdb and Csb, and VTH and VDSAT. The capacitances are the physical ones. The intrinsic parts come from ngspice's charge derivatives, and the overlap and junction capacitances are added to them, because `@m[cgg]` leaves out the overlap. Run G1 shows it on one 10 um finger of `nfet_01v8_lvt` at L = 0.15 um, VGS 0.6 V and VDS 0.6 V, tt 27 C.
+The grid is VGS 0 to 1.35 V in 10 mV steps, VDS 0.05 to 1.35 V in 50 mV steps and VSB 0 to 0.7 V in 0.1 V steps, in magnitude for a PMOS. A table holds, per um of total width, ID, gm, gds, gmb, Cgg, Cgs, Cgd, Cdb and Csb, the source and drain rows Csg, Csd, Cdg and Cds of the charge model, and VTH and VDSAT. The capacitances are the physical ones. The intrinsic parts come from ngspice's charge derivatives, and the overlap and junction capacitances are added to them, because `@m[cgg]` leaves out the overlap. Run G1 shows it on one 10 um finger of `nfet_01v8_lvt` at L = 0.15 um, VGS 0.6 V and VDS 0.6 V, tt 27 C.
 
 | Cgg (run G1) | fF | against `.ac` |
 |---|---|---|
@@ -55,6 +63,22 @@ A lookup interpolates with scipy, in log for a quantity that is positive over th
 | `res_high_po_2p85`, L = 2.4 um, tt 27 C | 416.6 ohm | 416.6 ohm in the first pair's `.op` | under 0.2% |
 
 The tests in `tests/test_lut.py` hold these comparisons to 2%. Run T1 built the 27 tables and 15 passive sets, 4,230,144 DC points, in 85.3 s of wall time on two cores (49,619 points per second), and run T2 repeated it in 129.8 s (32,591 points per second). The two runs differ by half, so the tests and CI bound the tables by count, never by time.
+
+### Charges and junctions
+
+Past pinch-off the source takes its charge from the gate through Csg, which is well below the gate's own Cgs, and the drain through Cdg, well above Cgd. A model that puts Cgs and Cgd between the terminals as plain capacitors therefore loads the CG's source, which is the input pin, with too much capacitance. The CG's gate follows the pin in antiphase (alpha near 0.87), so the error is counted 1 + alpha times. `misgm.equations.Pair` keeps Cgs and Cgd in the gate's row and adds the rest of each source and drain row as transcapacitances to the body, which is AC ground for every device of the pair. The closed forms of *Circuit form* keep the plain capacitors.
+
+The junction capacitances of a table carry the diffusions of its own 4 fingers, where the source area is 0.22 um2 per um of width. The CG's 40 fingers share their diffusions, so they have 0.15 um2 per um. The build therefore adds, at the first length of every body bias, one probe with doubled diffusion areas and one with doubled perimeters. From these the table holds each junction's capacitance per um2 of area and per um of perimeter, and `Table.device` moves Csb and Cdb from the table's diffusions to the device's own (`misgm.netlist.diffusion`, the formula of the schematic's `ad`, `as`, `pd` and `ps`). This holds for a table of any finger count, nf = 1 included. A table without these quantities is refused, so it must be rebuilt.
+
+| CG at tt 27 C, 40 fingers (run C1) | table | ngspice `.op` |
+|---|---|---|
+| Cgs | 89.99 fF | 90.00 fF |
+| Csg | 64.88 fF | 64.88 fF |
+| Cdg | 54.08 fF | 54.08 fF |
+| Cds | -27.35 fF | -27.35 fF |
+| Csb | 45.67 fF (56.50 fF from the table's diffusions) | 45.65 fF |
+
+`tests/test_device_charges.py` holds every capacitance of the CG, the cascode and the boost to 2% of ngspice, and the model's worst S11 over the band, at the schematic's own operating point at tt 27 C, to 0.1 dB of the sp bench. In run C1 the model gives -13.25 dB against the bench's -13.21 dB. In run C0, with plain Cgs and Cgd and the table's diffusions, it gave -13.02 dB.
 
 ### Benchmark
 
