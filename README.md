@@ -19,7 +19,7 @@ The tables took 188.9 s of wall time on two cores in a clean-clone CI run on com
 
 The project is signed off by `signoff`, a command that must be on your PATH (`signoff help`). `make` runs `signoff run signoff/lna.toml`, which judges what the flow has just built: DRC, LVS, extraction with wire resistance, every row of the specification `signoff/lna.limits.toml` at every corner, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason and best figure.
 
-The verdict is the last line that `signoff run` prints, `SIGNOFF PASS` or `SIGNOFF OPEN`, and `signoff` also writes it to `build/signoff/lna/report.json`. It is not the last line of `make`, because after the sign-off `make` runs three checks of its own. `make input-path` measures the series resistance from each RF input to its CG sources in the netlist that the sign-off extracted, and fails when a half is over 2 ohm. `make extracted` compares the sizing model with the sign-off's figures at tt 27 C and fails when an error is over its tolerance (*Sizing*, Against extraction). `make mirror-spread` compares misgm's Pelgrom estimate of ITEST over IREF with the sign-off's 40-sample Monte Carlo (*Bias block*, Mismatch). CI runs all three.
+The verdict is the last line that `signoff run` prints, `SIGNOFF PASS` or `SIGNOFF OPEN`, and `signoff` also writes it to `build/signoff/lna/report.json`. It is not the last line of `make`, because after the sign-off `make` runs three checks of its own. `make input-path` measures the series resistance from each RF input to its CG sources in the netlist that the sign-off extracted, and fails when a half is over 2 ohm. `make extracted` compares the sizing model, with its layout allowance, with the sign-off's figures at all 15 corner points and fails when an error is over its tolerance and not listed open in `signoff/pending` (*Sizing*, Against extraction). `make mirror-spread` compares misgm's Pelgrom estimate of ITEST over IREF with the sign-off's 40-sample Monte Carlo (*Bias block*, Mismatch). CI runs all three.
 
 The bias block `lna_bias` has a schematic and no layout yet. The sign-off runs its own benches (`line`, `startup`, `mirror`) on that schematic, and its rows stay in `signoff/pending` until it is laid out. The pair's benches feed the extracted pair from a copy of the same schematic that `benches/dut.spice` holds under the name `bench_bias`, so the pair's rows are judged on its layout.
 
@@ -35,6 +35,7 @@ misgm is the tool and `lna` is a design that it sizes, so misgm holds no path of
 |---|---|
 | `design/lna.plan.toml` | the sizing plan: the fixed devices, the lists that `misgm size` searches, the budgets and the bias reference |
 | `design/lna.sizes.toml` | every device size of the pair and its bias block, and the bias currents at tt 27 C, written by `misgm size` and committed, the only place a size is written |
+| `design/lna.allowance.toml` | the layout allowance, geometry coefficients of the pair's wiring that `study/fit_allowance.py` fits from an extracted sign-off (generated) |
 | `design/lut.toml` | the plan of the gm/ID tables: devices, lengths, finger width, sweeps and the passives |
 | `templates/lna.spice.j2`, `templates/lna_bias.spice.j2`, `templates/dut.spice.j2` | the pair's and the bias block's schematics and the benches' shared supply, bias and block lines, which `misgm netlist` renders into `cells/lna.spice`, `cells/lna_bias.spice` and `benches/dut.spice` |
 | `layout/draw.tcl` | the Magic drawing library: kit devices, wires, vias, shared guard rings, pads and placement |
@@ -62,14 +63,16 @@ misgm is the only reader of the sizes file. It refuses a section or key that the
 | command | what it does |
 |---|---|
 | `make lut` | `misgm lut design/lut.toml --spec signoff/lna.limits.toml --out build/lut.new`: one table a device, process and temperature, and the passives at every corner; the new folder replaces `build/lut` only when the build succeeds, and `PLAN=path` builds from another plan |
-| `make sizes` | `misgm size design/lna.plan.toml --lut build/lut --spec signoff/lna.limits.toml --out design/lna.sizes.toml`: sizes the pair and its bias block, prints the sizing report and writes the sizes file |
+| `make sizes` | `misgm size design/lna.plan.toml --lut build/lut --spec signoff/lna.limits.toml --out design/lna.sizes.toml --allowance design/lna.allowance.toml`: sizes the pair and its bias block with the layout allowance, prints the sizing report and writes the sizes file |
+| `make allowance` | `study/fit_allowance.py`: fits the layout allowance again from the last sign-off's extracted netlist, when `make extracted` misses |
 | `make bench-lut` | builds the reference table of `study/lut_bench.toml` on one core and prints its wall time and points per second |
 | `make netlists` | `misgm netlist design/lna.sizes.toml --render TEMPLATE NETLIST ...` |
 | `make layout` | `misgm view`, then Magic on `layout/build.tcl` for each cell |
 | `make input-path` | `checks/input_path.py` on the netlist that the last sign-off extracted |
-| `make extracted` | `study/extracted.py`: the sizing model against the last sign-off at tt 27 C |
+| `make extracted` | `study/extracted.py`: the sizing model against the last sign-off at every corner point |
+| `make boost-sweep` | `study/boost_sweep.py`: the least boost finger count that takes the extracted supply 2% over its row, and both boost fault patches written from it; rerun it after every resize |
 | `make mirror-spread` | `study/mirror_spread.py`: the Pelgrom estimate of ITEST over IREF against the last sign-off's Monte Carlo |
-| `make study` | the equations against ngspice, the x = 3 study point, the coupling, input-match, noise-ranking and faults studies, the headroom at ss -40 C and 1.08 V, the gate capacitance check, the wiring capacitance of the last sign-off's extraction, the bias reference's scaling against ngspice, the Monte Carlo runs of one device's and of the reference's mismatch, and the reference and supply currents of the weak-inversion core against a strong-inversion one |
+| `make study` | the equations against ngspice, the x = 3 study point, the coupling, input-match, noise-ranking and faults studies, the headroom at every corner at -40 C and 1.08 V, the gate capacitance check, the wiring capacitance of the last sign-off's extraction, the bias reference's scaling against ngspice, the Monte Carlo runs of one device's and of the reference's mismatch, and the reference and supply currents of the weak-inversion core against a strong-inversion one |
 
 A layout build removes its old GDS first. It fails, leaving no GDS and no scratch folder, when the sizes file is refused, when any Tcl command of the script fails, or when Magic writes no GDS. You can draw from another sizes file into another folder with `make layout SIZES=path BUILD=folder`.
 

@@ -37,6 +37,7 @@ Every figure in this note names the run that made it.
 | T2, T3 | run T1's comparison in a scratch script with the tables at the block's finger widths (T2) or with the mirror's copy at its own VSD (T3), one change alone | working trees between the commits of runs O1 and Z3, never committed |
 | T4 | the same scratch script with both changes, and `tests/test_reference.py` (cold and hot ends) | the commit of run Z3 |
 | S1 | `signoff sim signoff/lna.toml startup --schematic --corner ss_lowrc`, and copies of its decks with `.option method=gear` and with the source current's least and most over the last 100 us printed | the commit of run O1 |
+| H3 | `build/venv/bin/python study/headroom.py all -40 --vdd 1.08` | the sizes of run S2 of *Sizing*, at the commit of that note's last change |
 | S2 | `signoff sim signoff/lna.toml startup --schematic --corner ss_lowrc` | commit "Read the start-up bench's currents as Gear-integrated means over its last 50 us", with run Z3's netlists |
 | H2 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the commit of run Z3 |
 | W1 | ngspice `.op` of single devices at the tables' finger widths and at the block's, tt, ss and ff at -40, 27 and 85 C, in a scratch folder | the commit of run O1 |
@@ -175,6 +176,28 @@ At ss -40 C and 1.08 V, every device of the block and of the pair stays saturate
 | XM1P (pair) | cg | 0.170 | 0.053 | 0.117 |
 
 The cascode gate sits at 1.019 V, 61 mV below VDD, and the CG gate at 0.804 V. The least margin is the boost sink's 93 mV. The test copies XMNT and XMNR run at their bench's port voltage, and the start-up devices are off.
+
+The headroom is judged at every corner at -40 C and 1.08 V, in `misgm size` and in `study/headroom.py all -40 --vdd 1.08`, because the least margin moves between corners. Run H3 is one `.op` a corner of the present pair (run S2 of *Sizing*, input resistor of 1.8 um) with its block. It gives VDS - VDSAT in V, one device of each pair of halves:
+
+| device | tt | ss | ff | ss_lowrc | ff_highrc | least at |
+|---|---|---|---|---|---|---|
+| XM1P | 0.178 | 0.144 | 0.219 | 0.125 | 0.236 | ss_lowrc |
+| XM3P | 0.571 | 0.612 | 0.517 | 0.615 | 0.515 | ff_highrc |
+| XM5P | 0.671 | 0.710 | 0.621 | 0.709 | 0.622 | ff |
+| XMR1 | 0.146 | 0.112 | 0.183 | 0.097 | 0.196 | ss_lowrc |
+| XMR3 | 0.383 | 0.457 | 0.296 | 0.477 | 0.277 | ff_highrc |
+| XMR5 | 0.786 | 0.850 | 0.713 | 0.855 | 0.708 | ff_highrc |
+| XMN1 | 0.414 | 0.430 | 0.399 | 0.439 | 0.390 | ff_highrc |
+| XMN2 | 0.406 | 0.332 | 0.478 | 0.316 | 0.495 | ss_lowrc |
+| XMP1 | 0.522 | 0.602 | 0.443 | 0.613 | 0.433 | ff_highrc |
+| XMP2 | 0.583 | 0.571 | 0.591 | 0.556 | 0.607 | ss_lowrc |
+| XMPCG | 0.277 | 0.245 | 0.315 | 0.226 | 0.335 | ss_lowrc |
+| XMPD | 0.583 | 0.571 | 0.591 | 0.556 | 0.607 | ss_lowrc |
+| XMND | 0.414 | 0.430 | 0.399 | 0.439 | 0.390 | ff_highrc |
+| XMNCAS | 0.983 | 0.986 | 0.980 | 0.984 | 0.982 | ff |
+| XMNBST | 0.145 | 0.090 | 0.208 | 0.069 | 0.228 | ss_lowrc |
+
+The boost sink has the least margin, 69 mV at ss_lowrc, where misgm's model gives 73 mV (run S2). Every device keeps the 50 mV of the plan at every corner.
 
 ## Line, start-up and mirror on the schematic
 

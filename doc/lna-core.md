@@ -23,6 +23,9 @@ Every figure in this note names the run that made it. You can repeat each run fr
 | H1 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the schematic of commit "Add the headroom, wiring-capacitance and gate-capacitance studies, test each noise share against ngspice, and test the worst S11 on a reactive point" |
 | W1 | `build/venv/bin/python study/wiring_caps.py build/signoff/lna/netlists/lna.spice` | the netlist that run S3 extracted |
 | P1 | `make boost-sweep` | the sizes of commit "Keep one resistor-length rule, and derive the core's drop from K in the bias note", with the script of commit "Find the least boost finger count that takes the extracted supply current 2% over its row, with make boost-sweep" |
+| K0 | `signoff sim signoff/lna.toml ac sp --corner C --at vdd=V --at temp=T` at the five supply crossings, on run B1's extracted netlist | commit "Keep one resistor-length rule, and derive the core's drop from K in the bias note" |
+| K1 | the same on run B3 of *Sizing* | the commit of run B3 of *Sizing* |
+| W2 | `make boost-sweep` | the sizes of run S2 of *Sizing*, at the commit of run B3 of *Sizing* |
 | S4 | `signoff run signoff/lna.toml` (RC extraction) | commit "Plant the boost resized 2% past the current row as a sign-off fault, and write both boost patches from the sweep" |
 
 Runs C1, F1 and N1 were first made on the schematic of commit "Draw the pair in Magic, add the sign-off faults, pending list, studies and core notes", with the CCC as one 30 x 33 um MIM. Repeated on two units of the same capacitance, C1 and N1 gave the same figures to the printed digit, and F1 moved only the S11 of `boost_oversized`, from -7.49 to -7.48 dB.
@@ -258,26 +261,29 @@ The specification's fault is the gm-boost PMOS resized until the supply current 
 
 The script changes nf of `[boost]` alone and leaves `[boost_replica]` as it is. For each count it copies the tree into its own folder under `build/boost_sweep/`, runs `make netlists`, and runs the op bench with `signoff sim signoff/lna.toml op --samples 0` at every corner and at the current row's temperatures. On the extracted netlist it runs `make layout` first, and `signoff sim` extracts the layout as the sign-off does. The count is doubled on the schematic until the current reaches 816 uA, and bisected there. The extracted netlist is then searched outward from the schematic's count, by steps of 1, 2, 4 and on fingers, and bisected. Every point goes to `build/boost_sweep/sweep.csv`. The script then writes `tests/faults/boost_oversized.patch` (eight times the sizes file's count) and `tests/faults/boost_resized.patch`, and checks that each applies. A missing tool, a failed build or simulation, a point missing from the values of `signoff sim` or a current that falls as the count rises stops it with an error.
 
-In run P1 the sizes file holds 5 fingers. The table gives the supply current at its corner of most current for every count that was run.
+Run W2 is the sweep of the present pair (run S2 of *Sizing*), whose sizes file holds 5 fingers. The table gives the supply current at its corner of most current for every count that was run.
 
 | boost fingers | schematic (uA) | extracted (uA) |
 |---|---|---|
-| 5 | 767.86 (ss_lowrc 85 C) | 747.25 (ss_lowrc 85 C) |
-| 10 | 770.60 (ss_lowrc 85 C) | not run |
-| 20 | 776.83 (ss_lowrc 85 C) | not run |
-| 40 | 799.88 (ss_lowrc 85 C) | not run |
-| 45 | 813.42 (ss_lowrc 85 C) | not run |
-| 46 | 816.65 (ss_lowrc 85 C) | 796.83 (ff 85 C) |
-| 47 | 819.95 (ss_lowrc 85 C) | 799.88 (ff 85 C) |
-| 49 | not run | 806.12 (ff 85 C) |
-| 50 | 829.89 (ss_lowrc 85 C) | not run |
-| 51 | not run | 812.38 (ff 85 C) |
-| 52 | not run | 815.53 (ff 85 C) |
-| 53 | not run | 818.59 (ff 85 C) |
-| 60 | 859.00 (ss_lowrc 85 C) | not run |
-| 80 | 904.67 (ff 85 C) | not run |
+| 5 | 747.81 (ss_lowrc 85 C) | 726.47 (ss_lowrc 85 C) |
+| 10 | 750.79 (ss_lowrc 85 C) | not run |
+| 20 | 757.78 (ss_lowrc 85 C) | not run |
+| 40 | 788.02 (ss_lowrc 85 C) | not run |
+| 45 | 805.90 (ss_lowrc 85 C) | not run |
+| 47 | 813.49 (ss_lowrc 85 C) | not run |
+| 48 | 817.22 (ss_lowrc 85 C) | 798.52 (ff 85 C) |
+| 49 | not run | 802.03 (ff 85 C) |
+| 50 | 824.44 (ss_lowrc 85 C) | not run |
+| 51 | not run | 809.05 (ff 85 C) |
+| 53 | not run | 815.94 (ff 85 C) |
+| 54 | not run | 819.35 (ff 85 C) |
+| 55 | not run | 822.63 (ff 85 C) |
+| 60 | 855.45 (ss_lowrc 85 C) | not run |
+| 80 | 906.94 (ff 85 C) | not run |
 
-The least count is 53 fingers on the extracted netlist, against 46 on the schematic. The extracted pair draws about 20 uA less than the schematic at the same count. Its most current is at ss_lowrc 85 C at 5 fingers and at ff 85 C from 46 fingers up. In run S4 the current row caught the entry `boost_resized` (53 fingers) at 818.59 uA at ff 85 C, with 2 of its 15 points over 800 uA. The other seven entries were caught, or missed with their pending rows, as before.
+The least count is 54 fingers on the extracted netlist (819.35 uA at ff 85 C), against 48 on the schematic. The extracted pair draws about 20 uA less than the schematic at the same count, and its most current moves from ss_lowrc 85 C at 5 fingers to ff 85 C from 48 fingers up. Eight times the count, 40 fingers, stays under the row, so `boost_oversized` remains a listed miss. In run B3 of *Sizing*, the 53-finger patch of the earlier sweep P1 (on the pair of run B1) read 815.94 uA at ff 85 C, caught by the current row but under 816 uA, which is why the sweep is redone after every resize.
+
+Run P1 found 53 fingers (818.59 uA at ff 85 C) on the pair of run B1, and in run S4 the current row caught that entry.
 
 Every change that resizes the pair must run `make boost-sweep` again and commit the two patches that it writes, because both the count and the patches' context lines follow the sizes file (design review R28). Update the table above from the run.
 
@@ -304,6 +310,40 @@ Every bench now feeds the pair from the bias block's schematic instead of ideal 
 | ff_highrc | 85 | -10.23 | 16.24 | 1.70 | 7.08 | 553.6 |
 
 Every row that the pair met on bench currents is still met. The current now peaks at ss_lowrc 85 C, where the reference peaks, and the 40 mismatch samples there draw 777.70 uA at most. S11 is worst at ff_highrc 85 C, where the reference gives its least current at 85 C. NF improved from 7.57 to 7.08 dB at its worst. The reference raises the current with temperature, so the CG's gm holds up at 85 C, and `misgm size` resized the pair with the block (13 cascode fingers, a 2.2 um load).
+
+### With the layout allowance and the supply crossings
+
+`misgm size` now sizes the pair with its layout allowance, judges S11, gain and flatness at five supply crossings, and budgets the current with a guard at every corner (*Sizing*, Budgets). No choice of the search met S11 at ff_highrc 85 C and 1.08 V within the current budget with the input resistor at 2.4 um, so the plan's input resistor is now 1.8 um (about 310 ohm), which lowers Re(Zin) at the same current. Run S2 of *Sizing* picked 36 CG fingers, 13 cascode fingers and a 2.0 um load, with the CG replica sized for 11.04 uA at tt 27 C, and run B3 of *Sizing* signed it off after RC extraction:
+
+| corner | temp (C) | S11 worst (dB) | gain (dB) | flatness (dB) | NF (dB) | current (uA) |
+|---|---|---|---|---|---|---|
+| tt | -40 | -13.72 | 16.76 | 1.20 | 5.16 | 451.5 |
+| tt | 27 | -12.86 | 16.32 | 1.26 | 6.31 | 536.2 |
+| tt | 85 | -12.30 | 16.09 | 1.31 | 7.15 | 613.3 |
+| ss | -40 | -12.13 | 16.61 | 1.49 | 5.30 | 395.8 |
+| ss | 27 | -11.60 | 16.34 | 1.55 | 6.42 | 477.2 |
+| ss | 85 | -11.20 | 16.17 | 1.62 | 7.23 | 549.3 |
+| ff | -40 | -15.85 | 16.82 | 0.91 | 5.05 | 534.8 |
+| ff | 27 | -14.59 | 16.23 | 0.95 | 6.23 | 625.7 |
+| ff | 85 | -13.85 | 15.95 | 1.00 | 7.07 | 713.0 |
+| ss_lowrc | -40 | -16.49 | 16.94 | 0.96 | 5.06 | 531.5 |
+| ss_lowrc | 27 | -15.57 | 16.62 | 1.01 | 6.15 | 634.3 |
+| ss_lowrc | 85 | -14.87 | 16.42 | 1.05 | 6.95 | 726.5 |
+| ff_highrc | -40 | -11.80 | 16.50 | 1.41 | 5.28 | 399.7 |
+| ff_highrc | 27 | -10.96 | 15.95 | 1.48 | 6.49 | 472.2 |
+| ff_highrc | 85 | -10.47 | 15.70 | 1.54 | 7.35 | 541.6 |
+
+Every row that was met is still met. The current peaks at 726.5 uA at ss_lowrc 85 C, and the 40 mismatch samples there draw 762.30 uA at most (mean 725.08 uA, sigma 14.48 uA). NF is worse, 7.35 dB at ff_highrc 85 C against 7.08 dB in run B1, because the guard on the current leaves less of it to the CG and the shorter input resistor adds its noise.
+
+Run K0 put the supply crossings to the extracted pair of run B1, and run K1 to the pair of run B3. On the pair of run B1, S11 failed the row at ff_highrc 85 C and 1.08 V. On the present pair every crossing holds S11, gain and flatness, within 0.23 dB of the model (run S2 of *Sizing*):
+
+| corner | temp (C) | VDD (V) | S11, run K0 (dB) | S11, run K1 / model (dB) | gain, run K1 / model (dB) | flatness, run K1 / model (dB) |
+|---|---|---|---|---|---|---|
+| ss_lowrc | -40 | 1.08 | -15.12 | -15.60 / -15.77 | 16.48 / 16.33 | 0.98 / 0.85 |
+| ss | -40 | 1.08 | -11.36 | -11.56 / -11.65 | 16.15 / 16.11 | 1.51 / 1.36 |
+| ff | 85 | 1.08 | -12.93 | -13.35 / -13.58 | 15.61 / 15.52 | 1.01 / 0.89 |
+| ff_highrc | 85 | 1.08 | -9.87 | -10.10 / -10.31 | 15.36 / 15.35 | 1.56 / 1.42 |
+| ff_highrc | -40 | 1.32 | -12.02 | -12.31 / -12.47 | 16.91 / 16.89 | 1.40 / 1.27 |
 
 ## Layout
 
