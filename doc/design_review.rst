@@ -29,7 +29,7 @@ Severity is high where the finding can let a limit of the specification be misse
      - High
      - The boost PMOS is biased from its replica, the patch widens the boost device alone, and the fault has a named ``spec:gain`` entry beside its ``spec:current`` entry.
      - Run F1, and the faults ``boost_oversized`` and ``boost_oversized_gain`` in run S1. The gain entry catches it at 0.68 dB (ff 85 C). The current entry reads 636.59 uA against 598.88 uA clean.
-     - Covered. ``spec:current`` is a listed miss in signoff/pending.
+     - Covered. ``spec:current`` is a listed miss in signoff/pending for eight times the boost. The entry ``boost_resized`` plants the least count that puts the extracted supply 2% over the row, 54 fingers in run W2 of *LNA pair core*, and ``spec:current`` catches it (design review R28).
    * - R3
      - ``cg_width_halved`` may leave S11 inside its limit
      - In a probe, halving W1 moved the worst S11 only from -15.1 to -11.8 dB.
@@ -231,8 +231,8 @@ Severity is high where the finding can let a limit of the specification be misse
      - The sign-off's 40 samples at ss_lowrc 85 C gave a sigma of 17.09 uA, so mean plus three sigma was 800.4 uA, while misgm reported 1.6 uA left from its own 14.8 uA.
      - High
      - The current budget keeps a guard of 2% on the model's supply and 10% on its sigma, the tolerances that ``make extracted`` holds the model to, and applies three sigma at every corner. The sigma now counts the spread of the input resistors and of the CG replica's source resistor. ``make extracted`` compares the model's sigma with the sign-off's 40 samples within 10%.
-     - ``tests/test_sizing.py`` (the guards just past the row, the least corner in both orders), ``make extracted`` in CI, and runs X1 and V1 of *Sizing*.
-     - Fixed. The sigma comparison is listed open while it misses (signoff/pending).
+     - ``tests/test_sizing.py`` (the guards just past the row, the least corner in both orders), ``make extracted`` in CI, and runs X1, X2 and V1 of *Sizing*. The corner of most guarded current stays ss_lowrc 85 C (run S2 of *Sizing*), so no 40-sample check was needed elsewhere.
+     - Fixed, covered. Run X2 meets the 10% only at the edge (+9.9%).
    * - R30
      - A datasheet that names its commit cannot be compared in CI
      - Every table names the sign-off run by commit, and a file cannot hold the hash of the commit that contains it, so CI would fail on every landing.

@@ -224,6 +224,6 @@ Run T1 met every row that the first cut met. The sized pair draws less current, 
 
 ## Open
 
-- The current row, judged as the reference will bias the pair, is over by 86.1 uA with three sigma of mismatch (run Z1). Without the spread it is met (775.8 uA at ss_lowrc 85 C).
-- With the reference's scaling, S11 at ff_highrc is -10.40 dB at -40 C and -10.09 dB at 85 C (run Z1). Both meet the row but not its guard, so the match is marginal once the benches are fed by the bias block.
-- NF is 7.57 dB at ff 85 C after extraction (run T1), against a 5 dB row. The noise study takes it up.
+- NF is 7.35 dB at ff_highrc 85 C after extraction (run B3), against a 5 dB row, and over it at all 15 points. The noise study takes it up.
+- The model's supply sigma meets its 10% tolerance only at the edge in run X2 (+9.9%), and the 40-sample sigma itself moves by about 10% between draws (runs X1 and V1).
+- The runs and tables above the Layout allowance section describe earlier pairs, and the guards and budgets there are history.
