@@ -313,7 +313,7 @@ Every row that the pair met on bench currents is still met. The current now peak
 
 ### With the layout allowance and the supply crossings
 
-`misgm size` now sizes the pair with its layout allowance, judges S11, gain and flatness at five supply crossings, and budgets the current with a guard at every corner (*Sizing*, Budgets). No choice of the search met S11 at ff_highrc 85 C and 1.08 V within the current budget with the input resistor at 2.4 um, so the plan's input resistor is now 1.8 um (about 310 ohm), which lowers Re(Zin) at the same current. Run S2 of *Sizing* picked 36 CG fingers, 13 cascode fingers and a 2.0 um load, with the CG replica sized for 11.04 uA at tt 27 C, and run B3 of *Sizing* signed it off after RC extraction:
+`misgm size` now sizes the pair with its layout allowance, judges S11, gain and flatness at five supply crossings, and budgets the current with a guard at every corner (*Sizing*, Budgets). With the input resistor at 2.4 um, the 28 choices that met S11 at ff_highrc 85 C and 1.08 V needed 840.1 uA or more with the guards, and at 2.0 um 815.1 uA, against the 800 uA row (run S1 of *Sizing*). The plan's input resistor is now 1.8 um (about 348 ohm), which lowers Re(Zin) at the same current, and one choice then meets the budget at 799.9 uA. Run S2 of *Sizing* picked 36 CG fingers, 13 cascode fingers and a 2.0 um load, with the CG replica sized for 11.04 uA at tt 27 C, and run B3 of *Sizing* signed it off after RC extraction:
 
 | corner | temp (C) | S11 worst (dB) | gain (dB) | flatness (dB) | NF (dB) | current (uA) |
 |---|---|---|---|---|---|---|

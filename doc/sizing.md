@@ -25,6 +25,7 @@ Every figure in this note names the run that made it.
 | G1, G2 | `study/extracted.py` against run B0 with run B0's sizes file, on tables of 4 fingers a device (G1) and of one finger a device (G2), with the allowance of run A1 | the commit of run A1 |
 | X1 | `study/extracted.py` against run B0 with run B0's sizes file, after the bias block's model and the devices' charge rows were mended | commit "Merge the devices' charge rows and own diffusions, the cause of the model's S11 error" |
 | V1 | `signoff sim signoff/lna.toml op --corner ss_lowrc --samples 200 --seed 7` on run B0's extracted netlist | the commit of run B0 |
+| S1 | `make sizes` with the input resistor at 2.4 um, then `misgm size` on copies of the plan with it at 2.0 and 1.8 um and the search cut to CG 36, 40 and 44 fingers, 13 cascode fingers and loads of 2.0 and 2.2 um | commit "Merge the devices' charge rows and own diffusions, the cause of the model's S11 error" and copies of its plan, never committed |
 | S2 | `make sizes` | the commit of this note's last change |
 | B3 | `make netlists layout`, then `signoff run signoff/lna.toml` | the same commit |
 | X2 | `make extracted` against run B3 | the same commit |
