@@ -30,15 +30,10 @@ $(INSTALLED): pyproject.toml
 	touch $@
 
 # Build the gm/ID tables at every corner and temperature of the specification
-# They are built beside the old tables, which are replaced only once the new ones are complete.
-lut: $(LUT)/.built
-
-$(LUT)/.built: $(PLAN) $(SPEC) misgm/lut.py $(INSTALLED)
-	rm -rf $(LUT).new
-	$(MISGM) lut $(PLAN) --spec $(SPEC) --out $(LUT).new || { rm -rf $(LUT).new; exit 1; }
-	touch $(LUT).new/.built
-	rm -rf $(LUT)
-	mv $(LUT).new $(LUT)
+# misgm lut compares the folder's record of its plan and builder with these, so a folder built from another plan is
+# rebuilt whatever its dates. The new tables replace the old only once they are complete.
+lut: $(INSTALLED)
+	$(MISGM) lut $(PLAN) --spec $(SPEC) --out $(LUT) --update
 
 # Time the build of the reference table, for comparison with other table builders
 bench-lut: $(INSTALLED)
@@ -47,7 +42,7 @@ bench-lut: $(INSTALLED)
 
 # Size the pair from the tables into the committed sizes file
 sizes: $(INSTALLED) lut
-	$(MISGM) size $(SIZING) --lut $(LUT) --spec $(SPEC) --out $(SIZES) --allowance $(ALLOWANCE)
+	$(MISGM) size $(SIZING) --lut $(LUT) --table-plan $(PLAN) --spec $(SPEC) --out $(SIZES) --allowance $(ALLOWANCE)
 
 # Fit the layout allowance again from the last sign-off's extracted netlist, when make extracted misses
 allowance: $(INSTALLED)

@@ -36,7 +36,10 @@ def write_view(arguments):
 
 def build_tables(arguments):
     tables, points, seconds = lut.build(arguments.plan, arguments.spec, arguments.out, arguments.corner,
-                                        arguments.temp, arguments.jobs)
+                                        arguments.temp, arguments.jobs, arguments.update)
+    if not tables:
+        print(f"misgm lut: the tables in {arguments.out} are up to date with {arguments.plan}")
+        return
     print(f"misgm lut: {tables} tables, {points} DC points in {seconds:.1f} s wall time "
           f"({points / seconds:.0f} points/s), in {arguments.out}")
 
@@ -46,7 +49,8 @@ def size_pair(arguments):
     wiring = allowance.read(arguments.allowance) if arguments.allowance else None
     print(f"misgm size: searching {arguments.plan} on the tables in {arguments.lut}, with "
           + (f"the layout allowance of {arguments.allowance}" if wiring else "the plan's wiring budget"), flush=True)
-    prediction, results, rows, _ = sizing.size_pair(plan, arguments.lut, arguments.spec, arguments.jobs, wiring)
+    prediction, results, rows, _ = sizing.size_pair(plan, arguments.lut, arguments.spec, arguments.jobs, wiring,
+                                                    arguments.table_plan)
     print("\n".join(sizing.report(prediction, results, rows, plan)))
     sizes.write(arguments.out, prediction.sizes, plan["title"], f"misgm size from {arguments.plan}")
     print(f"misgm size: wrote {arguments.out}")
@@ -76,11 +80,16 @@ def parser():
     command.add_argument("--corner", help="build only this corner of the specification")
     command.add_argument("--temp", type=float, help="build only this row temperature, in C")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    command.add_argument("--update", action="store_true",
+                         help="build every table beside the folder and replace it once complete, unless it already "
+                              "holds them all from this plan and this misgm")
     command.set_defaults(run=build_tables)
 
     command = commands.add_parser("size", help="size the LNA pair from the tables and write its sizes file")
     command.add_argument("plan", help="the sizing plan: fixed devices, search lists and budgets")
     command.add_argument("--lut", required=True, help="the folder of gm/ID tables")
+    command.add_argument("--table-plan", required=True,
+                         help="the table plan that the tables must have been built from")
     command.add_argument("--spec", required=True, help="the specification whose rows and corners to size for")
     command.add_argument("--out", required=True, help="the sizes file to write")
     command.add_argument("--jobs", type=int, help="processes at once (default: the cores this process may use)")

@@ -1,6 +1,7 @@
 """gm/ID tables: ngspice sweeps, storage and lookups"""
 
 import bisect
+import hashlib
 import json
 import math
 import os
@@ -39,16 +40,26 @@ RESISTOR_LENGTHS = (5.0, 50.0, 20.0)
 CAPACITOR_SIDES = (10.0, 40.0)
 PROBE_VOLTS = 0.1
 
+# The record of the plan that a table folder was built from
+MANIFEST = "tables.json"
+
 
 class LutError(MisgmError):
     """A table that is missing or garbled, or a lookup the table cannot answer."""
 
 
-def axis(start, stop, step):
+def axis(name, start, stop, step):
     """Sweep values from start to stop inclusive."""
+    for value in (start, stop, step):
+        if not kit.is_number(value):
+            raise LutError(f"the {name} sweep needs numbers, not {value!r}")
+    if not step > 0:
+        raise LutError(f"the {name} sweep's step must be positive, not {step:g} V")
+    if not stop > start:
+        raise LutError(f"the {name} sweep must rise from its start, not run from {start:g} to {stop:g} V")
     count = round((stop - start) / step)
-    if step <= 0 or count < 1 or not math.isclose(start + count * step, stop, abs_tol=1e-9):
-        raise LutError(f"sweep {start:g} to {stop:g} V in {step:g} V steps does not land on its end")
+    if count < 1 or not math.isclose(start + count * step, stop, abs_tol=1e-9):
+        raise LutError(f"the {name} sweep from {start:g} to {stop:g} V in {step:g} V steps does not land on its end")
     return np.round(start + step * np.arange(count + 1), 9)
 
 
@@ -64,9 +75,15 @@ def read_config(path):
     axes, noise, frequency = {}, {}, None
     try:
         sweep = config["sweep"]
-        axes = {name: axis(*sweep[name]) for name in SWEEPS}
-        noise = {name: axis(axes[name][0], axes[name][-1], sweep[f"noise_{name}"]) for name in ("vgs", "vds")}
+        for name in SWEEPS:
+            if not isinstance(sweep[name], list) or len(sweep[name]) != 3:
+                raise LutError(f"the {name} sweep must be [start, stop, step] in V, not {sweep[name]!r}")
+        axes = {name: axis(name, *sweep[name]) for name in SWEEPS}
+        noise = {name: axis(f"noise {name}", axes[name][0], axes[name][-1], sweep[f"noise_{name}"])
+                 for name in ("vgs", "vds")}
         frequency = float(sweep["frequency"])
+    except LutError as error:
+        problems.append(str(error))
     except (KeyError, TypeError, ValueError) as error:
         problems.append(f"the sweep has a missing or wrong entry {error}")
     for name, values in noise.items():
@@ -117,8 +134,24 @@ def read_config(path):
 
     if problems:
         raise LutError(f"{path}: " + "; ".join(problems))
-    return {"kit": config["kit"], "axes": axes, "noise": noise, "frequency": frequency, "devices": devices,
-            "resistors": resistors, "capacitors": capacitors}
+    config = {"kit": config["kit"], "axes": axes, "noise": noise, "frequency": frequency, "devices": devices,
+              "resistors": resistors, "capacitors": capacitors}
+    return config | {"digest": plan_digest(config), "path": str(path)}
+
+
+def plan_digest(config):
+    """SHA-256 of what a table plan builds: the kit, the sweeps, the devices and the passives, not its comments."""
+    built = {"kit": config["kit"], "frequency": config["frequency"], "resistors": config["resistors"],
+             "capacitors": config["capacitors"],
+             "axes": {name: [round(float(value), 9) for value in values] for name, values in config["axes"].items()},
+             "noise": {name: [round(float(value), 9) for value in values] for name, values in config["noise"].items()},
+             "devices": [{key: device[key] for key in ("model", "lengths", "w", "nf")} for device in config["devices"]]}
+    return hashlib.sha256(json.dumps(built, sort_keys=True).encode()).hexdigest()
+
+
+def builder_digest():
+    """SHA-256 of this table builder's source, so that a folder built by another version is rebuilt by --update."""
+    return hashlib.sha256(Path(__file__).read_bytes()).hexdigest()
 
 
 def is_pmos(model):
@@ -321,7 +354,8 @@ def build_passives(config, corner, temp, out):
     figures = spice.run(passives_deck(config, corner, temp), folder, names=names)
     path = passives_path(out, corner["name"], temp)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"kit": config["kit"], "corner": corner["name"], "temp": temp,
+    path.write_text(json.dumps({"kit": config["kit"], "plan_digest": config["digest"], "corner": corner["name"],
+                                "process": corner["process"], "res": kit.passives(corner), "temp": temp,
                                 "models": fit_passives(config, figures, folder / "run.log")}, indent=1))
     return 0
 
@@ -350,8 +384,8 @@ def build_one(config, device, corner, temp, out):
     # Store the table with what it was built from
     path = table_path(out, model, process, temp, finger)
     path.parent.mkdir(parents=True, exist_ok=True)
-    meta = {"kit": config["kit"], "model": model, "process": process, "temp": temp, "w": device["w"],
-            "nf": device["nf"], "frequency": config["frequency"]}
+    meta = {"kit": config["kit"], "plan_digest": config["digest"], "model": model, "process": process, "temp": temp,
+            "w": device["w"], "nf": device["nf"], "frequency": config["frequency"]}
     arrays = {f"axis_{name}": config["axes"][name] for name in SWEEPS}
     arrays |= {"axis_l": np.array(device["lengths"], float), "noise_vgs": config["noise"]["vgs"],
                "noise_vds": config["noise"]["vds"]}
@@ -389,16 +423,104 @@ def run_job(config, job, out):
     return function(config, corner, temp, out) if device is None else function(config, device, corner, temp, out)
 
 
-def build(config_path, spec, out, corner_name=None, temp=None, workers=None):
-    """Build every planned table, one ngspice run a table on each core; (tables, DC points, seconds)."""
+def job_path(out, job):
+    function, device, corner, temp = job
+    if device is None:
+        return passives_path(out, corner["name"], temp)
+    return table_path(out, device["model"], corner["process"], temp, device.get("finger"))
+
+
+def read_manifest(folder):
+    """The folder's record of the plan its tables were built from; None when the folder holds none."""
+    path = Path(folder) / MANIFEST
+    if not path.is_file():
+        return None
+    try:
+        manifest = json.loads(path.read_text())
+        if not all(isinstance(manifest.get(key), str) for key in ("kit", "plan", "plan_digest", "builder")):
+            raise ValueError("it lacks the kit, plan, plan_digest or builder")
+    except (OSError, ValueError, AttributeError) as error:
+        raise LutError(f"cannot read {path}: {error}") from None
+    return manifest
+
+
+def stored_digest(path):
+    """The plan digest that a table or passive table carries, or None when it carries none or cannot be read."""
+    try:
+        if path.suffix == ".json":
+            return json.loads(path.read_text()).get("plan_digest")
+        with np.load(path) as stored:
+            return json.loads(str(stored["meta"])).get("plan_digest")
+    except Exception:
+        return None
+
+
+def stale(config, jobs, out):
+    """Why the folder does not hold this plan's tables from this builder; '' when it does."""
+    manifest = read_manifest(out)
+    if manifest is None:
+        if out.is_dir() and any(out.iterdir()):
+            return f"{out} holds no record of the plan its tables were built from"
+        return f"{out} holds no tables"
+    if manifest["plan_digest"] != config["digest"]:
+        return f"{out} holds tables of another table plan ({manifest['plan']} as it was then)"
+    if manifest["builder"] != builder_digest():
+        return f"{out} was built by another version of misgm lut"
+    missing = [job_path(out, job) for job in jobs if stored_digest(job_path(out, job)) != config["digest"]]
+    if missing:
+        return f"{out} lacks {len(missing)} of the plan's {len(jobs)} tables, such as {missing[0]}"
+    return ""
+
+
+def claim(config, out):
+    """Refuse a folder of another plan or of unknown files, else record this plan in it."""
+    out = Path(out)
+    manifest = read_manifest(out)
+    if manifest is not None and manifest["plan_digest"] != config["digest"]:
+        raise LutError(f"{out} holds tables of another table plan ({manifest['plan']} as it was then), so adding "
+                       f"tables of {config['path']} would mix the two; build into an empty folder")
+    if manifest is not None and manifest["builder"] != builder_digest():
+        raise LutError(f"{out} was built by another version of misgm lut; build into an empty folder")
+    if manifest is None and out.exists() and any(out.iterdir()):
+        raise LutError(f"{out} holds files but no {MANIFEST}, so misgm lut did not build it; build into an empty folder")
+    out.mkdir(parents=True, exist_ok=True)
+    (out / MANIFEST).write_text(json.dumps({"kit": config["kit"], "plan": config["path"], "plan_digest": config["digest"],
+                                            "builder": builder_digest()}, indent=1) + "\n")
+
+
+def build(config_path, spec, out, corner_name=None, temp=None, workers=None, update=False):
+    """Build the planned tables, one ngspice run a table on each core; (tables, DC points, seconds).
+
+    With update, every table of the plan is built beside the folder, which it replaces once complete, unless the
+    folder already holds them all from this plan and builder; (0, 0, 0) then.
+    """
     config = read_config(config_path)
     kit.corners(spec)
     jobs = plan(config, spec, corner_name, temp)
+    target = Path(out)
+    if update:
+        if corner_name is not None or temp is not None:
+            raise LutError("--update builds every table of the plan, so it takes no --corner or --temp")
+        reason = stale(config, jobs, target)
+        if not reason:
+            return 0, 0, 0.0
+        print(f"misgm lut: {reason}; building every table of {config_path} into {target}.new", flush=True)
+        shutil.rmtree(f"{target}.new", ignore_errors=True)
+        out = Path(f"{target}.new")
+    claim(config, out)
     workers = workers or max(1, len(os.sched_getaffinity(0)))
     start = time.monotonic()
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        points = list(tqdm(pool.map(lambda job: run_job(config, job, out), jobs), total=len(jobs),
-                           desc="misgm lut", unit="table"))
+    try:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            points = list(tqdm(pool.map(lambda job: run_job(config, job, out), jobs), total=len(jobs),
+                               desc="misgm lut", unit="table"))
+    except BaseException:
+        if update:
+            shutil.rmtree(out, ignore_errors=True)
+        raise
+    if update:
+        shutil.rmtree(target, ignore_errors=True)
+        out.rename(target)
     return len([job for job in jobs if job[1] is not None]), sum(points), time.monotonic() - start
 
 
@@ -565,12 +687,37 @@ class Table:
 class Library:
     """The tables of one build, looked up by a specification's corner names and temperatures."""
 
-    def __init__(self, folder, spec, kit_name="sky130"):
+    def __init__(self, folder, spec, kit_name="sky130", table_plan=None):
         kit.kit_folder(kit_name)
         self.folder = Path(folder)
         corners, self.temps = kit.corners(spec)
         self.corners = {corner["name"]: corner for corner in corners}
         self.kit_name, self.cache = kit_name, {}
+        self.table_plan = table_plan
+        self.expected = read_config(table_plan)["digest"] if table_plan is not None else None
+        self.digest = None
+
+    def built_from(self):
+        """The plan digest of the folder's tables, refused when it is not the table plan's that the library was given."""
+        if self.digest is None:
+            manifest = read_manifest(self.folder)
+            if manifest is None:
+                raise LutError(f"no tables in {self.folder}, which holds no {MANIFEST}; build them with misgm lut")
+            if manifest["kit"] != self.kit_name:
+                raise LutError(f"the tables in {self.folder} were built for kit {manifest['kit']!r}, not {self.kit_name!r}")
+            if self.expected is not None and manifest["plan_digest"] != self.expected:
+                raise LutError(f"the tables in {self.folder} were built from another table plan ({manifest['plan']} as "
+                               f"it was then) than {self.table_plan}; build them again with misgm lut (make lut)")
+            self.digest = manifest["plan_digest"]
+        return self.digest
+
+    def own(self, path, stored):
+        """Refuse a table that was not built with the rest of the folder."""
+        if stored.get("kit") != self.kit_name:
+            raise LutError(f"{path} was built for kit {stored.get('kit')!r}, not {self.kit_name!r}")
+        if stored.get("plan_digest") != self.built_from():
+            raise LutError(f"{path} was built from another table plan than the rest of {self.folder}; build the folder "
+                           f"again with misgm lut (make lut)")
 
     def table(self, model, corner, temp, finger=None):
         """A model's table at a corner, of the built finger width nearest finger in um, else its base table."""
@@ -579,13 +726,16 @@ class Library:
         if temp not in self.temps:
             raise LutError(f"{temp:g} C is not a row temperature of the specification")
         process = self.corners[corner]["process"]
+        self.built_from()
         if finger is not None:
             finger = self.nearest(model, process, temp, finger)
         key = (model, process, temp, finger)
         if key not in self.cache:
             table = Table(table_path(self.folder, *key))
-            if table.meta["kit"] != self.kit_name:
-                raise LutError(f"{table.path} was built for kit {table.meta['kit']!r}, not {self.kit_name!r}")
+            self.own(table.path, table.meta)
+            if (table.meta["model"], table.meta["process"], table.meta["temp"]) != (model, process, temp):
+                raise LutError(f"{table.path} holds {table.meta['model']} at {table.meta['process']} "
+                               f"{table.meta['temp']:g} C, not the table its name gives")
             self.cache[key] = table
         return self.cache[key]
 
@@ -616,6 +766,7 @@ class Library:
             raise LutError(f"{corner} at {temp:g} C is not a corner and row temperature of the specification")
         path = passives_path(self.folder, corner, temp)
         if path not in self.cache:
+            self.built_from()
             try:
                 stored = json.loads(path.read_text())
                 models = stored["models"]
@@ -623,8 +774,12 @@ class Library:
                 raise LutError(f"no passive table {path}; build it with misgm lut") from None
             except (OSError, ValueError, KeyError, TypeError) as error:
                 raise LutError(f"cannot read the passive table {path}: {error}") from None
-            if stored.get("kit") != self.kit_name:
-                raise LutError(f"{path} was built for kit {stored.get('kit')!r}, not {self.kit_name!r}")
+            self.own(path, stored)
+            wanted = self.corners[corner]
+            if (stored.get("process"), stored.get("res")) != (wanted["process"], kit.passives(wanted)):
+                raise LutError(f"{path} was built for {stored.get('process')} with {stored.get('res')} passives, "
+                               f"not for the specification's {corner} ({wanted['process']} with "
+                               f"{kit.passives(wanted)} passives)")
             self.cache[path] = models
         return self.cache[path]
 

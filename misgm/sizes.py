@@ -13,6 +13,28 @@ DEVICE_KEYS = {"mos": ("model", "w", "l", "nf"), "resistor": ("model", "l"), "ca
 # Keys that count
 WHOLE_KEYS = ("nf", "units")
 
+# Bounds of the bias figures at tt 27 C, with their sources: the bias block's currents, its supply and drop, and the
+# gate voltages of the x = 3 study point
+# The least current is five times the reference mirror's off current at ff 85 C and 1.32 V in the tables (19 nA), under
+# which the mirror's leakage rather than its bias would set the current.
+SUPPLY_RANGE = (1.08, 1.32)
+SUPPLY_CURRENT = 800.0
+LEAST_BIAS_UA = 0.1
+CURRENT_SOURCE = (f"at least five times the reference mirror's off current, and within the specification's "
+                  f"{SUPPLY_CURRENT:g} uA supply current, of which it is a part")
+BIAS_BOUNDS = {
+    "supply_v": (SUPPLY_RANGE, "the specification's supply range"),
+    "reference_ua": ((LEAST_BIAS_UA, SUPPLY_CURRENT), CURRENT_SOURCE),
+    "unit_ua": ((LEAST_BIAS_UA, SUPPLY_CURRENT), CURRENT_SOURCE),
+    "cg_ua": ((LEAST_BIAS_UA, SUPPLY_CURRENT), CURRENT_SOURCE),
+    "boost_ua": ((LEAST_BIAS_UA, SUPPLY_CURRENT), CURRENT_SOURCE),
+    "cascode_ua": ((LEAST_BIAS_UA, SUPPLY_CURRENT), CURRENT_SOURCE),
+    "cascode_drop_mv": ((0.0, SUPPLY_RANGE[0] * 1e3), "under the specification's lowest supply"),
+    "cg": ((0.0, SUPPLY_RANGE[1]), "a gate voltage within the specification's highest supply"),
+    "cascode": ((0.0, SUPPLY_RANGE[1]), "a gate voltage within the specification's highest supply"),
+    "boost": ((0.0, SUPPLY_RANGE[1]), "a gate voltage within the specification's highest supply"),
+}
+
 # Functions that the netlist templates call, which are not sections
 TEMPLATE_FUNCTIONS = {"fet", "res", "chain", "cap", "units", "generated"}
 
@@ -72,6 +94,14 @@ def read(path, templates):
             check_keys(name, sizes[name], sorted(keys))
         else:
             check_device(name, sizes[name])
+
+    # Bound the bias block's figures as the device sizes are bounded
+    for key, (bounds, source) in BIAS_BOUNDS.items():
+        if key in sizes.get("bias", {}):
+            within("bias", key, sizes["bias"][key], bounds, source)
+    unbounded = sorted(set(sizes.get("bias", {})) - set(BIAS_BOUNDS))
+    if unbounded:
+        raise SizesError(f"{path}: [bias] {', '.join(unbounded)} has no bound in misgm")
     return sizes
 
 

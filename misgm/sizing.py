@@ -3,6 +3,7 @@
 import itertools
 import math
 import os
+import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
@@ -315,6 +316,25 @@ def read_plan(path):
     for name, keys in PARTIAL.items():
         if set(plan[name]) != set(keys):
             raise SizingError(f"{path}: [{name}] must hold exactly {', '.join(keys)}")
+
+    # Check every searched value as a sizes file would, once, and refuse a value listed twice
+    for key, values in search.items():
+        twice = sorted({value for value in values if values.count(value) > 1})
+        if twice:
+            raise SizingError(f"{path}: [search] {key} lists {', '.join(f'{value:g}' for value in twice)} more than "
+                              f"once")
+        section, field = SEARCHED[key]
+        for value in values:
+            try:
+                check_device(section, dict(plan[section], **{field: value}))
+            except SizesError as error:
+                raise SizingError(f"{path}: [search] {key}: {error}") from None
+
+    # Refuse a headroom that the pair's stack cannot keep: the CG and the cascode (or the boost) share the supply
+    if budget["headroom_v"] * 2 >= budget["headroom_vdd"]:
+        raise SizingError(f"{path}: [budget] headroom_v = {budget['headroom_v']:g} V cannot be kept: the CG and the "
+                          f"cascode stack across the {budget['headroom_vdd']:g} V supply, so each can keep at most half "
+                          f"of it")
     ratio = plan["cg_degeneration"]["ratio"]
     if not kit.is_number(ratio) or ratio <= 0:
         raise SizingError(f"{path}: [cg_degeneration] ratio must be a positive number, not {ratio!r}")
@@ -726,8 +746,8 @@ def evaluate(plan, library, block, rows, choice, start):
 
 def search_one(arguments):
     """Every choice with one CG finger count."""
-    plan, folder, spec, cg_fingers, wiring = arguments
-    library, rows = lut.Library(folder, spec), specification_rows(spec)
+    plan, folder, spec, cg_fingers, wiring, table_plan = arguments
+    library, rows = lut.Library(folder, spec, table_plan=table_plan), specification_rows(spec)
     block = Context(library, wiring)
     results = []
     for cascode, load in itertools.product(plan["search"]["cascode_fingers"], plan["search"]["load_lengths"]):
@@ -736,22 +756,41 @@ def search_one(arguments):
     return results
 
 
-def pick(results):
-    """The result that meets the signed-off rows, comes nearest the current budget and then has the least NF."""
+HEADROOM_MISS = re.compile(r"^headroom (-?[0-9.]+) V in (\S+) at (.+)$")
+
+
+def pick(results, plan=None):
+    """The result that meets the signed-off rows, comes nearest the current budget and then has the least NF.
+
+    When none does, a miss that every choice shares is named once: the same error, or the headroom.
+    """
     met = [result for result in results if not result.miss]
-    if not met:
-        closest = "; ".join(f"{result.choice}: {result.miss}" for result in results[:3])
-        raise SizingError(f"no choice of the plan meets the signed-off rows ({len(results)} tried; {closest})")
-    return min(met, key=lambda result: (result.over, result.nf))
+    if met:
+        return min(met, key=lambda result: (result.over, result.nf))
+    misses = {result.miss for result in results}
+    if len(results) > 1 and len(misses) == 1:
+        raise SizingError(f"every one of the {len(results)} choices of the plan fails the same way: {misses.pop()}")
+    headroom = [HEADROOM_MISS.match(result.miss) for result in results]
+    if plan is not None and all(headroom):
+        budget = plan["budget"]
+        best = max(headroom, key=lambda found: float(found[1]))
+        raise SizingError(f"no choice of the plan keeps the headroom of {budget['headroom_v']:g} V at "
+                          f"{budget['headroom_temp']:g} C and {budget['headroom_vdd']:g} V; the most that any of the "
+                          f"{len(results)} keeps at the current its rows need is {float(best[1]):.3f} V ({best[2]} at "
+                          f"{best[3]})")
+    closest = "; ".join(f"{result.choice}: {result.miss}" for result in results[:3])
+    raise SizingError(f"no choice of the plan meets the signed-off rows ({len(results)} tried; {closest})")
 
 
-def size_pair(plan, folder, spec, workers=None, wiring=None):
+def size_pair(plan, folder, spec, workers=None, wiring=None, table_plan=None):
     """Search the plan's choices; the full prediction of the pick and every choice's result.
 
-    wiring is the layout's Allowance; without one the plan's wiring budget stands in.
+    wiring is the layout's Allowance; without one the plan's wiring budget stands in. With a table plan, tables built
+    from another plan are refused.
     """
     rows = specification_rows(spec)
-    library = lut.Library(folder, spec)
+    library = lut.Library(folder, spec, table_plan=table_plan)
+    library.built_from()
     if "tt" not in library.corners:
         raise SizingError("corner 'tt' is not in the specification")
     crossing_corners(library, plan)
@@ -761,14 +800,14 @@ def size_pair(plan, folder, spec, workers=None, wiring=None):
         bias.core_and_detector(plan, library)
     except bias.BiasError as error:
         raise SizingError(str(error)) from None
-    jobs = [(plan, folder, spec, fingers, wiring) for fingers in plan["search"]["cg_fingers"]]
+    jobs = [(plan, folder, spec, fingers, wiring, table_plan) for fingers in plan["search"]["cg_fingers"]]
     workers = min(len(jobs), workers or max(1, len(os.sched_getaffinity(0))))
     if workers == 1:
         results = [result for job in jobs for result in search_one(job)]
     else:
         with ProcessPoolExecutor(max_workers=workers) as pool:
             results = [result for found in pool.map(search_one, jobs) for result in found]
-    best = pick(results)
+    best = pick(results, plan)
     choice, cg_ua = best.choice, best.cg_ua
     prediction = predict(candidate_sizes(plan, library, choice, cg_ua), library, block, rows, plan)
     return prediction, results, rows, block

@@ -5,7 +5,7 @@ import shutil
 import sys
 
 import project
-from misgm import kit, lut, netlist, reference, sizing, spice
+from misgm import kit, netlist, reference, sizing, spice
 
 NAMES = ["idd_ua", "iref_ua"]
 
@@ -46,7 +46,7 @@ def study(argv):
     arguments = parser.parse_args(argv)
     checked, corners, temps = project.load(arguments)
     plan = sizing.read_plan(arguments.plan)
-    library = lut.Library(arguments.lut, arguments.spec)
+    library = project.library(arguments)
     strong, _ = core_sizes(checked, plan, library, STRONG)
     variants = {"weak (sizes file)": checked, "strong (1 x 1 um, 1:4)": strong}
 

@@ -5,7 +5,7 @@ import shutil
 import sys
 
 import project
-from misgm import kit, lut, netlist, spice
+from misgm import kit, netlist, spice
 
 MODEL = "nfet_01v8_lvt"
 FIGURES = ["cgg_op", "cgso", "cgdo", "cgbo", "cgg_ac"]
@@ -48,7 +48,7 @@ def study(argv):
     corner = project.pick(corners, temps, arguments.corner, arguments.temp, parser)
 
     # Look up the table before the run, so a missing table fails first
-    table = lut.Library(arguments.lut, arguments.spec).table(MODEL, arguments.corner, arguments.temp)
+    table = project.library(arguments).table(MODEL, arguments.corner, arguments.temp)
     looked_up = table.at("cgg", arguments.l, arguments.vgs, arguments.vds, arguments.vsb) * arguments.w
 
     # Run .op and .ac of the device

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 import project
-from misgm import equations, lut, sizing, spice
+from misgm import equations, sizing, spice
 
 FREQUENCY = 0.9e9
 BAND = np.linspace(0.4e9, 1.0e9, 61)
@@ -88,7 +88,7 @@ def study(argv):
     arguments = parser.parse_args(argv)
     checked, corners, temps = project.load(arguments)
     corner = project.pick(corners, temps, arguments.corner, arguments.temp, parser)
-    library = lut.Library(arguments.lut, arguments.spec)
+    library = project.library(arguments)
     folder = arguments.out / f"{arguments.corner}_{arguments.temp:g}"
     figures = simulate(checked, arguments.sizes, corner, arguments.temp, folder)
     result = model(checked, library, arguments.corner, arguments.temp, figures)

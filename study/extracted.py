@@ -7,7 +7,7 @@ import statistics
 import sys
 
 import project
-from misgm import allowance, lut, pair, sizes, sizing
+from misgm import allowance, pair, sizes, sizing
 
 SIGNOFF = project.ROOT / "build" / "signoff" / "lna"
 PLAN = project.ROOT / "design" / "lna.plan.toml"
@@ -162,7 +162,7 @@ def study(argv):
     arguments = parser.parse_args(argv)
     checked = sizes.read(arguments.sizes, project.TEMPLATES.values())
     sizing.read_plan(arguments.plan)
-    library = lut.Library(arguments.lut, arguments.spec)
+    library = project.library(arguments)
     wiring = allowance.read(arguments.allowance)
     pending = listed(arguments.pending)
 

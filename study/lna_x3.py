@@ -6,7 +6,7 @@ import shutil
 import sys
 
 import project
-from misgm import equations, lut, netlist, sizes, sizing, spice
+from misgm import equations, netlist, sizes, sizing, spice
 
 CORNER, TEMP = "tt", 27
 TEMPLATES = {"lna_x3.spice": project.ROOT / "study" / "templates" / "lna_x3.spice.j2",
@@ -84,7 +84,7 @@ def study(argv):
     arguments = parser.parse_args(argv)
     corners, temps = project.specification(arguments.spec)
     corner = project.pick(corners, temps, CORNER, TEMP)
-    library = lut.Library(arguments.lut, arguments.spec)
+    library = project.library(arguments)
     arguments.out.mkdir(parents=True, exist_ok=True)
     checked, path, op, half, currents = design(library, CORNER, TEMP, arguments.out)
     figures = simulate(checked, path, corner, TEMP, arguments.out)

@@ -6,7 +6,7 @@ import re
 import sys
 
 import project
-from misgm import bias, lut, sizes
+from misgm import bias, sizes
 
 SIGNOFF = project.ROOT / "build" / "signoff" / "lna"
 ROW = "mirror_spread"
@@ -52,7 +52,7 @@ def study(argv):
     project.add_signoff_arguments(parser, SIGNOFF)
     arguments = parser.parse_args(argv)
     checked = sizes.read(arguments.sizes, project.TEMPLATES.values())
-    library = lut.Library(arguments.lut, arguments.spec)
+    library = project.library(arguments)
     corners, _ = project.specification(arguments.spec)
     project.pick(corners, [TEMP], CORNER, TEMP)
 

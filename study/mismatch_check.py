@@ -93,7 +93,7 @@ def study(argv):
     devices = list(dict.fromkeys(arguments.device or DEVICES))
 
     # Estimate before the runs, so a missing table or kit file fails first
-    library = lut.Library(arguments.lut, arguments.spec)
+    library = project.library(arguments)
     estimates = {device: estimate(library.table(DEVICES[device][0], arguments.corner, arguments.temp), device,
                                   corner["process"], arguments.vds) for device in devices}
 

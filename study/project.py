@@ -12,10 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # Import this clone's misgm ahead of any installed one, so that a copied tree runs its own code
 sys.path.insert(0, str(ROOT))
 
-from misgm import MisgmError, kit, netlist, sizes  # noqa: E402
+from misgm import MisgmError, kit, lut, netlist, sizes  # noqa: E402
 
 SIZES = ROOT / "design" / "lna.sizes.toml"
 SPEC = ROOT / "signoff" / "lna.limits.toml"
+TABLE_PLAN = ROOT / "design" / "lut.toml"
 BENCHES = ROOT / "benches"
 TEMPLATES = {"lna.spice": ROOT / "templates" / "lna.spice.j2", "lna_bias.spice": ROOT / "templates" / "lna_bias.spice.j2",
              "dut.spice": ROOT / "templates" / "dut.spice.j2"}
@@ -56,6 +57,11 @@ def add_signoff_arguments(parser, signoff):
     parser.add_argument("--lut", type=Path, default=ROOT / "build" / "lut", help="the table folder")
     parser.add_argument("--sizes", type=Path, default=SIZES, help="sizes file (default: %(default)s)")
     parser.add_argument("--spec", type=Path, default=SPEC, help="specification (default: %(default)s)")
+
+
+def library(arguments):
+    """The tables of the study's table folder, refused unless they were built from the design's table plan."""
+    return lut.Library(arguments.lut, arguments.spec, table_plan=TABLE_PLAN)
 
 
 def specification(path):

@@ -8,7 +8,7 @@ import sys
 import mismatch_check
 import project
 import reference_scaling
-from misgm import lut, reference, spice, sizing
+from misgm import reference, spice, sizing
 
 # Band of the sampled sigma over the estimate
 # With 40 samples the sample sigma alone spreads by about 11 % (one sigma), and the band still catches a factor of 2.
@@ -99,7 +99,7 @@ def study(argv):
     project.check_samples(parser, arguments)
     corners, temps = project.specification(arguments.spec)
     project.pick(corners, temps, arguments.corner, arguments.temp, parser)
-    library = lut.Library(arguments.lut, arguments.spec)
+    library = project.library(arguments)
     choice = reference.Reference(**sizing.read_plan(arguments.plan)["reference"])
 
     # Run every copy in one deck

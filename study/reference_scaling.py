@@ -5,7 +5,7 @@ import shutil
 import sys
 
 import project
-from misgm import kit, lut, netlist, reference, sizing, spice
+from misgm import kit, netlist, reference, sizing, spice
 
 TYPICAL = reference.TYPICAL
 NAMES = ["iref", "iunit"]
@@ -119,7 +119,7 @@ def study(argv):
     cases = [(name, temp) for name in corners for temp in temps]
 
     # Size the reference and solve it from the tables
-    library = lut.Library(arguments.lut, arguments.spec)
+    library = project.library(arguments)
     choice = reference.Reference(**sizing.read_plan(arguments.plan)["reference"])
     length, point, start = design(library, choice)
     print(f"reference_scaling: {choice}", flush=True)

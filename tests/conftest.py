@@ -16,6 +16,7 @@ from misgm import cli, kit, lut  # noqa: E402
 SIZES = ROOT / "design" / "lna.sizes.toml"
 TABLES = ROOT / "build" / "lut"
 SPEC = ROOT / "signoff" / "lna.limits.toml"
+TABLE_PLAN = ROOT / "design" / "lut.toml"
 BENCHES = ROOT / "benches"
 CELL_TEMPLATE = ROOT / "templates" / "lna.spice.j2"
 BIAS_TEMPLATE = ROOT / "templates" / "lna_bias.spice.j2"
@@ -49,7 +50,7 @@ def rendered(tmp_path_factory):
 def library():
     """The gm/ID tables that make test builds, at the specification's corners."""
     print(f"loading the tables in {TABLES}")
-    return lut.Library(TABLES, SPEC)
+    return lut.Library(TABLES, SPEC, table_plan=TABLE_PLAN)
 
 
 @pytest.fixture(scope="session")

@@ -88,6 +88,7 @@ def test_missing_table_fails(checked, tmp_path):
     folder = tmp_path / "tables"
     shutil.copytree(TABLES / "passives", folder / "passives")
     shutil.copytree(TABLES / "nfet_01v8_lvt", folder / "nfet_01v8_lvt")
+    shutil.copy(TABLES / lut.MANIFEST, folder / lut.MANIFEST)
     block = bias.Block(checked, lut.Library(folder, SPEC))
     with pytest.raises(Exception) as caught:
         block.feeds("tt", 27, 1.2)

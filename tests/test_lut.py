@@ -1,13 +1,13 @@
 """gm/ID tables: lookups against ngspice, refusals and garbled inputs"""
 
-import os
+import shutil
 import subprocess
 
 import numpy as np
 import pytest
 from conftest import ROOT, SPEC, TABLES
 
-from misgm import kit, lut, spice
+from misgm import cli, kit, lut, spice
 
 CASES = ROOT / "tests" / "cases" / "lut"
 CORNER, TEMP = "tt", 27
@@ -123,7 +123,9 @@ def test_library_refuses_nokit_and_unknown_corners():
 @pytest.mark.parametrize("case, words", [
     ("nokit.toml", "nokit"), ("sweep_off_end.toml", "does not land"), ("noise_off_grid.toml", "do not fall"),
     ("short_length.toml", "no model at L = 0.1"), ("pfet_lvt_short.toml", "no model at L = 0.3"),
-    ("unknown_key.toml", "exactly model"), ("garbled.toml", "cannot read"), ("missing.toml", "no table plan")])
+    ("unknown_key.toml", "exactly model"), ("garbled.toml", "cannot read"), ("missing.toml", "no table plan"),
+    ("zero_step.toml", "vgs sweep's step must be positive, not 0 V"),
+    ("negative_step.toml", "vgs sweep's step must be positive, not -0.01 V")])
 def test_plan_refuses(case, words):
     with pytest.raises(lut.LutError, match=words):
         lut.read_config(CASES / case)
@@ -143,12 +145,11 @@ def files_of(folder):
 
 
 def test_make_lut_keeps_the_tables_on_a_refused_plan(tmp_path):
-    # Plant a table folder whose stamp is older than every input, so that make runs the build
+    # Plant a table folder of another plan, so that make runs the build
     tables = tmp_path / "lut"
     (tables / "nfet_01v8_lvt").mkdir(parents=True)
     (tables / "nfet_01v8_lvt" / "tt_27.npz").write_bytes(b"an earlier table")
-    (tables / ".built").touch()
-    os.utime(tables / ".built", (0, 0))
+    (tables / lut.MANIFEST).write_text('{"kit": "sky130", "plan": "earlier.toml", "plan_digest": "0", "builder": "0"}')
     before = files_of(tables)
 
     # Build from the refused plan into that folder
@@ -180,6 +181,7 @@ def test_table_at_the_design_finger_width_matches_its_device(library, tmp_path):
 @pytest.mark.parametrize("finger, expected", [(3.0, 3.0), (5.9, 3.0), (6.1, 12.0), (12.25, 12.0), (40.0, 12.0)])
 def test_nearest_finger_width_is_read(tmp_path, finger, expected):
     # Copy the base and the 12 um tables; the two widths meet at 6 um, their geometric mean
+    shutil.copy(TABLES / lut.MANIFEST, tmp_path / lut.MANIFEST)
     for name in ("tt_27.npz", "w12/tt_27.npz"):
         target = tmp_path / "nfet_01v8_lvt" / name
         target.parent.mkdir(parents=True, exist_ok=True)
@@ -192,6 +194,7 @@ def test_nearest_finger_width_is_read(tmp_path, finger, expected):
 def test_other_finger_width_without_its_base_table_fails(tmp_path):
     target = tmp_path / "nfet_01v8_lvt" / "w12" / "tt_27.npz"
     target.parent.mkdir(parents=True)
+    shutil.copy(TABLES / lut.MANIFEST, tmp_path / lut.MANIFEST)
     target.write_bytes((TABLES / "nfet_01v8_lvt" / "w12" / "tt_27.npz").read_bytes())
     with pytest.raises(lut.LutError, match="no table"):
         lut.Library(tmp_path, SPEC).table("nfet_01v8_lvt", CORNER, TEMP, 12.0)
@@ -226,6 +229,7 @@ def test_missing_and_garbled_tables_fail(tmp_path):
 
 
 def test_missing_and_garbled_passive_tables_fail(tmp_path):
+    shutil.copy(TABLES / lut.MANIFEST, tmp_path / lut.MANIFEST)
     library = lut.Library(tmp_path, SPEC)
     with pytest.raises(lut.LutError, match="no passive table"):
         library.resistance("res_high_po_0p35", 10, "tt", 27)
@@ -266,3 +270,130 @@ def test_a_resistor_that_is_not_linear_fails():
         figures["r_res_high_po_0p35_2"] = exact * factor
         with pytest.raises(lut.LutError, match="not a resistance linear"):
             lut.fit_passives(config, figures, "case")
+
+
+# Tables carry the plan they were built from
+TINY, TINY_FINE = CASES / "tiny.toml", CASES / "tiny_fine.toml"
+
+
+def one_corner_spec(tmp_path):
+    """A specification of the tt corner alone at 27 C, so that a whole build of the quick plan takes seconds."""
+    path = tmp_path / "one_corner.toml"
+    path.write_text('kit = "sky130"\n\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\n\n'
+                    '[[spec]]\nname = "current"\nmax = 800\nat = {temp = [27]}\n')
+    return path
+
+
+def tiny_tables(tmp_path, plan=TINY):
+    folder = tmp_path / "tables"
+    print(f"building {plan.name} at tt 27 C into {folder}")
+    assert lut.build(plan, SPEC, folder, CORNER, TEMP, workers=1)[0] == 1
+    return folder
+
+
+def test_tables_record_their_plan(tmp_path):
+    folder = tiny_tables(tmp_path)
+    manifest = lut.read_manifest(folder)
+    table = lut.Table(lut.table_path(folder, "nfet_01v8_lvt", "tt", 27))
+    print(f"manifest {manifest}")
+    assert manifest["plan_digest"] == table.meta["plan_digest"] == lut.read_config(TINY)["digest"]
+    assert manifest["plan_digest"] != lut.read_config(TINY_FINE)["digest"]
+    assert lut.Library(folder, SPEC, table_plan=TINY).table("nfet_01v8_lvt", CORNER, TEMP).meta["w"] == 3.0
+
+
+def test_digest_ignores_comments_and_follows_the_sweep(tmp_path):
+    commented = tmp_path / "commented.toml"
+    commented.write_text("# another comment\n" + TINY.read_text())
+    assert lut.read_config(commented)["digest"] == lut.read_config(TINY)["digest"]
+
+
+def test_one_table_of_another_plan_is_not_added(tmp_path):
+    folder = tiny_tables(tmp_path)
+    before = files_of(folder)
+    with pytest.raises(lut.LutError, match="holds tables of another table plan"):
+        lut.build(TINY_FINE, SPEC, folder, CORNER, TEMP, workers=1)
+    assert files_of(folder) == before
+
+
+def test_misgm_lut_refuses_a_folder_it_did_not_build(tmp_path):
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    (folder / "notes.txt").write_text("not a table")
+    assert cli.main(["lut", str(TINY), "--spec", str(SPEC), "--out", str(folder), "--corner", "tt", "--temp", "27"]) == 2
+
+
+def test_library_refuses_tables_of_another_plan(tmp_path):
+    folder = tiny_tables(tmp_path)
+    library = lut.Library(folder, SPEC, table_plan=TINY_FINE)
+    with pytest.raises(lut.LutError, match="built from another table plan .* than .*tiny_fine.toml"):
+        library.table("nfet_01v8_lvt", CORNER, TEMP)
+
+
+def test_library_refuses_a_table_mixed_in(tmp_path):
+    folder = tiny_tables(tmp_path)
+    other = tiny_tables(tmp_path / "other", TINY_FINE)
+    target = lut.table_path(folder, "nfet_01v8_lvt", "tt", 27)
+    target.write_bytes(lut.table_path(other, "nfet_01v8_lvt", "tt", 27).read_bytes())
+    for library in (lut.Library(folder, SPEC), lut.Library(folder, SPEC, table_plan=TINY)):
+        with pytest.raises(lut.LutError, match="another table plan than the rest"):
+            library.table("nfet_01v8_lvt", CORNER, TEMP)
+
+
+def test_library_refuses_a_folder_with_no_record(tmp_path):
+    folder = tiny_tables(tmp_path)
+    (folder / lut.MANIFEST).unlink()
+    with pytest.raises(lut.LutError, match="holds no tables.json"):
+        lut.Library(folder, SPEC).table("nfet_01v8_lvt", CORNER, TEMP)
+    (folder / lut.MANIFEST).write_text("{garbled")
+    with pytest.raises(lut.LutError, match="cannot read"):
+        lut.Library(folder, SPEC).table("nfet_01v8_lvt", CORNER, TEMP)
+
+
+def test_passives_of_another_corner_are_refused(tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(TABLES / "passives", folder / "passives")
+    shutil.copy(TABLES / lut.MANIFEST, folder / lut.MANIFEST)
+    lut.passives_path(folder, "ss", 27).write_text(lut.passives_path(TABLES, "ss_lowrc", 27).read_text())
+    library = lut.Library(folder, SPEC, table_plan=ROOT / "design" / "lut.toml")
+    assert library.resistance("res_high_po_0p35", 10, "ss_lowrc", 27) > 0
+    with pytest.raises(lut.LutError, match="built for ss with low passives, not for the specification's ss"):
+        library.resistance("res_high_po_0p35", 10, "ss", 27)
+
+
+def test_size_refuses_tables_of_another_plan(tmp_path, capsys):
+    folder = tiny_tables(tmp_path)
+    out = tmp_path / "sized.toml"
+    assert cli.main(["size", str(ROOT / "design" / "lna.plan.toml"), "--lut", str(folder), "--table-plan",
+                     str(ROOT / "design" / "lut.toml"), "--spec", str(SPEC), "--out", str(out)]) == 2
+    error = [line for line in capsys.readouterr().err.splitlines() if line.startswith("misgm size")]
+    print(error)
+    assert len(error) == 1 and "were built from another table plan" in error[0] and "lut.toml" in error[0]
+    assert not out.exists()
+
+
+def test_update_builds_once_and_then_keeps_the_tables(tmp_path):
+    spec = one_corner_spec(tmp_path)
+    folder = tmp_path / "tables"
+    assert lut.build(TINY, spec, folder, workers=1, update=True)[0] == 1
+    assert not (tmp_path / "tables.new").exists()
+    before = files_of(folder)
+    assert lut.build(TINY, spec, folder, workers=1, update=True)[0] == 0
+    assert files_of(folder) == before
+
+    # Another plan rebuilds the whole folder
+    assert lut.build(TINY_FINE, spec, folder, workers=1, update=True)[0] == 1
+    assert lut.read_manifest(folder)["plan_digest"] == lut.read_config(TINY_FINE)["digest"]
+
+
+def test_make_lut_rebuilds_a_folder_of_another_plan_whatever_its_dates(tmp_path):
+    """make lut once said that there was nothing to do for a folder built from another plan after its plan file."""
+    spec = one_corner_spec(tmp_path)
+    folder = tmp_path / "lut"
+    lut.build(TINY, spec, folder, workers=1, update=True)
+    (folder / ".built").touch()
+    command = ["make", "--no-print-directory", "lut", f"PLAN={TINY_FINE}", f"BUILD={tmp_path}", f"SPEC={spec}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    assert result.returncode == 0
+    assert "holds tables of another table plan" in result.stdout
+    assert lut.read_manifest(folder)["plan_digest"] == lut.read_config(TINY_FINE)["digest"]

@@ -94,7 +94,7 @@ def test_replica_noise_is_rejected(measured):
 
 def test_doubled_share_fails_in_a_copy(tmp_path):
     assert shutil.which("patch"), "this test needs the patch command"
-    assert (TABLES / ".built").exists(), f"no finished tables at {TABLES}"
+    assert (TABLES / lut.MANIFEST).exists(), f"no finished tables at {TABLES}"
 
     # Copy the tree and read the tables of this one
     copy = tmp_path / "tree"

@@ -60,7 +60,7 @@ def test_points_outside_the_specification_are_refused(library, length, corner, t
 
 
 def test_an_estimate_without_tables_is_refused(tmp_path, length):
-    with pytest.raises(MisgmError, match="no passive table"):
+    with pytest.raises(MisgmError, match="no tables in"):
         reference.current_sigma(lut.Library(tmp_path / "no_tables", SPEC), reference.Reference(), length, "tt", 27)
 
 

@@ -3,9 +3,10 @@
 import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
-from conftest import CELL_TEMPLATE, ROOT, SIZES, TEMPLATES, edited_sizes
+from conftest import CELL_TEMPLATE, ROOT, SIZES, SPEC, TEMPLATES, edited_sizes
 
 from misgm import sizes
 
@@ -173,3 +174,58 @@ def test_command_refuses_in_one_line(tmp_path, old, new):
     assert result.returncode == 2
     assert len(result.stderr.strip().splitlines()) == 1 and "Traceback" not in result.stderr
     assert not (tmp_path / "sizes.tcl").exists()
+
+
+# Bounds of the bias block's figures, each with a value just inside that reads and one just outside that is refused
+BIAS_BOUNDS = [("supply_v", 1.08, 1.079), ("supply_v", 1.32, 1.321), ("cascode_drop_mv", 1080.0, 1080.1),
+               ("reference_ua", 0.1, 0.099), ("reference_ua", 800.0, 800.1), ("unit_ua", 0.1, 0.099),
+               ("cg_ua", 800.0, 800.1), ("cg_ua", 0.1, 0.099), ("boost_ua", 800.0, 800.1), ("cascode_ua", 0.1, 0.099)]
+
+
+@pytest.mark.parametrize("key, inside, outside", BIAS_BOUNDS)
+def test_bias_bound(tmp_path, key, inside, outside):
+    line = re.search(rf"^{key} = .*$", SIZES.read_text(), re.M)[0]
+    assert sizes.read(edited_sizes(tmp_path, line, f"{key} = {inside}"), TEMPLATES)["bias"][key] == inside
+    with pytest.raises(sizes.SizesError, match=rf"\[bias\] {key} = {outside:g} is outside"):
+        sizes.read(edited_sizes(tmp_path, line, f"{key} = {outside}"), TEMPLATES)
+
+
+def test_netlist_refuses_an_absurd_bias_current(tmp_path):
+    """misgm netlist once rendered a sizes file whose CG replica was fed 1e12 uA, and named it in the netlist."""
+    line = re.search(r"^cg_ua = .*$", SIZES.read_text(), re.M)[0]
+    edited = edited_sizes(tmp_path, line, "cg_ua = 1e12")
+    command = [sys.executable, "-m", "misgm", "netlist", str(edited)]
+    for template in TEMPLATES:
+        command += ["--render", str(template), str(tmp_path / template.stem)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "[bias] cg_ua = 1e+12 is outside 0.1 to 800" in result.stderr
+    assert not any((tmp_path / template.stem).exists() for template in TEMPLATES)
+
+
+def test_bias_bounds_follow_the_specification():
+    rows = {row["name"]: row for row in tomllib.loads(SPEC.read_text())["spec"]}
+    assert sizes.SUPPLY_CURRENT == rows["current"]["max"]
+    assert sizes.SUPPLY_RANGE == tuple(rows["startup"]["at"]["vdd"])
+
+
+def test_least_bias_is_five_times_the_mirror_off_current(library):
+    """The reference mirror's off current at ff 85 C, VGS = 0 and VDS = 1.32 V, read from the tables."""
+    mirror = sizes.read(SIZES, TEMPLATES)["reference_mirror"]
+    table = library.table(mirror["model"], "ff", 85, finger=mirror["w"])
+    off = table.current(mirror["l"], 0.0, 1.32) * mirror["w"] * mirror["nf"] * 1e6
+    print(f"reference mirror off current at ff 85 C: {off * 1e3:.1f} nA")
+    assert 0.01 < off and 5 * off <= sizes.LEAST_BIAS_UA
+
+
+def test_study_gate_voltages_are_bounded(tmp_path):
+    """The x = 3 study point's sizes file holds gate voltages in [bias], each within the highest supply."""
+    case = tmp_path / "x3.toml"
+    case.write_text('kit = "sky130"\n\n[bias]\ncg = 1.33\n')
+    template = tmp_path / "x3.spice.j2"
+    template.write_text("Vg1 vg1 0 {{ bias.cg }}\n")
+    with pytest.raises(sizes.SizesError, match=r"\[bias\] cg = 1.33 is outside 0 to 1.32"):
+        sizes.read(case, [template])
+    case.write_text('kit = "sky130"\n\n[bias]\ncg = 1.32\n')
+    assert sizes.read(case, [template])["bias"]["cg"] == 1.32

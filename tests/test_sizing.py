@@ -7,9 +7,9 @@ import statistics
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, SPEC, TABLES, edited_copy, load_study
+from conftest import ROOT, SPEC, TABLE_PLAN, TABLES, edited_copy, load_study
 
-from misgm import MisgmError, bias, cli, kit, pair, sizes, sizing
+from misgm import MisgmError, bias, cli, kit, lut, pair, sizes, sizing
 
 PLAN = ROOT / "design" / "lna.plan.toml"
 GUARDS = {"s11_db": 0.3, "gain_db": 0.2, "flatness_db": 0.2}
@@ -57,10 +57,32 @@ def plan_with(tmp_path, old, new):
     ("\n[search]\n", "\n[search\n", "cannot read"),
     ("nf = 5\n", "nf = 0\n", r"\[boost\] needs a positive nf"),
     ("[input]\nmodel = \"res_high_po_2p85\"", "[input]\nmodel = \"res_high_po_9p99\"", "not a device"),
+    ("cg_fingers = [32, 36", "cg_fingers = [32, 36, 36", r"cg_fingers lists 36 more than once"),
+    ("load_lengths = [2.0", "load_lengths = [2.2, 2.0", r"load_lengths lists 2.2 more than once"),
+    ("cg_fingers = [", "cg_fingers = [291, ", r"cg_fingers: \[cg\] nf = 291 is outside 1 to 290"),
+    ("cascode_fingers = [", "cascode_fingers = [300, ", r"cascode_fingers: \[cascode\] nf = 300 is outside 1 to 290"),
+    ("load_lengths = [", "load_lengths = [0.49, ", r"load_lengths: \[load\].* at least 0.5 um, not 0.49"),
+    ("headroom_v = 0.05", "headroom_v = 0.54", r"headroom_v = 0.54 V cannot be kept"),
 ])
 def test_plan_refusals(tmp_path, old, new, message):
     with pytest.raises(sizing.SizingError, match=message):
         sizing.read_plan(plan_with(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new", [("cg_fingers = [", "cg_fingers = [290, "), ("headroom_v = 0.05", "headroom_v = 0.539"),
+                                      ("load_lengths = [", "load_lengths = [0.5, ")])
+def test_plan_values_just_inside_their_bounds_read(tmp_path, old, new):
+    assert sizing.read_plan(plan_with(tmp_path, old, new))
+
+
+def test_size_names_a_duplicate_once(tmp_path, capsys):
+    out = tmp_path / "sized.toml"
+    plan = plan_with(tmp_path, "cg_fingers = [32, 36", "cg_fingers = [32, 36, 36")
+    assert cli.main(["size", str(plan), "--lut", str(TABLES), "--table-plan", str(TABLE_PLAN), "--spec", str(SPEC),
+                     "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert error.count("36") == 1 and len(error.strip().splitlines()) == 1 and not out.exists()
 
 
 def test_missing_plan_fails(tmp_path):
@@ -124,6 +146,29 @@ def test_pick_in_both_orders(results, expected):
 def test_pick_of_nothing_met_fails():
     with pytest.raises(sizing.SizingError, match="no choice"):
         sizing.pick([result(math.inf, math.inf, "s11 -9.0")])
+    with pytest.raises(sizing.SizingError, match="no choice of the plan meets the signed-off rows"):
+        sizing.pick([result(math.inf, math.inf, "s11 -9.0"), result(math.inf, math.inf, "gain 13.1")])
+
+
+def test_pick_names_a_miss_of_every_choice_once():
+    results = [result(math.inf, math.inf, "the reference cannot start", fingers=fingers) for fingers in (32, 36, 40)]
+    with pytest.raises(sizing.SizingError) as refusal:
+        sizing.pick(results)
+    print(refusal.value)
+    assert str(refusal.value).count("the reference cannot start") == 1 and "3 choices" in str(refusal.value)
+
+
+@pytest.mark.parametrize("margins", [(0.031, 0.042), (0.042, 0.031)])
+def test_pick_names_an_unmet_headroom_once(margins):
+    plan = sizing.read_plan(PLAN)
+    results = [result(math.inf, math.inf, f"headroom {margin:.3f} V in XM{index}P at ss -40 C", fingers=index)
+               for index, margin in enumerate(margins)]
+    with pytest.raises(sizing.SizingError) as refusal:
+        sizing.pick(results, plan)
+    text = str(refusal.value)
+    print(text)
+    assert text.count("headroom") == 1 and "keeps the headroom of 0.05 V at -40 C and 1.08 V" in text
+    assert f"0.042 V (XM{margins.index(0.042)}P at ss -40 C)" in text
 
 
 @pytest.mark.parametrize("order", [(6.0, 7.0), (7.0, 6.0)])
@@ -247,15 +292,18 @@ def test_budget_current_stops_just_under_the_row(plan, library, rows):
 
 def test_size_refuses_missing_or_garbled_tables(tmp_path, capsys):
     out = tmp_path / "sized.toml"
-    assert cli.main(["size", str(PLAN), "--lut", str(tmp_path / "absent"), "--spec", str(SPEC), "--out", str(out)]) == 2
+    assert cli.main(["size", str(PLAN), "--lut", str(tmp_path / "absent"), "--table-plan", str(TABLE_PLAN), "--spec",
+                     str(SPEC), "--out", str(out)]) == 2
     assert "no table" in capsys.readouterr().err
     garbled = tmp_path / "garbled"
     shutil.copytree(TABLES / "passives", garbled / "passives")
+    shutil.copy(TABLES / lut.MANIFEST, garbled / lut.MANIFEST)
     for model in ("nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"):
         (garbled / model).mkdir(parents=True)
         for table in (TABLES / model).glob("*.npz"):
             (garbled / model / table.name).write_bytes(b"not a table")
-    assert cli.main(["size", str(PLAN), "--lut", str(garbled), "--spec", str(SPEC), "--out", str(out)]) == 2
+    assert cli.main(["size", str(PLAN), "--lut", str(garbled), "--table-plan", str(TABLE_PLAN), "--spec", str(SPEC),
+                     "--out", str(out)]) == 2
     assert "cannot read table" in capsys.readouterr().err
     assert not out.exists()
 
@@ -267,7 +315,8 @@ def test_size_writes_a_generated_file(tmp_path, capsys, library):
     text = small.read_text().replace("cascode_fingers = [10, 13]", f"cascode_fingers = [{picked['cascode']['nf']}]")
     small.write_text(text.replace("load_lengths = [2.0, 2.2, 2.4, 2.6]", f"load_lengths = [{picked['load']['l']}]"))
     out = tmp_path / "sized.toml"
-    assert cli.main(["size", str(small), "--lut", str(TABLES), "--spec", str(SPEC), "--out", str(out), "--jobs", "1",
+    assert cli.main(["size", str(small), "--lut", str(TABLES), "--table-plan", str(TABLE_PLAN), "--spec", str(SPEC),
+                     "--out", str(out), "--jobs", "1",
                      "--allowance", str(ROOT / "design" / "lna.allowance.toml")]) == 0
     printed = capsys.readouterr().out
     for heading in ("Devices at tt 27 C", "Bias block, each device at its least", "Predicted rows, with the layout",

@@ -57,13 +57,18 @@ misgm is the only reader of the sizes file. It refuses a section or key that the
 | resistor length | at least 0.5 um | the kit's Magic generator |
 | MIM unit side | 2 to 30 um | the defaults of the kit's Magic generator |
 | MIM units | 1 to 22 | 22 units of 30 x 30 um fill the area row's 20,000 um2 |
+| bias currents (`[bias]`, uA) | 0.1 to 800 | five times the reference mirror's off current at ff 85 C (19 nA in the tables), and the specification's supply current |
+| `supply_v` | 1.08 to 1.32 V | the specification's supply range |
+| `cascode_drop_mv` | up to 1080 mV | the specification's lowest supply |
+
+`misgm size` checks the plan the same way when it reads it. Every value of a search list must be a size that the sizes file would take, a value may be listed only once, and the headroom must be under half of the supply it is judged at, since the CG and the cascode stack across that supply. Each refusal is named once, in one line. When no choice of the search meets the rows, a miss that every choice shares, such as the headroom, is named once with the best that any choice reaches.
 
 `make layout` runs `misgm view`, which writes the checked sizes as Tcl to `build/layout/sizes.tcl`, and the placement scripts read only that file.
 
 | command | what it does |
 |---|---|
-| `make lut` | `misgm lut design/lut.toml --spec signoff/lna.limits.toml --out build/lut.new`: one table a device, process and temperature, and the passives at every corner; the new folder replaces `build/lut` only when the build succeeds, and `PLAN=path` builds from another plan |
-| `make sizes` | `misgm size design/lna.plan.toml --lut build/lut --spec signoff/lna.limits.toml --out design/lna.sizes.toml --allowance design/lna.allowance.toml`: sizes the pair and its bias block with the layout allowance, prints the sizing report and writes the sizes file |
+| `make lut` | `misgm lut design/lut.toml --spec signoff/lna.limits.toml --out build/lut --update`: one table a device, process and temperature, and the passives at every corner; `PLAN=path` builds from another plan |
+| `make sizes` | `misgm size design/lna.plan.toml --lut build/lut --table-plan design/lut.toml --spec signoff/lna.limits.toml --out design/lna.sizes.toml --allowance design/lna.allowance.toml`: sizes the pair and its bias block with the layout allowance, prints the sizing report and writes the sizes file |
 | `make allowance` | `study/fit_allowance.py`: fits the layout allowance again from the last sign-off's extracted netlist, when `make extracted` misses |
 | `make bench-lut` | builds the reference table of `study/lut_bench.toml` on one core and prints its wall time and points per second |
 | `make netlists` | `misgm netlist design/lna.sizes.toml --render TEMPLATE NETLIST ...` |
@@ -73,6 +78,8 @@ misgm is the only reader of the sizes file. It refuses a section or key that the
 | `make boost-sweep` | `study/boost_sweep.py`: the least boost finger count that takes the extracted supply 2% over its row, and both boost fault patches written from it; rerun it after every resize |
 | `make mirror-spread` | `study/mirror_spread.py`: the Pelgrom estimate of ITEST over IREF against the last sign-off's Monte Carlo |
 | `make study` | the equations against ngspice, the x = 3 study point, the coupling, input-match, noise-ranking and faults studies, the headroom at every corner at -40 C and 1.08 V, the gate capacitance check, the wiring capacitance of the last sign-off's extraction, the bias reference's scaling against ngspice, the Monte Carlo runs of one device's and of the reference's mismatch, and the reference and supply currents of the weak-inversion core against a strong-inversion one |
+
+Every table records the table plan it was built from, as a digest of the plan's kit, sweeps, devices and passives (not of its comments), in its own file and in the folder's `tables.json`. `make lut` compares that record, and the version of misgm's table builder, with the plan it is given. When either differs or a table is missing, it builds every table into `build/lut.new` and replaces `build/lut` only once the build succeeds, whatever the files' dates. `misgm lut` refuses to add tables to a folder built from another plan, and `misgm size` and the studies refuse tables that were not built from the table plan they are given, or a folder that mixes two plans, in one line with exit status 2. A passive table is also refused when its resistor and capacitor corner is not the one that the specification gives its corner.
 
 A layout build removes its old GDS first. It fails, leaving no GDS and no scratch folder, when the sizes file is refused, when any Tcl command of the script fails, or when Magic writes no GDS. You can draw from another sizes file into another folder with `make layout SIZES=path BUILD=folder`.
 
