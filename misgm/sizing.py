@@ -775,9 +775,8 @@ def pick(results, plan=None):
         budget = plan["budget"]
         best = max(headroom, key=lambda found: float(found[1]))
         raise SizingError(f"no choice of the plan keeps the headroom of {budget['headroom_v']:g} V at "
-                          f"{budget['headroom_temp']:g} C and {budget['headroom_vdd']:g} V; the most that any of the "
-                          f"{len(results)} keeps at the current its rows need is {float(best[1]):.3f} V ({best[2]} at "
-                          f"{best[3]})")
+                          f"{budget['headroom_temp']:g} C and {budget['headroom_vdd']:g} V; the nearest of the {len(results)} "
+                          f"choices keeps {float(best[1]):.3f} V ({best[2]} at {best[3]})")
     closest = "; ".join(f"{result.choice}: {result.miss}" for result in results[:3])
     raise SizingError(f"no choice of the plan meets the signed-off rows ({len(results)} tried; {closest})")
 

@@ -168,7 +168,7 @@ def test_pick_names_an_unmet_headroom_once(margins):
     text = str(refusal.value)
     print(text)
     assert text.count("headroom") == 1 and "keeps the headroom of 0.05 V at -40 C and 1.08 V" in text
-    assert f"0.042 V (XM{margins.index(0.042)}P at ss -40 C)" in text
+    assert f"nearest of the 2 choices keeps 0.042 V (XM{margins.index(0.042)}P at ss -40 C)" in text
 
 
 @pytest.mark.parametrize("order", [(6.0, 7.0), (7.0, 6.0)])
