@@ -563,6 +563,11 @@ def signed_misses(sizes, library, block, rows, plan):
         missed = judge(pair.figures(pair.half(sizes, library, op, block.wiring(sizes))), rows, plan["budget"])
         if missed:
             return f"{missed[0]} at {corner.name} {corner.temp:g} C and {corner.vdd:g} V"
+    return headroom_short(sizes, library, block, plan)
+
+
+def headroom_short(sizes, library, block, plan):
+    """The headroom miss of a sized pair over the headroom corners; '' when none."""
     ops = [operating_point(sizes, library, block, corner) for corner in headroom_corners(library, plan)]
     return headroom_miss(ops, plan)
 
@@ -695,6 +700,11 @@ def least_current(plan, library, block, rows, choice, start):
     missed = misses(start)
     if not missed:
         return start, ""
+
+    # More current only takes headroom away, so a choice short of it at the start is done
+    short = headroom_short(candidate_sizes(plan, library, choice, start), library, block, plan)
+    if short:
+        return None, short
     low = start
     for _ in range(RAISES):
         high = round(low * RAISE, 2)

@@ -85,6 +85,21 @@ def test_size_names_a_duplicate_once(tmp_path, capsys):
     assert error.count("36") == 1 and len(error.strip().splitlines()) == 1 and not out.exists()
 
 
+def test_size_names_an_unmet_headroom_once(tmp_path, capsys):
+    """A headroom that no current keeps was once named as a solver failure of every choice."""
+    plan = plan_with(tmp_path, "headroom_v = 0.05", "headroom_v = 0.3")
+    text = plan.read_text().replace("cg_fingers = [32, 36, 40, 44]", "cg_fingers = [36, 40]")
+    plan.write_text(text.replace("cascode_fingers = [10, 13]", "cascode_fingers = [13]").replace(
+        "load_lengths = [2.0, 2.2, 2.4, 2.6]", "load_lengths = [2.0]"))
+    out = tmp_path / "sized.toml"
+    assert cli.main(["size", str(plan), "--lut", str(TABLES), "--table-plan", str(TABLE_PLAN), "--spec", str(SPEC),
+                     "--out", str(out), "--jobs", "2"]) == 2
+    error = [line for line in capsys.readouterr().err.splitlines() if line.startswith("misgm size")]
+    print(error)
+    assert len(error) == 1 and error[0].count("headroom") == 1
+    assert "no choice of the plan keeps the headroom of 0.3 V at -40 C and 1.08 V" in error[0]
+
+
 def test_missing_plan_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="no sizing plan"):
         sizing.read_plan(tmp_path / "absent.plan.toml")
