@@ -6,16 +6,17 @@ from pathlib import Path
 
 import jinja2
 
-from . import MisgmError, allowance, lut, netlist, sizes, sizing
+from . import MisgmError, allowance, lut, netlist, provenance, sizes, sizing
 
 
 def render_netlists(arguments):
     templates = [template for template, _ in arguments.render]
     checked = sizes.read(arguments.sizes, templates)
+    digest = provenance.digest(arguments.sizes)
     texts = []
     for template, output in arguments.render:
         try:
-            texts.append((Path(output), netlist.render(template, checked, arguments.sizes)))
+            texts.append((Path(output), netlist.render(template, checked, arguments.sizes, digest)))
         except jinja2.TemplateError as error:
             raise sizes.SizesError(f"cannot render {template}: {error}") from None
 

@@ -13,8 +13,8 @@ DEVICE_KEYS = {"mos": ("model", "w", "l", "nf"), "resistor": ("model", "l"), "ca
 # Keys that count
 WHOLE_KEYS = ("nf", "units")
 
-# Functions that the netlist templates call, which are not sections
-TEMPLATE_FUNCTIONS = {"fet", "res", "chain", "cap", "units", "generated"}
+# Functions and header lines that the netlist templates use, which are not sections
+TEMPLATE_FUNCTIONS = {"fet", "res", "chain", "cap", "units", "generated", "digest"}
 
 
 class SizesError(MisgmError):

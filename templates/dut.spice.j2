@@ -1,5 +1,6 @@
 * dut: supply, a bench-side copy of the bias block and the LNA pair, shared by every bench
 * {{ generated }}
+* {{ digest }}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 

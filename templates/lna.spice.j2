@@ -1,5 +1,6 @@
 * lna: pseudo-differential common-gate noise-cancelling LNA pair
 * {{ generated }}
+* {{ digest }}
 .subckt lna VDD VSS RFINP RFINN RFOUTP RFOUTN IBCG IBCAS IBBST
 {%- for side, other in (("P", "N"), ("N", "P")) %}
 

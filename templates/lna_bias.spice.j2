@@ -1,5 +1,6 @@
 * lna_bias: weak-inversion beta-multiplier reference, start-up and the pair's bias
 * {{ generated }}
+* {{ digest }}
 * At tt 27 C and {{ bias.supply_v }} V misgm's model has the core carry {{ bias.reference_ua }} uA in its resistor and
 * {{ bias.unit_ua }} uA in its unit diode. The block feeds {{ bias.cg_ua }} uA into the CG replica and sinks {{ bias.boost_ua }} uA from
 * the boost replica, and its {{ bias.cascode_ua }} uA cascode-gate copy holds the cascode gates {{ bias.cascode_drop_mv }} mV below VDD.

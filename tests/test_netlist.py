@@ -3,7 +3,7 @@
 import pytest
 from conftest import BIAS_TEMPLATE, CELL_TEMPLATE, DUT_TEMPLATE, ROOT, SIZES, TEMPLATES
 
-from misgm import cli, kit, netlist, pair, sizes
+from misgm import cli, kit, netlist, pair, provenance, sizes
 
 SOURCE = "design/lna.sizes.toml"
 
@@ -128,11 +128,14 @@ def test_generated_by_line_names_the_file_read(tmp_path):
 
 def test_committed_netlists_are_current(checked):
     """cells/lna.spice, cells/lna_bias.spice and benches/dut.spice must match a fresh render, as sign-off reads them."""
-    assert (ROOT / "cells" / "lna.spice").read_text() == netlist.render(CELL_TEMPLATE, checked, SOURCE), "run make netlists"
-    assert (ROOT / "cells" / "lna_bias.spice").read_text() == netlist.render(BIAS_TEMPLATE, checked, SOURCE), \
-        "run make netlists"
-    assert (ROOT / "benches" / "dut.spice").read_text() == netlist.render(DUT_TEMPLATE, checked, SOURCE), \
-        "run make netlists"
+    digest = provenance.digest(SIZES)
+    for name, template in (("cells/lna.spice", CELL_TEMPLATE), ("cells/lna_bias.spice", BIAS_TEMPLATE),
+                           ("benches/dut.spice", DUT_TEMPLATE)):
+        assert (ROOT / name).read_text() == netlist.render(template, checked, SOURCE, digest), "run make netlists"
+
+
+def test_a_render_from_memory_records_no_digest(checked):
+    assert netlist.render(CELL_TEMPLATE, checked, SOURCE).splitlines()[2] == "* sizes sha256 not recorded"
 
 
 def test_command_writes_nothing_on_error(tmp_path):
