@@ -78,7 +78,7 @@ signoff: netlists layout
 
 # Measure the input-path resistance in the netlist that the sign-off extracted
 input-path: $(INSTALLED)
-	$(PYTHON) checks/input_path.py $(BUILD)/signoff/lna/netlists/lna.spice
+	$(PYTHON) checks/input_path.py --signoff $(BUILD)/signoff/lna --sizes $(SIZES)
 
 # Compare the sizing model, with its layout allowance, with the sign-off of the extracted pair at every point
 extracted: $(INSTALLED)
@@ -106,7 +106,7 @@ study: $(INSTALLED) lut netlists
 	$(PYTHON) study/faults.py
 	$(PYTHON) study/headroom.py all -40 --vdd 1.08
 	$(PYTHON) study/cgg_check.py
-	$(PYTHON) study/wiring_caps.py $(BUILD)/signoff/lna/netlists/lna.spice
+	$(PYTHON) study/wiring_caps.py --signoff $(BUILD)/signoff/lna --sizes $(SIZES)
 	$(PYTHON) study/reference_scaling.py --plan $(SIZING)
 	$(PYTHON) study/mismatch_check.py
 	$(PYTHON) study/reference_mismatch.py

@@ -1,6 +1,7 @@
 """Input-path resistance of an extracted netlist"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -10,17 +11,21 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from misgm import spice  # noqa: E402
+from misgm import MisgmError, provenance, spice  # noqa: E402
 
-# Budget for the series resistance of each input, which judges the path to the CG sources.
-# The path to RIN is printed against it but does not fail, because it is in series with the input
-# resistor's few hundred ohms rather than with the source.
+# Budget for the series resistance of each input, against which the path to the CG sources is always judged.
+# The path to RIN is in series with the input resistor's few hundred ohms rather than with the source, so its miss
+# may be listed open in signoff/pending, and it is then printed but not judged.
 LIMIT_OHM = 2.0
 PORTS = ("RFINP", "RFINN")
+SIGNOFF = ROOT / "build" / "signoff" / "lna"
+SIZES = ROOT / "design" / "lna.sizes.toml"
+PENDING = ROOT / "signoff" / "pending"
+RIN_ROW = "misgm:layout:input_path_rin"
 
 
 class PathError(Exception):
-    """The netlist cannot be read or measured."""
+    """The netlist or the pending list cannot be read, or the netlist cannot be measured."""
 
 
 # Read the netlist
@@ -172,8 +177,30 @@ def gate_feeds(resistors, devices):
 
 # Judge the figures
 def misses(figures, limit, key):
-    """Return one line for each port whose figure under key is over the limit."""
-    return [f"{port}: {f[key]:.3f} ohm (limit {limit} ohm)" for port, f in figures.items() if f[key] > limit]
+    """Return 'PORT ohm' of each port whose figure under key is over the limit."""
+    return [f"{port} {f[key]:.3f} ohm" for port, f in figures.items() if f[key] > limit]
+
+
+def listed(path):
+    """Whether the pending list holds the row of the path to RIN."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise PathError(f"no pending list {path}") from None
+    return re.search(rf"^{re.escape(RIN_ROW)}\s", text, re.M) is not None
+
+
+def rin_verdict(figures, limit, pending, name):
+    """(line on the path to RIN, PASS, FAIL or None when the pending row leaves it unjudged)."""
+    values = ", ".join(f"{port} {f['rin']:.3f} ohm" for port, f in figures.items())
+    over = any(f["rin"] > limit for f in figures.values())
+    if over and pending:
+        return f"{values}, over the {limit} ohm budget and listed in {name} as {RIN_ROW}, so not judged here", None
+    if over:
+        return f"{values}, over the {limit} ohm budget and not listed in {name} as {RIN_ROW}", "FAIL"
+    if pending:
+        return f"{values}, within the {limit} ohm budget, yet {name} still lists {RIN_ROW}; remove the row", "FAIL"
+    return f"{values}, within the {limit} ohm budget", "PASS"
 
 
 def table(figures):
@@ -183,37 +210,55 @@ def table(figures):
     return "\n".join(rows)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure the input-path resistance of an extracted netlist")
-    parser.add_argument("netlist")
-    parser.add_argument("--ports", nargs="+", default=list(PORTS))
-    parser.add_argument("--limit", type=float, default=LIMIT_OHM)
-    args = parser.parse_args(argv)
-    try:
-        pins, resistors, devices = read_netlist(args.netlist)
-        figures = {}
-        for port in args.ports:
-            if port not in pins:
-                raise PathError(f"{port} is not a port of the subcircuit")
-            figures[port] = measure(port, resistors, devices)
-    except PathError as e:
-        print(f"input path: {e}", file=sys.stderr)
-        return 2
-    print(f"input path of {args.netlist} (ohm)")
+def judge(netlist, ports=PORTS, limit=LIMIT_OHM, pending=True, name="signoff/pending"):
+    """Measure and judge a netlist; return the exit status. pending tells whether name lists the path to RIN."""
+    pins, resistors, devices = read_netlist(netlist)
+    figures = {}
+    for port in ports:
+        if port not in pins:
+            raise PathError(f"{port} is not a port of the subcircuit")
+        figures[port] = measure(port, resistors, devices)
+
+    # Print the figures
+    print(f"input path of {netlist} (ohm)")
     print(table(figures))
-    for line in misses(figures, args.limit, "rin"):
-        print(f"input path: open, to RIN: {line}")
-    failed = misses(figures, args.limit, "cg")
-    for line in failed:
-        print(f"input path: over, to the CG sources: {line}")
     feeds = gate_feeds(resistors, devices)
     if feeds:
         print("coupled gate feeds, for information (ohm)")
         print("| gate net | from the capacitor to its gates |\n|---|---|")
-        for name, ohm in sorted(feeds.items()):
-            print(f"| {name} | {ohm:.3f} |")
-    print("input path: " + ("FAIL" if failed else "PASS"))
-    return 1 if failed else 0
+        for gate, ohm in sorted(feeds.items()):
+            print(f"| {gate} | {ohm:.3f} |")
+
+    # Judge both paths
+    failed = misses(figures, limit, "cg")
+    if failed:
+        print(f"input path to the CG sources: {', '.join(failed)}, over the {limit} ohm budget")
+    line, verdict = rin_verdict(figures, limit, pending, name)
+    print(f"input path to RIN: {line}")
+    print("input path to the CG sources: " + ("FAIL" if failed else "PASS"))
+    if verdict:
+        print(f"input path to RIN: {verdict}")
+    return 1 if failed or verdict == "FAIL" else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the input-path resistance of the netlist that a sign-off "
+                                                 "extracted")
+    parser.add_argument("--signoff", type=Path, default=SIGNOFF, help="sign-off folder (default: %(default)s)")
+    parser.add_argument("--sizes", type=Path, default=SIZES, help="sizes file (default: %(default)s)")
+    parser.add_argument("--pending", type=Path, default=PENDING, help="pending list (default: %(default)s)")
+    parser.add_argument("--ports", nargs="+", default=list(PORTS))
+    parser.add_argument("--limit", type=float, default=LIMIT_OHM)
+    args = parser.parse_args(argv)
+    try:
+        # The sign-off ran in this clone's root, so the files that its report names are looked up there
+        provenance.check(args.signoff, args.sizes, ROOT)
+        pending = listed(args.pending)
+        return judge(args.signoff / "netlists" / "lna.spice", args.ports, args.limit, pending,
+                     provenance.shown(args.pending, ROOT))
+    except (PathError, MisgmError) as e:
+        print(f"input path: {e}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

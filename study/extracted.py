@@ -160,6 +160,7 @@ def study(argv):
                         help="layout allowance (default: %(default)s)")
     parser.add_argument("--pending", type=project.Path, default=PENDING, help="pending list (default: %(default)s)")
     arguments = parser.parse_args(argv)
+    project.check_signoff(arguments)
     checked = sizes.read(arguments.sizes, project.TEMPLATES.values())
     sizing.read_plan(arguments.plan)
     library = lut.Library(arguments.lut, arguments.spec)

@@ -51,6 +51,7 @@ def study(argv):
                                                  "sign-off's 40-sample Monte Carlo")
     project.add_signoff_arguments(parser, SIGNOFF)
     arguments = parser.parse_args(argv)
+    project.check_signoff(arguments)
     checked = sizes.read(arguments.sizes, project.TEMPLATES.values())
     library = lut.Library(arguments.lut, arguments.spec)
     corners, _ = project.specification(arguments.spec)

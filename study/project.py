@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Import this clone's misgm ahead of any installed one, so that a copied tree runs its own code
 sys.path.insert(0, str(ROOT))
 
-from misgm import MisgmError, kit, netlist, sizes  # noqa: E402
+from misgm import MisgmError, kit, netlist, provenance, sizes  # noqa: E402
 
 SIZES = ROOT / "design" / "lna.sizes.toml"
 SPEC = ROOT / "signoff" / "lna.limits.toml"
@@ -50,12 +50,25 @@ def check_samples(parser, arguments):
         parser.error("the samples must be at least 2 and the seed at least 1")
 
 
+def add_provenance_arguments(parser, signoff):
+    """The sign-off folder and the sizes file that it must have been made from."""
+    parser.add_argument("--signoff", type=Path, default=signoff, help="sign-off folder (default: %(default)s)")
+    parser.add_argument("--sizes", type=Path, default=SIZES, help="sizes file (default: %(default)s)")
+
+
 def add_signoff_arguments(parser, signoff):
     """The options of a study that reads a sign-off: its folder, the tables, the sizes and the specification."""
-    parser.add_argument("--signoff", type=Path, default=signoff, help="sign-off folder (default: %(default)s)")
+    add_provenance_arguments(parser, signoff)
     parser.add_argument("--lut", type=Path, default=ROOT / "build" / "lut", help="the table folder")
-    parser.add_argument("--sizes", type=Path, default=SIZES, help="sizes file (default: %(default)s)")
     parser.add_argument("--spec", type=Path, default=SPEC, help="specification (default: %(default)s)")
+
+
+def check_signoff(arguments):
+    """Refuse a sign-off that was not made from the sizes file, before any of its figures is read.
+
+    The sign-off ran in this clone's root, so the files that its report names are looked up there.
+    """
+    provenance.check(arguments.signoff, arguments.sizes, ROOT)
 
 
 def specification(path):

@@ -8,7 +8,7 @@ from pathlib import Path
 import project
 from misgm import spice
 
-NETLIST = project.ROOT / "build" / "signoff" / "lna" / "netlists" / "lna.spice"
+SIGNOFF = project.ROOT / "build" / "signoff" / "lna"
 TOP = 12
 
 # A SPICE number with an optional scale suffix and an optional farad unit after it
@@ -68,18 +68,12 @@ def pairs(found):
     return dict(sorted(sums.items(), key=lambda item: -item[1]))
 
 
-def study(argv):
-    parser = argparse.ArgumentParser(description="sum the C elements of an extracted netlist by pair of nets")
-    parser.add_argument("netlist", nargs="?", type=Path, default=NETLIST,
-                        help="extracted netlist (default: %(default)s)")
-    parser.add_argument("--top", type=int, default=TOP, help="pairs to list (default: %(default)s)")
-    arguments = parser.parse_args(argv)
-    if arguments.top < 1:
-        parser.error("--top must be at least 1")
+def tabulate(netlist, top):
+    """Print the total and the largest pairs of nets of an extracted netlist."""
 
     # Read and sum
-    print(f"wiring_caps: reading {arguments.netlist}", flush=True)
-    found = capacitors(arguments.netlist)
+    print(f"wiring_caps: reading {netlist}", flush=True)
+    found = capacitors(netlist)
     total = sum(value for _, _, value in found)
     summed = pairs(found)
 
@@ -87,8 +81,20 @@ def study(argv):
     print(f"wiring_caps: {len(found)} C elements between {len(summed)} pairs of nets, {total * 1e15:.1f} fF in all")
     print("| net | net | C (fF) | share |")
     print("|---|---|---|---|")
-    for (first, second), value in list(summed.items())[:arguments.top]:
+    for (first, second), value in list(summed.items())[:top]:
         print(f"| {first} | {second} | {value * 1e15:.2f} | {value / total:.1%} |")
+
+
+def study(argv):
+    parser = argparse.ArgumentParser(description="sum the C elements of the sign-off's extracted netlist by pair "
+                                                 "of nets")
+    project.add_provenance_arguments(parser, SIGNOFF)
+    parser.add_argument("--top", type=int, default=TOP, help="pairs to list (default: %(default)s)")
+    arguments = parser.parse_args(argv)
+    if arguments.top < 1:
+        parser.error("--top must be at least 1")
+    project.check_signoff(arguments)
+    tabulate(arguments.signoff / "netlists" / "lna.spice", arguments.top)
 
 
 if __name__ == "__main__":

@@ -24,9 +24,15 @@ def ladder(tmp_path, feed=1.0, left=2.0, right=2.0, rin=3.0, text=None):
     return path
 
 
-def run(path, *extra):
-    return subprocess.run([sys.executable, str(ROOT / "checks" / "input_path.py"), str(path), *extra],
-                          capture_output=True, text=True)
+def run(capsys, path, ports=input_path.PORTS, limit=input_path.LIMIT_OHM, pending=True):
+    """Judge a netlist as the check judges the sign-off's; pending tells whether the RIN row is listed."""
+    try:
+        returncode, error = input_path.judge(path, ports, limit, pending), ""
+    except input_path.PathError as refusal:
+        returncode, error = 2, str(refusal)
+    out = capsys.readouterr().out
+    print(f"{path.name}: exit {returncode}\n{out}{error}")
+    return subprocess.CompletedProcess([path], returncode, out, error)
 
 
 def figure(out, port, column):
@@ -35,9 +41,9 @@ def figure(out, port, column):
 
 
 # Compare with the hand calculation
-def test_hand_calculation_with_unequal_fingers(tmp_path):
+def test_hand_calculation_with_unequal_fingers(tmp_path, capsys):
     # Equal shares through 2 and 6 ohm: 1 + (2 + 6) / 4 = 3.0 ohm; shorted sources would give 2.5
-    result = run(ladder(tmp_path, feed=1.0, left=2.0, right=6.0, rin=3.0), "--limit", "5")
+    result = run(capsys, ladder(tmp_path, feed=1.0, left=2.0, right=6.0, rin=3.0), limit=5.0, pending=False)
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "RFINP", 1) == pytest.approx(3.0, abs=1e-3)
     assert figure(result.stdout, "RFINP", 2) == pytest.approx(3.0, abs=1e-3)
@@ -65,40 +71,100 @@ def test_mesh_matches_ngspice(tmp_path):
     assert figures["sources"] == 3
 
 
-# Judge against the limit
-def test_just_under_the_limit_passes(tmp_path):
-    result = run(ladder(tmp_path, feed=0.999, left=2.0, right=2.0))
+# Judge the path to the CG sources
+def test_just_under_the_limit_passes(tmp_path, capsys):
+    result = run(capsys, ladder(tmp_path, feed=0.999, left=2.0, right=2.0))
     assert result.returncode == 0, result.stdout
-    assert result.stdout.rstrip().endswith("input path: PASS")
+    assert result.stdout.splitlines()[-1] == "input path to the CG sources: PASS"
 
 
-def test_just_over_the_limit_fails(tmp_path):
-    result = run(ladder(tmp_path, feed=1.001, left=2.0, right=2.0))
+def test_just_over_the_limit_fails(tmp_path, capsys):
+    result = run(capsys, ladder(tmp_path, feed=1.001, left=2.0, right=2.0))
     assert result.returncode == 1
-    assert "over, to the CG sources: RFINP: 2.001" in result.stdout
+    assert "input path to the CG sources: RFINP 2.001 ohm, over the 2.0 ohm budget\n" in result.stdout
+    assert result.stdout.splitlines()[-1] == "input path to the CG sources: FAIL"
+
+
+def cg_misses(out):
+    return [line for line in out.splitlines() if line.startswith("input path to the CG sources: RFIN")]
 
 
 @pytest.mark.parametrize("over, under", [("RFINP", "RFINN"), ("RFINN", "RFINP")])
-def test_the_port_over_the_limit_is_named(tmp_path, over, under):
+def test_the_port_over_the_limit_is_named(tmp_path, capsys, over, under):
     text = (CASES / "ladder.spice").read_text()
     if over == "RFINN":
         # Put the 3 ohm ladder on RFINN and the 1 ohm one on RFINP
         text = text.replace("R5 RFINN b 0.5", "R5 RFINN b 2.0").replace("{FEED}", "0.5")
-    result = run(ladder(tmp_path, feed=2.0, text=text))
+    result = run(capsys, ladder(tmp_path, feed=2.0, text=text))
     assert result.returncode == 1
-    assert f"to the CG sources: {over}:" in result.stdout
-    assert f"to the CG sources: {under}:" not in result.stdout
+    [line] = cg_misses(result.stdout)
+    assert line.startswith(f"input path to the CG sources: {over} ") and under not in line
 
 
-def test_rin_over_the_limit_is_open_not_failed(tmp_path):
-    result = run(ladder(tmp_path, rin=2.5, feed=0.5, left=1.0, right=1.0))
+# Judge the path to RIN against the pending row
+RIN_LISTED = ("input path to RIN: RFINP 2.500 ohm, RFINN 1.000 ohm, over the 2.0 ohm budget and listed in "
+              "signoff/pending as misgm:layout:input_path_rin, so not judged here")
+
+
+def test_a_listed_rin_path_is_neither_passed_nor_failed(tmp_path, capsys):
+    result = run(capsys, ladder(tmp_path, rin=2.5, feed=0.5, left=1.0, right=1.0))
     assert result.returncode == 0
-    assert "open, to RIN: RFINP: 2.500" in result.stdout
+    assert result.stdout.splitlines()[-2:] == [RIN_LISTED, "input path to the CG sources: PASS"]
+    assert "FAIL" not in result.stdout and "to RIN: PASS" not in result.stdout
+
+
+@pytest.mark.parametrize("rin, listed, verdict, line", [
+    (2.001, False, "FAIL", "RFINP 2.001 ohm, RFINN 1.000 ohm, over the 2.0 ohm budget and not listed in "
+                           "signoff/pending as misgm:layout:input_path_rin"),
+    (2.0, False, "PASS", "RFINP 2.000 ohm, RFINN 1.000 ohm, within the 2.0 ohm budget"),
+    (2.0, True, "FAIL", "RFINP 2.000 ohm, RFINN 1.000 ohm, within the 2.0 ohm budget, yet signoff/pending still "
+                        "lists misgm:layout:input_path_rin; remove the row"),
+    (2.001, True, None, "RFINP 2.001 ohm, RFINN 1.000 ohm, over the 2.0 ohm budget and listed in signoff/pending as "
+                        "misgm:layout:input_path_rin, so not judged here"),
+], ids=["unlisted and over", "unlisted and within", "listed and within", "listed and over"])
+def test_the_rin_path_is_judged_unless_listed(tmp_path, capsys, rin, listed, verdict, line):
+    result = run(capsys, ladder(tmp_path, rin=rin, feed=0.5, left=1.0, right=1.0), pending=listed)
+    assert result.returncode == (1 if verdict == "FAIL" else 0)
+    lines = result.stdout.splitlines()
+    assert lines[lines.index("input path to the CG sources: PASS") - 1] == f"input path to RIN: {line}"
+    assert lines[-1] == (f"input path to RIN: {verdict}" if verdict else "input path to the CG sources: PASS")
+
+
+@pytest.mark.parametrize("over", ["RFINP", "RFINN"])
+def test_either_port_over_the_rin_budget_fails_unlisted(tmp_path, capsys, over):
+    text = (CASES / "ladder.spice").read_text()
+    if over == "RFINN":
+        text = text.replace("R8 RFINN rn 1", "R8 RFINN rn 2.5")
+    result = run(capsys, ladder(tmp_path, rin=2.5 if over == "RFINP" else 1.0, text=text), pending=False)
+    assert result.returncode == 1
+    assert f"{over} 2.500 ohm" in result.stdout
+    assert result.stdout.splitlines()[-1] == "input path to RIN: FAIL"
+
+
+@pytest.mark.parametrize("text, found", [
+    ("misgm:layout:input_path_rin      5.41 ohm from each RF input\n", True),
+    ("misgm:cell:lna_bias  no layout\n", False),
+    ("misgm:layout:input_path_rin_wide  another row\n", False),
+    ("# misgm:layout:input_path_rin  only named in a comment\n", False),
+])
+def test_the_pending_row_is_read_whole(tmp_path, text, found):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    assert input_path.listed(path) is found
+
+
+def test_the_project_lists_the_rin_row():
+    assert input_path.listed(input_path.PENDING)
+
+
+def test_a_missing_pending_list_fails(tmp_path):
+    with pytest.raises(input_path.PathError, match="no pending list"):
+        input_path.listed(tmp_path / "pending")
 
 
 # Refuse what cannot be measured
-def test_missing_netlist_fails(tmp_path):
-    result = run(tmp_path / "nothing.spice")
+def test_missing_netlist_fails(tmp_path, capsys):
+    result = run(capsys, tmp_path / "nothing.spice")
     assert result.returncode == 2
     assert "no such netlist" in result.stderr
 
@@ -110,26 +176,26 @@ def test_missing_netlist_fails(tmp_path):
     ([("R1 RFINP a {FEED}\n", ""), ("R4 RFINP rp {RIN}\n", "")], "no resistor touches the port"),
     ([("XR1 rp VSS VSS", "XR1 rq VSS VSS")], "0 resistor terminals"),
 ])
-def test_unreadable_case_fails(tmp_path, edits, message):
+def test_unreadable_case_fails(tmp_path, capsys, edits, message):
     text = (CASES / "ladder.spice").read_text()
     for old, new in edits:
         assert old in text
         text = text.replace(old, new)
-    result = run(ladder(tmp_path, text=text))
+    result = run(capsys, ladder(tmp_path, text=text))
     assert result.returncode == 2
     assert message in result.stderr
 
 
-def test_unknown_port_fails(tmp_path):
-    result = run(ladder(tmp_path), "--ports", "RFINQ")
+def test_unknown_port_fails(tmp_path, capsys):
+    result = run(capsys, ladder(tmp_path), ports=["RFINQ"])
     assert result.returncode == 2
     assert "RFINQ is not a port" in result.stderr
 
 
-def test_no_subcircuit_fails(tmp_path):
+def test_no_subcircuit_fails(tmp_path, capsys):
     path = tmp_path / "flat.spice"
     path.write_text("* no subcircuit\nR1 a b 1\n")
-    result = run(path)
+    result = run(capsys, path)
     assert result.returncode == 2
     assert "no .subckt" in result.stderr
 

@@ -117,11 +117,12 @@ BAD_ARGUMENTS = {"equations_lna": [["xx", "27"], ["tt", "50"], ["tt", "hot"]], "
                                         ["--samples", "many"]]}
 WITHOUT_OUT = ("corner_table", "extracted", "mirror_spread", "wiring_caps")
 POSITIONAL = {"noise_rank": ["ss", "85"]}
+READ_SIGNOFF = ("extracted", "mirror_spread")
 
 
-def run_study(name, arguments):
-    command = [sys.executable, str(ROOT / "study" / f"{name}.py"), *arguments]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+def run_study(name, arguments, root=ROOT):
+    command = [sys.executable, str(root / "study" / f"{name}.py"), *arguments]
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=120)
     print(f"{name} {' '.join(arguments)}: exit {result.returncode}\n{result.stderr}")
     return result
 
@@ -143,9 +144,12 @@ def test_study_without_tables_fails_in_one_line(tmp_path, name):
 
 @pytest.mark.parametrize("name", [name for name in STUDIES if name != "wiring_caps"])
 @pytest.mark.parametrize("spec", ["design/lut.toml", "signoff/absent.limits.toml"])
-def test_study_bad_specification(tmp_path, name, spec):
+def test_study_bad_specification(request, tmp_path, name, spec):
     out = [] if name in WITHOUT_OUT else ["--out", str(tmp_path / "out")]
-    result = run_study(name, [*POSITIONAL.get(name, []), "--spec", str(ROOT / spec), *out])
+
+    # Give a study that reads a sign-off a current one, which it checks first
+    root = request.getfixturevalue("signed_root") if name in READ_SIGNOFF else ROOT
+    result = run_study(name, [*POSITIONAL.get(name, []), "--spec", str(ROOT / spec), *out], root)
     assert result.returncode == 2
     assert len(result.stderr.strip().splitlines()) == 1 and "Traceback" not in result.stderr
     assert spec.split("/")[-1] in result.stderr

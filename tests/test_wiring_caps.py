@@ -6,6 +6,8 @@ import sys
 import pytest
 from conftest import ROOT, load_study
 
+from misgm import MisgmError
+
 CASES = ROOT / "tests" / "cases" / "wiring_caps"
 SCRIPT = ROOT / "study" / "wiring_caps.py"
 
@@ -40,12 +42,12 @@ def test_pairs_of_the_normal_case_match_the_hand_sums():
     assert summed["B", "VSS"] == pytest.approx(1.5e-12, rel=1e-12)
 
 
-def test_the_study_prints_the_total_and_the_table():
-    result = run(CASES / "normal.spice")
-    print(result.stdout)
-    assert result.returncode == 0
-    assert "6 C elements between 5 pairs of nets, 4003003506.0 fF in all" in result.stdout
-    assert "| A | B | 2001.00 | 0.0% |" in result.stdout
+def test_the_study_prints_the_total_and_the_table(capsys):
+    wiring_caps.tabulate(CASES / "normal.spice", wiring_caps.TOP)
+    out = capsys.readouterr().out
+    print(out)
+    assert "6 C elements between 5 pairs of nets, 4003003506.0 fF in all" in out
+    assert "| A | B | 2001.00 | 0.0% |" in out
 
 
 # Refused netlists
@@ -53,16 +55,15 @@ def test_the_study_prints_the_total_and_the_table():
                                          ("short.spice", "short.spice:3: cannot read the capacitor"),
                                          ("no_caps.spice", "holds no C element"),
                                          ("missing.spice", "no netlist")])
-def test_unusable_netlists_fail_in_one_line(case, words):
-    result = run(CASES / case)
-    print(result.stderr)
-    assert result.returncode != 0
-    assert words in result.stderr
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert "fF in all" not in result.stdout
+def test_unusable_netlists_fail_in_one_line(capsys, case, words):
+    with pytest.raises(MisgmError) as error:
+        wiring_caps.tabulate(CASES / case, wiring_caps.TOP)
+    print(error.value)
+    assert words in str(error.value) and "\n" not in str(error.value)
+    assert "fF in all" not in capsys.readouterr().out
 
 
 def test_bad_arguments_print_the_usage():
-    result = run(CASES / "normal.spice", "--top", "0")
+    result = run("--top", "0")
     assert result.returncode == 2
     assert result.stderr.startswith("usage: ")

@@ -19,7 +19,11 @@ The tables took 188.9 s of wall time on two cores in a clean-clone CI run on com
 
 The project is signed off by `signoff`, a command that must be on your PATH (`signoff help`). `make` runs `signoff run signoff/lna.toml`, which judges what the flow has just built: DRC, LVS, extraction with wire resistance, every row of the specification `signoff/lna.limits.toml` at every corner, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason and best figure.
 
-The verdict is the last line that `signoff run` prints, `SIGNOFF PASS` or `SIGNOFF OPEN`, and `signoff` also writes it to `build/signoff/lna/report.json`. It is not the last line of `make`, because after the sign-off `make` runs three checks of its own. `make input-path` measures the series resistance from each RF input to its CG sources in the netlist that the sign-off extracted, and fails when a half is over 2 ohm. `make extracted` compares the sizing model, with its layout allowance, with the sign-off's figures at all 15 corner points and fails when an error is over its tolerance and not listed open in `signoff/pending` (*Sizing*, Against extraction). `make mirror-spread` compares misgm's Pelgrom estimate of ITEST over IREF with the sign-off's 40-sample Monte Carlo (*Bias block*, Mismatch). CI runs all three.
+The verdict is the last line that `signoff run` prints, `SIGNOFF PASS` or `SIGNOFF OPEN`, and `signoff` also writes it to `build/signoff/lna/report.json`. It is not the last line of `make`, because after the sign-off `make` runs three checks of its own. `make input-path` measures the series resistance from each RF input to its CG sources and to its input resistor RIN in the netlist that the sign-off extracted, and fails when a half is over 2 ohm to its CG sources. `make extracted` compares the sizing model, with its layout allowance, with the sign-off's figures at all 15 corner points and fails when an error is over its tolerance and not listed open in `signoff/pending` (*Sizing*, Against extraction). `make mirror-spread` compares misgm's Pelgrom estimate of ITEST over IREF with the sign-off's 40-sample Monte Carlo (*Bias block*, Mismatch). CI runs all three.
+
+The path to RIN is held to the same 2 ohm, except while `signoff/pending` lists it as `misgm:layout:input_path_rin`, as it does today. `make input-path` then prints the path to RIN on one line that ends with "so not judged here", and its verdict line, `input path to the CG sources: PASS`, names what it judged. A path to RIN over 2 ohm that is not listed fails the check, and so does a listed row once the path is within 2 ohm, which tells you to remove the stale row.
+
+Each of the three checks, and the wiring-capacitance study of `make study`, first makes sure that the sign-off was made from the sizes file you give it (`design/lna.sizes.toml` unless you set `SIZES`). `misgm netlist` writes the SHA-256 of the sizes file into every netlist it renders, on a `* sizes sha256` line below the generated-by line, and `report.json` holds the SHA-256 of every file that the sign-off read. The check refuses a sign-off whose report is missing or cannot be read, whose LVS did not pass, or whose netlists or GDS differ from those in your clone, and it refuses netlists that were not rendered from the sizes file. It prints one line that names the file and the target to run, `make netlists` or `make signoff`, and exits with status 2. After the sizes file changes, run `make signoff`, which renders the netlists, draws the layout and signs them off before it runs the three checks. `make allowance` is the exception. It fits the allowance from whatever sign-off is in `build/signoff/lna`, and the allowance file names that sign-off.
 
 The bias block `lna_bias` has a schematic and no layout yet. The sign-off runs its own benches (`line`, `startup`, `mirror`) on that schematic, and its rows stay in `signoff/pending` until it is laid out. The pair's benches feed the extracted pair from a copy of the same schematic that `benches/dut.spice` holds under the name `bench_bias`, so the pair's rows are judged on its layout.
 
@@ -68,7 +72,7 @@ misgm is the only reader of the sizes file. It refuses a section or key that the
 | `make bench-lut` | builds the reference table of `study/lut_bench.toml` on one core and prints its wall time and points per second |
 | `make netlists` | `misgm netlist design/lna.sizes.toml --render TEMPLATE NETLIST ...` |
 | `make layout` | `misgm view`, then Magic on `layout/build.tcl` for each cell |
-| `make input-path` | `checks/input_path.py` on the netlist that the last sign-off extracted |
+| `make input-path` | `checks/input_path.py --signoff build/signoff/lna --sizes design/lna.sizes.toml`: the input path of the netlist that the last sign-off extracted, once the sign-off is shown to come from the sizes file |
 | `make extracted` | `study/extracted.py`: the sizing model against the last sign-off at every corner point |
 | `make boost-sweep` | `study/boost_sweep.py`: the least boost finger count that takes the extracted supply 2% over its row, and both boost fault patches written from it; rerun it after every resize |
 | `make mirror-spread` | `study/mirror_spread.py`: the Pelgrom estimate of ITEST over IREF against the last sign-off's Monte Carlo |
