@@ -35,8 +35,8 @@ BIAS_BOUNDS = {
     "boost": ((0.0, SUPPLY_RANGE[1]), "a gate voltage within the specification's highest supply"),
 }
 
-# Functions that the netlist templates call, which are not sections
-TEMPLATE_FUNCTIONS = {"fet", "res", "chain", "cap", "units", "generated"}
+# Functions and header lines that the netlist templates use, which are not sections
+TEMPLATE_FUNCTIONS = {"fet", "res", "chain", "cap", "units", "generated", "digest"}
 
 
 class SizesError(MisgmError):
