@@ -13,13 +13,15 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45
 
 The first time either command runs in a clone, it creates a virtual environment in `build/venv` and installs the `misgm` package and its test tools there with pip. The environment sees the system's site packages, because on this machine numpy and the kit's `klayout.db` module come only through the base interpreter. Every target runs `build/venv/bin/python`, so each clone runs its own misgm. To run a study or check by hand, use the same interpreter, for example `build/venv/bin/python study/noise_rank.py ss 85`. The scripts in `study/` and `checks/` and the tests put their own clone's root first on the import path, so a copied tree (as the sign-off makes for each fault) runs its own code too.
 
-The tables took 188.9 s of wall time on two cores in a clean-clone CI run on commit "Test the ITEST spread study and the bias core study, and point the sizing note at the bias block", so allow about three minutes. `make study` repeats the design studies that the design notes quote, and it reads the netlist of the last sign-off, so run it after `make`. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
+On two cores of this machine, a whole `make` in a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C" took 18 min 15 s of wall time, of which the tables took 220.2 s (run D1 of *Sizing*). `make sizes` alone, which runs `misgm size`, took 10 min 46 s in the same clone (run D2 of *Sizing*). `make study` repeats the design studies that the design notes quote, and it reads the netlist of the last sign-off, so run it after `make`. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
 
 ## Sign-off
 
 The project is signed off by `signoff`, a command that must be on your PATH (`signoff help`). `make` runs `signoff run signoff/lna.toml`, which judges what the flow has just built: DRC, LVS, extraction with wire resistance, every row of the specification `signoff/lna.limits.toml` at every corner, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason and best figure.
 
 The verdict is the last line that `signoff run` prints, `SIGNOFF PASS` or `SIGNOFF OPEN`, and `signoff` also writes it to `build/signoff/lna/report.json`. It is not the last line of `make`, because after the sign-off `make` runs three checks of its own. `make input-path` measures the series resistance from each RF input to its CG sources in the netlist that the sign-off extracted, and fails when a half is over 2 ohm. `make extracted` compares the sizing model, with its layout allowance, with the sign-off's figures at all 15 corner points and fails when an error is over its tolerance and not listed open in `signoff/pending` (*Sizing*, Against extraction). `make mirror-spread` compares misgm's Pelgrom estimate of ITEST over IREF with the sign-off's 40-sample Monte Carlo (*Bias block*, Mismatch). CI runs all three.
+
+`signoff run` exits with status 0 on `SIGNOFF OPEN` as well as on `SIGNOFF PASS`, so `make` goes on to its three checks and exits 0 when they pass. A zero exit status of `make` therefore does not mean that the block is signed off. Read the verdict line or `report.json` for that. In run D1 of *Sizing* the verdict was `SIGNOFF OPEN` and `make` exited 0. `SIGNOFF FAIL` exits 1 and stops `make`.
 
 The bias block `lna_bias` has a schematic and no layout yet. The sign-off runs its own benches (`line`, `startup`, `mirror`) on that schematic, and its rows stay in `signoff/pending` until it is laid out. The pair's benches feed the extracted pair from a copy of the same schematic that `benches/dut.spice` holds under the name `bench_bias`, so the pair's rows are judged on its layout.
 

@@ -17,43 +17,29 @@
 
 ## Runs
 
-Every figure in this note names the run that made it.
+Every figure in this note names the run that made it. Runs D1, O3, O4, C2, H4, M5 and M6 were made on two cores (6 and 7) of this machine, in a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C", and describe the block as it is. The runs of earlier sizes, and the runs made on trees that were never committed, are listed under History.
 
 | run | what was run | on |
 |---|---|---|
-| Z2 | `make sizes` (`misgm size`) | commit "Take the resistor's spread and the body effect into the reference's mismatch estimate, and share the studies' option sets" |
-| B1 | `signoff run signoff/lna.toml`, the pair after RC extraction and the bias block's schematic | commit "Feed the extracted pair from a bench copy of the bias block, draw the long replica resistor in the layout's pieces, and plant the start-up fault", whose sizes file, netlists and layout script are those of run Z2 |
-| B2 | `signoff sim signoff/lna.toml BENCH --schematic` for `line`, `startup` and `mirror`, every corner | the commit of run B1 |
-| E2 | `make extracted`, the sizing model against run B1 | the commit of run Z2 |
-| P1 | `make mirror-spread`, the Pelgrom estimate against run B1 | the commit of run B1 |
-| C1 | `build/venv/bin/python study/bias_cores.py` | the commit of run B1 |
-| M3, M4 | `build/venv/bin/python study/reference_mismatch.py`, with 40 samples and with `--samples 200` | the commit of run Z2 |
-| Q0 | ngspice `.op` of a first draft of the block feeding the pair, with and without the CG replica's cascode, in a scratch folder | a working tree before commit "Size the bias block with the pair and feed the pair from it in every bench (work in progress)", never committed |
-| L0 | the `line` bench on variants of an earlier sizing's schematic, in a scratch folder | the same working tree, never committed |
-| Z3 | `misgm size` as `make sizes` runs it, then `make netlists`, with the tables at the block's finger widths added to run Z2's | commit "Set the cascode-gate resistor for the copy's own current, state the model's figures in the bias block's header, and check them against .op" |
-| O1 | ngspice `.op` of `lna_bias` on the ports of the `mirror` bench, tt 27 C, 1.2 V, in a scratch folder | the sizes and netlists of run Z2, at commit "Keep one resistor-length rule, and derive the core's drop from K in the bias note" |
-| O2 | `build/venv/bin/python -m pytest -q -s tests/test_bias_op.py` | the commit of run Z3 |
-| T1 | `build/venv/bin/python study/reference_scaling.py` | the commit of run O1 |
-| T2, T3 | run T1's comparison in a scratch script with the tables at the block's finger widths (T2) or with the mirror's copy at its own VSD (T3), one change alone | working trees between the commits of runs O1 and Z3, never committed |
-| T4 | the same scratch script with both changes, and `tests/test_reference.py` (cold and hot ends) | the commit of run Z3 |
-| S1 | `signoff sim signoff/lna.toml startup --schematic --corner ss_lowrc`, and copies of its decks with `.option method=gear` and with the source current's least and most over the last 100 us printed | the commit of run O1 |
-| H3 | `build/venv/bin/python study/headroom.py all -40 --vdd 1.08` | the sizes of run S2 of *Sizing*, at the commit of that note's last change |
-| S2 | `signoff sim signoff/lna.toml startup --schematic --corner ss_lowrc` | commit "Read the start-up bench's currents as Gear-integrated means over its last 50 us", with run Z3's netlists |
-| H2 | `build/venv/bin/python study/headroom.py ss -40 --vdd 1.08` | the commit of run Z3 |
-| W1 | ngspice `.op` of single devices at the tables' finger widths and at the block's, tt, ss and ff at -40, 27 and 85 C, in a scratch folder | the commit of run O1 |
+| D1 | `make`: the tables, `misgm size`, the netlists, the layout, `signoff run signoff/lna.toml` and `make input-path extracted mirror-spread` (run D1 of *Sizing*) | a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C" |
+| O3 | `build/venv/bin/python -m pytest -q -s tests/test_bias_op.py tests/test_sizing.py -k "bias_op or against_ngspice"`, the model against `.op` of the `op` bench at tt 27 C and 1.2 V and at ss -40 C and 1.08 V | the same commit |
+| O4 | the solve of `misgm.reference.resistor_length` without its rounding (43.6802 um), and `misgm.reference.current` at the rounded 43.68 um (2.00001 uA), at tt 27 C on the plan's `[reference]`, called from `build/venv/bin/python -c` | the same commit |
+| C2 | `build/venv/bin/python study/bias_cores.py` | the same commit |
+| H4 | `build/venv/bin/python study/headroom.py all -40 --vdd 1.08` | the same commit |
+| M5, M6 | `build/venv/bin/python study/reference_mismatch.py`, with 40 samples and with `--samples 200` | the same commit |
 
 ## Circuit
 
-| devices | kit device | size (run Z3) | role |
+| devices | kit device | size (sizes file, run D1) | role |
 |---|---|---|---|
 | XMN1 | nfet_01v8_lvt | 4 fingers of 12 um, L = 2 um | unit diode of the core |
 | XMN2 | nfet_01v8_lvt | 64 fingers of 12 um, L = 2 um | degenerated device, K = 16 |
-| XRREF | res_high_po_0p35 | L = 43.68 um | the core's resistor, 2.0 uA at tt 27 C |
+| XRREF | res_high_po_0p35 | L = 43.68 um | the core's resistor, 2.0 uA in its branch at tt 27 C |
 | XMP1, XMP2 | pfet_01v8_lvt | 16 fingers of 8 um, L = 4 um | the core's PMOS mirror, its diode on the degenerated side |
-| XMPCG | pfet_01v8_lvt | 83 fingers of 8.01 um, L = 4 um | CG replica feed, 10.39 uA at tt 27 C |
+| XMPCG | pfet_01v8_lvt | 88 fingers of 8.03 um, L = 4 um | CG replica feed, 11.07 uA at tt 27 C |
 | XMPD, XMND | pfet_01v8_lvt, nfet_01v8_lvt | as XMP1 and XMN1 | distribution mirror |
 | XRCAS, XMNCAS | res_high_po_0p35, nfet_01v8_lvt | L = 32.05 um; as XMN1 | cascode gate, VDD less the copy's drop in XRCAS |
-| XMNBST | nfet_01v8_lvt | 13 fingers of 12.28 um, L = 2 um | boost replica sink, 6.85 uA at tt 27 C |
+| XMNBST | nfet_01v8_lvt | 14 fingers of 12.11 um, L = 2 um | boost replica sink, 7.26 uA at tt 27 C |
 | XMNT, XMNR | nfet_01v8_lvt | as XMN1 | ITEST and IREF |
 | XMSP | pfet_01v8 | 1 finger of 0.42 um, L = 2 um | start-up pull-up, gate on VSS |
 | XMSD | nfet_01v8_lvt | 16 fingers of 12 um, L = 2 um | start-up detector, gate on the core's NMOS gate |
@@ -61,32 +47,36 @@ Every figure in this note names the run that made it.
 
 The plan fixes the core's devices, the mirror's and the start-up's, and misgm sizes the rest from the tables. It sets the core's resistor for 2 uA at tt 27 C, trims each copy's finger width to its current, sets the cascode-gate resistor for an 80 mV drop at the current that the copy carries at tt 27 C with its drain 80 mV below VDD, and gives the detector enough units of the core's density to carry four times the pull-up's most current at 1.32 V at every corner.
 
+The 2 uA is the current of the resistor's branch (XMN2 and XRREF), which carries 2.000 uA in the model and 1.9996 uA in `.op` at tt 27 C (run O3), and rounding the length to 0.01 um moves it by under 0.001% (run O4). The unit diode XMN1, which runs C1 and C2 read, carries 2.7% more (2.055 uA in the model and in `.op`, run O3) because the mirror's copy XMP2 feeds it at a VSD of 0.80 V while its diode XMP1 sits at 0.45 V, and the 2.070 uA of run C1 is that branch on the earlier sizes (XRREF at 43.35 um), whose resistor branch carried 2.015 uA in `.op` (run O1).
+
 These choices follow from the corners:
 
-- The core's unit carries 2 uA over 48 um of width at L = 2 um, deep in weak inversion, so its current scales as T/R. K = 16 raises the drop across the resistor, which divides the core's threshold offsets, by ln 16 over ln 8, a third more than K = 8.
-- At ss -40 C and 1.08 V the cascode gate must sit within about 75 mV of VDD, so no PMOS fits between it and VDD. XRCAS and XMNCAS hold it at VDD less a PTAT drop, since the copy goes as T/R and XRCAS as R. The pair's old cascode replica is now the cascode of the CG replica, its gate on IBCAS, so that the CG replica's drain sits near X as the CG's does. In run Q0 the CG current over its replica's ranged from 31.25 to 37.67 over the corners without that cascode, and from 37.61 to 40.84 with it.
-- The boost gate sits at 0.126 V at ss -40 C and 1.08 V (run H2). XMNBST runs at the core's density, where VDSAT is 33 mV, so it stays saturated with 93 mV to spare.
+- The core's unit carries about 2 uA over 48 um of width at L = 2 um, deep in weak inversion, so its current scales as T/R. K = 16 raises the drop across the resistor, which divides the core's threshold offsets, by ln 16 over ln 8, a third more than K = 8.
+- At ss -40 C and 1.08 V the cascode gate must sit within about 75 mV of VDD, so no PMOS fits between it and VDD. XRCAS and XMNCAS hold it at VDD less a PTAT drop, since the copy goes as T/R and XRCAS as R. The pair's old cascode replica is now the cascode of the CG replica, its gate on IBCAS, so that the CG replica's drain sits near X as the CG's does. In run Q0 (history, a first draft of the block on a tree never committed) the CG current over its replica's ranged from 31.25 to 37.67 over the corners without that cascode, and from 37.61 to 40.84 with it.
+- The boost gate sits at 0.123 V at ss -40 C and 1.08 V (run H4). XMNBST runs at the core's density, where VDSAT is 33 mV, so it stays saturated with 90 mV to spare.
 - The CG replica's source resistor is of the input resistor's width (`res_high_po_2p85`) and drops what the input resistor drops at a 40:1 current ratio, so the two track over corners. It is 7 pieces in series, as the layout draws it. The replica has 8 fingers at a fifth of the CG's current density, which cuts its threshold spread to a third of one finger's.
-- The PMOS mirror is 4 um long. In run L0 the line change at ss -40 C was 9.00% with the mirror at L = 2 um and 5.91% at L = 4 um. The tables cover `pfet_01v8_lvt` at 4 um for it. The core has no cascode, since the longer mirror alone meets the line row with 3.7% to spare at its worst (run B1).
+- The PMOS mirror is 4 um long. In run L0 (history, an earlier sizing's schematic on a tree never committed) the line change at ss -40 C was 9.00% with the mirror at L = 2 um and 5.91% at L = 4 um. The tables cover `pfet_01v8_lvt` at 4 um for it. The core has no cascode, since the longer mirror alone meets the line row with 3.7% to spare at its worst (run D1).
 
 ## The block's figures against .op
 
 The header of `cells/lna_bias.spice` and the sizing report state misgm's figures for the block at tt 27 C and 1.2 V, with the pair's model on its feeds. `tests/test_bias_op.py` holds each of them, and every branch current and node voltage of the model, against `.op` of the `op` bench, which feeds the pair from the block. It allows 2% on a current and 5 mV on a voltage, so a copy 20% off fails, as does the 98 mV drop of run O1.
 
-| figure | model (run Z3) | .op (run O2) | error |
+| figure | model (run O3) | .op (run O3) | error |
 |---|---|---|---|
 | resistor branch (XMN2) | 2.000 uA | 1.9996 uA | +0.02% |
 | unit branch (XMN1) and distribution diode (XMND) | 2.055 uA | 2.0546 uA | +0.02% |
-| CG replica feed (XMPCG) | 10.39 uA | 10.393 uA | +0.02% |
-| boost replica sink (XMNBST) | 6.85 uA | 6.850 uA | -0.02% |
+| CG replica feed (XMPCG) | 11.067 uA | 11.066 uA | +0.01% |
+| boost replica sink (XMNBST) | 7.265 uA | 7.264 uA | 0.00% |
 | cascode-gate copy (XMNCAS) | 2.436 uA | 2.4352 uA | +0.01% |
 | ITEST and IREF (XMNT, XMNR) at 1.2 V | 2.477 uA | 2.4771 uA | +0.01% |
 | start-up pull-up (XMSP) | 0.663 uA | 0.6633 uA | 0.00% |
 | cascode gate below VDD | 80.0 mV | 80.00 mV | 0.0 mV |
 | GN, GP, SRC, GD | 0.4024, 0.7503, 0.0888, 0.4024 V | the same | under 0.1 mV |
-| IBCG, IBBST | 0.7429, 0.4105 V | the same | under 0.1 mV |
+| IBCG, IBBST | 0.7232, 0.4056 V | 0.7233, 0.4056 V | 0.1 mV at most |
 
-Before these mends the header stated the plan's targets (run Z2), and the model read the copies from tables of other finger widths. Run O1 gave the old block on the `mirror` bench's ports (IBCG at 0.75 V, IBBST at 0.3 V, IREF and ITEST at 0.6 V).
+The sizing report of run D1 and the header of `cells/lna_bias.spice` state the same currents to their printed digits.
+
+Before the mends of run Z3 the header stated the plan's targets (run Z2), and the model read the copies from tables of other finger widths. Run O1 gave that earlier block on the `mirror` bench's ports (IBCG at 0.75 V, IBBST at 0.3 V, IREF and ITEST at 0.6 V).
 
 | figure | header (run Z2) | old model | .op (run O1) |
 |---|---|---|---|
@@ -107,9 +97,9 @@ The kit's models move with the finger width. In run W1, at VGS = VDS = 0.4 V and
 
 `design/lut.toml` now adds tables at 12 um for `nfet_01v8_lvt`, 8 um for `pfet_01v8_lvt` and 0.42 um for `pfet_01v8`, over the lengths that the block uses, and misgm reads each device from the table whose finger width is nearest its own in ratio. The pair's devices keep the base tables, which match their fingers. The second cause was the mirror's VSD, which the model had taken as equal in both branches.
 
-The table gives the model's resistor current against `.op` of the core alone (the circuit of `study/reference_scaling.py`, XRREF at 43.35 um), before the mends (run T1), with one mend each (runs T2 and T3) and with both (run T4).
+The table gives the model's resistor current against `.op` of the core alone (the circuit of `study/reference_scaling.py`, XRREF at 43.35 um), before the mends (run T1), with one mend each (runs T2 and T3, history, made on working trees that were never committed) and with both (run T4). These runs are history that explains the model's present form.
 
-| corner | temp (C) | .op (uA, run T1) | error, run T1 | tables at the block's widths (run T2) | mirror VSD (run T3) | both (run T4) |
+| corner | temp (C) | .op (uA, run T1) | error, run T1 | tables at the block's widths (run T2, history) | mirror VSD (run T3, history) | both (run T4) |
 |---|---|---|---|---|---|---|
 | tt | -40 | 1.709 | +0.79% | -0.71% | +1.43% | 0.00% |
 | tt | 27 | 2.015 | -0.76% | -1.08% | +0.20% | +0.02% |
@@ -127,37 +117,37 @@ The table gives the model's resistor current against `.op` of the core alone (th
 | ff_highrc | 27 | 1.719 | -1.30% | -1.36% | +0.06% | +0.09% |
 | ff_highrc | 85 | 1.947 | -2.02% | -1.68% | -0.28% | +0.07% |
 
-The finger width took most of the slope out, and the mirror's VSD the offset of about 1% that remained. The resistor's temperature coefficient was not at fault, since the tables measure it at every corner and temperature and the model's resistance matched `.op` to the ohm at tt 27 C. With both mends the unit branch is within 0.15% as well. `tests/test_reference.py` holds both branches of the sized core (XRREF at 43.68 um) within 1% of `.op` at -40 and 85 C at every corner, where the old model was 1.6% high at ss_lowrc -40 C and 2.0% low at ff_highrc 85 C. The pull-up's current, now read at its own width, is twice what the model had, so the detector has 16 fingers in place of 12 to keep its margin of four (run Z3).
+The finger width took most of the slope out, and the mirror's VSD the offset of about 1% that remained. The resistor's temperature coefficient was not at fault, since the tables measure it at every corner and temperature and the model's resistance matched `.op` to the ohm at tt 27 C. With both mends the unit branch is within 0.15% as well. `tests/test_reference.py` holds both branches of the sized core (XRREF at 43.68 um) within 1% of `.op` at -40 and 85 C at every corner, where the old model was 1.6% high at ss_lowrc -40 C and 2.0% low at ff_highrc 85 C. The pull-up's current, now read at its own width, is twice what the model had, so the detector has 16 fingers in place of 12 to keep its margin of four (run Z3). On the present sizes (XRREF at 43.68 um) the model's resistor current is within 0.12% of `.op` of the core alone at every corner and temperature, and its ratio to the tt 27 C current within 0.09% (run R2 of *Sizing*). At tt 27 C the core alone carries 1.9995 uA in `.op` against the model's 2.0000 uA.
 
 ## Reference and supply current over corners
 
-Run C1 runs the `op` bench on the schematic of the pair and its bias block at every corner and temperature, for the chosen core and for a strong-inversion core of the planning probes (one 1 um finger at L = 2 um, 1:4, its resistor set for the same current at tt 27 C). Ratios are over each core's value at tt 27 C.
+Run C2 runs the `op` bench on the schematic of the pair and its bias block at every corner and temperature, for the chosen core and for a strong-inversion core of the planning probes (one 1 um finger at L = 2 um, 1:4, its resistor set for the same current at tt 27 C). The core's current is read in its unit diode XMN1 (Circuit), and the ratios are over each core's value at tt 27 C.
 
 | corner | temp (C) | weak core (uA) | ratio | supply (uA) | strong core (uA) | ratio | supply (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 1.738 | 0.839 | 472.8 | 1.681 | 0.784 | 463.9 |
-| tt | 27 | 2.070 | 1.000 | 561.8 | 2.145 | 1.000 | 602.3 |
-| tt | 85 | 2.359 | 1.139 | 642.4 | 2.471 | 1.152 | 698.2 |
-| ss | -40 | 1.530 | 0.739 | 417.9 | 1.490 | 0.695 | 414.9 |
-| ss | 27 | 1.837 | 0.887 | 502.1 | 1.900 | 0.886 | 538.5 |
-| ss | 85 | 2.099 | 1.014 | 576.4 | 2.182 | 1.017 | 621.1 |
-| ff | -40 | 2.031 | 0.981 | 554.0 | 1.976 | 0.921 | 546.5 |
-| ff | 27 | 2.402 | 1.160 | 652.2 | 2.535 | 1.182 | 714.1 |
-| ff | 85 | 2.735 | 1.321 | 745.3 | 2.952 | 1.376 | 839.2 |
-| ss_lowrc | -40 | 2.080 | 1.004 | 565.0 | 2.286 | 1.066 | 656.5 |
-| ss_lowrc | 27 | 2.478 | 1.197 | 672.2 | 2.987 | 1.393 | 877.9 |
-| ss_lowrc | 85 | 2.821 | 1.363 | 767.9 | 3.492 | 1.628 | 1037.2 |
-| ff_highrc | -40 | 1.498 | 0.724 | 410.9 | 1.318 | 0.614 | 354.9 |
-| ff_highrc | 27 | 1.785 | 0.862 | 488.7 | 1.653 | 0.771 | 450.4 |
-| ff_highrc | 85 | 2.041 | 0.986 | 561.8 | 1.898 | 0.885 | 520.1 |
+| tt | -40 | 1.724 | 0.839 | 462.0 | 1.662 | 0.784 | 450.5 |
+| tt | 27 | 2.055 | 1.000 | 548.1 | 2.119 | 1.000 | 585.7 |
+| tt | 85 | 2.341 | 1.139 | 626.6 | 2.440 | 1.152 | 678.8 |
+| ss | -40 | 1.518 | 0.739 | 406.4 | 1.473 | 0.695 | 401.4 |
+| ss | 27 | 1.823 | 0.887 | 489.1 | 1.878 | 0.886 | 523.0 |
+| ss | 85 | 2.084 | 1.014 | 562.3 | 2.155 | 1.017 | 603.9 |
+| ff | -40 | 2.015 | 0.981 | 545.4 | 1.953 | 0.922 | 534.7 |
+| ff | 27 | 2.383 | 1.160 | 638.3 | 2.504 | 1.182 | 696.8 |
+| ff | 85 | 2.714 | 1.321 | 727.6 | 2.914 | 1.375 | 817.5 |
+| ss_lowrc | -40 | 2.063 | 1.004 | 549.0 | 2.258 | 1.066 | 638.4 |
+| ss_lowrc | 27 | 2.459 | 1.197 | 653.8 | 2.948 | 1.391 | 858.2 |
+| ss_lowrc | 85 | 2.800 | 1.363 | 747.8 | 3.445 | 1.626 | 1015.4 |
+| ff_highrc | -40 | 1.487 | 0.724 | 405.0 | 1.304 | 0.615 | 346.1 |
+| ff_highrc | 27 | 1.771 | 0.862 | 478.9 | 1.634 | 0.771 | 437.5 |
+| ff_highrc | 85 | 2.026 | 0.986 | 549.4 | 1.876 | 0.885 | 504.4 |
 
-The weak core spans 0.72 to 1.36 times its tt current, and the supply 1.87 times from its least to its most. The strong core spans 0.61 to 1.63 times, and the supply 2.92 times, because its current goes as 1/(mu R^2) and the resistor's spread counts twice. At ff_highrc -40 C the strong core's block draws 0.34 of what it draws at ss_lowrc 85 C (354.9 over 1037.2 uA), and the weak core's 0.54 (410.9 over 767.9 uA), so under one current budget the weak core leaves the pair 1.6 times more current at its leanest corner. The schematic holds the weak core.
+The weak core spans 0.72 to 1.36 times its tt current, and the supply 1.85 times from its least to its most. The strong core spans 0.62 to 1.63 times, and the supply 2.93 times, because its current goes as 1/(mu R^2) and the resistor's spread counts twice. At ff_highrc -40 C the strong core's block draws 0.34 of what it draws at ss_lowrc 85 C (346.1 over 1015.4 uA), and the weak core's 0.54 (405.0 over 747.8 uA), so under one current budget the weak core leaves the pair 1.6 times more current at its leanest corner. The schematic holds the weak core.
 
-The supply figures are of the schematic pair. After RC extraction the pair draws 747.3 uA at ss_lowrc 85 C (run B1).
+The supply figures are of the schematic pair. After RC extraction the pair draws 726.47 uA at ss_lowrc 85 C (run D1).
 
 ## Headroom
 
-At ss -40 C and 1.08 V, every device of the block and of the pair stays saturated (run H2, ngspice `.op` of the schematic). misgm's own figures at that point (run Z3) are within 4 mV of these, and `tests/test_sizing.py` holds them within 20 mV.
+At ss -40 C and 1.08 V, every device of the block and of the pair stays saturated (run H4, ngspice `.op` of the schematic). misgm's own margins at that point are within 4 mV of these (run O3), and `tests/test_sizing.py` holds them within 20 mV.
 
 | device | role | VDS (V) | VDSAT (V) | VDS - VDSAT (V) |
 |---|---|---|---|---|
@@ -165,19 +155,19 @@ At ss -40 C and 1.08 V, every device of the block and of the pair stays saturate
 | XMN2 | reference_degenerated | 0.362 | 0.030 | 0.332 |
 | XMP1 | reference_mirror | 0.648 | 0.046 | 0.602 |
 | XMP2 | reference_mirror | 0.617 | 0.046 | 0.571 |
-| XMPCG | cg_feed | 0.275 | 0.046 | 0.230 |
+| XMPCG | cg_feed | 0.291 | 0.046 | 0.245 |
 | XMPD | reference_mirror | 0.617 | 0.046 | 0.571 |
 | XMND | reference_unit | 0.463 | 0.033 | 0.430 |
 | XMNCAS | cascode_sink | 1.019 | 0.033 | 0.986 |
-| XMNBST | boost_sink | 0.126 | 0.033 | 0.093 |
-| XMR1 (pair) | cg_replica | 0.142 | 0.041 | 0.100 |
-| XMR3 (pair) | cascode_replica | 0.528 | 0.057 | 0.470 |
-| XMR5 (pair) | boost_replica | 0.953 | 0.104 | 0.849 |
-| XM1P (pair) | cg | 0.170 | 0.053 | 0.117 |
+| XMNBST | boost_sink | 0.123 | 0.033 | 0.090 |
+| XMR1 (pair) | cg_replica | 0.154 | 0.042 | 0.112 |
+| XMR3 (pair) | cascode_replica | 0.515 | 0.058 | 0.457 |
+| XMR5 (pair) | boost_replica | 0.956 | 0.106 | 0.850 |
+| XM1P (pair) | cg | 0.197 | 0.054 | 0.144 |
 
-The cascode gate sits at 1.019 V, 61 mV below VDD, and the CG gate at 0.804 V. The least margin is the boost sink's 93 mV. The test copies XMNT and XMNR run at their bench's port voltage, and the start-up devices are off.
+The cascode gate sits at 1.019 V, 61 mV below VDD, and the CG gate at 0.789 V (run H4). The least margin at this corner is the boost sink's 90 mV. The test copies XMNT and XMNR run at their bench's port voltage, and the start-up devices are off.
 
-The headroom is judged at every corner at -40 C and 1.08 V, in `misgm size` and in `study/headroom.py all -40 --vdd 1.08`, because the least margin moves between corners. Run H3 is one `.op` a corner of the present pair (run S2 of *Sizing*, input resistor of 1.8 um) with its block. It gives VDS - VDSAT in V, one device of each pair of halves:
+The headroom is judged at every corner at -40 C and 1.08 V, in `misgm size` and in `study/headroom.py all -40 --vdd 1.08`, because the least margin moves between corners. Run H4 is one `.op` a corner of the present pair with its block. It gives VDS - VDSAT in V, one device of each pair of halves:
 
 | device | tt | ss | ff | ss_lowrc | ff_highrc | least at |
 |---|---|---|---|---|---|---|
@@ -197,68 +187,100 @@ The headroom is judged at every corner at -40 C and 1.08 V, in `misgm size` and 
 | XMNCAS | 0.983 | 0.986 | 0.980 | 0.984 | 0.982 | ff |
 | XMNBST | 0.145 | 0.090 | 0.208 | 0.069 | 0.228 | ss_lowrc |
 
-The boost sink has the least margin, 69 mV at ss_lowrc, where misgm's model gives 73 mV (run S2). Every device keeps the 50 mV of the plan at every corner.
+The boost sink has the least margin, 69 mV at ss_lowrc, where misgm's model gives 72 mV (run D1). Every device keeps the 50 mV of the plan at every corner.
 
 ## Line, start-up and mirror on the schematic
 
-The sign-off runs the bias block's benches on its schematic (run B1), and `signoff sim ... --schematic` gives the same figures to the printed digit (run B2). The `line` bench sweeps the supply from 1.08 to 1.32 V with IREF and ITEST held at 0.6 V and reads the injector's current through ISTART. The `startup` bench ramps the supply from 0 V in 1 us and in 1 ms with `uic`, integrates by Gear, and divides the smaller settled current, the mean over the 50 us that end 0.5 ms after the slow ramp ends, by the `.op` current. The table gives the bench as it was before that change, which read each current at the one time point by the trapezoidal rule.
+The sign-off runs the bias block's benches on its schematic (run D1). On the sizes of run Z2, `signoff sim ... --schematic` gave the sign-off's figures to the printed digit (runs B1 and B2). The `line` bench sweeps the supply from 1.08 to 1.32 V with IREF and ITEST held at 0.6 V and reads the injector's current through ISTART. The `startup` bench ramps the supply from 0 V in 1 us and in 1 ms with `uic`, integrates by Gear, and divides the smaller settled current, the mean over the 50 us that end 0.5 ms after the slow ramp ends, by the `.op` current.
 
 | corner | temp (C) | iref_change_pct (%) | startup_leak_pct (%) | iref_ratio, 1.08 V | iref_ratio, 1.32 V |
 |---|---|---|---|---|---|
-| tt | -40 | 5.92 | 3.4e-09 | 1.00000 | 1.00000 |
-| tt | 27 | 4.58 | 1.5e-06 | 1.00000 | 0.99999 |
-| tt | 85 | 3.83 | 4.7e-05 | 1.00000 | 1.00000 |
-| ss | -40 | 6.33 | 1.6e-09 | 0.99999 | 1.00000 |
-| ss | 27 | 4.84 | 8.6e-07 | 1.00000 | 0.99999 |
-| ss | 85 | 4.02 | 2.9e-05 | 1.00000 | 0.99999 |
-| ff | -40 | 5.51 | 6.9e-09 | 0.99999 | 1.00000 |
-| ff | 27 | 4.31 | 2.6e-06 | 1.00000 | 1.00000 |
-| ff | 85 | 3.62 | 7.1e-05 | 1.00000 | 1.00000 |
-| ss_lowrc | -40 | 6.10 | 1.1e-09 | 1.00000 | 0.99999 |
-| ss_lowrc | 27 | 4.67 | 6.1e-07 | 1.00000 | 0.99999 |
-| ss_lowrc | 85 | 3.88 | 2.1e-05 | 1.00000 | 1.00000 |
-| ff_highrc | -40 | 5.74 | 1.0e-08 | 1.00000 | 1.00000 |
-| ff_highrc | 27 | 4.48 | 3.7e-06 | 1.00000 | 0.99999 |
-| ff_highrc | 85 | 3.75 | 1.0e-04 | 1.00000 | 1.00000 |
+| tt | -40 | 5.93 | 3.3e-09 | 1.0000001 | 1.0000002 |
+| tt | 27 | 4.58 | 1.5e-06 | 1.0000002 | 0.9999998 |
+| tt | 85 | 3.83 | 4.5e-05 | 0.9999998 | 0.9999999 |
+| ss | -40 | 6.34 | 1.5e-09 | 1.0000001 | 0.9999997 |
+| ss | 27 | 4.85 | 8.2e-07 | 0.9999999 | 1.0000001 |
+| ss | 85 | 4.03 | 2.8e-05 | 1.0000000 | 1.0000002 |
+| ff | -40 | 5.52 | 6.6e-09 | 1.0000001 | 1.0000000 |
+| ff | 27 | 4.32 | 2.5e-06 | 1.0000000 | 0.9999999 |
+| ff | 85 | 3.62 | 6.8e-05 | 1.0000000 | 1.0000001 |
+| ss_lowrc | -40 | 6.11 | 1.1e-09 | 1.0000000 | 0.9999999 |
+| ss_lowrc | 27 | 4.68 | 5.9e-07 | 0.9999998 | 0.9999999 |
+| ss_lowrc | 85 | 3.89 | 2.0e-05 | 0.9999999 | 0.9999999 |
+| ff_highrc | -40 | 5.75 | 9.4e-09 | 1.0000003 | 1.0000000 |
+| ff_highrc | 27 | 4.48 | 3.5e-06 | 0.9999997 | 0.9999999 |
+| ff_highrc | 85 | 3.75 | 9.5e-05 | 1.0000001 | 1.0000000 |
 
-The rows allow 10%, 1% and 0.9. The line change is largest cold, at 6.33% at ss -40 C. The injector carries at most 1.0e-4% of the reference current, because the detector holds its gate within a few millivolts of VSS. With the injector taken out (the fault `startup_removed`), the core stays off after the slow ramp and the ratio falls to 4.8e-7 at ss_lowrc -40 C and 1.08 V (run B1).
+The rows allow 10%, 1% and 0.9. The line change is largest cold, at 6.34% at ss -40 C. The injector carries at most 9.5e-5% of the reference current, because the detector holds its gate within a few millivolts of VSS. With the injector taken out (the fault `startup_removed`), the core stays off after the slow ramp and the ratio falls to 4.8e-7 at ss_lowrc -40 C and 1.08 V (run D1).
 
-A trial had seen the current of IREF's source ring from step to step after `uic` with the trapezoidal rule, from 0.76 to 1.18 times its `.op` value while the node voltages had settled, and read 1.00000 with Gear integration. Run S1 did not reproduce the ringing at ss_lowrc. At all six points (-40, 27 and 85 C at 1.08 and 1.32 V) the trapezoidal rule read iref_ratio 0.99999 to 1.00000, and the source current stayed within 1.4e-5 of its `.op` value over the last 100 us, against 1e-7 with Gear. Since a current read at one trapezoidal step can still ring in another deck, the bench now integrates by Gear and averages the last 50 us, and keeps the names iref_fast, iref_slow and iref_ratio that the sign-off reads. After the change the six ratios at ss_lowrc are 0.9999998 to 1 (run S2). The bench's stand-in test checks the mean against the closed form of a first-order lag, and sees a read at one time point as a fault.
+A trial had seen the current of IREF's source ring from step to step after `uic` with the trapezoidal rule, from 0.76 to 1.18 times its `.op` value while the node voltages had settled, and read 1.00000 with Gear integration. Run S1 did not reproduce the ringing at ss_lowrc. At all six points (-40, 27 and 85 C at 1.08 and 1.32 V) the trapezoidal rule read iref_ratio 0.99999 to 1.00000, and the source current stayed within 1.4e-5 of its `.op` value over the last 100 us, against 1e-7 with Gear. Since a current read at one trapezoidal step can still ring in another deck, the bench integrates by Gear and averages the last 50 us, and keeps the names iref_fast, iref_slow and iref_ratio that the sign-off reads. The bench's stand-in test checks the mean against the closed form of a first-order lag, and sees a read at one time point as a fault.
 
-The `mirror` bench divides ITEST by IREF over 40 fixed-seed mismatch samples at tt. Its spread is 0.0282 (sigma over mean, run B1).
+The `mirror` bench divides ITEST by IREF over 40 fixed-seed mismatch samples at tt. Its spread is 0.0282 (sigma over mean, run D1).
 
 ## Mismatch
 
-misgm sums the supply current's spread at ss_lowrc 85 C from every device on its path, each threshold shifted by one sigma of the kit's continuous cards, and sizes the CG replica current so that the worst corner and three sigma at ss_lowrc 85 C both stay within 800 uA.
+misgm sums the supply current's spread from every device and resistor on its path at every corner, each threshold shifted by one sigma of the kit's continuous cards, and sizes the CG replica current so that the guarded supply and three sigma stay within 800 uA at every corner (*Sizing*, Budgets). The corner of least margin is ss_lowrc 85 C.
 
-| source | one sigma (uA, run Z2) |
+| source | one sigma at ss_lowrc 85 C (uA, run D1) |
 |---|---|
-| CG replica threshold | 9.1 |
-| reference | 8.1 |
-| CG replica feed (XMP1 and XMPCG) | 7.7 |
-| CG thresholds | 3.0 |
-| the CG replica's cascode | 1.8 |
-| the boost's and the cascode gate's paths | 0.55 together |
+| CG replica threshold | 10.13 |
+| reference | 8.10 |
+| CG replica feed (XMP1 and XMPCG) | 7.80 |
+| CG thresholds | 3.45 |
+| input resistors | 2.90 |
+| the CG replica's cascode | 1.75 |
+| the CG replica's source resistor | 0.88 |
+| boost replica threshold | 0.21 |
+| boost feed | 0.21 |
+| boost thresholds | 0.08 |
+| cascode-gate feed | 0.07 |
 
-One sigma is 14.8 uA, so three sigma is 44.5 uA, and with the 753.9 uA that the model gives at ss_lowrc 85 C the budget has 1.6 uA left (run Z2). The sign-off's 40 samples there draw 685.2 to 777.7 uA, with a mean of 749.1 uA and a sigma of 17.09 uA (run B1). The model's sigma is 13.2% under it, within the 35% that `make extracted` allows (run E2).
+One sigma is 15.91 uA. With the 732.7 uA that the model gives at ss_lowrc 85 C, its 2% guard and three sigma with its 10% guard, the budget has 0.1 uA left (run D1). The sign-off's 40 samples there draw 686.16 to 762.30 uA, with a mean of 725.08 uA and a sigma of 14.48 uA (run D1). The model's sigma is 9.9% over it, within the 10% that `make extracted` allows (run D1).
 
-The reference's own spread takes the core's threshold offsets over the resistor drop, divided by 1 + gmb/gm of the degenerated device, and the resistor's own spread from the cards (0.0206 over the square root of its area in um2). For the chosen core `study/reference_mismatch.py` gives 0.999% over 40 copies and 0.877% over 200 at ss_lowrc 85 C against an estimate of 0.807% (runs M3 and M4).
+The reference's own spread takes the core's threshold offsets over the resistor drop, divided by 1 + gmb/gm of the degenerated device, and the resistor's own spread from the cards (0.0206 over the square root of its area in um2). For the chosen core at ss_lowrc 85 C, `study/reference_mismatch.py` gives 0.997% over 40 copies and 0.876% over 200 against an estimate of 0.803% (runs M5 and M6).
 
 misgm's Pelgrom estimate of ITEST over IREF adds the distribution mirror's PMOS pair and NMOS pair and IREF's own NMOS pair, each through its diode's gm/ID.
 
-| source | sigma over mean (run P1) |
+| source | sigma over mean (run D1) |
 |---|---|
-| Monte Carlo, 40 samples at tt (run B1) | 0.0282 |
-| Pelgrom estimate | 0.0296 |
+| Monte Carlo, 40 samples at tt | 0.0282 |
+| Pelgrom estimate | 0.0297 |
 
 The estimate is 1.05 times the Monte Carlo. `make mirror-spread` fails when the ratio leaves 0.74 to 1.35, which a factor of 2 either way does.
 
 ## The pair fed from it
 
-Every row that the pair met on ideal bench currents is still met after RC extraction with the bias block's schematic feeding it (run B1). S11 is -10.23 dB at its worst, at ff_highrc 85 C, the gain 16.24 dB at its least, the flatness 1.78 dB at its worst, and the supply current 747.3 uA at its most, at ss_lowrc 85 C. NF is 7.08 dB at ff_highrc 85 C and stays open. *LNA pair core* (Fed by the bias block) has the corner table. The supply figure counts every current of the block but the two test copies, which `benches/dut.spice` feeds from a source of its own, since ITEST and IREF draw nothing in use.
+After RC extraction, with the bias block's schematic feeding it, the pair meets S11, gain, flatness, the current and the current under mismatch (run D1). S11 is -10.47 dB at its worst, at ff_highrc 85 C, the gain 15.70 dB at its least, also at ff_highrc 85 C, the flatness 1.62 dB at its worst, at ss 85 C, and the supply current 726.47 uA at its most, at ss_lowrc 85 C. NF is 7.35 dB at ff_highrc 85 C and stays open. *Sizing* (Sign-off of the sized pair) has the rows. The supply figure counts every current of the block but the two test copies, which `benches/dut.spice` feeds from a source of its own, since ITEST and IREF draw nothing in use.
+
+## History
+
+These runs were made on earlier sizes of the block, or on trees that were never committed. They explain choices and mends that still stand, and their figures do not describe the present block.
+
+| run | what was run | on |
+|---|---|---|
+| Z2 | `make sizes` (`misgm size`) | commit "Take the resistor's spread and the body effect into the reference's mismatch estimate, and share the studies' option sets" |
+| B1 | `signoff run signoff/lna.toml`, the pair after RC extraction and the bias block's schematic | commit "Feed the extracted pair from a bench copy of the bias block, draw the long replica resistor in the layout's pieces, and plant the start-up fault", whose sizes file, netlists and layout script are those of run Z2 |
+| B2 | `signoff sim signoff/lna.toml BENCH --schematic` for `line`, `startup` and `mirror`, every corner | the commit of run B1 |
+| E2 | `make extracted`, the sizing model against run B1 | the commit of run Z2 |
+| P1 | `make mirror-spread`, the Pelgrom estimate against run B1 | the commit of run B1 |
+| C1 | `build/venv/bin/python study/bias_cores.py` | the commit of run B1 |
+| Q0 | ngspice `.op` of a first draft of the block feeding the pair, with and without the CG replica's cascode, in a scratch folder | history, a working tree before commit "Size the bias block with the pair and feed the pair from it in every bench (work in progress)", never committed |
+| L0 | the `line` bench on variants of an earlier sizing's schematic, in a scratch folder | history, the same working tree, never committed |
+| Z3 | `misgm size` as `make sizes` runs it, then `make netlists`, with the tables at the block's finger widths added to run Z2's | commit "Set the cascode-gate resistor for the copy's own current, state the model's figures in the bias block's header, and check them against .op" |
+| O1 | ngspice `.op` of `lna_bias` on the ports of the `mirror` bench, tt 27 C, 1.2 V, in a scratch folder | the sizes and netlists of run Z2, at commit "Keep one resistor-length rule, and derive the core's drop from K in the bias note" |
+| T1 | `build/venv/bin/python study/reference_scaling.py` | the commit of run O1 |
+| T2, T3 | run T1's comparison in a scratch script with the tables at the block's finger widths (T2) or with the mirror's copy at its own VSD (T3), one change alone | history, working trees between the commits of runs O1 and Z3, never committed |
+| T4 | the same scratch script with both changes, and `tests/test_reference.py` (cold and hot ends) | the commit of run Z3 |
+| S1 | `signoff sim signoff/lna.toml startup --schematic --corner ss_lowrc`, and copies of its decks with `.option method=gear` and with the source current's least and most over the last 100 us printed | the commit of run O1 |
+| W1 | ngspice `.op` of single devices at the tables' finger widths and at the block's, tt, ss and ff at -40, 27 and 85 C, in a scratch folder | the commit of run O1 |
+| H3 | `build/venv/bin/python study/headroom.py all -40 --vdd 1.08` | history, the sizes of run S2 of *Sizing*, on the same working tree as that run, never committed as it stood |
+
+Run H4 repeats run H3 on a committed tree and gives the same margins to the printed digit.
+
+On the sizes of run Z2, the sign-off of run B1 met every row that the pair had met on ideal bench currents, with the supply current at 747.3 uA at most (ss_lowrc 85 C), 40 samples there from 685.2 to 777.7 uA (sigma 17.09 uA), and a line change of 6.33% at most (ss -40 C). misgm gave one sigma of 14.8 uA there (run Z2), and the model's sigma was 13.2% under the samples' (run E2). Its Pelgrom estimate of ITEST over IREF was 1.05 times the Monte Carlo (run P1). Run C1 gave the supply 1.87 times from its least to its most for the weak core and 2.92 times for the strong one.
 
 ## Open
 
 - `lna_bias` has no layout, so its rows (`iref_line`, `startup`, `startup_off`, and the stretch row `mirror_spread`) are met on the schematic only and stay in `signoff/pending`.
 - The guard ring, the whole block `lna` with one `lna_bias` inside, and the faults `mirror_finger_removed` and `guard_ring_open` wait for the layout. `startup_removed` is planted in the schematic alone.
-- The CG replica feed is a large device, 83 fingers of 8.01 um at L = 4 um (2,659 um2 of gate), because it copies 5.2 times the reference at the mirror's density. With the core's 1,632 um2 of gate and the pair's 11,149 um2 (run B1), the area stretch row of 20,000 um2 for the whole block is at risk once the block is laid out.
+- The CG replica feed is a large device, 88 fingers of 8.03 um at L = 4 um (2,827 um2 of gate), because it copies 5.5 times the reference at the mirror's density. With the core's 1,632 um2 of gate and the pair's 10,873 um2 (run D1), the area stretch row of 20,000 um2 for the whole block is at risk once the block is laid out.

@@ -1,61 +1,58 @@
 # Sizing
 
-`misgm size` sizes the LNA pair from the gm/ID tables. It reads the plan `design/lna.plan.toml`, which fixes the devices that the noise study will choose (the capacitors, the input and gate-bias resistors, the boost and the replicas) and lists the values to search for the CG fingers, the cascode fingers and the load length. For every choice it sets the CG replica current from the supply budget, predicts every binding row at all five corners and at both temperature ends, and picks one choice. It prints the sizing report and writes `design/lna.sizes.toml`, marked as generated, from which `make` renders the netlist and draws the layout.
+`misgm size` sizes the LNA pair and its bias block from the gm/ID tables. It reads the plan `design/lna.plan.toml`, which fixes the devices that the search leaves alone (the boost, the replicas, the capacitors, the input and gate-bias resistors, the reference core and the start-up devices) and lists the values to search: 32, 36, 40 or 44 CG fingers, 10 or 13 cascode fingers and a load of 2.0 to 2.6 um. For every choice it sets the CG replica current at tt 27 C, sizes the bias block for it, predicts every binding row with the block feeding the pair, and then picks one choice. It prints the sizing report and writes `design/lna.sizes.toml`, marked as generated, from which `make` renders the netlists and draws the layout.
 
-Run it with `make sizes`. `make` runs it after the tables and before the netlists, and CI runs it again and fails when the committed sizes file is not what it writes.
+Run it with `make sizes`. `make` runs it after the tables and before the netlists, and CI runs it again and fails when the committed sizes file is not what it writes. It took 10 min 46 s on two cores (run D2).
 
-Since the bias block was drawn, `misgm size` sizes the block with the pair, feeds the pair from the block's model at every corner, and judges S11, gain and flatness on those currents, since the benches feed the pair from the block's schematic. It also takes the layout's wiring into the model as a fitted allowance, judges S11, gain and flatness at five supply crossings as well as at the 15 corner points, judges the headroom at every corner at -40 C and 1.08 V, and budgets the current with a guard and three sigma of mismatch at every corner. Run S2 is the present sizing, run B3 its sign-off, and run X2 the model against that sign-off (Against extraction). Most runs further down are of earlier pairs and describe those pairs.
+The benches feed the pair from the bias block's schematic (`bench_bias` in `benches/dut.spice`), and the model does the same, so every replica current is the block's copy of the reference at that corner. The model also carries the layout's wiring as a fitted allowance (Layout allowance). It judges S11, gain and flatness at the 15 corner points and at five supply crossings, judges the headroom at every corner at -40 C and 1.08 V, and budgets the supply current with a guard and three sigma of mismatch at every corner.
 
 ## Runs
 
-Every figure in this note names the run that made it.
+Every figure in this note names the run that made it. Runs D1, D2, J1, J2, R2 and K2 were made on two cores (6 and 7) of this machine, in a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C", and describe the design as it is. Run A1 fitted the layout allowance that the model carries. The runs of earlier pairs, and the runs made on trees that were never committed, are listed under History.
 
 | run | what was run | on |
 |---|---|---|
-| Z1 | `make sizes` | commit "Take the reference's spread in the sizing from the reference model" |
-| R1 | `build/venv/bin/python study/reference_scaling.py` | the same commit |
-| K1 | `build/venv/bin/python study/mismatch_check.py` | the same commit |
-| M1, M2 | `build/venv/bin/python study/reference_mismatch.py`, with 40 samples and with `--samples 400` | the same commit |
-| T0 | `signoff run signoff/lna.toml` on the sizes of a first search with a 0.2 dB flatness guard | a copy of the working tree before that commit, never committed |
-| T1 | `signoff run signoff/lna.toml` on the sized pair (RC extraction) | the same commit |
-| E1 | `make extracted`, the sizing model against run T1 | the same commit |
-| E0 | `build/venv/bin/python study/extracted.py --signoff S3 --sizes first-cut`, the model against run S3 of *LNA pair core* | the first cut's sizes with the same code |
-| B0 | `make` (tables, sizes, netlists, layout, `signoff run signoff/lna.toml`) on a clean build | commit "Keep one resistor-length rule, and derive the core's drop from K in the bias note" |
+| D1 | `make`: the environment, the tables, `misgm size`, the netlists, the layout, `signoff run signoff/lna.toml` and `make input-path extracted mirror-spread`; 18 min 15 s of wall time, exit status 0 | a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C" |
+| D2 | `make sizes` after run D1, in the same clone; 10 min 46 s, exit status 0, the sizes file unchanged | the same commit |
+| J1 | `misgm size` as `make sizes` runs it, on two copies of the plan that differ from it only in the input resistor, at 2.4 um and at 2.0 um | the same commit |
+| J2 | `Library.resistance` of `misgm.lut` for `res_high_po_2p85` at 1.8, 2.0 and 2.4 um, tt 27 C, called from `build/venv/bin/python -c` on run D1's tables | the same commit |
+| R2 | `build/venv/bin/python study/reference_scaling.py --plan design/lna.plan.toml` | the same commit |
+| K2 | `build/venv/bin/python study/mismatch_check.py` | the same commit |
 | A1 | `build/venv/bin/python study/fit_allowance.py --netlist` on run B0's extracted netlist, which wrote `design/lna.allowance.toml` | commit "Fit a layout allowance from the extracted pair and take its wiring into the model" |
-| G1, G2 | `study/extracted.py` against run B0 with run B0's sizes file, on tables of 4 fingers a device (G1) and of one finger a device (G2), with the allowance of run A1 | the commit of run A1 |
-| X1 | `study/extracted.py` against run B0 with run B0's sizes file, after the bias block's model and the devices' charge rows were mended | commit "Merge the devices' charge rows and own diffusions, the cause of the model's S11 error" |
-| V1 | `signoff sim signoff/lna.toml op --corner ss_lowrc --samples 200 --seed 7` on run B0's extracted netlist | the commit of run B0 |
-| S1 | `make sizes` with the input resistor at 2.4 um, then `misgm size` on copies of the plan with it at 2.0 and 1.8 um and the search cut to CG 36, 40 and 44 fingers, 13 cascode fingers and loads of 2.0 and 2.2 um | commit "Merge the devices' charge rows and own diffusions, the cause of the model's S11 error" and copies of its plan, never committed |
-| S2 | `make sizes` | the commit of this note's last change |
-| B3 | `make netlists layout`, then `signoff run signoff/lna.toml` | the same commit |
-| X2 | `make extracted` against run B3 | the same commit |
+
+Run D1's sizing report and sizes file are byte for byte those of run D2.
 
 ## Model
 
-The model is the one of *Design equations*, fed by an operating point that misgm solves from the tables instead of taking it from ngspice. Each replica is a diode with its source resistor, so its gate voltage follows from its current. The CG current is then the one that the cascode carries, less the boost's share, with the CG source on the input resistor and node X where the cascode's current balances. Every device is then looked up at its own VGS, VDS and VSB. The half's model carries the layout allowance (Layout allowance below), or, without one, 2 ohm of input wiring in series with each CG source, the budget of the input path (design review R15).
+The model is the one of *Design equations*, fed by an operating point that misgm solves from the tables instead of taking it from ngspice. The CG replica (8 fingers) carries the block's CG feed over its source resistor, under its cascode, whose gate is on the block's cascode-gate node, so the replica sets the CG gates. The boost replica carries the block's boost sink current and sets the boost gates. The CG current is then the one that the cascode carries, less the boost's share, with the CG source on the input resistor and node X where the cascode's current balances. Every device is then looked up at its own VGS, VDS and VSB. The half's model carries the layout allowance (Layout allowance below), or, without one, 2 ohm of input wiring in series with each CG source, the budget of the input path (design review R15).
 
-The operating point matches ngspice closely. On the first cut at tt 27 C, the solved nodes are within 10 mV of an ngspice `.op`, and at ss -40 C and 1.08 V every device's VDS minus VDSAT is within 20 mV (`tests/test_sizing.py`). The CG keeps 0.085 V in both.
+The operating point matches ngspice closely. `tests/test_sizing.py` holds the solved nodes within 10 mV of an ngspice `.op` of the schematic at tt 27 C, and every device's VDS minus VDSAT within 20 mV at ss -40 C and 1.08 V. On the committed sizes the nodes are within 0.1 mV at tt 27 C, and the margins within 4 mV at ss -40 C and 1.08 V (run O3 of *Bias block*).
 
 ## Bias over corners
 
-The benches of this release feed the replicas from fixed currents. The bias block will feed them from a beta multiplier whose core runs in weak inversion, so its current goes as T/R. misgm models that reference from the tables (`misgm/reference.py`), with the plan's `[reference]`: a unit of 8 fingers of 3 um of `nfet_01v8_lvt` at L = 2 um, K = 8, `res_high_po_0p35` of 34.57 um for 2 uA at tt 27 C, and a `pfet_01v8_lvt` mirror at L = 2 um. Every replica current scales as the reference current, and the block adds four branches at the reference current (the core's two, ITEST and IREF).
+The bias block (*Bias block*) feeds the replicas from a beta multiplier whose core runs in weak inversion, so its current goes as T/R. misgm models that reference from the tables (`misgm/reference.py`) with the plan's `[reference]`: a unit of 4 fingers of 12 um of `nfet_01v8_lvt` at L = 2 um, K = 16 (a degenerated device of 64 fingers), `res_high_po_0p35` of 43.68 um for 2 uA in the resistor's branch at tt 27 C, and a `pfet_01v8_lvt` mirror of 16 fingers of 8 um at L = 4 um. Each feed is a copy of the reference through the block's mirrors, read at its own drain voltage. The block's own branches (the core's two, the distribution diode, the cascode-gate copy and the start-up pull-up) count in the supply current, and the test copies ITEST and IREF do not, because the benches feed them from a source of their own.
 
-Run R1 checks the model's scaling against an ngspice `.op` of the same reference drawn of kit devices.
+Run R2 checks the model's resistor current against an ngspice `.op` of the same core drawn of kit devices.
 
-| corner | temp (C) | ngspice ratio | model ratio | error (%) |
-|---|---|---|---|---|
-| tt | -40 | 0.8706 | 0.8763 | +0.66 |
-| tt | 85 | 1.1166 | 1.1119 | -0.42 |
-| ss | -40 | 0.7713 | 0.7793 | +1.04 |
-| ss | 85 | 0.9967 | 0.9950 | -0.16 |
-| ff | -40 | 1.0121 | 1.0159 | +0.37 |
-| ff | 85 | 1.2907 | 1.2804 | -0.80 |
-| ss_lowrc | -40 | 1.0526 | 1.0660 | +1.27 |
-| ss_lowrc | 85 | 1.3493 | 1.3509 | +0.12 |
-| ff_highrc | -40 | 0.7427 | 0.7433 | +0.08 |
-| ff_highrc | 85 | 0.9554 | 0.9446 | -1.12 |
+| corner | temp (C) | ngspice (uA) | model (uA) | ngspice ratio | model ratio | error of the ratio (%) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.695 | 1.695 | 0.8479 | 0.8476 | -0.03 |
+| tt | 27 | 2.000 | 2.000 | 1.0000 | 1.0000 | 0.00 |
+| tt | 85 | 2.263 | 2.263 | 1.1317 | 1.1316 | -0.01 |
+| ss | -40 | 1.505 | 1.504 | 0.7525 | 0.7520 | -0.07 |
+| ss | 27 | 1.785 | 1.785 | 0.8928 | 0.8925 | -0.04 |
+| ss | 85 | 2.025 | 2.025 | 1.0130 | 1.0124 | -0.06 |
+| ff | -40 | 1.968 | 1.970 | 0.9843 | 0.9851 | +0.08 |
+| ff | 27 | 2.308 | 2.309 | 1.1541 | 1.1546 | +0.05 |
+| ff | 85 | 2.605 | 2.607 | 1.3030 | 1.3037 | +0.05 |
+| ss_lowrc | -40 | 2.051 | 2.051 | 1.0259 | 1.0253 | -0.06 |
+| ss_lowrc | 27 | 2.417 | 2.416 | 1.2089 | 1.2081 | -0.06 |
+| ss_lowrc | 85 | 2.734 | 2.733 | 1.3672 | 1.3665 | -0.05 |
+| ff_highrc | -40 | 1.445 | 1.447 | 0.7226 | 0.7233 | +0.09 |
+| ff_highrc | 27 | 1.706 | 1.707 | 0.8532 | 0.8537 | +0.06 |
+| ff_highrc | 85 | 1.932 | 1.934 | 0.9664 | 0.9668 | +0.05 |
 
-The current spans 0.74 to 1.35 times its tt value, so it is highest at ss with low passives and 85 C and lowest at ff with high passives and -40 C.
+The current spans 0.72 to 1.37 times its tt value. It is highest at ss with low passives and 85 C and lowest at ff with high passives and -40 C.
 
 ## Budgets
 
@@ -63,93 +60,104 @@ The current spans 0.74 to 1.35 times its tt value, so it is highest at ss with l
 |---|---|---|
 | supply current | 800 uA at every corner at 1.2 V, for the supply times 1.02 plus three sigma of the mismatch spread times 1.1 | the current and current_mismatch rows |
 | layout | the allowance of `design/lna.allowance.toml` | every predicted row |
-| headroom | VDS minus VDSAT of at least 50 mV for every device of the pair and the bias block | every corner at -40 C and 1.08 V, reference-biased |
+| headroom | VDS minus VDSAT of at least 50 mV for every device of the pair and the bias block | every corner at -40 C and 1.08 V, fed by the block |
 | guard for the model | 0.3 dB of S11, 0.2 dB of gain, 0.2 dB of flatness | every corner point and the five supply crossings |
 
-The guards are the tolerances that `make extracted` holds the model to (Against extraction), so a pair that the model sizes within them stays within the rows once extracted while that check passes. The current guards cover the model's 2% on the supply and 10% on its sigma (design review R29). The supply crossings are ss and ss_lowrc at -40 C and 1.08 V, ff and ff_highrc at 85 C and 1.08 V, and ff_highrc at -40 C and 1.32 V.
+The guards for the model are the tolerances that `make extracted` holds the model to (Against extraction), so a pair that the model sizes within them stays within the rows once extracted while that check passes. The current guards are the model's 2% tolerance on the supply and 10% on its sigma (design review R29). The supply crossings are ss and ss_lowrc at -40 C and 1.08 V, ff and ff_highrc at 85 C and 1.08 V, and ff_highrc at -40 C and 1.32 V.
 
-Earlier guards were set as follows. The guards come from run E0, which compares the model with run S3 of the first cut at all 15 corner points. There the model's S11 is within -0.10 to +0.06 dB of the sign-off after RC extraction, its gain within -0.13 to +0.12 dB, and its flatness 0.20 to 0.28 dB lower. The flatness guard was 0.2 dB at first. The pair that a search with it picked (36 CG fingers, 13 cascode fingers, a load of 2.6 um) gave 2.02 dB of flatness at ss 85 C in run T0, over the row, so the guard was raised to 0.4 dB.
+The mismatch spread is summed from every device and resistor on the current's path. Each threshold is shifted by one sigma of the kit's continuous cards, which are the cards that every bench simulates, and the supply is solved again. Those cards spread the threshold alone, as sw_mm_vth0 over the square root of W L. A device of one half counts once for each half, and the replicas, the reference and each feed move both halves together. Each resistor moves by its own spread from the cards. Each feed moves by the threshold spread of its mirror's diode and copy, and the reference by its own spread (*Bias block*, Mismatch).
 
-The mismatch spread is summed from every device on the current's path. Each threshold is shifted by one sigma of the kit's continuous cards, which are the cards that every bench simulates, and the supply is solved again. Those cards spread the threshold alone, as sw_mm_vth0 over the square root of W L. A device of one half counts once for each half, and the replicas, the reference and each copy of its current move both halves together. The reference's own spread is its two core offsets and its mirror's ratio error over the resistor drop. Each replica current is a copy from the reference's diode through a device of the diode's fingers scaled by the current.
+Run K2 checks one device's spread against a 40-sample Monte Carlo in ngspice, with the kit's mismatch switched on (tt 27 C, drain 0.6 V from the source).
 
-Run K1 checks one device's spread against a 40-sample Monte Carlo in ngspice, with the kit's mismatch switched on.
-
-| device (run K1) | gm/ID (1/V) | sigma(VT), kit | sigma(VT), ngspice | sigma(ID)/ID, estimate | sigma(ID)/ID, ngspice | ratio |
+| device (run K2) | gm/ID (1/V) | sigma(VT), kit | sigma(VT), ngspice | sigma(ID)/ID, estimate | sigma(ID)/ID, ngspice | ratio |
 |---|---|---|---|---|---|---|
 | nfet_01v8_lvt, L 0.15 um, 1 finger of 3 um, VGS 0.7 V | 14.7 | 8.13 mV | 9.54 mV | 11.95% | 13.38% | 1.12 |
 | pfet_01v8, L 0.15 um, 1 finger of 2 um, VSG 0.75 V | 13.1 | 10.69 mV | 10.18 mV | 14.05% | 12.37% | 0.88 |
 
-Runs M1 and M2 check the reference's own spread against copies of the reference in one ngspice deck, each copy with its own mismatch draw, at ss_lowrc 85 C.
-
-| run | samples | sigma(I)/I, ngspice | estimate | ratio |
-|---|---|---|---|---|
-| M1 | 40 | 2.151% | 2.156% | 0.998 |
-| M2 | 400 | 1.916% | 2.156% | 0.889 |
-
-The estimate of these runs was about 11% high. It left out the degenerated device's body effect, which divides the spread by 1 + gmb/gm (1.197 there), and the resistor's own mismatch, which adds about 0.6%. Those two, worked out from the cards and not simulated apart, give 1.91%. misgm now takes both in (*Bias block*, Mismatch).
-
-The pair's own part of the spread is checked against the sign-off's 40 current_mismatch samples in Against extraction.
+The pair's whole spread is checked against the sign-off's 40 current_mismatch samples in Against extraction.
 
 ## Choice
 
-A choice is kept only when it meets the rows that this release signs off. These are S11, gain and flatness with their guards, on the bench's fixed currents at every corner and temperature end, and the headroom. Its CG replica current starts at the budget's and is raised in 4% steps, then halved back, until the choice holds. From the kept choices misgm picks the one that comes nearest the current budget, and from those the least NF at its worst reference-biased corner. When a choice meets the current budget too, this is the least NF that meets every other row.
+A choice is kept only when it meets S11, gain and flatness with their guards at every corner point and supply crossing, and the headroom at every corner. Its CG replica current starts at the one that takes the guarded current to the row and is raised in 4% steps, then halved back, until the choice holds. From the kept choices misgm picks the one that comes nearest the current budget, and from those the least NF at its worst corner. When a kept choice meets the current budget too, this is the least NF that meets every other row.
 
-In run Z1 no choice met the current budget with the signed-off rows, so the current row decided. The budget allows 5.80 to 7.92 uA into the CG replica over the 32 choices, while the 19 choices that meet the signed-off rows need 6.64 to 10.69 uA.
+Run D1 tried 32 choices, and 28 met S11, gain, flatness and the headroom. The budget allows 10.49 to 11.24 uA into the CG replica over the 32 choices, while the 28 need 10.69 to 11.56 uA, and one of them stays within the budget.
+
+The input resistor sets that margin. It sits in parallel with the CG input, so a shorter one lowers Re(Zin) at the same CG current. S11 is tightest at ff_highrc 85 C and 1.08 V (-10.31 dB, run D1), and ff_highrc 85 C is also the corner of the highest Re(Zin) (Against extraction), so a longer resistor needs more CG current there. Run J1 sized the same search with the input resistor at 2.4 and 2.0 um.
+
+| input resistor | choices that meet S11, gain and flatness | of them within the current budget | guarded current of the pick at ss_lowrc 85 C | run |
+|---|---|---|---|---|
+| 2.4 um, 416.6 ohm | 28 of 32 | 0 | 840.1 uA | J1 |
+| 2.0 um, 371.0 ohm | 28 of 32 | 0 | 815.1 uA | J1 |
+| 1.8 um, 348.2 ohm | 28 of 32 | 1 | 799.9 uA | D1 |
+
+The resistances are at tt 27 C (run J2). The plan's input resistor is therefore 1.8 um, the longest of the three that meets the current budget. Each of the three searches picked 36 CG fingers, 13 cascode fingers and a 2.0 um load.
 
 ## The sized pair
 
-Run Z1 tried 32 choices, and 19 met the signed-off rows. It picked 40 CG fingers, 10 cascode fingers of 3 um and a load of 2.4 um, with 7.84 uA into the CG replica at tt 27 C.
+Run D1 picked 36 CG fingers, 13 cascode fingers of 3 um and a load of 2.0 um, with the CG replica sized for 11.04 uA at tt 27 C. The block's model then feeds it 11.07 uA.
 
-| device | model | fingers x W (um) | L (um) | ID at tt 27 C (uA) | gm/ID (1/V) | VDS - VDSAT at ss -40 C, 1.08 V (V) |
-|---|---|---|---|---|---|---|
-| XM1P (CG) | nfet_01v8_lvt | 40 x 3 | 0.15 | 261.6 | 20.9 | 0.113 |
-| XM3P (cascode) | nfet_01v8_lvt | 10 x 3 | 0.15 | 231.5 | 17.6 | 0.590 |
-| XM5P (boost) | pfet_01v8 | 5 x 2 | 0.15 | 30.1 | 11.4 | 0.731 |
-| XMR1 | nfet_01v8_lvt | 1 x 3 | 0.15 | 7.8 | 20.6 | 0.648 |
-| XMR3 | nfet_01v8_lvt | 1 x 3 | 0.15 | 10.0 | 20.4 | 0.674 |
-| XMR5 | pfet_01v8 | 1 x 2 | 0.15 | 5.0 | 11.9 | 0.845 |
+| device | model | fingers x W (um) | L (um) | ID at tt 27 C (uA) | gm/ID (1/V) | least VDS - VDSAT at -40 C, 1.08 V (V) | at |
+|---|---|---|---|---|---|---|---|
+| XM1P (CG) | nfet_01v8_lvt | 36 x 3 | 0.15 | 256.6 | 20.8 | 0.126 | ss_lowrc |
+| XM3P (cascode) | nfet_01v8_lvt | 13 x 3 | 0.15 | 221.5 | 18.9 | 0.516 | ff_highrc |
+| XM5P (boost) | pfet_01v8 | 5 x 2 | 0.15 | 35.1 | 10.9 | 0.619 | ff |
+| XMR1 (CG replica) | nfet_01v8_lvt | 8 x 3 | 0.15 | 11.1 | 22.6 | 0.101 | ss_lowrc |
+| XMR3 (the CG replica's cascode) | nfet_01v8_lvt | 1 x 3 | 0.15 | 11.1 | 20.2 | 0.281 | ff_highrc |
+| XMR5 (boost replica) | pfet_01v8 | 1 x 2 | 0.15 | 7.3 | 10.8 | 0.712 | ff_highrc |
 
-The predicted rows, with every current scaled by the reference (run Z1):
+The predicted rows, fed by the bias block's model and with the layout allowance (run D1). The last five rows are the supply crossings.
 
-| corner | temp (C) | current (uA) | S11 (dB) | gain (dB) | flatness (dB) | NF (dB) |
-|---|---|---|---|---|---|---|
-| tt | -40 | 454.2 | -12.97 | 17.45 | 1.14 | 4.67 |
-| tt | 85 | 644.3 | -12.15 | 17.23 | 1.23 | 6.39 |
-| ss | -40 | 412.5 | -11.88 | 17.64 | 1.41 | 4.70 |
-| ss | 85 | 576.2 | -11.10 | 17.36 | 1.53 | 6.47 |
-| ff | -40 | 502.6 | -14.04 | 16.89 | 0.85 | 4.75 |
-| ff | 85 | 734.5 | -13.35 | 16.84 | 0.92 | 6.39 |
-| ss_lowrc | -40 | 561.9 | -16.18 | 17.96 | 0.89 | 4.42 |
-| ss_lowrc | 85 | 775.8 | -14.87 | 17.62 | 0.97 | 6.15 |
-| ff_highrc | -40 | 369.9 | -10.40 | 16.52 | 1.36 | 5.08 |
-| ff_highrc | 85 | 548.5 | -10.09 | 16.58 | 1.46 | 6.73 |
+| corner | temp (C) | VDD (V) | reference (uA) | current (uA) | S11 (dB) | gain (dB) | flatness (dB) | NF (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.2 | 1.695 | 455.5 | -13.87 | 16.67 | 1.07 | 5.08 |
+| tt | 27 | 1.2 | 2.000 | 540.8 | -13.01 | 16.25 | 1.12 | 6.22 |
+| tt | 85 | 1.2 | 2.263 | 618.5 | -12.44 | 16.03 | 1.18 | 7.05 |
+| ss | -40 | 1.2 | 1.504 | 398.4 | -12.22 | 16.56 | 1.34 | 5.21 |
+| ss | 27 | 1.2 | 1.785 | 480.3 | -11.70 | 16.30 | 1.39 | 6.32 |
+| ss | 85 | 1.2 | 2.025 | 552.8 | -11.29 | 16.15 | 1.46 | 7.13 |
+| ff | -40 | 1.2 | 1.970 | 541.3 | -16.11 | 16.71 | 0.80 | 4.95 |
+| ff | 27 | 1.2 | 2.309 | 632.8 | -14.85 | 16.14 | 0.84 | 6.13 |
+| ff | 85 | 1.2 | 2.607 | 721.2 | -14.09 | 15.86 | 0.88 | 6.98 |
+| ss_lowrc | -40 | 1.2 | 2.051 | 536.3 | -16.64 | 16.79 | 0.83 | 4.98 |
+| ss_lowrc | 27 | 1.2 | 2.416 | 639.8 | -15.76 | 16.48 | 0.87 | 6.07 |
+| ss_lowrc | 85 | 1.2 | 2.733 | 732.7 | -15.06 | 16.30 | 0.92 | 6.85 |
+| ff_highrc | -40 | 1.2 | 1.447 | 403.7 | -11.95 | 16.49 | 1.28 | 5.18 |
+| ff_highrc | 27 | 1.2 | 1.707 | 476.6 | -11.12 | 15.94 | 1.34 | 6.39 |
+| ff_highrc | 85 | 1.2 | 1.934 | 546.4 | -10.66 | 15.70 | 1.40 | 7.25 |
+| ss_lowrc | -40 | 1.08 | 2.008 | 509.0 | -15.77 | 16.33 | 0.85 | 5.08 |
+| ss | -40 | 1.08 | 1.473 | 377.8 | -11.65 | 16.11 | 1.36 | 5.33 |
+| ff | 85 | 1.08 | 2.576 | 695.1 | -13.58 | 15.52 | 0.89 | 7.06 |
+| ff_highrc | 85 | 1.08 | 1.910 | 525.9 | -10.31 | 15.35 | 1.42 | 7.35 |
+| ff_highrc | -40 | 1.32 | 1.473 | 425.5 | -12.47 | 16.89 | 1.27 | 5.06 |
 
-On the bench's fixed currents the worst predicted figures are S11 of -10.51 dB and gain of 14.50 dB at ff 85 C, flatness of 1.53 dB at ss 85 C and NF of 7.31 dB at ff 85 C (run Z1).
+The least S11 margin is at ff_highrc 85 C and 1.08 V (-10.31 dB against the guarded -10.3 dB). The guarded current is highest at ss_lowrc 85 C, where the supply's one-sigma spread is 15.91 uA, and 732.7 uA times 1.02 plus three times 15.91 uA times 1.1 gives 799.9 uA, 0.1 uA under the row (run D1).
 
-The supply current's one-sigma spread at ss_lowrc 85 C is 36.8 uA (run Z1), so three sigma is 110.3 uA, and with the 775.8 uA there the budget is 886.1 uA, 86.1 uA over the row.
-
-| source | one sigma (uA) |
+| source of the spread at ss_lowrc 85 C | one sigma (uA, run D1) |
 |---|---|
-| CG replica threshold | 25.42 |
-| reference | 18.98 |
-| copy of the CG replica current | 18.02 |
-| CG thresholds | 2.98 |
-| copy of the cascode replica current | 2.82 |
-| cascode replica threshold | 1.65 |
-| the boost's replica, copy and devices | 0.27 together |
+| CG replica threshold | 10.13 |
+| reference | 8.10 |
+| CG feed | 7.80 |
+| CG thresholds | 3.45 |
+| input resistors | 2.90 |
+| the CG replica's cascode threshold | 1.75 |
+| the CG replica's source resistor | 0.88 |
+| boost replica threshold | 0.21 |
+| boost feed | 0.21 |
+| boost thresholds | 0.08 |
+| cascode feed | 0.07 |
 
-The one-finger CG replica and the copies of its current take most of the spread. A wider replica would spread less but draw more current, which the budget pays for at 1.35 times.
-
-Noise contributors at ff_highrc 85 C, the worst reference-biased NF at 85 C (6.73 dB, F - 1 = 3.713, run Z1):
+Noise contributors at ff_highrc 85 C, the worst NF at 85 C (7.25 dB, F - 1 = 4.311, run D1):
 
 | contributor | share of F - 1 | part of the noise |
 |---|---|---|
-| CG | 2.271 | 61.2% |
-| load | 0.823 | 22.2% |
-| boost | 0.276 | 7.4% |
-| cascode | 0.192 | 5.2% |
-| input resistor | 0.127 | 3.4% |
-| input wiring | 0.017 | 0.4% |
+| CG | 2.480 | 57.5% |
+| load | 0.954 | 22.1% |
+| boost | 0.322 | 7.5% |
+| cascode | 0.235 | 5.5% |
+| input resistor | 0.150 | 3.5% |
+| CG gate wiring | 0.136 | 3.1% |
+| input wiring | 0.016 | 0.4% |
+| cascode gate wiring | 0.011 | 0.3% |
 | gate bias resistors | 0.007 | 0.2% |
 
 ## Layout allowance
@@ -163,11 +171,11 @@ The model takes the layout in as an allowance of the pair's wiring, which `study
 | r_gcg, r_gcas | resistance from each coupling capacitor's terminals to its gates in equal shares | one over the CG or the cascode fingers |
 | capacitances | wiring capacitance between the RF input, the CG gate, the cascode gate, node X and the output of a half, of the opposite half, or AC ground (every other net) | the CG fingers |
 
-The model adds r_input to the input resistor, r_series between the pin and the CG sources, each gate feed as a resistor with its own noise between the coupling capacitor and the gates, and each capacitance between its two nodes. Run A1 fitted 1.70 ohm to the CG sources and 21.2 ohm in the CG gate feed at 40 CG fingers, 58.7 ohm in the cascode gate feed at 13 cascode fingers, 5.41 ohm to the input resistor, and 2.19 fF a CG finger from each input to the opposite CG gate, the largest capacitance.
+The model adds r_input to the input resistor, r_series between the pin and the CG sources, each gate feed as a resistor with its own noise between the coupling capacitor and the gates, and each capacitance between its two nodes. Run A1 fitted the allowance from a pair of 40 CG fingers and 13 cascode fingers. At the present 36 CG fingers it gives 1.89 ohm to the CG sources, 5.41 ohm to the input resistor, 23.6 ohm in the CG gate feed and 58.7 ohm in the cascode gate feed (run D1), and the extracted layout measures 1.85 ohm to the CG sources and 5.41 ohm to the input resistor (run D1, `make input-path`).
 
-When the plan resizes the pair, the allowance follows through its coefficients, so the sizes do not feed back into it (design review R27). CI never compares the allowance file. It is judged only by `make extracted` at the 15 corner points. When that check misses, run `make allowance` on the new sign-off, then `make sizes` and the sign-off again. Run X2 is the present pair (36 CG fingers) against the allowance fitted at 40 fingers in run A1, and it meets every tolerance.
+When the plan resizes the pair, the allowance follows through its coefficients, so the sizes do not feed back into it (design review R27). CI never compares the allowance file. It is judged only by `make extracted` at the 15 corner points. When that check misses, run `make allowance` on the new sign-off, then `make sizes` and the sign-off again. Run D1 is the present pair against the allowance fitted at 40 fingers, and it meets every tolerance.
 
-The tables are built at 4 fingers a device, while Magic's extraction writes one device a finger, and the kit's models give a one-finger device another current density. Run G2 built the tables at one finger a device and compared the model with run B0 beside run G1 at 4 fingers, both with the allowance of run A1. The gain error grew from -0.25 to -0.40 dB at worst and missed its 0.2 dB tolerance at 10 of the 15 points instead of 3, while flatness improved from -0.13 to +0.10 dB and the other figures moved by under 0.06 dB and 0.7%. The one-finger tables also depart from the schematic, whose devices are rows of fingers, so the noise-share test against ngspice failed on them. The tables therefore stay at 4 fingers a device.
+The tables are built at 4 fingers a device, while Magic's extraction writes one device a finger. Tables at one finger a device made the gain error worse (runs G1 and G2, History), so they stay at 4 fingers a device.
 
 ## Against extraction
 
@@ -183,7 +191,7 @@ The tables are built at 4 fingers a device, while Magic's extraction writes one 
 | Re(Zin) at 0.9 GHz | 3% |
 | supply spread at ss_lowrc 85 C | 10% of the sign-off's 40-sample sigma |
 
-Run X2, the present pair against its sign-off B3, gives sign-off / model (model less sign-off):
+In run D1 the present pair gives sign-off / model (model less sign-off):
 
 | corner | temp (C) | S11 (dB) | gain (dB) | flatness (dB) | NF (dB) | supply current (uA) | Re(Zin) (ohm) |
 |---|---|---|---|---|---|---|---|
@@ -203,28 +211,60 @@ Run X2, the present pair against its sign-off B3, gives sign-off / model (model 
 | ff_highrc | 27 | -10.96 / -11.12 (-0.16) | 15.95 / 15.94 (-0.01) | 1.48 / 1.34 (-0.13) | 6.49 / 6.39 (-0.10) | 472.23 / 476.57 (+0.9%) | 78.04 / 76.91 (-1.5%) |
 | ff_highrc | 85 | -10.47 / -10.66 (-0.19) | 15.70 / 15.70 (-0.01) | 1.54 / 1.40 (-0.14) | 7.35 / 7.25 (-0.10) | 541.60 / 546.36 (+0.9%) | 80.31 / 79.21 (-1.4%) |
 
-The supply spread of run B3's 40 samples is 14.48 uA, and the model's is 15.91 uA (+9.9%). On run B0's pair, the sign-off's 40 samples gave 17.09 uA and the model 14.98 uA (-12.3%, run X1), while 200 samples of the same netlist gave 16.52 uA (run V1), so the 40-sample sigma itself moves by about 10% from one draw to the next, as much as the tolerance.
+The worst errors are -0.27 dB of S11 (ff 27 C), -0.15 dB of gain (ss_lowrc -40 C), -0.16 dB of flatness (ss 85 C), -0.10 dB of NF, +1.2% of the current and -2.1% of Re(Zin) (ff -40 C). The supply spread of the sign-off's 40 samples is 14.48 uA, and the model's is 15.91 uA, +9.9% and within its tolerance (run D1). A sigma from 40 samples itself spreads by about 11% from one draw to the next, as much as the tolerance. Runs M5 and M6 of *Bias block* show it on the reference alone, 0.997% over 40 copies against 0.876% over 200.
 
-Before the mends of this release, against run B0, the model read S11 up to 0.74 dB better than the sign-off (ss_lowrc -40 C), NF 0.26 to 0.38 dB low, the current up to 5.0% high and Re(Zin) up to 4.5% low. Three causes were found and mended:
+## Sign-off of the sized pair
+
+Run D1 ran the sign-off on the extracted pair, fed by the bias block's schematic. The verdict was `SIGNOFF OPEN`. DRC, LVS and extraction passed, and every failing item (NF, the bias block's three rows that wait for its layout, and three faults) is listed in `signoff/pending`.
+
+| row | limit | worst (run D1) | where |
+|---|---|---|---|
+| S11 | at most -10 dB | -10.47 dB | ff_highrc 85 C |
+| gain | at least 14 dB | 15.70 dB | ff_highrc 85 C |
+| flatness | at most 2 dB | 1.62 dB | ss 85 C |
+| NF | at most 5 dB | 7.35 dB, missed | ff_highrc 85 C |
+| current | at most 800 uA | 726.47 uA | ss_lowrc 85 C |
+| current_mismatch | at most 800 uA | 762.30 uA (40 samples from 686.16 uA, mean 725.08 uA, sigma 14.48 uA) | ss_lowrc 85 C |
+| area (stretch) | at most 20,000 um2 | 10,873 um2 | the bounding box of `lna` |
+
+## History
+
+These runs were made on earlier pairs, or on trees that were never committed. They explain choices that still stand, and their figures do not describe the present pair.
+
+| run | what was run | on |
+|---|---|---|
+| Z1 | `make sizes`, the pair on the bench's fixed currents, before the bias block fed it | commit "Take the reference's spread in the sizing from the reference model" |
+| R1 | `build/venv/bin/python study/reference_scaling.py`, on the earlier reference (8 fingers of 3 um, K = 8, 34.57 um, a mirror at L = 2 um) | the same commit |
+| M1, M2 | `build/venv/bin/python study/reference_mismatch.py`, with 40 samples and with `--samples 400`, on the same reference | the same commit |
+| T1 | `signoff run signoff/lna.toml` on run Z1's pair (RC extraction) | the same commit |
+| E0 | `build/venv/bin/python study/extracted.py --signoff S3 --sizes first-cut`, the model against run S3 of *LNA pair core* | history, the first cut's sizes with the code of run Z1, on a tree never committed |
+| T0 | `signoff run signoff/lna.toml` on the sizes of a first search with a 0.2 dB flatness guard | history, a copy of the working tree before the commit of run Z1, never committed |
+| B0 | `make` (tables, sizes, netlists, layout, `signoff run signoff/lna.toml`) on a clean build | commit "Keep one resistor-length rule, and derive the core's drop from K in the bias note" |
+| G1, G2 | `study/extracted.py` against run B0 with run B0's sizes file, on tables of 4 fingers a device (G1) and of one finger a device (G2), with the allowance of run A1 | the commit of run A1 |
+| X1 | `study/extracted.py` against run B0 with run B0's sizes file, after the bias block's model and the devices' charge rows were mended | commit "Merge the devices' charge rows and own diffusions, the cause of the model's S11 error" |
+| V1 | `signoff sim signoff/lna.toml op --corner ss_lowrc --samples 200 --seed 7` on run B0's extracted netlist | the commit of run B0 |
+| S1 | `make sizes` with the input resistor at 2.4 um, then `misgm size` on copies of the plan with it at 2.0 and 1.8 um and the search cut to CG 36, 40 and 44 fingers, 13 cascode fingers and loads of 2.0 and 2.2 um | history, commit "Merge the devices' charge rows and own diffusions, the cause of the model's S11 error" with copies of its plan and a working tree never committed |
+| S2 | `make sizes` | history, a working tree before commit "Size the pair with its allowance and guarded budget, shorten the input resistor for S11 at the crossings, and record the sign-off, crossings, headroom and boost sweep", never committed as it stood |
+| B3 | `make netlists layout`, then `signoff run signoff/lna.toml` | history, the same working tree |
+| X2 | `make extracted` against run B3 | history, the same working tree |
+
+Runs S2, B3 and X2 are repeated by run D1 on a committed tree, and run D1 gives the same sizing report and the same sign-off and extraction figures to the printed digit. Run S1 is repeated by run J1.
+
+The guards for the model were first set from run E0 (history), which compared the model with run S3 of the first cut at all 15 corner points. There the model's S11 was within -0.10 to +0.06 dB of the sign-off after RC extraction, its gain within -0.13 to +0.12 dB, and its flatness 0.20 to 0.28 dB lower. The flatness guard was 0.2 dB at first. The pair that a search with it picked (36 CG fingers, 13 cascode fingers, a load of 2.6 um) gave 2.02 dB of flatness at ss 85 C in run T0 (history), over the row, so the guard was raised to 0.4 dB. Once the model was mended as below, the guards were set to the tolerances of `make extracted`, which the model meets at every point.
+
+Before those mends, against run B0, the model read S11 up to 0.74 dB better than the sign-off (ss_lowrc -40 C), NF 0.26 to 0.38 dB low, the current up to 5.0% high and Re(Zin) up to 4.5% low. Three causes were found and mended:
 - The wiring: run G1 added the allowance, which took NF to within -0.16 dB and S11 to within +0.33 dB.
 - The bias block's model: the tables at the bias block's own finger widths and the reference's mirror copy at its own VSD took the current to within +1.2% (*Bias block*, The reference model over corners).
 - The devices' charges: the CG's source charge follows the gate through Csg, smaller than its Cgs once the channel is pinched off, and the junctions follow each device's own diffusions (*Design equations*, Charges and junctions). With all three, run X1 met every tolerance but the spread.
 
-## Sign-off of the sized pair
+Run G2 built the tables at one finger a device and compared the model with run B0 beside run G1 at 4 fingers, both with the allowance of run A1. The gain error grew from -0.25 to -0.40 dB at worst and missed its 0.2 dB tolerance at 10 of the 15 points instead of 3, while flatness improved from -0.13 to +0.10 dB and the other figures moved by under 0.06 dB and 0.7%. The one-finger tables also depart from the schematic, whose devices are rows of fingers, so the noise-share test against ngspice failed on them.
 
-Run T1 met every row that the first cut met. The sized pair draws less current, so it has less margin.
+On run B0's pair, the sign-off's 40 samples gave a supply sigma of 17.09 uA and the model 14.98 uA (-12.3%, run X1), while 200 samples of the same netlist gave 16.52 uA (run V1).
 
-| row | first cut (run S3) | sized pair (run T1) |
-|---|---|---|
-| S11 worst | -10.68 dB at ff 85 C | -10.39 dB at ff 85 C |
-| gain least | 14.66 dB at ff 85 C | 14.52 dB at ff 85 C |
-| flatness worst | 1.91 dB at ss 85 C | 1.78 dB at ss 85 C |
-| NF worst | 7.43 dB at ff 85 C | 7.57 dB at ff 85 C |
-| current most | 598.88 uA at ff_highrc 85 C | 578.81 uA at ff_highrc 85 C |
-| area | 9,656 um2 | 9,656 um2 |
+Runs M1 and M2 checked the earlier reference's own spread against copies of it in one ngspice deck, each copy with its own mismatch draw, at ss_lowrc 85 C. The estimate then was 2.156% against 2.151% over 40 samples and 1.916% over 400, about 11% high. It left out the degenerated device's body effect, which divides the spread by 1 + gmb/gm (1.197 there), and the resistor's own mismatch, which adds about 0.6%. misgm now takes both in (*Bias block*, Mismatch).
 
 ## Open
 
-- NF is 7.35 dB at ff_highrc 85 C after extraction (run B3), against a 5 dB row, and over it at all 15 points. The noise study takes it up.
-- The model's supply sigma meets its 10% tolerance only at the edge in run X2 (+9.9%), and the 40-sample sigma itself moves by about 10% between draws (runs X1 and V1).
-- The runs and tables above the Layout allowance section describe earlier pairs, and the guards and budgets there are history.
+- NF is 7.35 dB at ff_highrc 85 C after extraction (run D1), against a 5 dB row, and over it at all 15 points. The noise study takes it up.
+- The model's supply sigma meets its 10% tolerance only at the edge (+9.9%, run D1), and a 40-sample sigma itself spreads by about 11% between draws (Against extraction).
+- The guarded current has 0.1 uA left at ss_lowrc 85 C (run D1), so any change that raises the supply or its spread needs a new search.
