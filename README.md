@@ -13,7 +13,7 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45
 
 The first time either command runs in a clone, it creates a virtual environment in `build/venv` and installs the `misgm` package and its test tools there with pip. The environment sees the system's site packages, because on this machine numpy and the kit's `klayout.db` module come only through the base interpreter. Every target runs `build/venv/bin/python`, so each clone runs its own misgm. To run a study or check by hand, use the same interpreter, for example `build/venv/bin/python study/noise_rank.py ss 85`. The scripts in `study/` and `checks/` and the tests put their own clone's root first on the import path, so a copied tree (as the sign-off makes for each fault) runs its own code too.
 
-The tables took 188.9 s of wall time on two cores in a clean-clone CI run on commit "Test the ITEST spread study and the bias core study, and point the sizing note at the bias block", so allow about three minutes. `make study` repeats the design studies that the design notes quote, and it reads the netlist of the last sign-off, so run it after `make`. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
+On two cores of this machine, a whole `make` in a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C" took 18 min 15 s of wall time, of which the tables took 220.2 s (run D1 of *Sizing*). `make sizes` alone, which runs `misgm size`, took 10 min 46 s in the same clone (run D2 of *Sizing*). `make study` repeats the design studies that the design notes quote, and it reads the netlist of the last sign-off, so run it after `make`. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
 
 ## Sign-off
 
@@ -24,6 +24,8 @@ The verdict is the last line that `signoff run` prints, `SIGNOFF PASS` or `SIGNO
 The path to RIN is held to the same 2 ohm, except while `signoff/pending` lists it as `misgm:layout:input_path_rin`, as it does today. `make input-path` then prints the path to RIN on one line that ends with "so not judged here", and its verdict line, `input path to the CG sources: PASS`, names what it judged. A path to RIN over 2 ohm that is not listed fails the check, and so does a listed row once the path is within 2 ohm, which tells you to remove the stale row.
 
 Each of the three checks, and the wiring-capacitance study of `make study`, first makes sure that the sign-off was made from the sizes file you give it (`design/lna.sizes.toml` unless you set `SIZES`). `misgm netlist` writes the SHA-256 of the sizes file into every netlist it renders, on a `* sizes sha256` line below the generated-by line, and `report.json` holds the SHA-256 of every file that the sign-off read. The check refuses a sign-off whose report is missing or cannot be read, whose LVS did not pass, or whose netlists or GDS differ from those in your clone, and it refuses netlists that were not rendered from the sizes file. It prints one line that names the file and the target to run, `make netlists` or `make signoff`, and exits with status 2. After the sizes file changes, run `make signoff`, which renders the netlists, draws the layout and signs them off before it runs the three checks. `make allowance` is the exception. It fits the allowance from whatever sign-off is in `build/signoff/lna`, and the allowance file names that sign-off.
+
+`signoff run` exits with status 0 on `SIGNOFF OPEN` as well as on `SIGNOFF PASS`, so `make` goes on to its three checks and exits 0 when they pass. A zero exit status of `make` therefore does not mean that the block is signed off. Read the verdict line or `report.json` for that. In run D1 of *Sizing* the verdict was `SIGNOFF OPEN` and `make` exited 0. `SIGNOFF FAIL` exits 1 and stops `make`.
 
 The bias block `lna_bias` has a schematic and no layout yet. The sign-off runs its own benches (`line`, `startup`, `mirror`) on that schematic, and its rows stay in `signoff/pending` until it is laid out. The pair's benches feed the extracted pair from a copy of the same schematic that `benches/dut.spice` holds under the name `bench_bias`, so the pair's rows are judged on its layout.
 
