@@ -98,13 +98,13 @@ Severity is high where the finding can let a limit of the specification be misse
      - The CG device kept only 0.21 V of VDS at ss -40 C with the cascode gate at 1.15 V.
      - High
      - The input path is a poly resistor with a small drop, and the boost PMOS runs near moderate inversion. ``misgm size`` reports every device's VDS minus VDSAT at ss -40 C and 1.08 V with the reference-scaled currents, and refuses a choice under 50 mV.
-     - Run H1 of *Bias block* (``study/headroom.py``, now over the pair and its bias block): every device keeps at least 88 mV, the CG replica's, with the cascode gate 75 mV below VDD and the boost gate at 0.126 V. ``tests/test_sizing.py`` holds the model's margins of every device of both to within 20 mV of the study's ``.op``.
+     - Run H4 of *Bias block* (``study/headroom.py all -40 --vdd 1.08``, over the pair and its bias block at every corner): every device keeps at least 69 mV, the boost sink's at ss_lowrc, then the CG replica 97 mV and the CG 125 mV, with the cascode gate at least 61 mV below VDD and the boost gate at 0.104 V or more. ``tests/test_sizing.py`` holds the model's margins of every device of both to within 20 mV of the study's ``.op``.
      - Fixed on the schematic. The cascode gate is VDD less the drop of a copy in a resistor, and the boost replica's sink runs in weak inversion, where VDSAT is 33 mV.
    * - R13
      - The 10% line row has under 1% margin at ss -40 C and 1.08 V
      - A plain beta multiplier at L = 1 um changed by 11.5% at ss -40 C.
      - High
-     - The test currents are NMOS sinks held by bench sources, the core's NMOS devices are 2 um long and its PMOS mirror 4 um, since 2 um gave 9.00% at ss -40 C in run L0 of *Bias block*.
+     - The test currents are NMOS sinks held by bench sources, the core's NMOS devices are 2 um long and its PMOS mirror 4 um, since 2 um gave 9.00% at ss -40 C in run L0 of *Bias block* (history, a tree never committed).
      - The ``line`` bench in run B1 of *Bias block*: 6.33% at most, at ss -40 C, on the schematic. ``tests/test_bias_benches.py`` checks ``iref_change_pct`` on a stand-in against its closed form.
      - Fixed on the schematic. The row stays pending until the block is laid out (lna:spec:iref_line).
    * - R14
@@ -231,8 +231,8 @@ Severity is high where the finding can let a limit of the specification be misse
      - The sign-off's 40 samples at ss_lowrc 85 C gave a sigma of 17.09 uA, so mean plus three sigma was 800.4 uA, while misgm reported 1.6 uA left from its own 14.8 uA.
      - High
      - The current budget keeps a guard of 2% on the model's supply and 10% on its sigma, the tolerances that ``make extracted`` holds the model to, and applies three sigma at every corner. The sigma now counts the spread of the input resistors and of the CG replica's source resistor. ``make extracted`` compares the model's sigma with the sign-off's 40 samples within 10%.
-     - ``tests/test_sizing.py`` (the guards just past the row, the least corner in both orders), ``make extracted`` in CI, and runs X1, X2 and V1 of *Sizing*. The corner of most guarded current stays ss_lowrc 85 C (run S2 of *Sizing*), so no 40-sample check was needed elsewhere.
-     - Fixed, covered. Run X2 meets the 10% only at the edge (+9.9%).
+     - ``tests/test_sizing.py`` (the guards just past the row, the least corner in both orders), ``make extracted`` in CI, and runs X1, D1 and V1 of *Sizing*. The corner of most guarded current stays ss_lowrc 85 C (run D1 of *Sizing*), so no 40-sample check was needed elsewhere.
+     - Fixed, covered. Run D1 meets the 10% only at the edge (+9.9%).
    * - R30
      - A datasheet that names its commit cannot be compared in CI
      - Every table names the sign-off run by commit, and a file cannot hold the hash of the commit that contains it, so CI would fail on every landing.

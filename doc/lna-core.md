@@ -24,8 +24,10 @@ Every figure in this note names the run that made it. You can repeat each run fr
 | W1 | `build/venv/bin/python study/wiring_caps.py build/signoff/lna/netlists/lna.spice` | the netlist that run S3 extracted |
 | P1 | `make boost-sweep` | the sizes of commit "Keep one resistor-length rule, and derive the core's drop from K in the bias note", with the script of commit "Find the least boost finger count that takes the extracted supply current 2% over its row, with make boost-sweep" |
 | K0 | `signoff sim signoff/lna.toml ac sp --corner C --at vdd=V --at temp=T` at the five supply crossings, on run B1's extracted netlist | commit "Keep one resistor-length rule, and derive the core's drop from K in the bias note" |
-| K1 | the same on run B3 of *Sizing* | the commit of run B3 of *Sizing* |
-| W2 | `make boost-sweep` | the sizes of run S2 of *Sizing*, at the commit of run B3 of *Sizing* |
+| K1 | the same on run B3 of *Sizing* | history, the working tree of run B3 of *Sizing*, never committed |
+| W2 | `make boost-sweep` | history, the same working tree |
+| K3 | the same as K0 on run D1's extracted netlist | the clean clone of run D1 of *Sizing*, commit "Name the run behind the input resistor's length, and give its value at tt 27 C" |
+| W3 | `make boost-sweep` | the same clone |
 | S4 | `signoff run signoff/lna.toml` (RC extraction) | commit "Plant the boost resized 2% past the current row as a sign-off fault, and write both boost patches from the sweep" |
 
 Runs C1, F1 and N1 were first made on the schematic of commit "Draw the pair in Magic, add the sign-off faults, pending list, studies and core notes", with the CCC as one 30 x 33 um MIM. Repeated on two units of the same capacitance, C1 and N1 gave the same figures to the printed digit, and F1 moved only the S11 of `boost_oversized`, from -7.49 to -7.48 dB.
@@ -261,7 +263,7 @@ The specification's fault is the gm-boost PMOS resized until the supply current 
 
 The script changes nf of `[boost]` alone and leaves `[boost_replica]` as it is. For each count it copies the tree into its own folder under `build/boost_sweep/`, runs `make netlists`, and runs the op bench with `signoff sim signoff/lna.toml op --samples 0` at every corner and at the current row's temperatures. On the extracted netlist it runs `make layout` first, and `signoff sim` extracts the layout as the sign-off does. The count is doubled on the schematic until the current reaches 816 uA, and bisected there. The extracted netlist is then searched outward from the schematic's count, by steps of 1, 2, 4 and on fingers, and bisected. Every point goes to `build/boost_sweep/sweep.csv`. The script then writes `tests/faults/boost_oversized.patch` (eight times the sizes file's count) and `tests/faults/boost_resized.patch`, and checks that each applies. A missing tool, a failed build or simulation, a point missing from the values of `signoff sim` or a current that falls as the count rises stops it with an error.
 
-Run W2 is the sweep of the present pair (run S2 of *Sizing*), whose sizes file holds 5 fingers. The table gives the supply current at its corner of most current for every count that was run.
+Run W3 is the sweep of the present pair (run D1 of *Sizing*), whose sizes file holds 5 fingers. It repeats run W2, made on a working tree that was never committed, to the printed digit and wrote the committed patches byte for byte. The table gives the supply current at its corner of most current for every count that was run.
 
 | boost fingers | schematic (uA) | extracted (uA) |
 |---|---|---|
@@ -281,7 +283,7 @@ Run W2 is the sweep of the present pair (run S2 of *Sizing*), whose sizes file h
 | 60 | 855.45 (ss_lowrc 85 C) | not run |
 | 80 | 906.94 (ff 85 C) | not run |
 
-The least count is 54 fingers on the extracted netlist (819.35 uA at ff 85 C), against 48 on the schematic. The extracted pair draws about 20 uA less than the schematic at the same count, and its most current moves from ss_lowrc 85 C at 5 fingers to ff 85 C from 48 fingers up. Eight times the count, 40 fingers, stays under the row, so `boost_oversized` remains a listed miss. In run B3 of *Sizing*, the 53-finger patch of the earlier sweep P1 (on the pair of run B1) read 815.94 uA at ff 85 C, caught by the current row but under 816 uA, which is why the sweep is redone after every resize.
+The least count is 54 fingers on the extracted netlist (819.35 uA at ff 85 C), against 48 on the schematic. The extracted pair draws about 20 uA less than the schematic at the same count, and its most current moves from ss_lowrc 85 C at 5 fingers to ff 85 C from 48 fingers up. Eight times the count, 40 fingers, stays under the row, so `boost_oversized` remains a listed miss. On the present pair the 53-finger patch of the earlier sweep P1 (on the pair of run B1) reads 815.94 uA at ff 85 C (run W3), caught by the current row but under 816 uA, which is why the sweep is redone after every resize.
 
 Run P1 found 53 fingers (818.59 uA at ff 85 C) on the pair of run B1, and in run S4 the current row caught that entry.
 
@@ -313,7 +315,7 @@ Every row that the pair met on bench currents is still met. The current now peak
 
 ### With the layout allowance and the supply crossings
 
-`misgm size` now sizes the pair with its layout allowance, judges S11, gain and flatness at five supply crossings, and budgets the current with a guard at every corner (*Sizing*, Budgets). With the input resistor at 2.4 um, the 28 choices that met S11 at ff_highrc 85 C and 1.08 V needed 840.1 uA or more with the guards, and at 2.0 um 815.1 uA, against the 800 uA row (run S1 of *Sizing*). The plan's input resistor is now 1.8 um (about 348 ohm), which lowers Re(Zin) at the same current, and one choice then meets the budget at 799.9 uA. Run S2 of *Sizing* picked 36 CG fingers, 13 cascode fingers and a 2.0 um load, with the CG replica sized for 11.04 uA at tt 27 C, and run B3 of *Sizing* signed it off after RC extraction:
+`misgm size` now sizes the pair with its layout allowance, judges S11, gain and flatness at five supply crossings, and budgets the current with a guard at every corner (*Sizing*, Budgets). With the input resistor at 2.4 um, the 28 choices that met S11 at ff_highrc 85 C and 1.08 V needed 840.1 uA or more with the guards, and at 2.0 um 815.1 uA, against the 800 uA row (run J1 of *Sizing*). The plan's input resistor is now 1.8 um (about 348 ohm), which lowers Re(Zin) at the same current, and one choice then meets the budget at 799.9 uA. Run D1 of *Sizing* picked 36 CG fingers, 13 cascode fingers and a 2.0 um load, with the CG replica sized for 11.04 uA at tt 27 C, and signed it off after RC extraction:
 
 | corner | temp (C) | S11 worst (dB) | gain (dB) | flatness (dB) | NF (dB) | current (uA) |
 |---|---|---|---|---|---|---|
@@ -335,9 +337,9 @@ Every row that the pair met on bench currents is still met. The current now peak
 
 Every row that was met is still met. The current peaks at 726.5 uA at ss_lowrc 85 C, and the 40 mismatch samples there draw 762.30 uA at most (mean 725.08 uA, sigma 14.48 uA). NF is worse, 7.35 dB at ff_highrc 85 C against 7.08 dB in run B1, because the guard on the current leaves less of it to the CG and the shorter input resistor adds its noise.
 
-Run K0 put the supply crossings to the extracted pair of run B1, and run K1 to the pair of run B3. On the pair of run B1, S11 failed the row at ff_highrc 85 C and 1.08 V. On the present pair every crossing holds S11, gain and flatness, within 0.23 dB of the model (run S2 of *Sizing*):
+Run K0 put the supply crossings to the extracted pair of run B1, and run K3 to the pair of run D1 of *Sizing*. On the pair of run B1, S11 failed the row at ff_highrc 85 C and 1.08 V. On the present pair every crossing holds S11, gain and flatness, within 0.23 dB of the model (run D1 of *Sizing*):
 
-| corner | temp (C) | VDD (V) | S11, run K0 (dB) | S11, run K1 / model (dB) | gain, run K1 / model (dB) | flatness, run K1 / model (dB) |
+| corner | temp (C) | VDD (V) | S11, run K0 (dB) | S11, run K3 / model (dB) | gain, run K3 / model (dB) | flatness, run K3 / model (dB) |
 |---|---|---|---|---|---|---|
 | ss_lowrc | -40 | 1.08 | -15.12 | -15.60 / -15.77 | 16.48 / 16.33 | 0.98 / 0.85 |
 | ss | -40 | 1.08 | -11.36 | -11.56 / -11.65 | 16.15 / 16.11 | 1.51 / 1.36 |
