@@ -444,15 +444,22 @@ def read_manifest(folder):
     return manifest
 
 
-def stored_digest(path):
-    """The plan digest that a table or passive table carries, or None when it carries none or cannot be read."""
+def built_as_planned(out, job, digest):
+    """Whether a job's table exists from this plan and, for a passive table, for the corner's process and passives.
+
+    A table that cannot be read counts as not built, so that --update builds it again.
+    """
+    function, device, corner, temp = job
+    path = job_path(out, job)
     try:
-        if path.suffix == ".json":
-            return json.loads(path.read_text()).get("plan_digest")
+        if device is None:
+            stored = json.loads(path.read_text())
+            return (stored.get("plan_digest"), stored.get("process"), stored.get("res")) == (
+                digest, corner["process"], kit.passives(corner))
         with np.load(path) as stored:
-            return json.loads(str(stored["meta"])).get("plan_digest")
+            return json.loads(str(stored["meta"])).get("plan_digest") == digest
     except Exception:
-        return None
+        return False
 
 
 def stale(config, jobs, out):
@@ -466,7 +473,7 @@ def stale(config, jobs, out):
         return f"{out} holds tables of another table plan ({manifest['plan']} as it was then)"
     if manifest["builder"] != builder_digest():
         return f"{out} was built by another version of misgm lut"
-    missing = [job_path(out, job) for job in jobs if stored_digest(job_path(out, job)) != config["digest"]]
+    missing = [job_path(out, job) for job in jobs if not built_as_planned(out, job, config["digest"])]
     if missing:
         return f"{out} lacks {len(missing)} of the plan's {len(jobs)} tables, such as {missing[0]}"
     return ""

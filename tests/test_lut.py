@@ -1,5 +1,6 @@
 """gm/ID tables: lookups against ngspice, refusals and garbled inputs"""
 
+import json
 import shutil
 import subprocess
 
@@ -358,6 +359,27 @@ def test_passives_of_another_corner_are_refused(tmp_path):
     assert library.resistance("res_high_po_0p35", 10, "ss_lowrc", 27) > 0
     with pytest.raises(lut.LutError, match="built for ss with low passives, not for the specification's ss"):
         library.resistance("res_high_po_0p35", 10, "ss", 27)
+
+
+def test_update_rebuilds_passives_of_another_corner(tmp_path):
+    """A passive table of the plan's digest but another passive corner must count as missing, or make lut would call
+    the folder up to date while the library refuses it."""
+    config = lut.read_config(ROOT / "design" / "lut.toml")
+    jobs = [job for job in lut.plan(config, SPEC, "ss", 27) if job[1] is None]
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    (folder / lut.MANIFEST).write_text(json.dumps({"kit": "sky130", "plan": "lut.toml", "plan_digest": config["digest"],
+                                                   "builder": lut.builder_digest()}))
+    target = lut.passives_path(folder, "ss", 27)
+    target.parent.mkdir()
+    target.write_text(lut.passives_path(TABLES, "ss_lowrc", 27).read_text())
+    reason = lut.stale(config, jobs, folder)
+    print(reason)
+    assert "lacks 1 of the plan's 1 tables" in reason
+    target.write_text(lut.passives_path(TABLES, "ss", 27).read_text())
+    assert lut.stale(config, jobs, folder) == ""
+    target.write_text("{garbled")
+    assert "lacks 1" in lut.stale(config, jobs, folder)
 
 
 def test_size_refuses_tables_of_another_plan(tmp_path, capsys):
