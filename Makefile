@@ -19,7 +19,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all lut bench-lut sizes allowance netlists view layout signoff input-path extracted mirror-spread boost-sweep test study clean
+.PHONY: all lut bench-lut bench-size sizes allowance netlists view layout signoff input-path extracted mirror-spread boost-sweep test study clean
 
 all: $(INSTALLED) lut sizes netlists layout signoff
 
@@ -39,6 +39,11 @@ lut: $(INSTALLED)
 bench-lut: $(INSTALLED)
 	rm -rf $(BUILD)/lut_bench
 	$(MISGM) lut study/lut_bench.toml --spec $(SPEC) --out $(BUILD)/lut_bench --corner tt --temp 27 --jobs 1
+
+# Time one search of misgm size on one core against the four benches of one point in ngspice
+bench-size: $(INSTALLED) lut netlists
+	$(PYTHON) study/bench_size.py --plan $(SIZING) --lut $(LUT) --spec $(SPEC) --sizes $(SIZES) --allowance $(ALLOWANCE) \
+		--out $(BUILD)/bench_size
 
 # Size the pair from the tables into the committed sizes file
 sizes: $(INSTALLED) lut

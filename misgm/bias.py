@@ -1,5 +1,6 @@
 """The bias block from the tables: reference, mirrors, cascode-gate drop and start-up"""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -63,8 +64,8 @@ class Block:
     the mismatch spread.
     """
 
-    def __init__(self, sizes, library):
-        self.sizes, self.library = sizes, library
+    def __init__(self, sizes, library, flat=False):
+        self.sizes, self.library, self.flat = sizes, library, flat
         self.reference = reference_of(sizes)
         self.points = {}
         self.bases = {}
@@ -72,9 +73,29 @@ class Block:
     def point(self, corner, temp, vdd):
         key = (corner, temp, vdd)
         if key not in self.points:
-            self.points[key] = reference.solve(self.library, self.reference, self.sizes["reference_resistor"]["l"],
-                                               corner, temp, vdd)
+            found = reference.solve(self.library, self.reference, self.sizes["reference_resistor"]["l"], corner, temp,
+                                    vdd)
+            self.points[key] = self.flat_point(found, corner, temp, vdd) if self.flat else found
         return self.points[key]
+
+    def flat_point(self, found, corner, temp, vdd):
+        """The reference's point with an ideal source of its tt 27 C current into the mirror's diode.
+
+        The core's own branch keeps its solved voltages, which the headroom alone reads.
+        """
+        typical = reference.solve(self.library, self.reference, self.sizes["reference_resistor"]["l"],
+                                  *reference.TYPICAL)
+        choice, current = self.reference, typical.current
+        core = reference.core_table(self.library, choice, corner, temp)
+        mirror = reference.mirror_table(self.library, choice, corner, temp)
+        vsg = reference.gate_voltage(mirror, choice.mirror_length, current / choice.mirror_width)
+        vgs_unit, unit = reference.unit_branch(core, mirror, choice, current, vsg, vdd)
+        try:
+            gm_id = core.at("gm_id", choice.core_length, vgs_unit, vgs_unit)
+        except lut.LutError as error:
+            raise reference.ReferenceModelError(f"{corner} {temp} C: {error}") from None
+        return dataclasses.replace(found, current=current, unit=unit, vsg_mirror=vsg, vgs_unit=vgs_unit,
+                                   gm_id_unit=gm_id)
 
     def table(self, role, corner, temp):
         device = self.sizes[role]
@@ -313,6 +334,17 @@ def cascode_length(sections, library, target, block):
 
     The copy's drain sits near VDD while its diode's sits at one VGS, so it carries more than its units' share.
     """
+    lengths = library.cache.setdefault("cascode lengths", {})
+    key = (target, block["cascode_drop_v"], block["cascode_resistor"],
+           *(tuple(sorted(sections[name].items())) for name in ("reference_unit", "reference_degenerated",
+                                                                "reference_resistor", "reference_mirror",
+                                                                "cascode_sink")))
+    if key not in lengths:
+        lengths[key] = solve_cascode_length(sections, library, target, block)
+    return lengths[key]
+
+
+def solve_cascode_length(sections, library, target, block):
     corner, temp = reference.TYPICAL
     vdd = library.corners[corner]["vdd"]
     found = Block(dict(sections, bias={"reference_ua": target * 1e6}), library)

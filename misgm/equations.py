@@ -386,7 +386,7 @@ class Pair:
             noises += [(pin, None, kt4 / h.r_in, "input resistor"), (o, None, kt4 / h.r_load, "load"),
                        (g1, None, kt4 / h.r_gate_cg, "gate bias resistors"),
                        (g3, None, kt4 / h.r_gate_cascode, "gate bias resistors")]
-            if h.r_series:
+            if np.any(h.r_series):
                 admittances.append((pin, s, 1 / h.r_series))
                 noises.append((pin, s, kt4 / h.r_series, "input wiring"))
             if h.l_int:
@@ -399,7 +399,7 @@ class Pair:
             # Wiring from the layout: gate feeds and the capacitances between nets
             for resistance, outer, inner, label in ((h.r_gcg, g1, gi, "CG gate wiring"),
                                                     (h.r_gcas, g3, ci, "cascode gate wiring")):
-                if resistance:
+                if np.any(resistance):
                     admittances.append((outer, inner, 1 / resistance))
                     noises.append((outer, inner, kt4 / resistance, label))
             for net, relation, target, farads in h.wiring:

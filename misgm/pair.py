@@ -20,6 +20,10 @@ SEGMENTED = ("cg_degeneration",)
 # Drain currents are solved to this fraction
 CURRENT_TOLERANCE = 1e-9
 
+# Roots are found to these tolerances, tight enough that the batched and the scalar solves agree to 1e-9
+ROOT_XTOL = 1e-15
+ROOT_RTOL = 1e-12
+
 
 class PairError(MisgmError):
     """A pair whose operating point or figures the tables cannot give."""
@@ -111,7 +115,7 @@ class Solver:
         if below * above > 0:
             raise PairError(f"{what} has no solution from {low:.3f} to {high:.3f} at {self.corner} {self.temp:g} C")
         try:
-            return brentq(function, low, high, xtol=1e-8, rtol=1e-9)
+            return brentq(function, low, high, xtol=ROOT_XTOL, rtol=ROOT_RTOL)
         except lut.LutError as error:
             raise PairError(f"{what}: {error}") from None
 

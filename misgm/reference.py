@@ -137,7 +137,7 @@ def mirror_table(library, reference, corner, temp):
 def gate_voltage(table, length, density, vds=None, vsb=0.0):
     """VGS at which the drain current per um of width takes a value; without vds the device is a diode."""
     def error(vgs):
-        current = table.at("id", length, vgs, vgs if vds is None else vds, vsb)
+        current = table.current(length, vgs, vgs if vds is None else vds, vsb)
         return math.log(max(current, 1e-30) / density)
 
     # A diode's VDS follows its VGS, so the sweep starts where the table's VDS does

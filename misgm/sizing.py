@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from . import MisgmError, allowance, bias, equations, kit, lut, pair, reference
+from . import MisgmError, allowance, batch, bias, equations, kit, lut, pair, reference
 from .pair import width
 from .sizes import SizesError, check_device
 
@@ -382,11 +382,15 @@ class Context:
     wiring is an Allowance fitted from a sign-off, or a number of ohms from the pin to the CG sources alone.
     """
 
-    def __init__(self, library, wiring=0.0):
+    def __init__(self, library, wiring=0.0, flat=False):
         self.library = library
         self.allowance = wiring
+        self.flat = flat
         self.points = {}
         self.bases = {}
+        self.judged = 0
+        self.figured = 0
+        self.spreads = {}
 
     def wiring(self, sizes):
         """The Layout of a half with these sizes."""
@@ -394,8 +398,33 @@ class Context:
             return self.allowance.for_sizes(sizes)
         return allowance.budget(self.allowance)
 
+    def sigma_reference(self, block, corner):
+        """One sigma of the reference current over itself; an ideal flat reference has none."""
+        if self.flat:
+            return 0.0
+        key = ("reference", block.reference, block.sizes["reference_resistor"]["l"], corner.name, corner.temp)
+        if key not in self.spreads:
+            self.spreads[key] = block.sigma_reference(corner.name, corner.temp)
+        return self.spreads[key]
+
+    def sigma_copy(self, block, role, corner):
+        """One sigma of a feed over itself, kept for every sizes dict of the same copies."""
+        sections = ("reference_resistor", "reference_mirror", "reference_unit", {"cg": "cg_feed", "boost": "boost_sink",
+                                                           "cascode": "cascode_sink"}[role])
+        key = (role, block.reference, *(tuple(sorted(block.sizes[name].items())) for name in sections), corner)
+        if key not in self.spreads:
+            self.spreads[key] = block.sigma_copy(role, corner.name, corner.temp, corner.vdd)
+        return self.spreads[key]
+
+    def mismatch(self, model, length, total, fingers, process):
+        """The kit's mismatch of a device, kept for the search."""
+        key = ("device", model, length, total, fingers, process)
+        if key not in self.spreads:
+            self.spreads[key] = kit.mismatch(model, length, total, fingers, process)
+        return self.spreads[key]
+
     def block(self, sizes):
-        found = bias.Block(sizes, self.library)
+        found = bias.Block(sizes, self.library, self.flat)
         key = (found.reference, sizes["reference_resistor"]["l"])
         found.points = self.points.setdefault(key, {})
         sections = tuple(tuple(sorted(sizes[name].items())) for name in bias.BASE_SECTIONS)
@@ -754,16 +783,258 @@ def evaluate(plan, library, block, rows, choice, start):
         return Result(choice, 0.0, math.inf, math.inf, str(error), 0.0)
 
 
-def search_one(arguments):
-    """Every choice with one CG finger count."""
-    plan, folder, spec, cg_fingers, wiring, table_plan = arguments
-    library, rows = lut.Library(folder, spec, table_plan=table_plan), specification_rows(spec)
-    block = Context(library, wiring)
-    results = []
-    for cascode, load in itertools.product(plan["search"]["cascode_fingers"], plan["search"]["load_lengths"]):
-        choice = {"cg_fingers": cg_fingers, "cascode_fingers": cascode, "load_lengths": load}
-        results.append(evaluate(plan, library, block, rows, choice, START_CURRENT * 1e6))
+# The search, every choice's requests solved together as arrays over candidates and corners
+
+class Found:
+    """One generator's share of a solved batch: its requests' errors, supplies, headroom and figures."""
+
+    def __init__(self, solved, figures, wanted, start, count):
+        self.solved, self.start, self.count = solved, start, count
+        self.figures_at = {point: position for position, point in enumerate(wanted)}
+        self.figure_arrays = figures
+
+    def error(self, index):
+        return self.solved.errors[self.start + index]
+
+    def check(self, indices=None):
+        """Raise the first error among these requests, in their order."""
+        for index in range(self.count) if indices is None else indices:
+            if self.error(index) is not None:
+                raise self.error(index)
+
+    def supply(self, index):
+        return float(self.solved.supply[self.start + index])
+
+    def figures(self, index):
+        position = self.figures_at[self.start + index]
+        arrays = self.figure_arrays
+        values = {name: float(arrays[name][position]) for name in ("s11", "gain", "flatness", "nf", "excess")}
+        values["shares"] = {label: float(share[position]) for label, share in arrays["shares"].items()}
+        values["zin"] = complex(arrays["zin"][position])
+        return values
+
+    def tightest(self, index):
+        """(VDS - VDSAT, device name) of the device of least margin, the first of equals in the pair's order."""
+        point = self.start + index
+        return min(((float(batch.margins(self.solved, role)[point]), batch.NAMES[role]) for role in batch.ROLES),
+                   key=lambda item: item[0])
+
+    def operating_point(self, index):
+        return batch.operating_point(self.solved, self.start + index)
+
+
+def drive(steps, library, context):
+    """Run generators of requests together, one batch a round, and give each its return value in order."""
+    results, waiting = [None] * len(steps), {}
+
+    def advance(index, value):
+        try:
+            waiting[index] = steps[index].send(value)
+        except StopIteration as stop:
+            results[index] = stop.value
+            waiting.pop(index, None)
+
+    for index in range(len(steps)):
+        advance(index, None)
+    while waiting:
+        order = list(waiting.items())
+        requests = [request for _, asked in order for request in asked]
+        solved = batch.solve(requests, library, context)
+        wanted = [point for point, request in enumerate(requests) if request.figures and solved.errors[point] is None]
+        figures = batch.figures(solved, wanted) if wanted else None
+        context.figured += len(wanted)
+        start = 0
+        for index, asked in order:
+            found = Found(solved, figures, wanted, start, len(asked))
+            start += len(asked)
+            advance(index, found)
     return results
+
+
+SPREAD_ROLES = ("cg", "boost", "cg_replica", "cascode_replica", "boost_replica")
+
+
+def sigma_steps(sizes, library, context, corners):
+    """supply_sigma at every corner, as one batch: {corner: (one sigma, its parts, the supply current)}."""
+    block = context.block(sizes)
+    requests, labels = [], []
+    for corner in corners:
+        process = library.corners[corner.name]["process"]
+        requests.append(batch.Request(sizes, corner))
+        labels.append(None)
+
+        # Shift each device's threshold by one sigma, and each resistor by its value's spread
+        for role in SPREAD_ROLES:
+            device = sizes[role]
+            spread = context.mismatch(device["model"], device["l"], width(device), device["nf"], process)
+            requests.append(batch.Request(sizes, corner, offsets={role: (spread.vth0, 0.0)}))
+            labels.append((f"{role} threshold", role in ("cg", "boost")))
+        for role in ("input", "cg_degeneration"):
+            section = sizes[role]
+            key = ("resistor", section["model"], section["l"])
+            if key not in context.spreads:
+                try:
+                    context.spreads[key] = kit.resistor_mismatch(section["model"], section["l"])
+                except kit.KitError as error:
+                    raise SizingError(str(error)) from None
+            requests.append(batch.Request(sizes, corner, offsets={role: (0.0, context.spreads[key])}))
+            labels.append((f"{role} resistor", role == "input"))
+
+        # Move each feed by its mirror's spread, then the reference
+        try:
+            for role in ("cg", "boost", "cascode"):
+                sigma = context.sigma_copy(block, role, corner)
+                requests.append(batch.Request(sizes, corner, factors={role: sigma}))
+                labels.append((f"{role} feed", False))
+            sigma = context.sigma_reference(block, corner)
+        except (bias.BiasError, reference.ReferenceModelError) as error:
+            raise SizingError(str(error)) from None
+        requests.append(batch.Request(sizes, corner, factors={"reference": sigma}))
+        labels.append(("reference", False))
+    found = yield requests
+    found.check()
+
+    # Sum the parts of each corner
+    sigmas, each = {}, len(requests) // len(corners)
+    for number, corner in enumerate(corners):
+        first = number * each
+        base, parts = found.supply(first), {}
+        for index in range(first + 1, first + each):
+            label, halved = labels[index]
+            change = abs(found.supply(index) - base)
+            parts[label] = change / math.sqrt(2) if halved else change
+        sigmas[corner] = (math.sqrt(sum(part ** 2 for part in parts.values())), parts, base)
+    return sigmas
+
+
+def margin_steps(sizes, library, context, rows, plan, relative=None):
+    """current_margin of a sizes dict."""
+    corners = prediction_corners(library, rows)
+    if relative is None:
+        sigmas = yield from sigma_steps(sizes, library, context, corners)
+        return min(margin_of(supply, sigma, rows, plan["budget"]) for sigma, _, supply in sigmas.values())
+    found = yield [batch.Request(sizes, corner) for corner in corners]
+    margins = []
+    for index, corner in enumerate(corners):
+        found.check([index])
+        supply = found.supply(index)
+        margins.append(margin_of(supply, supply * relative[corner], rows, plan["budget"]))
+    return min(margins)
+
+
+def budget_steps(plan, library, context, rows, choice, start=START_CURRENT * 1e6):
+    """budget_current of a choice."""
+    sizes = candidate_sizes(plan, library, choice, start)
+    sigmas = yield from sigma_steps(sizes, library, context, prediction_corners(library, rows))
+    relative = {corner: sigma / supply for corner, (sigma, _, supply) in sigmas.items()}
+
+    def margin(cg_ua):
+        return (yield from margin_steps(candidate_sizes(plan, library, choice, cg_ua), library, context, rows, plan,
+                                        relative))
+
+    # Step along the secant, which is near straight since every current follows the replica's
+    low, high = start, start * 1.1
+    below = yield from margin(low)
+    above = yield from margin(high)
+    for _ in equations.settle("the current budget", 20):
+        if above == below:
+            break
+        low, high, below = high, high - above * (high - low) / (above - below), above
+        if high <= 0:
+            raise SizingError(f"no CG replica current meets the current row for {choice}")
+        above = yield from margin(high)
+        if abs(high - low) < CURRENT_STEP / 2:
+            break
+    cg_ua = math.floor(high / CURRENT_STEP) * CURRENT_STEP
+    while (yield from margin(cg_ua)) < 0:
+        cg_ua -= CURRENT_STEP
+    return round(cg_ua, 2)
+
+
+def headroom_steps(sizes, library, context, plan):
+    """headroom_short of a sizes dict."""
+    corners = headroom_corners(library, plan)
+    found = yield [batch.Request(sizes, corner) for corner in corners]
+    found.check()
+    margin, name, corner = min(((*found.tightest(index), corner) for index, corner in enumerate(corners)),
+                               key=lambda item: item[0])
+    if margin < plan["budget"]["headroom_v"]:
+        return f"headroom {margin:.3f} V in {name} at {corner.name} {corner.temp:g} C"
+    return ""
+
+
+def misses_steps(sizes, library, context, rows, plan):
+    """signed_misses of a sizes dict: every corner and crossing solved at once, then judged in order."""
+    corners = prediction_corners(library, rows) + crossing_corners(library, plan)
+    found = yield [batch.Request(sizes, corner, figures=True) for corner in corners]
+    for index, corner in enumerate(corners):
+        found.check([index])
+        missed = judge(found.figures(index), rows, plan["budget"])
+        if missed:
+            return f"{missed[0]} at {corner.name} {corner.temp:g} C and {corner.vdd:g} V"
+    return (yield from headroom_steps(sizes, library, context, plan))
+
+
+def least_steps(plan, library, context, rows, choice, start):
+    """least_current of a choice."""
+    def misses(cg_ua):
+        return (yield from misses_steps(candidate_sizes(plan, library, choice, cg_ua), library, context, rows, plan))
+
+    missed = yield from misses(start)
+    if not missed:
+        return start, ""
+
+    # More current only takes headroom away, so a choice short of it at the start is done
+    short = yield from headroom_steps(candidate_sizes(plan, library, choice, start), library, context, plan)
+    if short:
+        return None, short
+    low = start
+    for _ in range(RAISES):
+        high = round(low * RAISE, 2)
+        missed = yield from misses(high)
+        if not missed:
+            break
+        low = high
+    else:
+        return None, missed
+    while high - low > CURRENT_STEP * 1.5:
+        middle = round((low + high) / 2, 2)
+        if (yield from misses(middle)):
+            low = middle
+        else:
+            high = middle
+    return round(high, 2), ""
+
+
+MODEL_ERRORS = (pair.PairError, SizingError, equations.EquationError, lut.LutError, reference.ReferenceModelError,
+                bias.BiasError)
+
+
+def evaluate_steps(plan, library, context, rows, choice, start):
+    """evaluate of a choice, as a generator of batched requests."""
+    try:
+        budgeted = yield from budget_steps(plan, library, context, rows, choice, start)
+        cg_ua, missed = yield from least_steps(plan, library, context, rows, choice, budgeted)
+        if cg_ua is None:
+            return Result(choice, budgeted, math.inf, math.inf, missed, budgeted)
+        sizes = candidate_sizes(plan, library, choice, cg_ua)
+        over = max(0.0, -(yield from margin_steps(sizes, library, context, rows, plan)))
+        corners = prediction_corners(library, rows)
+        found = yield [batch.Request(sizes, corner, figures=True) for corner in corners]
+        found.check()
+        worst = max(found.figures(index)["nf"] for index in range(len(corners)))
+        return Result(choice, cg_ua, round(over, 1), worst, "", budgeted)
+    except MODEL_ERRORS as error:
+        return Result(choice, 0.0, math.inf, math.inf, str(error), 0.0)
+
+
+def search_batch(arguments):
+    """Results of a share of the plan's choices, searched together, and the points judged."""
+    plan, folder, spec, choices, wiring, table_plan, rows, flat = arguments
+    library = lut.Library(folder, spec, table_plan=table_plan)
+    context = Context(library, wiring, flat)
+    steps = [evaluate_steps(plan, library, context, rows, choice, START_CURRENT * 1e6) for choice in choices]
+    return drive(steps, library, context), context.judged
 
 
 HEADROOM_MISS = re.compile(r"^headroom (-?[0-9.]+) V in (\S+) at (.+)$")
@@ -791,35 +1062,108 @@ def pick(results, plan=None):
     raise SizingError(f"no choice of the plan meets the signed-off rows ({len(results)} tried; {closest})")
 
 
-def size_pair(plan, folder, spec, workers=None, wiring=None, table_plan=None):
+def predict_steps(sizes, library, context, rows, plan):
+    """predict of a sizes dict, as a generator of batched requests."""
+    budget = plan["budget"]
+    prediction = Prediction(sizes, prediction_corners(library, rows))
+    prediction.crossings = crossing_corners(library, plan)
+    prediction.wiring = context.wiring(sizes)
+    corners = prediction.corners + prediction.crossings
+    found = yield [batch.Request(sizes, corner, figures=True) for corner in corners]
+    for index, corner in enumerate(corners):
+        op = found.operating_point(index)
+        values = found.figures(index)
+        values["current"] = op.supply * 1e6
+        prediction.points[corner], prediction.figures[corner] = op, values
+        where = f"at {corner.name} {corner.temp:g} C and {corner.vdd:g} V"
+        prediction.misses += [f"{missed} {where}" for missed in judge(values, rows, budget)]
+
+    # State the block's own figures at tt 27 C in place of the sizing's targets
+    prediction.replica_ua = sizes["bias"]["cg_ua"]
+    typical = next(corner for corner in prediction.corners if (corner.name, corner.temp) == ("tt", 27))
+    feeds = prediction.points[typical].feeds
+    unit = context_point(context, sizes, typical).unit
+    sizes["bias"] = {"reference_ua": round(feeds.reference * 1e6, 3), "unit_ua": round(unit * 1e6, 3),
+                     "cg_ua": round(feeds.cg * 1e6, 2), "boost_ua": round(feeds.boost * 1e6, 2),
+                     "cascode_ua": round(feeds.cascode * 1e6, 3),
+                     "cascode_drop_mv": round((typical.vdd - feeds.gcas) * 1e3, 1), "supply_v": typical.vdd}
+
+    # Check the headroom at the low supply at every corner
+    headroom = headroom_corners(library, plan)
+    found = yield [batch.Request(sizes, corner) for corner in headroom]
+    ops = [found.operating_point(index) for index in range(len(headroom))]
+    prediction.headroom = ops
+    prediction.block_headroom = [(op, block_headroom(sizes, context, op)) for op in ops]
+    missed = headroom_miss(ops, plan)
+    prediction.misses += [missed] if missed else []
+
+    # Budget the current with its guard and its mismatch spread at every corner
+    sigmas = yield from sigma_steps(sizes, library, context, prediction.corners)
+    prediction.sigmas = {corner: (sigma, parts) for corner, (sigma, parts, _) in sigmas.items()}
+    margins = current_margins(prediction, rows, plan)
+    prediction.current_margin, prediction.sigma_corner = min((margin, corner) for corner, margin in margins.items())
+    prediction.sigma, prediction.sigma_parts = prediction.sigmas[prediction.sigma_corner]
+    if prediction.current_margin < 0:
+        corner = prediction.sigma_corner
+        prediction.budget.append(f"current with its guard and {budget['sigmas']:g} sigma "
+                                 f"{rows['current']['limit'] - prediction.current_margin:.1f} uA at {corner.name} "
+                                 f"{corner.temp:g} C")
+    return prediction
+
+
+def budget_rows(spec, budget_ua=None):
+    """The binding rows of a specification, the two current rows set to a budget in uA when one is given."""
+    rows = specification_rows(spec)
+    if budget_ua is not None:
+        if not kit.is_number(budget_ua) or not budget_ua > 0:
+            raise SizingError(f"a current budget must be a positive number of uA, not {budget_ua!r}")
+        for name in ("current", "current_mismatch"):
+            rows[name] = dict(rows[name], limit=float(budget_ua))
+    return rows
+
+
+def size_pair(plan, folder, spec, workers=None, wiring=None, table_plan=None, budget_ua=None, flat=False):
     """Search the plan's choices; the full prediction of the pick and every choice's result.
 
     wiring is the layout's Allowance; without one the plan's wiring budget stands in. With a table plan, tables built
-    from another plan are refused.
+    from another plan are refused. budget_ua takes the place of both current rows' limits, and flat feeds the pair
+    from an ideal reference of the tt 27 C current at every corner; both are for studies.
     """
-    rows = specification_rows(spec)
+    rows = budget_rows(spec, budget_ua)
     library = lut.Library(folder, spec, table_plan=table_plan)
     library.built_from()
     if "tt" not in library.corners:
         raise SizingError("corner 'tt' is not in the specification")
     crossing_corners(library, plan)
     wiring = plan["budget"]["wiring_ohm"] if wiring is None else wiring
-    block = Context(library, wiring)
+    context = Context(library, wiring, flat)
     try:
         bias.core_and_detector(plan, library)
     except bias.BiasError as error:
         raise SizingError(str(error)) from None
-    jobs = [(plan, folder, spec, fingers, wiring, table_plan) for fingers in plan["search"]["cg_fingers"]]
-    workers = min(len(jobs), workers or max(1, len(os.sched_getaffinity(0))))
+
+    # Share the choices among the workers, each searching its share together
+    search = plan["search"]
+    choices = [dict(zip(SEARCHED, values))
+               for values in itertools.product(*(search[key] for key in SEARCHED))]
+    workers = min(len(choices), workers or max(1, len(os.sched_getaffinity(0))))
     if workers == 1:
-        results = [result for job in jobs for result in search_one(job)]
+        steps = [evaluate_steps(plan, library, context, rows, choice, START_CURRENT * 1e6) for choice in choices]
+        results = drive(steps, library, context)
     else:
+        shares = [list(range(first, len(choices), workers)) for first in range(workers)]
+        jobs = [(plan, folder, spec, [choices[index] for index in share], wiring, table_plan, rows, flat)
+                for share in shares]
+        results = [None] * len(choices)
         with ProcessPoolExecutor(max_workers=workers) as pool:
-            results = [result for found in pool.map(search_one, jobs) for result in found]
+            for share, (found, judged) in zip(shares, pool.map(search_batch, jobs)):
+                context.judged += judged
+                for index, result in zip(share, found):
+                    results[index] = result
     best = pick(results, plan)
-    choice, cg_ua = best.choice, best.cg_ua
-    prediction = predict(candidate_sizes(plan, library, choice, cg_ua), library, block, rows, plan)
-    return prediction, results, rows, block
+    sizes = candidate_sizes(plan, library, best.choice, best.cg_ua)
+    prediction = drive([predict_steps(sizes, library, context, rows, plan)], library, context)[0]
+    return prediction, results, rows, context
 
 
 # Report of misgm size
