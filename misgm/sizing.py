@@ -19,10 +19,11 @@ class SizingError(MisgmError):
     """A sizing the tables or the equations cannot meet or answer."""
 
 
-def half_from_op(sizes, library, corner, temp, op, r_series=0.0):
+def half_from_op(sizes, library, corner, temp, op, layout=0.0):
     """The equation model of a half from a sizes file and the node voltages of an operating point.
 
-    op holds the voltages of half P: vdd, rfin, gcg, x, gcas, out and the boost gate ibbst.
+    op holds the voltages of half P: vdd, rfin, gcg, x, gcas, out and the boost gate ibbst. rfin, gcg and gcas are
+    taken at the CG source and the gates themselves. layout is the wiring as pair.assemble takes it.
     """
     missing = [name for name in ("vdd", "rfin", "gcg", "x", "gcas", "out", "ibbst") if name not in op]
     if missing:
@@ -36,7 +37,7 @@ def half_from_op(sizes, library, corner, temp, op, r_series=0.0):
     cg = device("cg", op["gcg"] - op["rfin"], op["x"] - op["rfin"], op["rfin"])
     cascode = device("cascode", op["gcas"] - op["x"], op["out"] - op["x"], op["x"])
     boost = device("boost", op["vdd"] - op["ibbst"], op["vdd"] - op["x"], 0.0)
-    return pair.assemble(sizes, library, corner, temp, {"cg": cg, "cascode": cascode, "boost": boost}, r_series)
+    return pair.assemble(sizes, library, corner, temp, {"cg": cg, "cascode": cascode, "boost": boost}, layout)
 
 
 @dataclass

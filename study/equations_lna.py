@@ -14,28 +14,39 @@ FREQUENCY = 0.9e9
 BAND = np.linspace(0.4e9, 1.0e9, 61)
 HALF = "p"
 
-# Operating point of half P, then Zin, the parallel resistance and the gain over the band
+# Nodes of half P that the operating point reads
 NODES = {"vdd": "vdd", "rfin": "inp", "gcg": f"xdut.gcg{HALF}", "x": f"xdut.x{HALF}", "gcas": f"xdut.gcas{HALF}",
          "out": "outp", "ibbst": "ibbst"}
-CONTROL = (["op"] + [f"let op_{name} = v({node})" for name, node in NODES.items()]
-           + [f"print op_{name}" for name in NODES]
-           + ["ac lin 1 0.9g 0.9g", "let zin = v(inp) / i(vip)", "let zin_re = real(zin)", "let zin_im = imag(zin)",
-              "let yin_re = real(1 / zin)", "let yin_im = imag(1 / zin)", "print zin_re zin_im yin_re yin_im",
-              "ac lin 61 0.4g 1.0g", "let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
-              "set wr_singlescale", "set wr_vecnames", "wrdata gain.txt gain"])
 FIGURES = [f"op_{name}" for name in NODES] + ["zin_re", "zin_im", "yin_re", "yin_im"]
 
 
-def simulate(checked, source, corner, temp, folder):
-    """ngspice figures of the schematic: operating point, Zin at 0.9 GHz, gain over the band and NF."""
-    texts = project.render(checked, source)
+def control(nodes):
+    """Operating point at these nodes, then Zin, the parallel resistance and the gain over the band."""
+    return (["op"] + [f"let op_{name} = v({node})" for name, node in nodes.items()]
+            + [f"print op_{name}" for name in nodes]
+            + ["ac lin 1 0.9g 0.9g", "let zin = v(inp) / i(vip)", "let zin_re = real(zin)", "let zin_im = imag(zin)",
+               "let yin_re = real(1 / zin)", "let yin_im = imag(1 / zin)", "print zin_re zin_im yin_re yin_im",
+               "ac lin 61 0.4g 1.0g", "let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+               "set wr_singlescale", "set wr_vecnames", "wrdata gain.txt gain"])
+
+
+def simulate(checked, source, corner, temp, folder, layout=None):
+    """ngspice figures of the schematic: operating point, Zin at 0.9 GHz, gain over the band and NF.
+
+    With a Layout the pair holds its wiring, and the operating point takes the CG source and the gates behind it.
+    """
+    texts = project.render(checked, source, layout)
+    nodes = dict(NODES)
+    if layout is not None:
+        inner = project.wiring_nodes(layout, HALF)
+        nodes |= {"rfin": inner["source"], "gcg": inner["gcg"], "gcas": inner["gcas"]}
     figures = {}
-    for bench, control in (("ac", CONTROL), ("noise", None)):
+    for bench, lines in (("ac", control(nodes)), ("noise", None)):
         run = folder / bench
         shutil.rmtree(run, ignore_errors=True)
         cells, includes = project.write(texts, run)
-        deck = spice.deck(project.BENCHES / f"{bench}.sp", corner, temp, cells, includes, control)
-        figures |= spice.run(deck, run, FIGURES if control else ["nf_db"])
+        deck = spice.deck(project.BENCHES / f"{bench}.sp", corner, temp, cells, includes, lines)
+        figures |= spice.run(deck, run, FIGURES if lines else ["nf_db"])
     gains = spice.columns(folder / "ac" / "gain.txt", ["frequency", "gain"])
     figures["gain_band"] = np.array(gains["gain"])
     if len(gains["frequency"]) != len(BAND):
@@ -43,14 +54,22 @@ def simulate(checked, source, corner, temp, folder):
     return figures
 
 
-def model(checked, library, corner_name, temp, figures):
-    """The equation model's figures at the operating point ngspice found."""
+def model(checked, library, corner_name, temp, figures, layout=None):
+    """The equation model's figures at the operating point ngspice found, with a Layout's wiring when given."""
     op = {name: figures[f"op_{name}"] for name in NODES}
-    half = sizing.half_from_op(checked, library, corner_name, temp, op)
+    half = sizing.half_from_op(checked, library, corner_name, temp, op, 0.0 if layout is None else layout)
     pair = equations.Pair(half)
     omega = 2 * math.pi * FREQUENCY
     admittance, terms = equations.input_admittance(half, omega)
     excess, shares = pair.noise(FREQUENCY)
+
+    # Give the wiring to the input resistor its own share
+    # The model folds that wiring into the input resistor, and two resistors in series at one temperature share
+    # their noise in proportion to their resistance.
+    if layout is not None and layout.r_input:
+        wiring = shares["input resistor"] * layout.r_input / half.r_in
+        shares["input resistor"] -= wiring
+        shares["input wiring"] = shares.get("input wiring", 0.0) + wiring
     gains = [20 * math.log10(abs(pair.gain(frequency))) for frequency in BAND]
     m1, m3 = half.cg, half.cascode
     paper = equations.zin_paper(2 * m1.gm + m1.gmb, 1 / m1.gds, equations.zeq_paper(m3.gm, 0.0))

@@ -9,9 +9,10 @@ import project
 from misgm import spice
 
 
-def contributions(arguments, checked, corner):
-    """NF and {instance: share of F - 1} from the output noise of each device at 0.9 GHz."""
-    texts = project.render(checked, arguments.sizes)
+def contributions(arguments, checked, corner, layout=None):
+    """NF and {instance: share of F - 1} from the output noise of each device at 0.9 GHz, with a Layout's wiring in
+    the pair when given."""
+    texts = project.render(checked, arguments.sizes, layout)
 
     # Ask for the per-device spectra and print them all
     folder = arguments.out / f"{arguments.corner}_{arguments.temp:g}"
@@ -32,15 +33,20 @@ def shares_of(output, source="ngspice output"):
     if "nf_db" not in values or "onoise_spectrum" not in values:
         raise spice.SpiceError(f"no noise figures in {source}")
 
-    # Sum each instance's own parts: whole MOS devices and resistor bodies and heads
+    # Sum each instance's own parts: whole MOS devices, resistor bodies and heads, and plain resistors of the pair
     total, shares = values["onoise_spectrum"] ** 2, {}
     factor = 10 ** (values["nf_db"] / 10) - 1
     for name, density in values.items():
         whole_mos = name.startswith("onoise.m.") and name.count(".") == 4
         resistor = name.startswith("onoise_r.") and name.endswith((".rbody", ".rhead"))
+        plain = name.startswith("onoise_r.xdut.") and name.count(".") == 2 and "_" not in name[len("onoise_r."):]
         if whole_mos or resistor:
             instance = next(part for part in name.split(".") if part.startswith("x") and part != "xdut")
-            shares[instance] = shares.get(instance, 0) + density ** 2 / total * factor
+        elif plain:
+            instance = name.split(".")[-1]
+        else:
+            continue
+        shares[instance] = shares.get(instance, 0) + density ** 2 / total * factor
     captured = sum(shares.values()) / factor
     if abs(captured - 1) > 0.02:
         raise spice.SpiceError(f"the device spectra of {source} add up to {captured:.3f} of the output noise")

@@ -89,9 +89,68 @@ def load(arguments):
     return (checked, *specification(arguments.spec))
 
 
-def render(checked, source):
-    """{file name: text} of the cells and the bench include."""
-    return {name: netlist.render(template, checked, source) for name, template in TEMPLATES.items()}
+def render(checked, source, layout=None):
+    """{file name: text} of the cells and the bench include, with a Layout's wiring in the pair when given."""
+    texts = {name: netlist.render(template, checked, source) for name, template in TEMPLATES.items()}
+    if layout is not None:
+        texts["lna.spice"] = wired(texts["lna.spice"], layout)
+    return texts
+
+
+# Nets of a half in the lna cell by the allowance's names, and the inner nets that the wiring resistors open
+WIRING_NETS = {"pin": "RFIN{side}", "g1": "GCG{side}", "g3": "GCAS{side}", "x": "X{side}", "o": "RFOUT{side}"}
+WIRING_RESISTORS = (("r_series", "RSERIES", "XM1", 3, "RFIN{side}", "RFIN{side}_CG"),
+                    ("r_input", "RINPUT", "XRIN", 1, "RFIN{side}", "RFIN{side}_RIN"),
+                    ("r_gcg", "RGCG", "XM1", 2, "GCG{side}", "GCG{side}_GATE"),
+                    ("r_gcas", "RGCAS", "XM3", 2, "GCAS{side}", "GCAS{side}_GATE"))
+
+
+def wiring_nodes(layout, side="p"):
+    """ngspice names of the CG source and of the CG and cascode gates of a half behind a Layout's wiring."""
+    inner = {name: (node if getattr(layout, name) else outer) for name, _, _, _, outer, node in WIRING_RESISTORS}
+    return {"source": f"xdut.{inner['r_series'].format(side=side).lower()}",
+            "gcg": f"xdut.{inner['r_gcg'].format(side=side).lower()}",
+            "gcas": f"xdut.{inner['r_gcas'].format(side=side).lower()}"}
+
+
+def wired(text, layout):
+    """The lna cell with a Layout's wiring in each half as plain R and C elements, placed as the equation model
+    places them: the series resistors open the nets that feed the CG sources, the input resistor and the two gates,
+    and each capacitance joins the outer nets.
+    """
+    lines = text.splitlines()
+    if lines.count(".ends lna") != 1:
+        raise StudyError("the lna cell has no single .ends lna line to add the wiring before")
+    added = [f"* layout wiring of {layout.source}, added by study/project.py"]
+    for side, other in (("P", "N"), ("N", "P")):
+        added.append(f"* half {side}: wiring")
+
+        # Open each fed net with its resistor
+        for name, element, instance, position, outer, inner in WIRING_RESISTORS:
+            ohm = getattr(layout, name)
+            if not ohm:
+                continue
+            matches = [index for index, line in enumerate(lines) if line.split()[:1] == [f"{instance}{side}"]]
+            if len(matches) != 1:
+                raise StudyError(f"the lna cell has {len(matches)} lines of {instance}{side}, not one")
+            words = lines[matches[0]].split()
+            if len(words) <= position or words[position] != outer.format(side=side):
+                raise StudyError(f"{instance}{side} of the lna cell does not have {outer.format(side=side)} as "
+                                 f"terminal {position}")
+            words[position] = inner.format(side=side)
+            lines[matches[0]] = " ".join(words)
+            added.append(f"{element}{side} {outer.format(side=side)} {inner.format(side=side)} {ohm:.6g}")
+
+        # Join the outer nets, with the allowance's AC ground on VSS
+        for index, (net, relation, target, farads) in enumerate(layout.capacitances, 1):
+            if not farads:
+                continue
+            first = WIRING_NETS[net].format(side=side)
+            second = "VSS" if target == "ground" else WIRING_NETS[target].format(
+                side=side if relation == "same" else other)
+            added.append(f"CWIRE{side}{index} {first} {second} {farads:.6g}")
+    end = lines.index(".ends lna")
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
 
 
 def write(texts, folder):

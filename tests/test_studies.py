@@ -94,6 +94,16 @@ def test_noise_shares_split_f_minus_one(parts):
     assert shares == pytest.approx({"xm1p": 0.75, "xrlp": 0.25})
 
 
+WIRE = "onoise_r.xdut.rseriesp"
+
+
+def test_noise_shares_take_plain_resistors_of_the_pair_once():
+    parts = [(CG, 0.7e-16), (WIRE, 0.3e-16), (WIRE + "_thermal", 0.3e-16), (WIRE + "_1overf", 0.0)]
+    nf, shares = noise_rank.shares_of(spectra(parts))
+    print(f"noise shares: {shares}")
+    assert shares == pytest.approx({"xm1p": 0.7, "rseriesp": 0.3})
+
+
 def test_noise_shares_that_miss_a_device_fail():
     with pytest.raises(spice.SpiceError):
         noise_rank.shares_of(spectra([(CG, 0.75e-16)]))
