@@ -338,7 +338,6 @@ def parse(expression):
         raise KitError(f"cannot parse {expression!r}") from None
 
 
-@functools.lru_cache(maxsize=None)
 def mismatch(model, length, width, fingers=1, process="tt"):
     """One-sigma mismatch of one transistor of this length and total width in um, from the kit's continuous cards.
 

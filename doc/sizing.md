@@ -160,6 +160,14 @@ Noise contributors at ff_highrc 85 C, the worst NF at 85 C (7.25 dB, F - 1 = 4.3
 | cascode gate wiring | 0.011 | 0.3% |
 | gate bias resistors | 0.007 | 0.2% |
 
+## Search speed
+
+`misgm size` solves the candidates of a search together. Each choice of the plan runs the search above as a Python generator that asks for operating points (a sizes dict at a corner, with or without a mismatch move of one device, feed or resistor), and `sizing.drive` gathers the points that every choice asks for in one round and hands them to `misgm/batch.py` at once. There the operating point of every point is one set of numpy arrays: each table lookup is the same trilinear sum over the log drain current as `Table.current`, each root is a bracketed false-position search over all points together, and the nodal model of the pair is assembled and solved for every point and frequency in one call, with every noise source taken to the output through one transposed solve. The scalar model (`sizing.operating_point`, `pair.figures`, `sizing.evaluate`) stays as the reference for `tests/test_batch.py`, which holds the two within 1e-9 on every figure, share, margin and node of three candidates at the 15 points and five crossings, and requires the same result of one choice's whole search.
+
+A point judged is one operating point of a candidate at a corner, solved with its bias block's feeds and judged against the current rows. A mismatch move of one device or feed counts as a point of its own, and a quarter of the points also carry S11, gain, flatness and NF. `make bench-size` times one search of the plan on one core and, in the same run, the four benches of one point (`ac`, `op`, `sp` and `noise` at tt 27 C) in ngspice on the schematic, and fails when the ratio of points judged per second to ngspice points per second is under 500.
+
+BENCHSIZE_TABLE
+
 ## Layout allowance
 
 The model takes the layout in as an allowance of the pair's wiring, which `study/fit_allowance.py` fits from the netlist of an extracted sign-off and writes to `design/lna.allowance.toml`, with the sign-off it came from (`make allowance`). The allowance is a set of geometry coefficients, which do not depend on the bias currents:
