@@ -77,6 +77,7 @@ misgm is the only reader of the sizes file. It refuses a section or key that the
 | `make sizes` | `misgm size design/lna.plan.toml --lut build/lut --table-plan design/lut.toml --spec signoff/lna.limits.toml --out design/lna.sizes.toml --allowance design/lna.allowance.toml`: sizes the pair and its bias block with the layout allowance, prints the sizing report and writes the sizes file |
 | `make allowance` | `study/fit_allowance.py`: fits the layout allowance again from the last sign-off's extracted netlist, when `make extracted` misses |
 | `make bench-lut` | builds the reference table of `study/lut_bench.toml` on one core and prints its wall time and points per second |
+| `make bench-size` | `study/bench_size.py`: runs one search of the plan on one core and the four pair benches of one point in ngspice, prints the points judged per second, the ngspice seconds a point and their ratio, and fails under a ratio of 500 |
 | `make netlists` | `misgm netlist design/lna.sizes.toml --render TEMPLATE NETLIST ...` |
 | `make layout` | `misgm view`, then Magic on `layout/build.tcl` for each cell |
 | `make input-path` | `checks/input_path.py --signoff build/signoff/lna --sizes design/lna.sizes.toml`: the input path of the netlist that the last sign-off extracted, once the sign-off is shown to come from the sizes file |

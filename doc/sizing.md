@@ -2,13 +2,13 @@
 
 `misgm size` sizes the LNA pair and its bias block from the gm/ID tables. It reads the plan `design/lna.plan.toml`, which fixes the devices that the search leaves alone (the boost, the replicas, the capacitors, the input and gate-bias resistors, the reference core and the start-up devices) and lists the values to search: 32, 36, 40 or 44 CG fingers, 10 or 13 cascode fingers and a load of 2.0 to 2.6 um. For every choice it sets the CG replica current at tt 27 C, sizes the bias block for it, predicts every binding row with the block feeding the pair, and then picks one choice. It prints the sizing report and writes `design/lna.sizes.toml`, marked as generated, from which `make` renders the netlists and draws the layout.
 
-Run it with `make sizes`. `make` runs it after the tables and before the netlists, and CI runs it again and fails when the committed sizes file is not what it writes. It took 10 min 46 s on two cores (run D2).
+Run it with `make sizes`. `make` runs it after the tables and before the netlists, and CI runs it again and fails when the committed sizes file is not what it writes. It took 39 s on two cores (run P2).
 
 The benches feed the pair from the bias block's schematic (`bench_bias` in `benches/dut.spice`), and the model does the same, so every replica current is the block's copy of the reference at that corner. The model also carries the layout's wiring as a fitted allowance (Layout allowance). It judges S11, gain and flatness at the 15 corner points and at five supply crossings, judges the headroom at every corner at -40 C and 1.08 V, and budgets the supply current with a guard and three sigma of mismatch at every corner.
 
 ## Runs
 
-Every figure in this note names the run that made it. Runs D1, D2, J1, J2, R2 and K2 were made on two cores (6 and 7) of this machine, in a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C", and describe the design as it is. Run A1 fitted the layout allowance that the model carries. The runs of earlier pairs, and the runs made on trees that were never committed, are listed under History.
+Every figure in this note names the run that made it. Runs D1, D2, J1, J2, R2 and K2 were made on two cores (6 and 7) of this machine, in a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C", and describe the design as it is. Runs P1 and P2 timed the batched search, which writes the same sizes file. Run A1 fitted the layout allowance that the model carries. The runs of earlier pairs, and the runs made on trees that were never committed, are listed under History.
 
 | run | what was run | on |
 |---|---|---|
@@ -18,6 +18,8 @@ Every figure in this note names the run that made it. Runs D1, D2, J1, J2, R2 an
 | J2 | `Library.resistance` of `misgm.lut` for `res_high_po_2p85` at 1.8, 2.0 and 2.4 um, tt 27 C, called from `build/venv/bin/python -c` on run D1's tables | the same commit |
 | R2 | `build/venv/bin/python study/reference_scaling.py --plan design/lna.plan.toml` | the same commit |
 | K2 | `build/venv/bin/python study/mismatch_check.py` | the same commit |
+| P1 | `taskset -c 0 make bench-size`, with the tables of run D1 copied in; exit status 0 | a clean clone of commit "Keep the kit's mismatch uncached, as tests swap the kit, and describe the batched search" |
+| P2 | `taskset -c 0,1 make sizes` after run P1, in the same clone; 39 s of wall time, exit status 0, the sizes file unchanged | the same commit |
 | A1 | `build/venv/bin/python study/fit_allowance.py --netlist` on run B0's extracted netlist, which wrote `design/lna.allowance.toml` | commit "Fit a layout allowance from the extracted pair and take its wiring into the model" |
 
 Run D1's sizing report and sizes file are byte for byte those of run D2.
@@ -166,7 +168,19 @@ Noise contributors at ff_highrc 85 C, the worst NF at 85 C (7.25 dB, F - 1 = 4.3
 
 A point judged is one operating point of a candidate at a corner, solved with its bias block's feeds and judged against the current rows. A mismatch move of one device or feed counts as a point of its own, and a quarter of the points also carry S11, gain, flatness and NF. `make bench-size` times one search of the plan on one core and, in the same run, the four benches of one point (`ac`, `op`, `sp` and `noise` at tt 27 C) in ngspice on the schematic, and fails when the ratio of points judged per second to ngspice points per second is under 500.
 
-BENCHSIZE_TABLE
+Run P1 gave these figures, and run P2 timed `make sizes` at 39 s of wall time on two cores, where run D2 took 10 min 46 s before the search was batched.
+
+| figure | value |
+|---|---|
+| choices searched | 32 |
+| candidate points judged | 20,580 |
+| of them with S11, gain, flatness and NF | 5,613 |
+| search time, one core | 32.8 s |
+| points judged per second | 627.4 |
+| ngspice, the four benches of one point | 1.065 s |
+| ratio | 668, against the least of 500 |
+
+Note that ngspice's time for the same four benches varied from 0.92 to 1.27 s between runs made while other jobs shared the machine, so a ratio near 500 can go either way. Run the bench on an idle core.
 
 ## Layout allowance
 
