@@ -91,7 +91,7 @@ Severity is high where the finding can let a limit of the specification be misse
      - A single-ended core at 750 uA gave 6.3 dB at 85 C at every process corner, with the CG channel noise dominant.
      - High
      - The NF row is listed from the start, and the noise study ranks the contributors at 85 C with a hand noise sum. The sizing report ranks them too, at the worst corner at 85 C.
-     - Run N1 (``study/noise_rank.py``), the hand noise sum of run E1 of *Design equations* against ``.noise``, run Z1 of *Sizing* (the CG 61% and the loads 22% of F - 1 at ff_highrc 85 C), and the NF row of run T1 (7.57 dB at ff 85 C).
+     - Run N1 of *Noise study* (``tests/test_noise_shares.py``: every group of the hand noise sum within 30% of ``.noise`` at tt 27 C and at ff_highrc 85 C, the worst NF point, with the layout allowance's wiring on both sides; the CG 2.46 of F - 1 = 4.26 there, the load 0.94), run N0 of *Noise study* (``study/noise_rank.py`` at the 15 points), and the NF row of run D1 of *Sizing* (7.35 dB at ff_highrc 85 C after extraction).
      - Partly. The NF row is open (lna:spec:nf), and the noise study's three attempts are still to come.
    * - R12
      - Headroom in the stack at ss -40 C

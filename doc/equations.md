@@ -176,7 +176,7 @@ The paper's plain form here is (1/(2 gm1 + gmb1))(1 + gds1/gm3). It leaves out t
 | input resistors | 0.124 | 0.128 | 0.168 | 0.087 |
 | gate bias resistors | 0.008 | 0.008 | 0.011 | 0.005 |
 
-`tests/test_equations.py` runs the tt 27 C comparison in CI and holds Re(Zin) and the parallel resistance to 15%, the gains to 1 dB, and flatness and NF to 0.5 dB. A 0.5 dB bound on NF cannot see a doubled share of a small contributor, so `tests/test_noise_shares.py` holds each share at tt 27 C within 30% of ngspice's own noise of the same devices in the `noise` bench (run N2). Under the deliberate test bug `tests/faults/noise_share_doubled.patch`, which doubles the boost devices' drain noise in the hand sum, the test fails on the boost share alone.
+`tests/test_equations.py` runs the tt 27 C comparison in CI and holds Re(Zin) and the parallel resistance to 15%, the gains to 1 dB, and flatness and NF to 0.5 dB. A 0.5 dB bound on NF cannot see a doubled share of a small contributor, so `tests/test_noise_shares.py` holds each share at tt 27 C within 30% of ngspice's own noise of the same devices in the `noise` bench (run N2). It does the same at ff_highrc 85 C, the worst NF point, with the layout allowance's wiring in both the model and the netlist (*Noise study*, Hand noise sum). Under the deliberate test bug `tests/faults/noise_share_doubled.patch`, which doubles the boost devices' drain noise in the hand sum, the test fails on the boost share alone, at both points.
 
 | share of F - 1 at tt 27 C (run N2) | hand sum | ngspice | error |
 |---|---|---|---|
