@@ -1,7 +1,7 @@
 """Operating points and figures of many sized pairs at once"""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from types import SimpleNamespace
 
 import numpy as np

@@ -367,7 +367,7 @@ def candidate_sizes(plan, library, choice, cg_ua):
     target = plan["reference"]["target"]
     sizes.update(block)
 
-    # Hold the targets until predict() states the model's figures
+    # Hold the targets until the prediction states the model's figures
     sizes["bias"] = {"reference_ua": round(target * 1e6, 3), "cg_ua": round(cg_ua, 2), "boost_ua": round(boost, 2),
                      "cascode_ua": round(plan["block"]["cascode_copies"] * target * 1e6, 3)}
     sizes["bias"] |= {"unit_ua": sizes["bias"]["reference_ua"], "supply_v": library.corners["tt"]["vdd"],
@@ -600,51 +600,6 @@ def headroom_short(sizes, library, block, plan):
     """The headroom miss of a sized pair over the headroom corners; '' when none."""
     ops = [operating_point(sizes, library, block, corner) for corner in headroom_corners(library, plan)]
     return headroom_miss(ops, plan)
-
-
-def predict(sizes, library, block, rows, plan):
-    """Figures of a sized pair at every corner and crossing, its headroom and its mismatch spread, with every miss."""
-    budget = plan["budget"]
-    prediction = Prediction(sizes, prediction_corners(library, rows))
-    prediction.crossings = crossing_corners(library, plan)
-    prediction.wiring = block.wiring(sizes)
-    for corner in prediction.corners + prediction.crossings:
-        op = operating_point(sizes, library, block, corner)
-        values = pair.figures(pair.half(sizes, library, op, block.wiring(sizes)))
-        values["current"] = op.supply * 1e6
-        prediction.points[corner], prediction.figures[corner] = op, values
-        where = f"at {corner.name} {corner.temp:g} C and {corner.vdd:g} V"
-        prediction.misses += [f"{missed} {where}" for missed in judge(values, rows, budget)]
-
-    # State the block's own figures at tt 27 C in place of the sizing's targets
-    prediction.replica_ua = sizes["bias"]["cg_ua"]
-    typical = next(corner for corner in prediction.corners if (corner.name, corner.temp) == ("tt", 27))
-    feeds = prediction.points[typical].feeds
-    unit = context_point(block, sizes, typical).unit
-    sizes["bias"] = {"reference_ua": round(feeds.reference * 1e6, 3), "unit_ua": round(unit * 1e6, 3),
-                     "cg_ua": round(feeds.cg * 1e6, 2), "boost_ua": round(feeds.boost * 1e6, 2),
-                     "cascode_ua": round(feeds.cascode * 1e6, 3),
-                     "cascode_drop_mv": round((typical.vdd - feeds.gcas) * 1e3, 1), "supply_v": typical.vdd}
-
-    # Check the headroom at the low supply at every corner
-    ops = [operating_point(sizes, library, block, corner) for corner in headroom_corners(library, plan)]
-    prediction.headroom = ops
-    prediction.block_headroom = [(op, block_headroom(sizes, block, op)) for op in ops]
-    missed = headroom_miss(ops, plan)
-    prediction.misses += [missed] if missed else []
-
-    # Budget the current with its guard and its mismatch spread at every corner
-    for corner in prediction.corners:
-        prediction.sigmas[corner] = supply_sigma(sizes, library, block, corner)
-    margins = current_margins(prediction, rows, plan)
-    prediction.current_margin, prediction.sigma_corner = min((margin, corner) for corner, margin in margins.items())
-    prediction.sigma, prediction.sigma_parts = prediction.sigmas[prediction.sigma_corner]
-    if prediction.current_margin < 0:
-        corner = prediction.sigma_corner
-        prediction.budget.append(f"current with its guard and {budget['sigmas']:g} sigma "
-                                 f"{rows['current']['limit'] - prediction.current_margin:.1f} uA at {corner.name} "
-                                 f"{corner.temp:g} C")
-    return prediction
 
 
 def current_margins(prediction, rows, plan):
