@@ -43,7 +43,7 @@ def test_readme_times_name_their_runs():
     runs = sizing_runs()
     found = re.search(r"a whole `make` in a clean clone of commit \"[^\"]+\" took (\d+) min (\d+) s of wall time, of which "
                       r"the tables took ([\d.]+) s \(run (\w+) of \*Sizing\*\)\. `make sizes` alone, which runs `misgm size`, "
-                      r"took (\d+) min (\d+) s in the same clone \(run (\w+) of \*Sizing\*\)", text)
+                      r"took (?:(\d+) min )?(\d+) s in the same clone \(run (\w+) of \*Sizing\*\)", text)
     assert found, "the README no longer gives the time of the whole make and of misgm size with their runs"
     print(found[0])
     for run in (found[4], found[7]):

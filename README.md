@@ -13,7 +13,7 @@ You need a machine with the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45
 
 The first time either command runs in a clone, it creates a virtual environment in `build/venv` and installs the `misgm` package and its test tools there with pip. The environment sees the system's site packages, because on this machine numpy and the kit's `klayout.db` module come only through the base interpreter. Every target runs `build/venv/bin/python`, so each clone runs its own misgm. To run a study or check by hand, use the same interpreter, for example `build/venv/bin/python study/noise_rank.py ss 85`. The scripts in `study/` and `checks/` and the tests put their own clone's root first on the import path, so a copied tree (as the sign-off makes for each fault) runs its own code too.
 
-On two cores of this machine, a whole `make` in a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C" took 18 min 15 s of wall time, of which the tables took 220.2 s (run D1 of *Sizing*). `make sizes` alone, which runs `misgm size`, took 10 min 46 s in the same clone (run D2 of *Sizing*). `make study` repeats the design studies that the design notes quote, and it reads the netlist of the last sign-off, so run it after `make`. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
+On two cores of this machine, a whole `make` in a clean clone of commit "Keep the kit's mismatch uncached, as tests swap the kit, and describe the batched search" took 9 min 53 s of wall time, of which the tables took 209.0 s (run D3 of *Sizing*). `make sizes` alone, which runs `misgm size`, took 41 s in the same clone (run D4 of *Sizing*). `make study` repeats the design studies that the design notes quote, and it reads the netlist of the last sign-off, so run it after `make`. The faults study applies the patches in `tests/faults/`, so it needs the `patch` command.
 
 ## Sign-off
 

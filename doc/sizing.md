@@ -8,7 +8,7 @@ The benches feed the pair from the bias block's schematic (`bench_bias` in `benc
 
 ## Runs
 
-Every figure in this note names the run that made it. Runs D1, D2, J1, J2, R2 and K2 were made on two cores (6 and 7) of this machine, in a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C", and describe the design as it is. Runs P1 and P2 timed the batched search, which writes the same sizes file. Run A1 fitted the layout allowance that the model carries. The runs of earlier pairs, and the runs made on trees that were never committed, are listed under History.
+Every figure in this note names the run that made it. Runs D1, D2, J1, J2, R2 and K2 were made on two cores (6 and 7) of this machine, in a clean clone of commit "Name the run behind the input resistor's length, and give its value at tt 27 C", and describe the design as it is. Runs D3, D4, P1 and P2 timed the flow and the batched search, which writes the same sizes file, on cores 0 and 1. Run A1 fitted the layout allowance that the model carries. The runs of earlier pairs, and the runs made on trees that were never committed, are listed under History.
 
 | run | what was run | on |
 |---|---|---|
@@ -18,6 +18,8 @@ Every figure in this note names the run that made it. Runs D1, D2, J1, J2, R2 an
 | J2 | `Library.resistance` of `misgm.lut` for `res_high_po_2p85` at 1.8, 2.0 and 2.4 um, tt 27 C, called from `build/venv/bin/python -c` on run D1's tables | the same commit |
 | R2 | `build/venv/bin/python study/reference_scaling.py --plan design/lna.plan.toml` | the same commit |
 | K2 | `build/venv/bin/python study/mismatch_check.py` | the same commit |
+| D3 | `make`: the environment, the tables, `misgm size`, the netlists, the layout, `signoff run signoff/lna.toml` and `make input-path extracted mirror-spread`; 9 min 53 s of wall time on cores 0 and 1, of which the tables took 209.0 s, verdict `SIGNOFF OPEN`, exit status 0 | a clean clone of commit "Keep the kit's mismatch uncached, as tests swap the kit, and describe the batched search" |
+| D4 | `make sizes` after run D3, in the same clone; 41 s, exit status 0, the sizes file unchanged | the same commit |
 | P1 | `taskset -c 0 make bench-size`, with the tables of run D1 copied in; exit status 0 | a clean clone of commit "Keep the kit's mismatch uncached, as tests swap the kit, and describe the batched search" |
 | P2 | `taskset -c 0,1 make sizes` after run P1, in the same clone; 39 s of wall time, exit status 0, the sizes file unchanged | the same commit |
 | A1 | `build/venv/bin/python study/fit_allowance.py --netlist` on run B0's extracted netlist, which wrote `design/lna.allowance.toml` | commit "Fit a layout allowance from the extracted pair and take its wiring into the model" |
