@@ -23,10 +23,10 @@ INSTALLED = $(VENV)/.installed
 
 all: $(INSTALLED) lut sizes netlists layout signoff
 
-# Install the package and its test tools once a clone
+# Install the package with its test and study tools once a clone
 $(INSTALLED): pyproject.toml
 	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,study]'
 	touch $@
 
 # Build the gm/ID tables at every corner and temperature of the specification
@@ -111,6 +111,7 @@ study: $(INSTALLED) lut netlists
 	$(PYTHON) study/mismatch_check.py
 	$(PYTHON) study/reference_mismatch.py
 	$(PYTHON) study/bias_cores.py
+	$(PYTHON) study/frontier.py --lut $(LUT) --spec $(SPEC) --allowance $(ALLOWANCE)
 
 clean:
 	rm -rf build
