@@ -125,9 +125,9 @@ Severity is high where the finding can let a limit of the specification be misse
      - The NF gap is larger than the schematic sweep shows
      - The best schematic point, 5.83 dB at ff 85 C, becomes about 6.4 dB with the first layout's input wiring.
      - High
-     - The hand noise sum of ``misgm.equations.Pair`` takes the input wiring between each pin and its CG sources (``r_series``), and ``tests/test_equations.py`` checks its share against r/R_s on a plain CG stage. ``misgm size`` judges every choice with 2 ohm of wiring a half. The noise study's netlists will carry the extracted input-path resistance.
-     - The noise study. The resistances it needs (1.70 ohm to the CG sources, 21.2 and 32.3 ohm from the coupling capacitors to the CG and cascode gates) come from ``make input-path`` in run S1.
-     - Open, for the noise study
+     - The hand noise sum of ``misgm.equations.Pair`` takes the input wiring between each pin and its CG sources (``r_series``), and ``tests/test_equations.py`` checks its share against r/R_s on a plain CG stage. ``misgm size`` judges every choice with the layout allowance fitted from the extracted pair. The noise study's netlists carry the same allowance as resistors and capacitors of their own, so the model and ngspice see the same wiring.
+     - Run N1 of *Noise study* (the hand noise sum at ff_highrc 85 C with the wiring on both sides: input wiring 0.018, CG gate wiring 0.136 and cascode gate wiring 0.011 of F - 1) and run F1 of *Noise study* (the current frontier with the allowance, and three of its picks on the schematic with the wiring, the model within 0.073 dB of ngspice's NF at all 15 points).
+     - Partly. The first attempt and the frontier carry the wiring; the second and third attempts are still to come.
    * - R17
      - The constant-gm current peaks at ss with low passives
      - A beta multiplier gave 1.56 times its tt current at ss with low passives and 85 C, more than the 1.37 planned at ff.
