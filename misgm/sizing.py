@@ -250,6 +250,11 @@ def read_plan(path):
         plan = kit.read_design(path, "sizing plan")
     except kit.KitError as error:
         raise SizingError(f"{path}: {error}") from None
+    return check_plan(plan, path)
+
+
+def check_plan(plan, path):
+    """A sizing plan already read, checked as read_plan checks it; path names it in the errors."""
     known = {"kit", "title", "search", "budget", "crossings", "bias", "reference", "block", *FIXED, *PARTIAL}
     unknown = sorted(set(plan) - known)
     missing = sorted(known - set(plan))
