@@ -19,6 +19,7 @@ Every figure in this note names the run that made it. Runs N0 and N1 were made i
 | A4 | `build/venv/bin/python study/headroom.py all -40 --vdd 1.08`, with `--sizes study/attempt1/lna.sizes.toml` and without it |
 | A5 | `build/venv/bin/python study/noise_rank.py ff_highrc 85` and `build/venv/bin/python study/equations_lna.py ff_highrc 85`, each with `--sizes study/attempt1/lna.sizes.toml` and without it |
 | A6 | `taskset -c 2,3 build/venv/bin/python -m pytest -v tests/test_attempt1.py tests/test_docs.py tests/test_sizing.py` |
+| A7 | `taskset -c 2,3 build/venv/bin/python study/attempt1.py search --plan` on a copy of the study plan with 10, 13, 16 and 20 cascode fingers and the best variant's values, with both CC values, on commit "Add attempt 1 of the noise study, the present topology searched wider" |
 
 Runs A1 to A6 were made on cores 2 and 3 of this machine in the tree of commit "Add attempt 1 of the noise study, the present topology searched wider", before it was committed, with gm/ID tables whose record matches the table plan and builder of that commit. Only this note and one comment of `study/attempt1.py` were edited after the runs.
 
@@ -73,7 +74,7 @@ The test also applies the deliberate test bug `tests/faults/noise_share_doubled.
 
 This attempt keeps the pair as it is drawn and asks how far `misgm size` can take NF when it may move more than the CG fingers, the cascode fingers and the load. `study/attempt1.py search` reads the plan `study/attempt1.plan.toml`, a copy of the design's sizing plan with a wider `[search]` and a `[variants]` table. It writes each combination of the variant values over a copy of the plan, checks that copy as `misgm size` checks a plan, and runs the search on it, one variant a core. From the variants whose pick meets S11, gain, flatness and the headroom with their guards, and the guarded current budget, it keeps the pick with the least worst NF over the 15 corner points. It writes that pick's sizes file, netlists and search table to `study/attempt1/`, each marked as generated. `study/attempt1.py judge` then runs the sizes on the schematic.
 
-The axes follow the model's noise ranking at ff_highrc 85 C of run D1 of *Sizing* (CG 58%, load 22%, boost 7%, cascode 5%, input resistor 3%, CG gate wiring 3%), since no ranking of the present frontier was available when the lists were chosen.
+The axes follow the model's noise ranking at ff_highrc 85 C of run D1 of *Sizing* (CG 58%, load 22%, boost 7%, cascode 5%, input resistor 3%, CG gate wiring 3%), since no ranking of the current frontier was available when the lists were chosen. That ranking (run F1) later put 16 cascode fingers first at 800 uA for the present values. Run A7 therefore searched the best variant again with 10, 13, 16 and 20 cascode fingers, and its pick stayed at 13 cascode fingers and 6.89 dB, so the cascode list does not cut the best point.
 
 | axis | plan fields | values | ranked source it acts on |
 |---|---|---|---|
