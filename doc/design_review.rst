@@ -181,9 +181,9 @@ Severity is high where the finding can let a limit of the specification be misse
      - The complementary attempt's capacitors take the area row
      - The probe's complementary point used 18,448 um2 of MIM for the pair, against the 20,000 um2 stretch row.
      - Medium
-     - Not built yet. Each attempt of the noise study states its area.
-     - The area stretch row in run S3 (9,656 um2 for the present pair) and the noise study's attempts.
-     - Open, for the noise study
+     - Each attempt of the noise study states the MIM area of its pair. The complementary attempt is not built yet.
+     - Run A2 of *Noise study*: attempt 1 uses 5,400 um2 of MIM for both halves, against 2,940 um2 for the present pair (run A3), with its larger coupling capacitors. The area stretch row in run S3 (9,656 um2 for the present pair).
+     - Partly. Attempt 1 states its area; the complementary attempt is still to come.
    * - R23
      - A series inductor drops out of the cancelling condition
      - In misgm's own model the inter-cascode inductor divides the cascode's drive and its load on X alike, so the needed beta moved only from 1.41 - 3.54j to 1.82 - 3.44j between 0 and 184 nH with made-up values.
