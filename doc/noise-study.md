@@ -72,6 +72,17 @@ Every group is within 30% at both points, so no case is listed as a miss. The la
 
 The test also applies the deliberate test bug `tests/faults/noise_share_doubled.patch`, which counts the boost drain noise twice in the hand sum, to a copy of the tree. The share test must then fail on the boost group alone at each point. In run N1 it failed on exactly those two cases, with the boost share at ff_highrc 85 C at 0.6232 against ngspice's 0.3205 (+94.5%).
 
+## A search fast enough for a frontier
+
+A frontier takes one search a budget, so `misgm size` now solves every candidate of a search together as numpy arrays over candidates and corners (*Sizing*, Search speed). `tests/test_batch.py` holds the batched and the scalar model within 1e-9 on every figure at three candidates. `make bench-size` times one search of the design plan on one core against the four pair benches of one point in ngspice on the schematic.
+
+| figure | run P1 of *Sizing* |
+|---|---|
+| candidate points judged | 20,580 in 32.8 s |
+| points judged per second | 627.4 |
+| ngspice, the four benches of one point | 1.065 s |
+| ratio | 668, against the least of 500 |
+
 ## How much current the NF row needs
 
 No sizing of the pair meets the 5 dB NF row within the 800 uA current rows. `study/frontier.py` shows how far the row is from the current. For each supply budget from 600 to 1000 uA in steps of 50 uA, it sets both current rows to that budget and runs one search of `misgm size` with the layout allowance. It does so twice, once with the present bias, whose reference scales as T/R, and once with an ideal flat reference that feeds the pair the tt 27 C reference current at every corner without mismatch. The flat reference is a model only and bounds what a better reference could give. Budgets above 800 uA are a study and are never signed off.
