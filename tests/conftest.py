@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Import this clone's misgm ahead of any installed one, so that a copied tree tests its own code
 sys.path.insert(0, str(ROOT))
 
-from misgm import cli, kit, lut  # noqa: E402
+from misgm import cli, kit, lut, sizing  # noqa: E402
 
 SIZES = ROOT / "design" / "lna.sizes.toml"
 TABLES = ROOT / "build" / "lut"
@@ -24,6 +24,7 @@ BENCHES = ROOT / "benches"
 CELL_TEMPLATE = ROOT / "templates" / "lna.spice.j2"
 BIAS_TEMPLATE = ROOT / "templates" / "lna_bias.spice.j2"
 DUT_TEMPLATE = ROOT / "templates" / "dut.spice.j2"
+SIZING_PLAN = ROOT / "design" / "lna.plan.toml"
 TEMPLATES = [CELL_TEMPLATE, BIAS_TEMPLATE, DUT_TEMPLATE]
 
 # Let the tests load the study scripts, which import their shared module by name
@@ -47,6 +48,18 @@ def rendered(tmp_path_factory):
                      "--render", str(BIAS_TEMPLATE), str(folder / "lna_bias.spice"),
                      "--render", str(DUT_TEMPLATE), str(folder / "dut.spice")]) == 0
     return folder
+
+
+@pytest.fixture(scope="module")
+def plan():
+    """The design's sizing plan, read afresh for each test module."""
+    return sizing.read_plan(SIZING_PLAN)
+
+
+@pytest.fixture(scope="module")
+def rows():
+    """The binding rows of the specification."""
+    return sizing.specification_rows(SPEC)
 
 
 @pytest.fixture(scope="session")

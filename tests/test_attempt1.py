@@ -121,11 +121,6 @@ def test_a_refused_variant_is_tabulated_last():
 
 
 # Judgement against the rows
-@pytest.fixture(scope="module")
-def rows():
-    return sizing.specification_rows(SPEC)
-
-
 def clean(**changed):
     return {"s11": -10.0, "gain": 14.0, "flatness": 2.0, "nf": 5.0, "current": 800.0} | changed
 

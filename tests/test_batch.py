@@ -8,7 +8,6 @@ from conftest import ROOT, SPEC, load_study
 
 from misgm import allowance, batch, pair, sizing
 
-PLAN = ROOT / "design" / "lna.plan.toml"
 ALLOWANCE = ROOT / "design" / "lna.allowance.toml"
 AGREEMENT = 1e-9
 
@@ -16,16 +15,6 @@ AGREEMENT = 1e-9
 CANDIDATES = (({"cg_fingers": 36, "cascode_fingers": 13, "load_lengths": 2.0}, 11.04),
               ({"cg_fingers": 44, "cascode_fingers": 10, "load_lengths": 2.6}, 9.5),
               ({"cg_fingers": 32, "cascode_fingers": 13, "load_lengths": 2.4}, 12.3))
-
-
-@pytest.fixture(scope="module")
-def plan():
-    return sizing.read_plan(PLAN)
-
-
-@pytest.fixture(scope="module")
-def rows():
-    return sizing.specification_rows(SPEC)
 
 
 @pytest.fixture(scope="module")

@@ -6,14 +6,8 @@ import shutil
 import pytest
 from conftest import ROOT, SPEC, TABLES
 
-from misgm import bias, kit, lut, reference, sizes, sizing
+from misgm import bias, kit, lut, reference, sizes
 
-PLAN = ROOT / "design" / "lna.plan.toml"
-
-
-@pytest.fixture(scope="module")
-def plan():
-    return sizing.read_plan(PLAN)
 
 
 @pytest.fixture(scope="module")

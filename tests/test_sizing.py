@@ -15,16 +15,6 @@ PLAN = ROOT / "design" / "lna.plan.toml"
 GUARDS = {"s11_db": 0.3, "gain_db": 0.2, "flatness_db": 0.2}
 
 
-@pytest.fixture(scope="module")
-def plan():
-    return sizing.read_plan(PLAN)
-
-
-@pytest.fixture(scope="module")
-def rows():
-    return sizing.specification_rows(SPEC)
-
-
 # Plan and specification
 
 def plan_with(tmp_path, old, new):
