@@ -1,10 +1,10 @@
 # LNA pair core
 
-The block `lna` is a pseudo-differential common-gate LNA. Each half has a common-gate device (M1) with its source on the input pin, a cascode (M3) with its drain on the output pin, a boost PMOS (M5) that sources a small fixed share of the CG current into the CG/cascode node X, and a poly load resistor. Capacitive cross-coupling (CCC) drives each CG gate from the opposite input, and a second capacitor (CC) couples each cascode gate to the opposite input, which gives the noise cancelling. A poly resistor from each input to VSS carries the CG current. Diode-connected replicas of the CG, cascode and boost devices are the mirror masters for the gate voltages. Until the bias block exists, the benches feed the replicas from current sources through the ports IBCG, IBCAS and IBBST.
+The block `lna` is a pseudo-differential common-gate LNA. Each half has a common-gate device (M1) with its source on the input pin, a cascode (M3) with its drain on the output pin, a boost PMOS (M5) that sources a small fixed share of the CG current into the CG/cascode node X, and a poly load resistor. Capacitive cross-coupling (CCC) drives each CG gate from the opposite input, and a second capacitor (CC) couples each cascode gate to the opposite input, which gives the noise cancelling. A poly resistor from each input to VSS carries the CG current. Diode-connected replicas of the CG and boost devices are the mirror masters for their gate voltages. The bias block `lna_bias` (*Bias block*) feeds the replicas and the cascode gates through the ports IBCG, IBCAS and IBBST, and every bench feeds the pair from a copy of its schematic.
 
 All sizes are in `design/lna.sizes.toml`, which `misgm size` writes from the gm/ID tables and the plan `design/lna.plan.toml` (*Sizing*). `make netlists` renders `cells/lna.spice` from it with `misgm netlist`, and `make layout` draws from the same sizes after `misgm view` has checked them.
 
-The ports and devices below are those of the sized pair. The runs of this note from M1 to W1 were made on the first cut, which was sized by the closed forms of First-cut sizing. Its sizes are in `design/lna.sizes.toml` of commit "Match each refused bound on its own value, and test the split of a capacitance into MIM units", and *Sizing* compares the two. Runs P1 and S4 were made on the pair that `misgm size` picked, fed by the bias block.
+The ports and devices below are those of the pair in `design/lna.sizes.toml`. The runs of this note from M1 to W1 were made on the first cut, which was sized by the closed forms of First-cut sizing. Its sizes are in `design/lna.sizes.toml` of commit "Match each refused bound on its own value, and test the split of a capacitance into MIM units", and *Sizing* compares the two. Runs P1 and S4 were made on the pair that `misgm size` picked, fed by the bias block.
 
 ## Runs
 
@@ -38,25 +38,25 @@ Runs C1, F1 and N1 were first made on the schematic of commit "Draw the pair in 
 |---|---|---|
 | VDD | supply | 1.2 V nominal |
 | VSS | ground | the only net that taps the substrate |
-| RFINP, RFINN | input | at the DC level of the CG sources (about 0.11 V), so they need an external DC block |
+| RFINP, RFINN | input | at the DC level of the CG sources, so each needs an external DC block. The `sp`, `ac` and `noise` benches put 10 nF on each pin, so every simulated S11 figure in these notes holds for that block, and misgm's model leaves the block out. A smaller block adds its reactance in series with the input, most at 0.4 GHz, and raises S11 there. |
 | RFOUTP, RFOUTN | output | each drives 100 fF |
-| IBCG | input | current into the CG replica (7.84 uA), the CG gate bias |
-| IBCAS | input | current into the cascode replica (10 uA), the cascode gate bias |
-| IBBST | output | current out of the boost replica (5.02 uA), the boost gate bias |
+| IBCG | input | current into the CG replica, the CG gate bias. It is 11.07 uA at tt 27 C and 1.2 V in the sizes file (11.066 uA in `.op`, run O3 of *Bias block*). |
+| IBCAS | input | the cascode gate bias, a voltage that the bias block holds 80 mV below VDD at tt 27 C and 1.2 V (80.00 mV in `.op`, run O3 of *Bias block*). It drives only the gate of the CG replica's cascode XMR3 and the cascode gates' feed resistors, so it draws no DC current. |
+| IBBST | output | current out of the boost replica, the boost gate bias. It is 7.26 uA at tt 27 C and 1.2 V in the sizes file (7.264 uA in `.op`, run O3 of *Bias block*). |
 
 ## Devices
 
-| device | kit device | size | role |
+| device | kit device | size (sizes file) | role |
 |---|---|---|---|
-| XM1P, XM1N | nfet_01v8_lvt | 40 fingers of 3 um, L = 0.15 um | CG input devices |
+| XM1P, XM1N | nfet_01v8_lvt | 36 fingers of 3 um, L = 0.15 um | CG input devices |
 | XM3P, XM3N | nfet_01v8_lvt | 13 fingers of 3 um, L = 0.15 um | cascodes |
 | XM5P, XM5N | pfet_01v8 | 5 fingers of 2 um, L = 0.15 um | boost sources |
-| XRLP, XRLN | res_high_po_1p41 | L = 2.2 um | loads |
-| XRINP, XRINN | res_high_po_2p85 | L = 2.4 um | input bias path |
+| XRLP, XRLN | res_high_po_1p41 | L = 2.0 um | loads |
+| XRINP, XRINN | res_high_po_2p85 | L = 1.8 um | input bias path |
 | XCCCP1, XCCCP2, XCCCN1, XCCCN2 | cap_mim_m3_1 | 2 units of 30 x 16.43 um a half | CCC, input to opposite CG gate |
 | XCCP1, XCCN1 | cap_mim_m3_1 | 1 unit of 22 x 22 um a half | CC, input to opposite cascode gate |
 | XRBGP, XRBGN, XRBCP, XRBCN | res_high_po_0p35 | L = 19.1 um | CG and cascode gate bias feeds |
-| XMR1, XRR1 | nfet_01v8_lvt, res_high_po_2p85 | 8 fingers of 3 um; 7 pieces of 19.64 um | CG replica and its source resistor, of the input resistor's width and about 40 times its value |
+| XMR1, XRR1 | nfet_01v8_lvt, res_high_po_2p85 | 8 fingers of 3 um, L = 0.15 um; 7 pieces of 16.21 um (113.47 um) | CG replica and its source resistor, of the input resistor's width and about 40 times its value |
 | XMR3 | nfet_01v8_lvt | 1 finger of 3 um, L = 0.15 um | cascode of the CG replica, its gate on IBCAS, so that the replica's drain sits near X |
 | XMR5 | pfet_01v8 | 1 finger of 2 um, L = 0.15 um | boost replica |
 
@@ -353,4 +353,4 @@ Run K0 put the supply crossings to the extracted pair of run B1, and run K3 to t
 
 Each RFIN is a met3 plate from its crossing, over RIN, to M1's source row (Input path). The crossings to the opposite half's capacitors are 0.6 um met3 lines that land on the capacitors' met4 bus through via3 fields. The CCC and CC reach their gates through via1, via2 and via3 fields that climb the whole inner gate column of M1 and M3, and every resistor pad wide enough for one takes a via1 field instead of single vias. The VDD (met2) and VSS (met1) rails are 2 um wide.
 
-A resistor longer than 20 um is drawn as an odd number of equal pieces in series, so RR1 (137.48 um) is seven pieces of 19.64 um. Sign-off merges the pieces for LVS, but each piece brings its own contact heads. The schematic therefore draws RR1 as the same seven pieces, and misgm counts seven heads in its value.
+A resistor longer than 20 um is drawn as an odd number of equal pieces in series, so RR1 (113.47 um) is seven pieces of 16.21 um. Sign-off merges the pieces for LVS, but each piece brings its own contact heads. The schematic therefore draws RR1 as the same seven pieces, and misgm counts seven heads in its value.
